@@ -1,0 +1,307 @@
+Design review
+=============
+
+This page is the project's record of the design review of taprow. It lists
+each finding against the taprow architecture, the fix that the plan now
+carries, and the test or run that covers it. The first table holds findings
+R1 to R12 of the Design review of the taprow plan. The second holds cases S1
+to S5 from a second reading of the plan, with the short checks that were run
+for them.
+
+Only the characterisation engine is being built now, on three kit cells
+(sky130_fd_sc_hd inv_1, nand2_1 and dfxtp_1 at tt). The macro, the bitcell
+tile, the wire model and the scale operation are not built yet. A covering
+test or run that does not exist yet is marked "not built yet" in the Status
+column, and no figure on this page comes from one.
+
+Reading the tables
+------------------
+
+Each row of the first table has these columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Column
+     - Content
+   * - Severity
+     - Serious when the plan as first written gives a wrong result or stops,
+       minor when it gives a weaker or unjustified result.
+   * - Failing case
+     - The concrete case that goes wrong under the plan as first written.
+   * - Fix
+     - What the plan now does, or why nothing is changed.
+   * - Covering test or run
+     - The test or run that must show the fix holds.
+   * - Status
+     - Whether that test or run exists.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 27 21 12
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+     - Status
+   * - R1
+     - Serious
+     - At R 16, tt or ff, word 5 is read and then word 6. With edge-triggered
+       address flip-flops the clock enables the wordline while the flip-flops
+       still present the old address. The old row then pulls its bitline far
+       down, both sense inverters switch, the output latch is set and reset
+       at once, and the old row can be overwritten.
+     - The address is held by latches that are transparent while CLK is low,
+       so the decode settles in the low phase. The internal clock enables the
+       selected wordline only after the rising edge. The setup time of A
+       therefore includes the decode.
+     - A bench at R 16, tt and ff, that reads a word and then its complement
+       and checks that Q moves once and that both rows keep their data.
+     - Not built yet.
+   * - R2
+     - Serious
+     - A deck that uses sky130_fd_pr__special_pfet_pass stops in ngspice 45
+       on an unknown subcircuit. The special SRAM devices have one size each,
+       and Magic extracts them only under the SRAM core marker.
+     - The bitcell uses sky130_fd_pr__nfet_01v8 and pfet_01v8 at sizes that
+       have a model bin, and the tile is drawn to logic design rules.
+     - A test that loads every device size of the bitcell at ss, tt and ff,
+       and the lvs check of the tile configuration.
+     - Not built yet. The second-review checks below load nfet_01v8 at
+       W 0.42 um, L 0.15 um at ss, tt and ff, but the bitcell sizes are not
+       fixed, so that is not the covering test.
+   * - R3
+     - Serious
+     - The unweighted regression of the Sakurai coefficient over 200 sampled
+       lines lands 6% to 11% above the step value 0.3788. A gate that stops
+       at a 2% difference would stop every run.
+     - The regression is weighted for relative error and reported with its
+       bootstrap spread, but not gated. The gate is on the form instead.
+       With the step-response coefficients, the worst relative error over
+       100 held-out runs must be at most 5%.
+     - The wire study run, and a unit test of the gate with one case just
+       past 5% on each side.
+     - Not built yet.
+   * - R4
+     - Serious
+     - D has no path to Q in the first release, so every setup trial on D
+       passes. The bisection never brackets and stops with an error at every
+       size and corner.
+     - D is judged at the output of the data register. A trial passes when
+       the register captures the new value and its CLK to Q is no more than
+       10% over the value with a relaxed data edge.
+     - A constraint test on D at one point, with the bracket checked by hand.
+     - Not built yet.
+   * - R5
+     - Serious
+     - The first plan needed about 1,100 to 1,200 macro transients for each
+       size and corner at 5 s to 60 s each, for four sets, plus the unseen
+       bisections. That is tens of CPU-hours against 60 minutes on 2 cores.
+     - CI characterises R 16, W 4 at tt only, with constraints at one index
+       point on sub-netlists and brackets checked before bisection. The full
+       sweep runs outside CI and its results are committed. Each stage caps
+       its count of transients, and the budget is written for 2 cores.
+     - The stage times that .ci/run prints, and the count cap of each stage
+       with a test just past the cap.
+     - Built with the kit-cell stage; macro stages not built yet.
+   * - R6
+     - Serious
+     - The two wire-model faults (Sakurai coefficients exchanged, bitline
+       delay linear in length) move the macro's scaled values by 0.05 ps to
+       9 ps against bounds of 15 ps to 100 ps. The per-entry fit also absorbs
+       b. No item turns from pass to fail, so both fault entries fail.
+     - Both faults are caught where the wire model is played back on bare
+       lines, at the two limit cases and at 256 and 1024 cells. There the
+       exchange moves the delay by 83% and the l^2 term dominates.
+     - The signoff faults check with both fault entries.
+     - Not built yet.
+   * - R7
+     - Serious
+     - CI fitted R 16 and 32 at W 4 only, which leaves the W term open. R 24,
+       48 and 96 have no whole address width when n is log2 R. R_D and C_L
+       enter a line's delay only together, so a free fit is rank-deficient
+       and quietly returns a minimum-norm answer.
+     - R may be any whole number with n = ceil(log2 R) and exactly R row
+       gates, and the model has a term in n. The quadratic wire terms are
+       fixed by extraction. v0, v1, g_w and g_b are fitted per entry, with a
+       rank check that fails when the sizes fall short. CI scales from the
+       committed full fitted set.
+     - A unit test in which a rank-deficient size set fails, and the unseen
+       check at R 24, W 6 in CI.
+     - Not built yet.
+   * - R8
+     - Serious
+     - A constraint was to fail 30% short of its stated value. For a setup of
+       -96.7 ps that point is -67.7 ps, which has more margin, so a correct
+       library fails. Below 6.7 ps the 30% step lies inside the 2 ps bound.
+     - The fail point is the stated value less max(0.3 times its magnitude,
+       2 ps plus the bisection step), always toward less margin.
+     - Tests of the fail point at a negative, a small and a large value.
+     - Not built yet.
+   * - R9
+     - Minor
+     - A 6T cell with no initial condition settles at about 0.74 V on both
+       nodes, so a read in the signoff simulation discharges both bitlines.
+     - One stored-pattern table writes the .ic lines of the benches, the
+       start entries of signoff and the initial memory of the Verilog model.
+     - The signoff logic check on the macro.
+     - Not built yet.
+   * - R10
+     - Minor
+     - A 2% refinement threshold was called half of the 5% bound, which it is
+       not. Refining each size on its own gives each size its own index, and
+       the scale fit cannot use tables with different indexes.
+     - Refinement is at 2.5%. The grid is decided once, on the smallest and
+       the largest fitted sizes, and used at every size.
+     - A unit test that all committed macro samples share one index.
+     - Not built yet.
+   * - R11
+     - Minor
+     - The wire playback inside the transistor netlist had a 10% bound with
+       no measured reason.
+     - The bound is 5% or 2 ps, worst, as for every other unseen point.
+     - The wire playback check.
+     - Not built yet.
+   * - R12
+     - Minor
+     - One 256 by 16 deck used 2.6 GB before its transient started, so eight
+       workers come near the 24 GiB of the machine.
+     - The pool limits its workers by the measured memory of a run, to at
+       most 3 at R 256, W 16.
+     - The sweep log of peak memory for each worker.
+     - Not built yet.
+
+Second review
+-------------
+
+Cases S1 to S5 come from a second reading of the plan. For each case the
+shortest check that could show it was run on this machine with ngspice-45
+and the sky130A combined models, or computed, and the rule that the future
+part must keep is written here. The bitcell is not drawn yet, so the access
+transistor takes the size that the cases assume (W 0.42 um, L 0.15 um),
+with an assumed 0.29 um of contacted diffusion beyond the gate. The wire
+per-unit values are assumed until the tile and its strips are extracted.
+Every part that a rule binds is not built yet, so every case has the status
+"not built yet".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 32 31 10
+
+   * - ID
+     - Case
+     - Shortest check and measured figure
+     - Rule the part must keep
+     - Status
+   * - S1
+     - At R 256, row 5 is read and CLK stays high until its bitline is near
+       0 V. A moves to row 9 during the high phase, which the hold time
+       allows. At the falling edge the few address latches open quickly, but
+       the enable line that loads 256 row drivers falls later. If row 9 is
+       decoded while the enable is still on, its wordline pulses onto the
+       discharged bitline and row 5's data is written into row 9. The plan
+       orders events only at the rising edge.
+     - None was run. The case needs the address latches, the wordline driver
+       and the bitcell column together, and none of them is built, so no
+       short simulation can show it. The case cannot be shown without the
+       macro.
+     - The address latches must open only after the wordline enable has
+       fallen at its far end. The min_period and pulse-width benches must
+       change A during the high phase and check the stored data of every row
+       after the cycle.
+     - Not built yet.
+   * - S2
+     - The bitlines float while CLK is high. At R 200, a column holds 1 in
+       row 0 and 0 elsewhere. After a read of row 0, the next cycle has
+       A = 200, which selects no row, and CLK stops high. No precharge and no
+       cell holds BL, which leaks through 199 off access transistors until
+       the sense inverter switches and Q falls to 0 without a read.
+     - One off nfet_01v8 with the bitline at 1.8 V and a stored 0 leaks
+       4.09 pA at tt and 100 C (1.14 pA at ss, 23.8 pA at ff), against the
+       case's 10 pA. A keeper-free line of 200 fF with 199 such devices falls
+       0.8 V in 328 us at tt and 100 C, 61 us at ff and 959 us at ss. At
+       25 C and tt the leakage is 0.031 pA and the fall takes about 26 ms by
+       constant current. The case holds.
+     - BL and BLB must each have a weak PMOS keeper gated by its own sense
+       output, strong enough to hold the line against every off cell of the
+       column at ff and 100 C, and weak enough that the access time bench
+       still passes. A bench must hold CLK high for 2 ms at 100 C at ss, tt
+       and ff, once with a selected row and once with an address of R or
+       more, and Q must not change. Note that 2 ms is about twice the
+       slowest keeper-free fall, so a missing keeper fails at every corner.
+       That bench must set gmin to 1e-15 S or less, because the default of
+       1e-12 S adds about 1.8 pA a device at 1.8 V, which is about 60 times
+       the tt leakage at 25 C.
+     - Not built yet.
+   * - S3
+     - Magic extracts the access transistors as devices, so the fitted
+       wordline C leaves out their gate capacitance. The netlist needs the
+       wire-only C, but the Sakurai and scale terms need the loaded C. The
+       bitline junction capacitance is split the same way.
+     - At tt and 25 C, charge over a 1.8 V gate swing gives 0.476 fF beside
+       a stored 0 and 0.328 fF beside a stored 1, so one cell loads its
+       wordline with 0.80 fF and 16 cells with 12.9 fF (the case estimates
+       17 fF). The drain at 1.8 V is 0.279 fF, of which 0.132 fF is junction,
+       so 256 rows put 71.5 fF of device capacitance on a bitline. The case
+       holds.
+     - Each line must store two capacitances. The netlist segments use the
+       wire-only C. The delay formulas and the scale terms use the loaded C,
+       which adds the gate or junction capacitance of the line's devices at
+       the line's bias, measured in ngspice. Every device in the
+       block templates must carry the drain and source area and perimeter of
+       the drawn tile, because the kit's default of zero drops the junction.
+     - Not built yet.
+   * - S4
+     - The enable and predecode lines run the height of the array but carry
+       no wire RC. At R 256 and a 2.5 um row pitch they are 640 um long. The
+       enable line is in the CLK to Q path and the predecode lines are in the
+       setup of A.
+     - A 256-segment line of assumed metal 1 (0.893 ohm/um, 0.2 fF/um,
+       571 ohm and 128 fF in all) driven by 500 ohm reaches 50% at its far
+       end 73.4 ps after the step. The same capacitance lumped at the driver
+       takes 44.4 ps, which matches the case's 44 ps, and the wire resistance
+       adds 29 ps more. The hand Sakurai figure is 72.1 ps. The per-unit
+       values are assumed until a strip of these lines is extracted. The
+       case holds.
+     - The wordline driver template must carry one RC segment a row on the
+       enable line and on every predecode line, with per-unit R and C
+       extracted from a drawn strip of those lines.
+     - Not built yet.
+   * - S5
+     - The scale model adds a r_w c_w l_w^2 to every entry, including Q
+       transition and the setup and hold of D, whose paths hold no array
+       wire. The fit can only partly cancel a quadratic it does not need.
+     - A least-squares fit of v0 + v1 n + g_w l_w + g_b l_b over the 12
+       fitted sizes to an entry that is constant but carries the fixed term
+       (r_w c_w l_w^2 of 100 ps at W 16, a = 0.3788, so 37.9 ps) leaves
+       -1.10 ps at W 6 and -3.38 ps at W 12, as the case states (1.1 ps and
+       3.4 ps). It also leaves -3.04 ps at the fitted W 8. An entry below
+       68 ps therefore misses the unseen bound at W 12, while the CI point at
+       W 6 stays inside it. The case holds for the hand estimate of
+       r_w c_w l_w^2.
+     - The wire terms of each entry kind must follow its path. Q transition
+       and the setup and hold of D carry no wire term. The CI unseen check
+       must include a point at W 12.
+     - Not built yet.
+
+Running the second-review checks
+--------------------------------
+
+You run the checks with ``python3 scripts/second_review.py`` from the top of
+the work tree. The script needs ngspice and numpy. It runs the decks in
+spice/studies/ one after another in build/runs/second_review/, with the
+kit's spinit as .spiceinit and one ngspice thread, and prints each figure as
+it goes. A run takes about half a minute, most of it spent loading the
+models once for each deck.
+
+The script stops with an error that names the deck and the measure when
+ngspice reports an error, a measure fails or a measure is missing. It then
+writes the generated report Second review studies, which gives every figure
+of the checks with the conditions under which it was measured. The logs of
+each deck stay in the run folder and are not committed.

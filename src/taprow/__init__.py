@@ -1,0 +1,3 @@
+"""taprow Liberty toolkit."""
+
+__version__ = "0.1.0"

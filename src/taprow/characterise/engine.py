@@ -7,7 +7,7 @@ from ..corners import Corner
 from ..kit import Kit
 from ..liberty.header import Header
 from ..spice.pool import Budget, Pool
-from ..spice.runner import Point, Session, load_bench, run_batch
+from ..spice.runner import Session, load_bench, run_batch
 
 # transient print step and largest internal step; with the benches' reltol and trtol these
 # kept delay within 0.1 ps and slew within 1% of a 0.1 ps fixed-step run of dfxtp_1
@@ -87,7 +87,3 @@ def run_job(job: dict) -> list:
 def open_session(job: dict) -> Session:
     """Worker side: an interactive ngspice process for a search."""
     return Session(load_bench(job["bench"]), job["fields"], Path(job["folder"]), Path(job["spinit"]))
-
-
-def point(label: str, **params) -> Point:
-    return Point(label, params=dict(params))

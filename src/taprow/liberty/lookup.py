@@ -38,5 +38,7 @@ def lookup(index_1, index_2, values, x: float, y: float) -> float:
     )
 
 
+
 def lookup_1d(index, values, x: float) -> float:
+    """Linear interpolation on a one-index table, extended past its ends."""
     return lookup(index, [0.0], np.asarray(values, dtype=float).reshape(-1, 1), x, 0.0)

@@ -82,7 +82,8 @@ def number(value: float) -> str:
     value = float(value)
     if not np.isfinite(value):
         raise WriterError(f"value {value} is not finite")
-    text = f"{value:.7g}"
+    # ten significant digits keep a parse and write round trip within 1e-9 relative
+    text = f"{value:.10g}"
     return "0" if text in ("-0", "0") else text
 
 
@@ -113,13 +114,13 @@ class _Text:
 def _table(text: _Text, table: Table):
     text.open(table.name, f'"{table.template}"')
     values = np.asarray(table.values, dtype=float)
+    if values.shape != tuple(len(index) for index in table.indices):
+        raise WriterError(f"table {table.name} of shape {values.shape} does not match its indices")
     for number_, index in enumerate(table.indices, start=1):
         text.line(f"index_{number_} ({_index(index)});")
     if values.ndim == 1:
         text.line(f"values ({_index(values)});")
     else:
-        if values.shape != tuple(len(index) for index in table.indices):
-            raise WriterError(f"table {table.name} of shape {values.shape} does not match its indices")
         rows = [_index(row) for row in values]
         text.line("values (" + rows[0] + (", \\" if len(rows) > 1 else ");"))
         for number_, row in enumerate(rows[1:], start=2):

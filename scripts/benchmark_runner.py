@@ -1,0 +1,195 @@
+"""ngspice runner benchmark"""
+
+import os
+import shutil
+import sys
+import time
+from pathlib import Path
+
+from taprow.characterise.cells import cell_spec, combinational_arcs
+from taprow.characterise.engine import Context
+from taprow.characterise.grid import geometric
+from taprow.characterise.tables import DEFAULT_COUNT, DEFAULT_LOADS, DEFAULT_SLEWS, _points, comb_candidates
+from taprow.corners import corner as find_corner
+from taprow.kit import open_kit
+from taprow.liberty.header import read_header
+from taprow.spice.runner import SpiceError, load_bench, run_batch
+
+ROOT = Path(__file__).resolve().parents[1]
+RUN_FOLDER = ROOT / "build" / "runs" / "benchmark"
+REPORT = ROOT / "reports" / "runner_benchmark.md"
+COMMAND = ".venv/bin/python scripts/benchmark_runner.py"
+
+CELL = "sky130_fd_sc_hd__inv_1"
+PIN = "A"
+OUTPUT = "Y"
+INPUT_EDGE = "rise"
+CORNER = "tt"
+BENCH = "arc"
+MEASURES = ("delay", "slew")
+TOLERANCE = 1e-6
+# candidate fields that only the table code reads, as in measure_candidates
+TABLE_ONLY_FIELDS = ("input_ramp_edge", "expect_start", "expect_end")
+
+
+class BenchmarkError(RuntimeError):
+    pass
+
+
+def progress(text: str):
+    print(text, flush=True)
+
+
+def build_points():
+    """Deck fields and points of the arc, built the way the table code builds them."""
+    kit = open_kit()
+    corner = find_corner(CORNER)
+    header = read_header(kit.cell_liberty(corner.kit_header))
+
+    # Leave the pool and budget empty, because the benchmark calls run_batch itself.
+    context = Context(kit, corner, header, RUN_FOLDER, None, None, progress)
+
+    # Pick the arc and its rising-input candidate
+    spec = cell_spec(CELL)
+    arc = next((arc for arc in combinational_arcs(spec) if arc.pin == PIN and arc.output == OUTPUT), None)
+    if arc is None:
+        raise BenchmarkError(f"{CELL} has no arc {PIN} to {OUTPUT}")
+    candidates = [c for c in comb_candidates(context, spec, arc) if c.fields["input_edge"] == INPUT_EDGE]
+    if len(candidates) != 1:
+        raise BenchmarkError(f"{CELL} {PIN} {INPUT_EDGE}: {len(candidates)} candidates, expected 1")
+    candidate = candidates[0]
+
+    # Build the grid and its points
+    slews = geometric(*DEFAULT_SLEWS, DEFAULT_COUNT)
+    loads = geometric(*DEFAULT_LOADS, DEFAULT_COUNT)
+    pairs = [(slew, load) for slew in slews for load in loads]
+    points = _points(context, candidate, pairs, False)
+
+    # Merge the deck fields
+    fields = {key: value for key, value in candidate.fields.items() if key not in TABLE_ONLY_FIELDS}
+    fields = {**context.deck_fields(), **fields}
+    return kit, candidate, slews, loads, fields, points
+
+
+def run_batched(bench, fields, points, spinit) -> list:
+    return run_batch(bench, fields, points, RUN_FOLDER / "batched", spinit)
+
+
+def run_single(bench, fields, points, spinit) -> list:
+    results = []
+    start = time.monotonic()
+    for index, point in enumerate(points):
+        results += run_batch(bench, fields, [point], RUN_FOLDER / "single", spinit,
+                             deck_name=f"{bench.name}_{index:02d}")
+        progress(f"  single {index + 1}/{len(points)}: {point.label}, {time.monotonic() - start:.1f} s so far")
+    return results
+
+
+def compare(points, batched, single) -> float:
+    """Largest relative difference of the two ways; raise if any point is over the tolerance."""
+    if len(batched) != len(points) or len(single) != len(points):
+        raise BenchmarkError(f"{len(points)} points, {len(batched)} batched and {len(single)} single results")
+    worst = 0.0
+    disagreements = []
+    for point, first, second in zip(points, batched, single):
+        for name in MEASURES:
+            scale = max(abs(first[name]), abs(second[name]))
+            difference = abs(first[name] - second[name]) / scale if scale else 0.0
+            worst = max(worst, difference)
+            if difference > TOLERANCE:
+                disagreements.append(f"  {point.label} {name}: batched {first[name]!r}, single {second[name]!r}")
+    if disagreements:
+        raise BenchmarkError("the two ways disagree, so the timing means nothing:\n" + "\n".join(disagreements))
+    return worst
+
+
+def write_report(rows, slews, loads, cores, load_average, worst) -> str:
+    batched_row, single_row = rows
+    ratio = batched_row["rate"] / single_row["rate"]
+    overhead = (single_row["seconds"] - batched_row["seconds"]) / (single_row["processes"] - batched_row["processes"])
+    table = ["| way | processes | transients | seconds | transients a second |", "|---|---|---|---|---|"]
+    for row in rows:
+        table.append(f"| {row['way']} | {row['processes']} | {row['transients']} | {row['seconds']:.1f} | "
+                     f"{row['rate']:.3g} |")
+    limit = f"{TOLERANCE:.0e}".replace("e-0", "e-")
+    if worst:
+        agreement = f"with a largest relative difference of {worst:.1e} against the limit of {limit}"
+    else:
+        agreement = f"to the last digit, against the limit of {limit} relative"
+
+    text = f"""# ngspice runner benchmark
+
+Generated by `{COMMAND}`. Run the command again to renew it instead of editing it.
+
+The benchmark compares two ways to run the transients of one delay table with `taprow.spice.runner.run_batch`. The batched way runs every point in one ngspice process, as the characteriser does. The single way calls `run_batch` once a point, so each point starts its own ngspice process and loads the models again.
+
+## Method
+
+Both ways run the arc {PIN} to {OUTPUT} of {CELL} with {PIN} rising at corner {CORNER}. The grid is the default one of {len(slews)} slews from {slews[0]:g} to {slews[-1]:g} ns and {len(loads)} loads from {loads[0]:g} to {loads[-1]:g} pF, which gives {batched_row['transients']} points. The points are built by `comb_candidates` and `_points` of `taprow.characterise.tables`. The two ways run one after the other, batched first, in one Python process with no pool and one ngspice thread. Wall time is taken with `time.monotonic` around each way, so it includes writing the decks and reading the logs.
+
+The machine had {cores} cores, and the load averages over 1, 5 and 15 minutes were {load_average[0]:.2f}, {load_average[1]:.2f} and {load_average[2]:.2f} at the start. Note that other jobs may have shared the machine, so the times hold for that load only.
+
+## Results
+
+{chr(10).join(table)}
+
+The batched way runs {ratio:.1f} times as many transients a second as the single way. Each extra process of the single way costs about {overhead:.1f} s, which is mostly the model load. Both ways gave the same delay and slew at every point, {agreement}. The script stops with an error instead of writing this report if any point differs by more.
+"""
+    REPORT.parent.mkdir(parents=True, exist_ok=True)
+    REPORT.write_text(text)
+    return text
+
+
+def main():
+    load_average = os.getloadavg()
+    cores = len(os.sched_getaffinity(0))
+    progress(f"runner benchmark: {cores} cores, load average {load_average[0]:.2f} {load_average[1]:.2f} "
+             f"{load_average[2]:.2f}")
+
+    # Clear the old run folder
+    shutil.rmtree(RUN_FOLDER, ignore_errors=True)
+    RUN_FOLDER.mkdir(parents=True)
+
+    # Build the points
+    start = time.monotonic()
+    kit, candidate, slews, loads, fields, points = build_points()
+    bench = load_bench(BENCH)
+    progress(f"setup: {CELL} {candidate.label} at {CORNER}, {len(points)} points, "
+             f"{time.monotonic() - start:.1f} s")
+
+    # Time the batched way
+    progress(f"batched: {len(points)} transients in one process")
+    start = time.monotonic()
+    batched = run_batched(bench, fields, points, kit.spinit)
+    batched_seconds = time.monotonic() - start
+    progress(f"batched: done in {batched_seconds:.1f} s")
+
+    # Time the single way
+    progress(f"single: {len(points)} transients, one process each")
+    start = time.monotonic()
+    single = run_single(bench, fields, points, kit.spinit)
+    single_seconds = time.monotonic() - start
+    progress(f"single: done in {single_seconds:.1f} s")
+
+    # Check that both ways agree
+    worst = compare(points, batched, single)
+    progress(f"check: delay and slew agree at all {len(points)} points, largest relative difference {worst:.1e}")
+
+    # Write the report
+    rows = [
+        {"way": "batched", "processes": 1, "transients": len(points), "seconds": batched_seconds},
+        {"way": "single", "processes": len(points), "transients": len(points), "seconds": single_seconds},
+    ]
+    for row in rows:
+        row["rate"] = row["transients"] / row["seconds"]
+    text = write_report(rows, slews, loads, cores, load_average, worst)
+    print(text, flush=True)
+    progress(f"wrote {REPORT.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchmarkError, SpiceError) as error:
+        print(f"runner benchmark failed: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)

@@ -1,0 +1,22 @@
+"""Shared test fixtures."""
+
+import os
+from pathlib import Path
+
+import pytest
+
+CASES = Path(__file__).resolve().parent / "cases"
+KIT_HEADER = "sky130_fd_sc_hd__tt_025C_1v80"
+
+
+@pytest.fixture
+def cases() -> Path:
+    return CASES
+
+
+@pytest.fixture
+def kit_liberty() -> Path:
+    """The shipped tt library, read in place; a missing PDK_ROOT fails the test."""
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT must name the folder that holds sky130A"
+    return Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / f"{KIT_HEADER}.lib"

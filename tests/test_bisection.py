@@ -1,0 +1,82 @@
+"""Bracketed bisection on a step function."""
+
+import pytest
+
+from taprow.characterise.bisection import RESOLUTION, WIDENINGS, BisectionError, bisect, max_trials
+
+
+class Step:
+    """passes(x) is true from the edge upward; counts its calls."""
+
+    def __init__(self, edge: float):
+        self.edge = edge
+        self.calls = 0
+
+    def __call__(self, x: float) -> bool:
+        self.calls += 1
+        return x >= self.edge
+
+
+def check_found(found, step, resolution):
+    assert step.edge <= found.value <= step.edge + resolution
+    assert found.value == found.high
+    assert found.low < step.edge
+    assert found.high - found.low <= resolution
+    assert found.trials == step.calls
+
+
+def test_finds_edge_in_bracket():
+    print("bisection: the constraint bracket finds an edge to within 0.5 ps")
+    step = Step(0.3137e-9)
+    found = bisect(step, -1.0e-9, 1.5e-9)
+    check_found(found, step, RESOLUTION)
+    assert found.trials <= max_trials(-1.0e-9, 1.5e-9)
+    assert found.trials == max_trials(-1.0e-9, 1.5e-9) - WIDENINGS
+
+
+def test_returns_passing_side():
+    print("bisection: the answer passes and the final low fails")
+    step = Step(0.25)
+    found = bisect(step, 0.0, 1.0, resolution=1e-3)
+    assert step(found.value) and not step(found.low)
+
+
+@pytest.mark.parametrize("edge, moves", [(1.5, 1), (2.5, 2), (3.5, 3), (-0.5, 1), (-1.5, 2), (-2.5, 3)])
+def test_moves_within_limit(edge, moves):
+    print(f"bisection: edge {edge} of bracket [0, 1] needs {moves} moves and is found")
+    step = Step(edge)
+    found = bisect(step, 0.0, 1.0, resolution=1e-3)
+    check_found(found, step, 1e-3)
+    assert found.trials == 2 + moves + 10
+    assert found.trials <= max_trials(0.0, 1.0, resolution=1e-3)
+
+
+@pytest.mark.parametrize("edge, side", [(4.5, "upper end fails"), (-3.5, "lower end passes")])
+def test_fourth_move_fails(edge, side):
+    print(f"bisection: edge {edge} needs a fourth move and fails, {side}")
+    step = Step(edge)
+    with pytest.raises(BisectionError, match=side):
+        bisect(step, 0.0, 1.0, resolution=1e-3)
+    assert step.calls == 2 + WIDENINGS
+
+
+def test_max_trials():
+    print("max_trials: two ends, three moves and the halvings")
+    assert WIDENINGS == 3
+    assert max_trials(0.0, 1.0, resolution=1e-3) == 2 + 3 + 10
+    assert max_trials(-1.0e-9, 1.5e-9) == 2 + 3 + 13
+
+
+@pytest.mark.parametrize("low, high", [(1.0, 1.0), (1.0, 0.0)])
+def test_empty_bracket_fails(low, high):
+    print(f"bisection: bracket [{low}, {high}] is empty and fails before any trial")
+    step = Step(0.5)
+    with pytest.raises(BisectionError, match="empty"):
+        bisect(step, low, high)
+    assert step.calls == 0
+
+
+def test_bad_resolution_fails():
+    print("bisection: a resolution of zero fails")
+    with pytest.raises(BisectionError):
+        bisect(Step(0.5), 0.0, 1.0, resolution=0.0)

@@ -1,0 +1,202 @@
+"""Index grids, miss limits and refinement."""
+
+import math
+
+import pytest
+
+from taprow.characterise.grid import (
+    REFINE_ROUNDS,
+    Miss,
+    check_points,
+    find_misses,
+    geometric,
+    midpoints,
+    miss_limit,
+    refine,
+    splits,
+)
+
+NS = 1e-9
+PS = 1e-12
+
+
+def test_geometric_spacing():
+    print("geometric: 5 points from 0.01 to 1.5 with a constant ratio")
+    index = geometric(0.01, 1.5, 5)
+    assert len(index) == 5
+    assert index[0] == 0.01 and index[-1] == 1.5
+    assert index[2] == 0.1224745
+    ratios = [high / low for low, high in zip(index, index[1:])]
+    assert all(ratio == pytest.approx(150 ** 0.25, rel=1e-5) for ratio in ratios)
+
+
+@pytest.mark.parametrize("low, high, count", [(0.01, 1.5, 1), (0.0, 1.5, 5), (-1.0, 1.5, 5), (1.5, 1.5, 5),
+                                              (1.5, 0.01, 5)])
+def test_geometric_rejects(low, high, count):
+    print(f"geometric({low}, {high}, {count}) fails")
+    with pytest.raises(ValueError):
+        geometric(low, high, count)
+
+
+def test_midpoints():
+    print("midpoints of each interval")
+    assert midpoints([1.0, 2.0, 4.0, 8.0]) == [1.5, 3.0, 6.0]
+    assert midpoints([1.0]) == []
+
+
+def test_check_points():
+    print("check points: axis midpoints on each grid line and cell centres")
+    slews, loads = [1.0, 2.0, 4.0], [10.0, 20.0]
+    points = check_points(slews, loads)
+    assert len(points) == 2 * 2 + 3 * 1 + 2 * 1
+    assert set(points) == {
+        (1.5, 10.0), (3.0, 10.0), (1.5, 20.0), (3.0, 20.0),
+        (1.0, 15.0), (2.0, 15.0), (4.0, 15.0),
+        (1.5, 15.0), (3.0, 15.0),
+    }
+    five = geometric(0.01, 1.5, 5)
+    assert len(check_points(five, five)) == 4 * 5 + 5 * 4 + 4 * 4
+
+
+def test_miss_limit_values():
+    print("miss_limit: 2.5% of the value above a floor of 1 ps")
+    assert miss_limit(1.0, NS) == pytest.approx(0.025)
+    assert miss_limit(-1.0, NS) == pytest.approx(0.025)
+    assert miss_limit(0.01, NS) == pytest.approx(0.001)
+    assert miss_limit(0.0, NS) == pytest.approx(0.001)
+    assert miss_limit(0.04, NS) == pytest.approx(0.001)
+    assert miss_limit(100.0, PS) == pytest.approx(2.5)
+    assert miss_limit(10.0, PS) == pytest.approx(1.0)
+
+
+def one_check(direct: float, interpolated: float):
+    """A 2 by 2 grid whose interpolation is flat, with one check point off it."""
+    slews, loads = [0.0, 1.0], [0.0, 1.0]
+    values = {point: {"cell_rise": interpolated} for point in [(s, l) for s in slews for l in loads]}
+    for point in check_points(slews, loads):
+        values[point] = {"cell_rise": interpolated}
+    values[(0.5, 0.0)] = {"cell_rise": direct}
+    return find_misses(slews, loads, values, ["cell_rise"], NS)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_fraction_bound(sign):
+    print(f"2.5% bound at 1 ns, interpolation {'above' if sign > 0 else 'below'} the direct run")
+    direct = 1.0
+    inside, _ = one_check(direct, direct + sign * 0.025 * (1 - 1e-6))
+    outside, worst = one_check(direct, direct + sign * 0.025 * (1 + 1e-6))
+    assert inside == []
+    assert len(outside) == 1
+    miss = outside[0]
+    assert (miss.slew, miss.load, miss.direct) == (0.5, 0.0, direct)
+    assert miss.error == pytest.approx(sign * 0.025, rel=1e-4)
+    assert worst["cell_rise"] == pytest.approx(0.025, rel=1e-4)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_floor_bound(sign):
+    print(f"1 ps floor at 10 ps, interpolation {'above' if sign > 0 else 'below'} the direct run")
+    direct = 0.01
+    inside, _ = one_check(direct, direct + sign * 0.001 * (1 - 1e-6))
+    outside, _ = one_check(direct, direct + sign * 0.001 * (1 + 1e-6))
+    assert inside == []
+    assert len(outside) == 1 and outside[0].direct == direct
+
+
+def test_miss_error_at_zero():
+    print("a miss at a zero direct value has an infinite error")
+    assert Miss("cell_rise", 0.5, 0.0, 0.0, 0.01).error == math.inf
+
+
+def test_splits():
+    print("splits: the interval of each miss is halved on the axes it lies between")
+    slews, loads = [1.0, 2.0, 4.0], [10.0, 20.0, 40.0]
+    misses = [
+        Miss("cell_rise", 1.5, 10.0, 1.0, 2.0),
+        Miss("cell_rise", 3.0, 15.0, 1.0, 2.0),
+        Miss("cell_fall", 2.0, 30.0, 1.0, 2.0),
+    ]
+    assert splits(slews, loads, misses) == ([1.0, 1.5, 2.0, 3.0, 4.0], [10.0, 15.0, 20.0, 30.0, 40.0])
+    assert splits(slews, loads, []) == (slews, loads)
+
+
+# a ramp of slope A starting at slew 1/3 on a flat 60 ns: the miss in the interval holding
+# the kink is A/6, A/12, A/24, A/48, A/96 after 0 to 4 rounds, against a limit of about 1.5 ns
+KINK = 1.0 / 3.0
+BASE = 60.0
+
+
+class Bench:
+    """Fake measurement that counts what it is asked for."""
+
+    def __init__(self, slope: float):
+        self.slope = slope
+        self.calls = 0
+        self.seen = set()
+
+    def value(self, slew, load):
+        return {
+            "cell_rise": BASE + self.slope * max(0.0, slew - KINK),
+            "rise_transition": 1.0 + 2.0 * slew + 3.0 * load + 5.0 * slew * load,
+        }
+
+    def __call__(self, points):
+        self.calls += 1
+        assert not self.seen & set(points), "a point was measured twice"
+        self.seen |= set(points)
+        return {point: self.value(*point) for point in points}
+
+
+NAMES = ["cell_rise", "rise_transition"]
+
+
+def test_refine_converges_in_three_rounds():
+    print("refine: a kink that needs three rounds converges in three")
+    bench = Bench(48.0)
+    result = refine(bench, [0.0, 1.0], [0.0, 1.0], NAMES, NS, progress=print)
+    assert result.rounds == 3
+    assert result.misses == []
+    assert result.slews == [0.0, 0.25, 0.375, 0.5, 1.0]
+    assert len(result.loads) > 2
+    # Expect one call a round, because every split grid point was already a check point.
+    assert bench.calls == 2 + 3
+
+
+def test_refine_stops_after_three_rounds():
+    print("refine: a kink that needs four rounds stops at three with misses left")
+    bench = Bench(96.0)
+    result = refine(bench, [0.0, 1.0], [0.0, 1.0], NAMES, NS, progress=print)
+    assert REFINE_ROUNDS == 3
+    assert result.rounds == 3
+    assert result.misses
+    assert {miss.table for miss in result.misses} == {"cell_rise"}
+    assert result.slews == [0.0, 0.25, 0.375, 0.5, 1.0]
+    assert {miss.slew for miss in result.misses} == {0.3125}
+    assert all(abs(miss.interpolated - miss.direct) == pytest.approx(2.0) for miss in result.misses)
+
+    print("refine: the same kink with a fourth round allowed converges")
+    more = refine(Bench(96.0), [0.0, 1.0], [0.0, 1.0], NAMES, NS, rounds=4)
+    assert more.rounds == 4 and more.misses == []
+
+
+def test_refine_bilinear_needs_no_round():
+    print("refine: a bilinear surface converges with no round")
+    bench = Bench(0.0)
+    slews, loads = geometric(0.01, 1.5, 5), geometric(0.0005, 0.16, 5)
+    result = refine(bench, slews, loads, NAMES, NS)
+    assert result.rounds == 0
+    assert result.misses == []
+    assert (result.slews, result.loads) == (slews, loads)
+    assert bench.calls == 2
+    assert len(result.values) == 25 + len(check_points(slews, loads))
+    assert result.worst["rise_transition"] < 1e-12
+
+
+def test_refine_rejects_wrong_points():
+    print("refine: a measurement that answers other points fails")
+
+    def measure(points):
+        return {(0.7, 0.7): {"cell_rise": 1.0}}
+
+    with pytest.raises(RuntimeError):
+        refine(measure, [0.0, 1.0], [0.0, 1.0], ["cell_rise"], NS)

@@ -1,0 +1,190 @@
+"""Deck rendering and result parsing, without ngspice."""
+
+import pytest
+
+from taprow.spice.runner import DONE_TAG, RESULT_TAG, Point, SpiceError, parse_bench, parse_results, render_batch, spice_number
+
+TEMPLATE = """\
+* runner test bench
+.param ramp=1e-10 load=1e-15
+Vin in 0 pwl(0 0 ${tstart} 0 '${tstart}+ramp' ${vdd})
+Cload out 0 'load'
+
+.control
+* measures of one point
+tran ${step} ${stop}
+meas tran delay trig v(in) val=0.9 rise=1 targ v(out) val=0.9 fall=1
+meas tran slew trig v(out) val=1.44 fall=1 targ v(out) val=0.36 fall=1
+.endc
+.end
+"""
+
+FIELDS = {"tstart": 1e-10, "vdd": 1.8, "step": 1e-12}
+DECK = "build/runs/inv/A_rise.sp"
+
+
+def points() -> list:
+    return [
+        Point("A rise slew 0.01 load 0.0005", {"ramp": 1.25e-11, "load": 5e-16}, {"stop": 3e-9}),
+        Point("A rise slew 1.5 load 0.16", {"ramp": 1.875e-9, "load": 1.6e-13}, {"stop": 5e-9}),
+    ]
+
+
+def test_parse_bench():
+    print("parse_bench: circuit, block and measures of a template")
+    bench = parse_bench("arc", TEMPLATE)
+    assert bench.measures == ["delay", "slew"]
+    assert bench.circuit.startswith("* runner test bench")
+    assert ".control" not in bench.circuit
+    assert "Cload out 0 'load'" in bench.circuit
+    assert "* measures of one point" not in bench.block
+    assert ".endc" not in bench.block and ".end" not in bench.block
+    assert bench.block.splitlines()[0] == "tran ${step} ${stop}"
+
+
+def test_parse_bench_without_control_fails():
+    print("parse_bench: a template with no .control block fails")
+    text = TEMPLATE.replace(".control\n", "")
+    with pytest.raises(SpiceError, match="no .control"):
+        parse_bench("arc", text)
+    with pytest.raises(SpiceError):
+        parse_bench("arc", TEMPLATE.replace(".endc\n", ""))
+
+
+def test_parse_bench_without_measures_fails():
+    print("parse_bench: a .control block that measures nothing fails")
+    text = "\n".join(line for line in TEMPLATE.splitlines() if not line.startswith("meas"))
+    with pytest.raises(SpiceError, match="measures nothing"):
+        parse_bench("arc", text)
+
+
+def test_render_batch():
+    print("render_batch: alterparam lines and measures suffixed with the point index")
+    bench = parse_bench("arc", TEMPLATE)
+    lines = render_batch(bench, FIELDS, points()).splitlines()
+    assert "Vin in 0 pwl(0 0 1e-10 0 '1e-10+ramp' 1.8)" in lines
+    start = lines.index(".control")
+    assert lines[start + 1] == "set noaskquit"
+    assert lines[start + 2 :] == [
+        "alterparam ramp=1.25e-11",
+        "alterparam load=5e-16",
+        "reset",
+        "tran 1e-12 3e-09",
+        "meas tran delay_0 trig v(in) val=0.9 rise=1 targ v(out) val=0.9 fall=1",
+        "meas tran slew_0 trig v(out) val=1.44 fall=1 targ v(out) val=0.36 fall=1",
+        f'echo "{RESULT_TAG} 0 delay=$&delay_0 slew=$&slew_0"',
+        "destroy all",
+        "alterparam ramp=1.875e-09",
+        "alterparam load=1.6e-13",
+        "reset",
+        "tran 1e-12 5e-09",
+        "meas tran delay_1 trig v(in) val=0.9 rise=1 targ v(out) val=0.9 fall=1",
+        "meas tran slew_1 trig v(out) val=1.44 fall=1 targ v(out) val=0.36 fall=1",
+        f'echo "{RESULT_TAG} 1 delay=$&delay_1 slew=$&slew_1"',
+        "destroy all",
+        f'echo "{DONE_TAG}"',
+        "quit",
+        ".endc",
+        ".end",
+    ]
+
+
+def test_render_batch_missing_field_fails():
+    print("render_batch: a template field with no value fails")
+    bench = parse_bench("arc", TEMPLATE)
+    with pytest.raises(SpiceError, match="vdd"):
+        render_batch(bench, {"tstart": 1e-10, "step": 1e-12}, points())
+
+
+def test_spice_number():
+    print("spice_number: exact text, and non-finite values fail")
+    assert float(spice_number(0.1 + 0.2)) == 0.1 + 0.2
+    assert spice_number(2) == "2.0"
+    with pytest.raises(SpiceError):
+        spice_number(float("nan"))
+    with pytest.raises(SpiceError):
+        render_batch(parse_bench("arc", TEMPLATE), FIELDS, [Point("bad", {"ramp": float("inf")}, {"stop": 1e-9})])
+
+
+def log(*results: str) -> str:
+    lines = ["Circuit: * runner test bench", "Doing analysis at TEMP = 25.000000"]
+    lines += [f"{RESULT_TAG} {text}" for text in results]
+    lines.append(DONE_TAG)
+    return "\n".join(lines) + "\n"
+
+
+GOOD = ("0 delay=1.234567e-11 slew=2.5e-11", "1 delay=3.4e-10 slew=1.2e-09")
+
+
+def test_parse_good_log():
+    print("parse_results: a good log gives every measure of every point")
+    bench = parse_bench("arc", TEMPLATE)
+    results = parse_results(bench, points(), log(*GOOD), DECK)
+    assert results == [{"delay": 1.234567e-11, "slew": 2.5e-11}, {"delay": 3.4e-10, "slew": 1.2e-09}]
+
+
+def test_parse_from_later_index():
+    print("parse_results: a session reads its point at a later index")
+    bench = parse_bench("arc", TEMPLATE)
+    results = parse_results(bench, points()[:1], log("7 delay=1e-11 slew=2e-11"), DECK, first=7)
+    assert results == [{"delay": 1e-11, "slew": 2e-11}]
+
+
+def test_garbled_result_line_fails():
+    print("parse_results: a garbled result line fails")
+    bench = parse_bench("arc", TEMPLATE)
+    with pytest.raises(SpiceError, match="garbled"):
+        parse_results(bench, points(), log(GOOD[0], "one delay=3.4e-10 slew=1.2e-09"), DECK)
+
+
+def test_point_reported_twice_fails():
+    print("parse_results: a point reported twice fails")
+    bench = parse_bench("arc", TEMPLATE)
+    with pytest.raises(SpiceError, match="twice"):
+        parse_results(bench, points(), log(GOOD[0], GOOD[0], GOOD[1]), DECK)
+
+
+def test_missing_point_fails():
+    print("parse_results: a log missing a point fails, naming the deck and the point")
+    bench = parse_bench("arc", TEMPLATE)
+    with pytest.raises(SpiceError) as failure:
+        parse_results(bench, points(), log(GOOD[0]) + "Error: simulation aborted\n", DECK)
+    message = str(failure.value)
+    assert DECK in message and points()[1].label in message
+    assert "simulation aborted" in message
+
+
+def test_missing_measure_fails():
+    print("parse_results: a result line that lacks a measure fails")
+    bench = parse_bench("arc", TEMPLATE)
+    with pytest.raises(SpiceError, match="lacks slew"):
+        parse_results(bench, points(), log(GOOD[0], "1 delay=3.4e-10"), DECK)
+
+
+EMPTY = (GOOD[0], "1 delay= slew=1.2e-09")
+
+
+def test_empty_measure_fails():
+    print("parse_results: an empty measure fails, naming the deck and the point")
+    bench = parse_bench("arc", TEMPLATE)
+    for optional in ((), ("slew",)):
+        with pytest.raises(SpiceError) as failure:
+            parse_results(bench, points(), log(*EMPTY), DECK, optional=optional)
+        message = str(failure.value)
+        assert DECK in message and points()[1].label in message and "delay" in message
+
+
+def test_empty_optional_measure_is_none():
+    print("parse_results: an empty measure listed optional reads as None")
+    bench = parse_bench("arc", TEMPLATE)
+    results = parse_results(bench, points(), log(*EMPTY), DECK, optional=("delay",))
+    assert results[1] == {"delay": None, "slew": 1.2e-09}
+    assert results[0]["delay"] == 1.234567e-11
+
+
+@pytest.mark.parametrize("text", ["abc", "1.2e-9s", "nan", "inf", "1,5e-10"])
+def test_non_numeric_value_fails(text):
+    print(f"parse_results: a measure of '{text}' fails")
+    bench = parse_bench("arc", TEMPLATE)
+    with pytest.raises(SpiceError, match="gave"):
+        parse_results(bench, points(), log(GOOD[0], f"1 delay={text} slew=1.2e-09"), DECK)

@@ -13,8 +13,9 @@ def _characterise(args) -> int:
     report = Path(args.report or f"build/reports/kit_cells_{args.corner}.json")
     cells = tuple(args.cells) if args.cells else KIT_CELL_NAMES
     command = "taprow " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+    netlists = Path(args.netlists) if args.netlists else None
     build_kit_cells(args.corner, out, Path(args.runs), report, cells=cells, workers=args.workers,
-                    command=command)
+                    command=command, netlist_folder=netlists)
     return 0
 
 
@@ -29,6 +30,8 @@ def main(argv=None) -> int:
     kit.add_argument("--runs", default="build/runs/kit_cells", help="folder of the run folders")
     kit.add_argument("--workers", type=int, help="ngspice workers (default: by cores and memory)")
     kit.add_argument("--cells", nargs="+", help="cells to characterise (default: the three kit cells)")
+    kit.add_argument("--netlists", help="folder of CELL.spice netlists, such as signoff extract writes "
+                                        "(default: the kit's SPICE library)")
     kit.set_defaults(handler=_characterise)
 
     args = parser.parse_args(argv)

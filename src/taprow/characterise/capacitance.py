@@ -1,7 +1,7 @@
 """Input pin capacitance as charge over swing."""
 
 from ..spice.runner import Point, SpiceError
-from .cells import CellSpec, combinational_arcs, instance_line
+from .cells import CellSpec, combinational_arcs
 from .engine import Context
 
 CAPACITANCE_SLEW = 0.1224745
@@ -30,7 +30,7 @@ def capacitance_job(context: Context, spec: CellSpec, pin: str, slew: float = CA
     fall = RAMP_START + ramp + SETTLE
     stop = fall + ramp + SETTLE
     fields = {
-        "instance": instance_line(context.kit.cell_netlist, spec.name, nodes),
+        **context.cell_fields(spec.name, nodes),
         "side_sources": sources,
         "loads": loads,
         "trise": RAMP_START,

@@ -6,7 +6,7 @@ import numpy as np
 
 from ..spice.runner import Point, SpiceError
 from .bisection import bisect, max_trials
-from .cells import CellSpec, instance_line
+from .cells import CellSpec
 from .engine import Context, open_session
 from .tables import DATA_EDGE, FIRST_EDGE, FIRST_FALL, SETTLE, END_MARGIN
 
@@ -77,7 +77,7 @@ def constraint_job(context: Context, spec: CellSpec, kind: Kind, output: str) ->
     if captured == start_level:
         raise ConstraintError(f"{kind}: Q would not move, so CLK to Q cannot be judged")
     fields = {
-        "instance": instance_line(context.kit.cell_netlist, spec.name, nodes),
+        **context.cell_fields(spec.name, nodes),
         "fast": context.ramp(CONSTRAINT_SLEWS[0], "rise"),
         "tfirst": FIRST_EDGE,
         "tfall": FIRST_FALL,

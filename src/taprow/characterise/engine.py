@@ -8,6 +8,7 @@ from ..kit import Kit
 from ..liberty.header import Header
 from ..spice.pool import Budget, Pool
 from ..spice.runner import Session, load_bench, run_batch
+from .cells import CellError, instance_line
 
 # transient print step and largest internal step; with the benches' reltol and trtol these
 # kept delay within 0.1 ps and slew within 1% of a 0.1 ps fixed-step run of dfxtp_1
@@ -26,6 +27,7 @@ class Context:
     pool: Pool
     budget: Budget
     progress: object = print
+    netlist_folder: Path | None = None
 
     def deck_fields(self) -> dict:
         return {
@@ -37,6 +39,20 @@ class Context:
             "step": TRAN_STEP,
             "max_step": MAX_STEP,
         }
+
+    def netlist(self, cell: str) -> Path:
+        """The kit's SPICE library, or CELL.spice in the netlist folder when one is given."""
+        if self.netlist_folder is None:
+            return self.kit.cell_netlist
+        path = (Path(self.netlist_folder) / f"{cell}.spice").resolve()
+        if not path.is_file():
+            raise CellError(f"no netlist {path} for {cell}")
+        return path
+
+    def cell_fields(self, cell: str, nodes: dict) -> dict:
+        """Deck fields that place one cell: its netlist and its instance line."""
+        netlist = self.netlist(cell)
+        return {"netlist": str(netlist), "instance": instance_line(netlist, cell, nodes)}
 
     @property
     def time_scale(self) -> float:

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from ..spice.runner import Point, SpiceError
-from .cells import Arc, CellSpec, instance_line
+from .cells import Arc, CellSpec
 from .engine import Context
 from .grid import Refinement, geometric, refine
 
@@ -74,7 +74,7 @@ def comb_candidates(context: Context, spec: CellSpec, arc: Arc) -> list:
             f"Vside_{pin} side_{pin} 0 {vdd if level else 0.0}" for pin, level in sorted(side.items())
         )
         nodes = {arc.pin: "in", arc.output: "out", **{pin: f"side_{pin}" for pin in side}}
-        instance = instance_line(context.kit.cell_netlist, spec.name, nodes)
+        placed = context.cell_fields(spec.name, nodes)
         state = "".join(f"{pin}{int(level)}" for pin, level in sorted(side.items())) or "none"
         for input_edge in ("rise", "fall"):
             output_edge = edge_of(sense, input_edge)
@@ -83,7 +83,7 @@ def comb_candidates(context: Context, spec: CellSpec, arc: Arc) -> list:
                 f"{arc.pin}_{input_edge}_{state}",
                 output_edge,
                 {
-                    "instance": instance,
+                    **placed,
                     "side_sources": sources,
                     "start_level": 0.0 if input_edge == "rise" else vdd,
                     "end_level": vdd if input_edge == "rise" else 0.0,
@@ -103,7 +103,7 @@ def comb_candidates(context: Context, spec: CellSpec, arc: Arc) -> list:
 def flop_candidates(context: Context, spec: CellSpec, output: str) -> list:
     vdd = context.corner.vdd
     nodes = {spec.flip_flop.clocked_on: "clk", spec.flip_flop.next_state: "d", output: "q"}
-    instance = instance_line(context.kit.cell_netlist, spec.name, nodes)
+    placed = context.cell_fields(spec.name, nodes)
     fast = context.ramp(DEFAULT_SLEWS[0], "rise")
     candidates = []
     for output_edge, target in (("rise", vdd), ("fall", 0.0)):
@@ -112,7 +112,7 @@ def flop_candidates(context: Context, spec: CellSpec, output: str) -> list:
             f"{output}_{output_edge}",
             output_edge,
             {
-                "instance": instance,
+                **placed,
                 "fast": fast,
                 "tfirst": FIRST_EDGE,
                 "tfall": FIRST_FALL,

@@ -28,8 +28,6 @@ CORNER = "tt"
 BENCH = "arc"
 MEASURES = ("delay", "slew")
 TOLERANCE = 1e-6
-# candidate fields that only the table code reads, as in measure_candidates
-TABLE_ONLY_FIELDS = ("input_ramp_edge", "expect_start", "expect_end")
 
 
 class BenchmarkError(RuntimeError):
@@ -54,7 +52,7 @@ def build_points():
     arc = next((arc for arc in combinational_arcs(spec) if arc.pin == PIN and arc.output == OUTPUT), None)
     if arc is None:
         raise BenchmarkError(f"{CELL} has no arc {PIN} to {OUTPUT}")
-    candidates = [c for c in comb_candidates(context, spec, arc) if c.fields["input_edge"] == INPUT_EDGE]
+    candidates = [c for c in comb_candidates(context, spec, arc) if c.input_edge == INPUT_EDGE]
     if len(candidates) != 1:
         raise BenchmarkError(f"{CELL} {PIN} {INPUT_EDGE}: {len(candidates)} candidates, expected 1")
     candidate = candidates[0]
@@ -66,8 +64,7 @@ def build_points():
     points = _points(context, candidate, pairs, False)
 
     # Merge the deck fields
-    fields = {key: value for key, value in candidate.fields.items() if key not in TABLE_ONLY_FIELDS}
-    fields = {**context.deck_fields(), **fields}
+    fields = {**context.deck_fields(), **candidate.fields}
     return kit, candidate, slews, loads, fields, points
 
 

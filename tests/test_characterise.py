@@ -43,10 +43,10 @@ def test_ramp_is_index_over_threshold_span():
 def test_output_table_takes_slowest_candidate(slow_first):
     """Two ways to make each output edge, unequal, in both orders: the slower one is written."""
     print(f"two candidates an edge, slower one {'first' if slow_first else 'second'}")
-    candidates = [Candidate("slow_rise", "rise", {"input_ramp_edge": "rise"}),
-                  Candidate("fast_rise", "rise", {"input_ramp_edge": "rise"}),
-                  Candidate("slow_fall", "fall", {"input_ramp_edge": "fall"}),
-                  Candidate("fast_fall", "fall", {"input_ramp_edge": "fall"})]
+    candidates = [Candidate("slow_rise", "rise", "rise", {}),
+                  Candidate("fast_rise", "rise", "rise", {}),
+                  Candidate("slow_fall", "fall", "fall", {}),
+                  Candidate("fast_fall", "fall", "fall", {})]
     if not slow_first:
         candidates = candidates[1::-1] + candidates[:1:-1]
 
@@ -78,7 +78,7 @@ def test_points_a_job_limit(count, jobs):
     print(f"{count} points of one candidate make {jobs} ngspice process(es)")
     pool = FakePool(lambda job, point: {"delay": 1e-11, "slew": 1e-11})
     context = make_context(pool)
-    candidate = Candidate("only", "rise", {"input_ramp_edge": "rise"})
+    candidate = Candidate("only", "rise", "rise", {})
     pairs = [(0.01 + 0.001 * number, 0.001) for number in range(count)]
     tables.measure_candidates(context, "fake", [candidate], pairs, False)
     assert len(pool.jobs) == jobs
@@ -88,7 +88,7 @@ def test_stage_cap_stops_measurement():
     print("a measurement one transient past the stage cap fails before any run")
     pool = FakePool(lambda job, point: {"delay": 1e-11, "slew": 1e-11})
     context = make_context(pool, cap=3)
-    candidate = Candidate("only", "rise", {"input_ramp_edge": "rise"})
+    candidate = Candidate("only", "rise", "rise", {})
     tables.measure_candidates(context, "fake", [candidate], [(0.01, 0.001)] * 3, False)
     with pytest.raises(BudgetError):
         tables.measure_candidates(context, "fake", [candidate], [(0.02, 0.001)], False)

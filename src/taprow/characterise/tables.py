@@ -37,11 +37,13 @@ class TableError(RuntimeError):
 @dataclass
 class Candidate:
     """One way to make the output edge: input edge and side state of a combinational arc,
-    or the captured value of a flip-flop."""
+    or the captured value of a flip-flop, with the Q levels expected before and after."""
 
     label: str
     output_edge: str
+    input_edge: str
     fields: dict
+    expect: tuple | None = None
 
 
 def edge_of(sense: str, input_edge: str) -> str:
@@ -82,6 +84,7 @@ def comb_candidates(context: Context, spec: CellSpec, arc: Arc) -> list:
             candidates.append(Candidate(
                 f"{arc.pin}_{input_edge}_{state}",
                 output_edge,
+                input_edge,
                 {
                     **placed,
                     "side_sources": sources,
@@ -94,7 +97,6 @@ def comb_candidates(context: Context, spec: CellSpec, arc: Arc) -> list:
                     "output_edge": output_edge,
                     "slew_first": first,
                     "slew_second": second,
-                    "input_ramp_edge": input_edge,
                 },
             ))
     return candidates
@@ -111,6 +113,7 @@ def flop_candidates(context: Context, spec: CellSpec, output: str) -> list:
         candidates.append(Candidate(
             f"{output}_{output_edge}",
             output_edge,
+            "rise",
             {
                 **placed,
                 "fast": fast,
@@ -125,10 +128,8 @@ def flop_candidates(context: Context, spec: CellSpec, output: str) -> list:
                 "output_edge": output_edge,
                 "slew_first": first,
                 "slew_second": second,
-                "input_ramp_edge": "rise",
-                "expect_start": vdd - target,
-                "expect_end": target,
             },
+            (vdd - target, target),
         ))
     return candidates
 
@@ -136,7 +137,7 @@ def flop_candidates(context: Context, spec: CellSpec, output: str) -> list:
 def _points(context: Context, candidate: Candidate, pairs: list, flop: bool) -> list:
     points = []
     for slew, load in pairs:
-        ramp = context.ramp(slew, candidate.fields["input_ramp_edge"])
+        ramp = context.ramp(slew, candidate.input_edge)
         stop = stop_time(context, ramp, load)
         fields = {}
         if flop:
@@ -158,12 +159,10 @@ def measure_candidates(context: Context, cell: str, candidates: list, pairs: lis
     bench = "flop" if flop else "arc"
     jobs, owners = [], []
     for candidate in candidates:
-        fields = {key: value for key, value in candidate.fields.items()
-                  if key not in ("input_ramp_edge", "expect_start", "expect_end")}
         for first in range(0, len(pairs), POINTS_A_JOB):
             chunk = pairs[first : first + POINTS_A_JOB]
             folder = f"{cell}/{candidate.label}_{first // POINTS_A_JOB}_{len(pairs)}"
-            jobs.append(context.job(bench, fields, _points(context, candidate, chunk, flop), folder))
+            jobs.append(context.job(bench, candidate.fields, _points(context, candidate, chunk, flop), folder))
             owners.append((candidate, chunk))
     results = context.run(jobs, f"{cell} {bench} {len(pairs)} points")
     measured = {candidate.label: {} for candidate in candidates}
@@ -178,10 +177,10 @@ def measure_candidates(context: Context, cell: str, candidates: list, pairs: lis
 
 
 def _check_flop_levels(candidate: Candidate, pair, value: dict, vdd: float):
-    for name, expected in (("qstart", "expect_start"), ("qend", "expect_end")):
-        if abs(value[name] - candidate.fields[expected]) > 0.1 * vdd:
+    for name, expected in zip(("qstart", "qend"), candidate.expect):
+        if abs(value[name] - expected) > 0.1 * vdd:
             raise SpiceError(f"{candidate.label} at slew {pair[0]} load {pair[1]}: Q is {value[name]:.3f} V "
-                             f"at {name}, not within 10% of {candidate.fields[expected]} V")
+                             f"at {name}, not within 10% of {expected} V")
 
 
 def characterise_output(context: Context, cell: str, candidates: list, flop: bool,

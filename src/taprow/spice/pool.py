@@ -1,5 +1,6 @@
 """Worker pool and transient budget."""
 
+import multiprocessing
 import os
 import threading
 import time
@@ -64,7 +65,9 @@ class Pool:
             raise ValueError("a pool needs at least one worker")
         self.workers = workers
         self.progress = progress
-        self._executor = ProcessPoolExecutor(max_workers=workers)
+        # Start workers by spawn, because threads of the stage submit jobs and a fork taken
+        # while another thread holds a lock can hang the worker.
+        self._executor = ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("spawn"))
         self._lock = threading.Lock()
         self.jobs_done = 0
 

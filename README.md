@@ -13,7 +13,7 @@ You need a machine with the sky130A kit under `$PDK_ROOT`, ngspice and Python 3.
 | `make models` | characterises the kit cells at tt and writes `build/lib/tt/kit_cells_tt.lib` |
 | `make test` | runs the test suite with pytest |
 
-`make samples` renews the committed sample `lib/kit_cells_tt.lib`. `make signoff` rebuilds the models and runs the sign-off on them.
+`make samples` renews the committed sample `lib/kit_cells_tt.lib`. `make signoff` rebuilds the models and runs the sign-off on them. `make reference-extracted` characterises the same cells on the netlists that `signoff extract` writes and measures their median error against the kit's tables, for comparison only.
 
 For example, to characterise one cell at tt with four workers:
 
@@ -22,6 +22,16 @@ For example, to characterise one cell at tt with four workers:
 ## Sign-off
 
 The project needs the `signoff` command, which the machine provides. `signoff run signoff/kit_cells.toml` judges the kit-cell Liberty against fresh ngspice runs and against the kit's own tables. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the pending list, `signoff/pending`, which holds everything of the plan that is not built or not met yet.
+
+## Reports
+
+| report | contents |
+|---|---|
+| `reports/kit_cells_reference.md` | median error of the kit-cell tables against the kit's own, plain and extracted |
+| `reports/runner_benchmark.md` | transients a second of the batched runner against one process a point |
+| `reports/second_review.md` | short studies of the cases of the second design review |
+
+The user guide is in `doc/`: `characterisation.rst` describes the method, and `design_review.rst` the review findings and their status.
 
 ## Packages
 

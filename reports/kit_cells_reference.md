@@ -4,7 +4,7 @@ This report gives the median error of the kit-cell delay and slew tables against
 
 ## How it was made
 
-The plain figures come from `make signoff`, which rebuilds `build/lib/tt/kit_cells_tt.lib` and runs `signoff run signoff/kit_cells.toml`. The extracted figures come from `make reference-extracted`, which has `signoff extract` write the three cells' netlists, characterises them with `taprow kit-cells --netlists build/extracted`, and runs the measurement configuration `signoff/measure/kit_cells_extracted.toml`. The table is the output of `.venv/bin/python scripts/reference_medians.py build/signoff/kit_cells build/signoff/kit_cells_extracted`, which reads signoff's `models/reference.tt.csv` of each run. The runs were made at commit COMMIT.
+The plain figures come from `make signoff`, which rebuilds `build/lib/tt/kit_cells_tt.lib` and runs `signoff run signoff/kit_cells.toml`. The extracted figures come from `make reference-extracted`, which has `signoff extract` write the three cells' netlists, characterises them with `taprow kit-cells --netlists build/extracted`, and runs the measurement configuration `signoff/measure/kit_cells_extracted.toml`. The table is the output of `.venv/bin/python scripts/reference_medians.py build/signoff/kit_cells build/signoff/kit_cells_extracted`, which reads signoff's `models/reference.tt.csv` of each run. The runs were made at commit f254031.
 
 ## Results
 

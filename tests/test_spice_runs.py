@@ -13,7 +13,7 @@ from taprow.corners import corner
 from taprow.kit import open_kit
 from taprow.liberty.header import read_header
 from taprow.spice.pool import Budget
-from taprow.spice.runner import Point, SpiceError, load_bench, parse_bench, run_batch
+from taprow.spice.runner import Point, Session, SpiceError, load_bench, parse_bench, run_batch
 
 ROOT = Path(__file__).resolve().parents[1]
 SAMPLE = ROOT / "lib" / "kit_cells_tt.lib"
@@ -55,6 +55,25 @@ def test_failed_measure_names_deck_and_point(context, tmp_path):
     points = [Point("slew 0.1 load 0.002", {"ramp": 1.667e-10, "load": 2e-15}, {"stop": 3e-9})]
     with pytest.raises(SpiceError, match=r"arc\.sp, point slew 0\.1 load 0\.002: measure delay failed"):
         run_batch(bench, fields, points, tmp_path, kit.spinit)
+
+
+def test_session_failed_measure_names_deck_and_point(context, tmp_path):
+    print("the interactive runner on the same impossible measure")
+    bench = load_bench("arc")
+    kit = context.kit
+    fields = {
+        **context.deck_fields(),
+        **context.cell_fields("sky130_fd_sc_hd__inv_1", {"A": "in", "Y": "out"}),
+        "side_sources": "", "start_level": 0.0, "end_level": 1.8, "tstart": 1e-10,
+        "input_level": 0.9, "input_edge": "rise", "output_level": 0.9, "output_edge": "rise",
+        "slew_first": 0.36, "slew_second": 1.44,
+    }
+    with Session(bench, fields, tmp_path, kit.spinit) as session:
+        with pytest.raises(SpiceError, match=r"arc\.sp, point second: measure delay failed"):
+            session.run(Point("second", {"ramp": 1.667e-10, "load": 2e-15}, {"stop": 3e-9}))
+        result = session.run(Point("third", {"ramp": 1.667e-10, "load": 2e-15}, {"stop": 3e-9}),
+                             optional=("delay", "slew"))
+    assert result["delay"] is None and result["slew"] is None
 
 
 def test_unknown_subcircuit_fails(context, tmp_path):

@@ -80,27 +80,18 @@ def one_check(direct: float, interpolated: float):
 
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
-def test_fraction_bound(sign):
-    print(f"2.5% bound at 1 ns, interpolation {'above' if sign > 0 else 'below'} the direct run")
-    direct = 1.0
-    inside, _ = one_check(direct, direct + sign * 0.025 * (1 - 1e-6))
-    outside, worst = one_check(direct, direct + sign * 0.025 * (1 + 1e-6))
+@pytest.mark.parametrize("direct, bound", [(1.0, 0.025), (0.01, 0.001)], ids=["fraction", "floor"])
+def test_miss_bound(sign, direct, bound):
+    """Just inside the bound is no miss, just past it is one, with the interpolation on either side."""
+    print(f"bound {bound * 1000:g} ps at {direct * 1000:g} ps, interpolation {'above' if sign > 0 else 'below'}")
+    inside, _ = one_check(direct, direct + sign * bound * (1 - 1e-6))
+    outside, worst = one_check(direct, direct + sign * bound * (1 + 1e-6))
     assert inside == []
     assert len(outside) == 1
     miss = outside[0]
     assert (miss.slew, miss.load, miss.direct) == (0.5, 0.0, direct)
-    assert miss.error == pytest.approx(sign * 0.025, rel=1e-4)
-    assert worst["cell_rise"] == pytest.approx(0.025, rel=1e-4)
-
-
-@pytest.mark.parametrize("sign", [1.0, -1.0])
-def test_floor_bound(sign):
-    print(f"1 ps floor at 10 ps, interpolation {'above' if sign > 0 else 'below'} the direct run")
-    direct = 0.01
-    inside, _ = one_check(direct, direct + sign * 0.001 * (1 - 1e-6))
-    outside, _ = one_check(direct, direct + sign * 0.001 * (1 + 1e-6))
-    assert inside == []
-    assert len(outside) == 1 and outside[0].direct == direct
+    assert miss.error == pytest.approx(sign * bound / direct, rel=1e-4)
+    assert worst["cell_rise"] == pytest.approx(bound / direct, rel=1e-4)
 
 
 def test_miss_error_at_zero():

@@ -42,12 +42,6 @@ INSIDE = [
 ]
 
 
-@pytest.mark.parametrize("x, y, expected", INSIDE)
-def test_off_grid_inside(x, y, expected):
-    print(f"lookup off grid at ({x}, {y}) gives {expected}")
-    assert lookup(INDEX_1, INDEX_2, VALUES, x, y) == pytest.approx(expected, rel=1e-12)
-
-
 def test_interpolation_is_not_the_surface():
     print("the x*x term makes the interpolation differ from the surface")
     assert lookup(INDEX_1, INDEX_2, VALUES, 2.0, 2.5) != pytest.approx(surface(2.0, 2.5))
@@ -64,9 +58,9 @@ OUTSIDE = [
 ]
 
 
-@pytest.mark.parametrize("x, y, expected", OUTSIDE)
-def test_outside_table(x, y, expected):
-    print(f"lookup outside the table at ({x}, {y}) gives {expected}")
+@pytest.mark.parametrize("x, y, expected", INSIDE + OUTSIDE)
+def test_lookup_points(x, y, expected):
+    print(f"lookup at ({x}, {y}) gives {expected}")
     assert lookup(INDEX_1, INDEX_2, VALUES, x, y) == pytest.approx(expected, rel=1e-12)
 
 

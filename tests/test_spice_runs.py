@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from taprow.characterise.cells import cell_spec, instance_line
+from taprow.characterise.cells import cell_spec
 from taprow.characterise.constraints import CONSTRAINT_SLEWS, Kind, _trial_point, constraint_job, judge
 from taprow.characterise.engine import Context, open_session
 from taprow.corners import corner
@@ -41,26 +41,8 @@ def sample_pin(cell, name):
     return next(group for group in cell.get_groups("pin") if group.args[0] == name)
 
 
-def test_failed_measure_names_deck_and_point(context, tmp_path):
-    print("inv_1 bench asking for a rising output on a rising input")
-    bench = load_bench("arc")
-    kit = context.kit
-    fields = {
-        **context.deck_fields(),
-        "instance": instance_line(kit.cell_netlist, "sky130_fd_sc_hd__inv_1", {"A": "in", "Y": "out"}),
-        "side_sources": "", "start_level": 0.0, "end_level": 1.8, "tstart": 1e-10,
-        "input_level": 0.9, "input_edge": "rise", "output_level": 0.9, "output_edge": "rise",
-        "slew_first": 0.36, "slew_second": 1.44,
-    }
-    points = [Point("slew 0.1 load 0.002", {"ramp": 1.667e-10, "load": 2e-15}, {"stop": 3e-9})]
-    with pytest.raises(SpiceError, match=r"arc\.sp, point slew 0\.1 load 0\.002: measure delay failed"):
-        run_batch(bench, fields, points, tmp_path, kit.spinit)
-
-
-def test_session_failed_measure_names_deck_and_point(context, tmp_path):
-    print("the interactive runner on the same impossible measure")
-    bench = load_bench("arc")
-    kit = context.kit
+def impossible_arc(context):
+    """The arc bench of inv_1 asked for a rising output on a rising input, which never comes."""
     fields = {
         **context.deck_fields(),
         **context.cell_fields("sky130_fd_sc_hd__inv_1", {"A": "in", "Y": "out"}),
@@ -68,6 +50,22 @@ def test_session_failed_measure_names_deck_and_point(context, tmp_path):
         "input_level": 0.9, "input_edge": "rise", "output_level": 0.9, "output_edge": "rise",
         "slew_first": 0.36, "slew_second": 1.44,
     }
+    return load_bench("arc"), fields
+
+
+def test_failed_measure_names_deck_and_point(context, tmp_path):
+    print("inv_1 bench asking for a rising output on a rising input")
+    bench, fields = impossible_arc(context)
+    kit = context.kit
+    points = [Point("slew 0.1 load 0.002", {"ramp": 1.667e-10, "load": 2e-15}, {"stop": 3e-9})]
+    with pytest.raises(SpiceError, match=r"arc\.sp, point slew 0\.1 load 0\.002: measure delay failed"):
+        run_batch(bench, fields, points, tmp_path, kit.spinit)
+
+
+def test_session_failed_measure_names_deck_and_point(context, tmp_path):
+    print("the interactive runner on the same impossible measure")
+    bench, fields = impossible_arc(context)
+    kit = context.kit
     with Session(bench, fields, tmp_path, kit.spinit) as session:
         with pytest.raises(SpiceError, match=r"arc\.sp, point second: measure delay failed"):
             session.run(Point("second", {"ramp": 1.667e-10, "load": 2e-15}, {"stop": 3e-9}))
@@ -134,7 +132,7 @@ def test_pin_capacitance_against_ac(context, sample):
     fields = {
         **context.deck_fields(),
         "side_sources": "",
-        "instance": instance_line(kit.cell_netlist, "sky130_fd_sc_hd__inv_1", {"A": "pin", "Y": "out_Y"}),
+        **context.cell_fields("sky130_fd_sc_hd__inv_1", {"A": "pin", "Y": "out_Y"}),
         "loads": "Cload_Y out_Y 0 2e-15",
     }
     biases = np.linspace(0.0, context.corner.vdd, 37)

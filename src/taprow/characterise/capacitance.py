@@ -3,6 +3,7 @@
 from ..spice.runner import Point, SpiceError
 from .cells import CellSpec, combinational_arcs
 from .engine import Context
+from .tables import side_sources
 
 CAPACITANCE_SLEW = 0.1224745
 OUTPUT_LOAD = 0.002
@@ -23,7 +24,7 @@ def capacitance_job(context: Context, spec: CellSpec, pin: str, slew: float = CA
     side = side_levels(spec, pin)
     nodes = {pin: "pin", **{other: f"side_{other}" for other in side},
              **{output: f"out_{output}" for output in spec.outputs}}
-    sources = "\n".join(f"Vside_{other} side_{other} 0 {vdd if level else 0.0}" for other, level in sorted(side.items()))
+    sources = side_sources(side, vdd)
     loads = "\n".join(f"Cload_{output} out_{output} 0 {OUTPUT_LOAD * context.capacitance_scale!r}"
                       for output in spec.outputs)
     ramp = max(context.ramp(slew, "rise"), context.ramp(slew, "fall"))
@@ -36,8 +37,7 @@ def capacitance_job(context: Context, spec: CellSpec, pin: str, slew: float = CA
         "trise": RAMP_START,
         "tfall": fall,
     }
-    point = Point(f"{spec.name} pin {pin}", {"ramp": ramp},
-                  {"stop": stop})
+    point = Point(f"{spec.name} pin {pin}", {"ramp": ramp}, {"stop": stop})
     return context.job("capacitance", fields, [point], f"{spec.name}/capacitance_{pin}")
 
 

@@ -8,7 +8,7 @@ from ..spice.runner import Point, SpiceError
 from .bisection import bisect, max_trials
 from .cells import CellSpec
 from .engine import Context, open_session
-from .tables import DATA_EDGE, FIRST_EDGE, FIRST_FALL, SETTLE, END_MARGIN
+from .tables import DATA_EDGE, END_MARGIN, SETTLE, flop_fields
 
 CONSTRAINT_SLEWS = (0.01, 0.1224745, 1.5)
 CONSTRAINT_LOAD = 0.002
@@ -68,29 +68,13 @@ def judge(qend: float, delay, reference: float, captured: float, vdd: float) -> 
 
 def constraint_job(context: Context, spec: CellSpec, kind: Kind, output: str) -> dict:
     vdd = context.corner.vdd
-    flop = spec.flip_flop
-    nodes = {flop.clocked_on: "clk", flop.next_state: "d", output: "q"}
-    v0, v1, v2 = kind.levels(vdd)
+    levels = kind.levels(vdd)
     captured = kind.captured(vdd)
-    start_level = v0
-    output_edge = "rise" if captured > start_level else "fall"
+    start_level = levels[0]
     if captured == start_level:
         raise ConstraintError(f"{kind}: Q would not move, so CLK to Q cannot be judged")
-    fields = {
-        **context.cell_fields(spec.name, nodes),
-        "fast": context.ramp(CONSTRAINT_SLEWS[0], "rise"),
-        "tfirst": FIRST_EDGE,
-        "tfall": FIRST_FALL,
-        "tdata": DATA_EDGE,
-        "v0": v0,
-        "v1": v1,
-        "v2": v2,
-        "clock_level": context.level("input_threshold_pct_rise"),
-        "output_level": context.level(f"output_threshold_pct_{output_edge}"),
-        "output_edge": output_edge,
-        "slew_first": context.slew_levels(output_edge)[0],
-        "slew_second": context.slew_levels(output_edge)[1],
-    }
+    output_edge = "rise" if captured > start_level else "fall"
+    fields = flop_fields(context, spec, output, levels, output_edge)
     job = context.job("flop", fields, [], f"{spec.name}/{kind.timing_type}_{kind.data_edge}")
     job.update(
         kind=(kind.timing_type, kind.data_edge),

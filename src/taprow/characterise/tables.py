@@ -68,13 +68,38 @@ def stop_time(context: Context, ramp: float, load_pf: float) -> float:
     return INPUT_START + ramp + SETTLE + load_pf * context.capacitance_scale * SETTLE_OHMS
 
 
+def side_sources(side: dict, vdd: float) -> str:
+    """Voltage sources that hold the other inputs at their levels, on nodes side_PIN."""
+    return "\n".join(f"Vside_{pin} side_{pin} 0 {vdd if level else 0.0}" for pin, level in sorted(side.items()))
+
+
+def flop_fields(context: Context, spec: CellSpec, output: str, levels: tuple, output_edge: str) -> dict:
+    """Fields of the flop bench: D levels v0, v1, v2 and the measured output edge."""
+    flop = spec.flip_flop
+    nodes = {flop.clocked_on: "clk", flop.next_state: "d", output: "q"}
+    first, second = context.slew_levels(output_edge)
+    return {
+        **context.cell_fields(spec.name, nodes),
+        "fast": context.ramp(DEFAULT_SLEWS[0], "rise"),
+        "tfirst": FIRST_EDGE,
+        "tfall": FIRST_FALL,
+        "tdata": DATA_EDGE,
+        "v0": levels[0],
+        "v1": levels[1],
+        "v2": levels[2],
+        "clock_level": context.level("input_threshold_pct_rise"),
+        "output_level": context.level(f"output_threshold_pct_{output_edge}"),
+        "output_edge": output_edge,
+        "slew_first": first,
+        "slew_second": second,
+    }
+
+
 def comb_candidates(context: Context, spec: CellSpec, arc: Arc) -> list:
     vdd = context.corner.vdd
     candidates = []
     for side, sense in arc.states:
-        sources = "\n".join(
-            f"Vside_{pin} side_{pin} 0 {vdd if level else 0.0}" for pin, level in sorted(side.items())
-        )
+        sources = side_sources(side, vdd)
         nodes = {arc.pin: "in", arc.output: "out", **{pin: f"side_{pin}" for pin in side}}
         placed = context.cell_fields(spec.name, nodes)
         state = "".join(f"{pin}{int(level)}" for pin, level in sorted(side.items())) or "none"
@@ -104,33 +129,12 @@ def comb_candidates(context: Context, spec: CellSpec, arc: Arc) -> list:
 
 def flop_candidates(context: Context, spec: CellSpec, output: str) -> list:
     vdd = context.corner.vdd
-    nodes = {spec.flip_flop.clocked_on: "clk", spec.flip_flop.next_state: "d", output: "q"}
-    placed = context.cell_fields(spec.name, nodes)
-    fast = context.ramp(DEFAULT_SLEWS[0], "rise")
     candidates = []
     for output_edge, target in (("rise", vdd), ("fall", 0.0)):
-        first, second = context.slew_levels(output_edge)
-        candidates.append(Candidate(
-            f"{output}_{output_edge}",
-            output_edge,
-            "rise",
-            {
-                **placed,
-                "fast": fast,
-                "tfirst": FIRST_EDGE,
-                "tfall": FIRST_FALL,
-                "tdata": DATA_EDGE,
-                "v0": vdd - target,
-                "v1": target,
-                "v2": target,
-                "clock_level": context.level("input_threshold_pct_rise"),
-                "output_level": context.level(f"output_threshold_pct_{output_edge}"),
-                "output_edge": output_edge,
-                "slew_first": first,
-                "slew_second": second,
-            },
-            (vdd - target, target),
-        ))
+        levels = (vdd - target, target, target)
+        candidates.append(Candidate(f"{output}_{output_edge}", output_edge, "rise",
+                                    flop_fields(context, spec, output, levels, output_edge),
+                                    (vdd - target, target)))
     return candidates
 
 

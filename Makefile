@@ -4,6 +4,7 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
+CORNERS := tt ss ff
 
 .PHONY: setup models samples test signoff reference-extracted clean
 
@@ -19,23 +20,30 @@ models: $(STAMP)
 	$(BIN)/taprow kit-cells --corner tt
 
 samples: $(STAMP)
-	$(BIN)/taprow kit-cells --corner tt --out lib/kit_cells_tt.lib
+	for corner in $(CORNERS); do \
+		$(BIN)/taprow kit-cells --corner $$corner --out lib/kit_cells_$$corner.lib --check-final-grid || exit 1; \
+	done
 
 test: $(STAMP)
 	$(BIN)/python -m pytest -q -s
 
 signoff: models
 	signoff run signoff/kit_cells.toml
+	$(BIN)/taprow medians --run plain=build/signoff/kit_cells
 
-KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__dfxtp_1
+KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__nand2_1 \
+	sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlxtp_1
 
-# measure the reference median on extracted netlists too
+# measure the reference medians on extracted netlists too, after make signoff
 reference-extracted: $(STAMP)
 	signoff extract signoff/kit_cells.toml $(KIT_CELLS) --out build/signoff/extract
-	$(BIN)/taprow kit-cells --corner tt --netlists build/extracted --out build/lib/tt_extracted/kit_cells_tt.lib \
-		--report build/reports/kit_cells_tt_extracted.json --runs build/runs/kit_cells_extracted
+	for corner in $(CORNERS); do \
+		$(BIN)/taprow kit-cells --corner $$corner --netlists build/extracted \
+			--out build/lib/$${corner}_extracted/kit_cells_$$corner.lib \
+			--report build/reports/kit_cells_$${corner}_extracted.json --runs build/runs/kit_cells_extracted || exit 1; \
+	done
 	signoff run signoff/measure/kit_cells_extracted.toml --out build/signoff/kit_cells_extracted
-	$(BIN)/python scripts/reference_medians.py build/signoff/kit_cells build/signoff/kit_cells_extracted
+	$(BIN)/taprow medians --run plain=build/signoff/kit_cells --run extracted=build/signoff/kit_cells_extracted --markdown
 
 clean:
 	rm -rf build

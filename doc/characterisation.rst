@@ -2,19 +2,162 @@ Characterisation
 ================
 
 taprow characterises cells with ngspice and writes their Liberty. This release
-runs the engine on three sky130_fd_sc_hd cells at the tt corner, because the
-kit's own tables give an independent reference before the macro exists. The
-macro's blocks will be characterised by the same engine.
+runs the engine on seven sky130_fd_sc_hd cells at the tt, ss and ff corners,
+because the kit's own tables give an independent reference before the macro
+exists. The macro's blocks will be characterised by the same engine.
+
+The engine builds one circuit for each cell at each corner. A circuit is the
+cell's bench with the cell placed in it, a source on every input and a load on
+every output. It is loaded once into one ngspice process, and every table
+point, refinement round, constraint bisection and capacitance point of that
+cell runs on it. One worker characterises one cell, so a stage at one corner
+starts one ngspice process for each cell.
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Inputs
+     - Output and function
+     - Bench
+   * - sky130_fd_sc_hd__inv_1
+     - A
+     - Y = !A
+     - combinational.sp
+   * - sky130_fd_sc_hd__inv_4
+     - A
+     - Y = !A
+     - combinational.sp
+   * - sky130_fd_sc_hd__buf_2
+     - A
+     - X = A
+     - combinational.sp
+   * - sky130_fd_sc_hd__nand2_1
+     - A, B
+     - Y = !(A&B)
+     - combinational.sp
+   * - sky130_fd_sc_hd__nor2_1
+     - A, B
+     - Y = !(A|B)
+     - combinational.sp
+   * - sky130_fd_sc_hd__dfxtp_1
+     - CLK, D
+     - Q = IQ, flip-flop clocked on CLK with next_state D
+     - flop.sp
+   * - sky130_fd_sc_hd__dlxtp_1
+     - D, GATE
+     - Q = IQ, latch enabled by GATE with data_in D
+     - latch.sp
+
+The engine finds the arcs of a gate from its function. A pin has an arc to an
+output where some levels of the other inputs, its sensitizing states, make
+the output follow the pin. The arcs of the flip-flop and the latch follow
+from their kind, and their constraint tables are described under Setup and
+hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arc
+     - timing_type
+     - timing_sense
+   * - inv_1, inv_4
+     - A to Y
+     - combinational
+     - negative_unate
+   * - buf_2
+     - A to X
+     - combinational
+     - positive_unate
+   * - nand2_1, nor2_1
+     - A to Y, B to Y
+     - combinational
+     - negative_unate
+   * - dfxtp_1
+     - CLK to Q
+     - rising_edge
+     - non_unate
+   * - dlxtp_1
+     - GATE to Q
+     - rising_edge
+     - non_unate
+   * - dlxtp_1
+     - D to Q, with GATE held high
+     - combinational
+     - positive_unate
 
 Normal use
 ----------
 
-You write the kit-cell Liberty with ``make models``. The command characterises
-sky130_fd_sc_hd__inv_1, __nand2_1 and __dfxtp_1 from the kit's SPICE netlists
-with the combined models, and writes ``build/lib/tt/kit_cells_tt.lib`` and a
-refinement report, ``build/reports/kit_cells_tt.json``. ``make samples``
-renews the committed sample under ``lib/``, whose header comment names the
-command that made it.
+You write the kit-cell Liberty at tt with ``make models``. The command runs
+``taprow kit-cells --corner tt``, which characterises the seven cells from the
+kit's SPICE netlists with the combined models. It writes
+``build/lib/tt/kit_cells_tt.lib`` and the stage report
+``build/reports/kit_cells_tt.json``. Each cell runs in its own folder under
+``build/runs/kit_cells/``, such as ``build/runs/kit_cells/inv_1/``, which
+holds the deck that ngspice loaded and the log of everything it printed.
+
+``make samples`` renews the committed samples ``lib/kit_cells_tt.lib``,
+``lib/kit_cells_ss.lib`` and ``lib/kit_cells_ff.lib``, one corner after the
+other. The header comment of each sample names the command that made it.
+
+``make signoff`` rebuilds the tt models and runs ``signoff run
+signoff/kit_cells.toml``. The sign-off judges the new tt library and the
+committed ss and ff samples, which it simulates again. CI does the same, so
+the ss and ff samples are only as recent as the last ``make samples``, and
+you must renew them whenever the engine changes. The target then prints the
+reference medians.
+
+``taprow medians --run plain=build/signoff/kit_cells`` reads signoff's
+``models/reference.CORNER.csv`` of a run and prints the median error of the
+delay and slew entries against the kit's tables, over all cells and for each
+cell, at each corner. Constraints are left out. Give ``--run LABEL=FOLDER``
+once for each run, ``--corners`` to choose corners, and ``--markdown`` for a
+Markdown table. A cell that a run or corner lacks is printed as n/a. The
+command judges nothing, because signoff gates the median of each corner.
+
+``make reference-extracted`` must run after ``make signoff``. It has
+``signoff extract`` write extracted netlists of the seven cells, characterises
+them at every corner with ``--netlists build/extracted`` into
+``build/lib/CORNER_extracted/``, runs the measurement configuration
+``signoff/measure/kit_cells_extracted.toml``, and prints the medians of both
+runs as Markdown. It is for comparison only. The signed-off libraries are made
+from the kit's plain netlists at every corner, for the reasons given in
+finding K3 of the Design review of the taprow plan.
+
+``taprow kit-cells`` takes these options.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Meaning
+     - Default
+   * - ``--corner``
+     - tt, ss or ff
+     - tt
+   * - ``--cells``
+     - cells to characterise
+     - the seven cells
+   * - ``--workers``
+     - worker processes
+     - by cores and free memory
+   * - ``--out``
+     - Liberty file to write
+     - ``build/lib/CORNER/kit_cells_CORNER.lib``
+   * - ``--report``
+     - stage report to write
+     - ``build/reports/kit_cells_CORNER.json``
+   * - ``--runs``
+     - folder of the run folders
+     - ``build/runs/kit_cells``
+   * - ``--netlists``
+     - folder of ``CELL.spice`` netlists
+     - the kit's SPICE library
 
 The engine reads the units, the delay and slew thresholds and
 slew_derate_from_library from the header of the kit's Liberty of the same
@@ -48,77 +191,403 @@ Corners
      - -40 C
      - sky130_fd_sc_hd__ff_n40C_1v95
 
-Only tt is characterised in this release. The ss and ff rows stand on the
-pending list.
+All three corners are characterised in this release, with the same cells,
+benches and starting grid. Only tt is rebuilt by CI.
+
+One process a circuit
+---------------------
+
+The engine fills in the fields of a bench template once for each cell and
+corner. They give the model library and its process section, the cell's
+netlist and instance line, the temperature, VDD, the transient steps, the
+``.param`` line, the input sources and the output loads. The result is the
+circuit. A ``Session`` writes it as the deck of the cell's run folder and
+starts ngspice in pipe mode (``ngspice -p``) on it. The process stays open
+until the cell is done.
+
+Each point is sent to the open process as ``alterparam`` lines, a ``reset``,
+the point's measurement block with its fields filled in and its measures
+numbered, an ``echo`` of the results, and ``destroy all``. Every numeric
+``.param`` of the circuit is set afresh on every point. A value that a point
+leaves out goes back to the value that the circuit declares, so no point
+inherits a value from the one before it. A value that ngspice already holds
+gets no ``alterparam`` line. A ``.param`` given by an expression is derived
+by ngspice and never set. A point that names a value the circuit does not
+declare stops with an error.
+
+A second netlist is never loaded into an open process, and ``Session``
+refuses one. ngspice 45 loads each further netlist of a session slower than
+the last and keeps the earlier circuits in memory. The reasons are set out in
+the taprow architecture, section Runner, and in finding V1 of the Design
+review of the taprow plan.
+
+A measure that fails raises an error that names the deck and the point. It
+does not disturb the next point, because that point starts from a reset with
+every value set again. The kit-cell stage nevertheless stops at the first
+error of any cell and writes no Liberty, and no value is ever filled in.
+
+The stage has one transient cap, which its workers share. Each transient is
+counted against it before it runs, and the transient that would pass the cap
+stops the stage with an error.
+
+The pool starts its workers by spawn. It has as many workers as the machine
+has cores, fewer where 160 MiB a worker does not fit in free memory, and
+never more than there are cells. ``--workers`` sets the count instead, up to
+the number of cells. Each worker runs one cell at a time, and the flip-flop
+and the latch start first because they take longest. Every ngspice process
+reads the kit's spinit with one thread and a fixed random seed added.
+
+The batch runner, ``run_batch``, is still part of ``taprow.spice``. It writes
+all points of a circuit into one ``.control`` block and runs ngspice in
+batch mode. The stage does not use it. The tests and the runner benchmark
+use it to compare the session with it, and ``reports/runner_benchmark.md``
+gives the figures.
 
 Benches
 -------
 
-Each bench is a deck template under ``spice/benches/``. The runner fills in the
-template's fields, and writes one ``.control`` block in which every point is
-an ``alterparam``, ``reset``, ``tran``, ``meas`` and ``echo`` sequence. One
-ngspice process therefore runs many transients and loads the models once.
+Each bench is a deck template under ``spice/benches/``. The part before
+``.control`` is the circuit. The ``.control`` part is divided into
+measurement blocks, each starting at a line ``* block NAME`` and running to
+the next such line. Every point names the block it runs. Each block of the
+benches holds one ``tran`` and its ``meas`` lines. A block that measures
+nothing, or a name that stands twice, stops the bench from loading.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Measures
-   * - arc.sp
-     - delay and output slew of one combinational arc
+     - Cells
+     - Measurement blocks
+   * - combinational.sp
+     - inv_1, inv_4, buf_2, nand2_1, nor2_1
+     - arc, capacitance
    * - flop.sp
-     - CLK to Q delay and slew, and the outcome of one setup or hold trial
-   * - capacitance.sp
-     - the charge that a pin's source delivers over a rising and a falling ramp
+     - dfxtp_1
+     - clock_to_q, capacitance
+   * - latch.sp
+     - dlxtp_1
+     - gate_to_q, d_to_q, setup, hold, capacitance
 
-An input is a straight ramp. Its time between the slew thresholds, times
-slew_derate_from_library, is the index value, so a 20% to 80% ramp takes the
-index over 0.6 from rail to rail. Delay runs from the input threshold to the
-output threshold, and slew between the slew thresholds, all from the kit
-header. Every transient uses a 20 ps largest step with reltol 1e-5 and trtol
-1.
+.. list-table::
+   :header-rows: 1
 
-A measure that ngspice cannot complete, a run that does not converge and a
-missing result line each stop the run with an error that names the deck and
-the point. No value is ever filled in.
+   * - Block
+     - Measures
+   * - arc, d_to_q
+     - delay from the input's first threshold crossing to the output's, and
+       the slew of the output's first edge
+   * - clock_to_q, gate_to_q
+     - Q at the start of the measured clock or GATE edge and at the end, the
+       delay from that edge's threshold crossing to Q's last one, and the
+       slew of Q's last edge
+   * - setup
+     - Q at the start of the data edge and at the end, and the delay from
+       D's threshold crossing to Q's last one
+   * - hold
+     - Q at the closing GATE edge and at the end, and its largest and
+       smallest value between them
+   * - capacitance
+     - the charge through the pin's source over the rising ramp and the
+       settling after it, and over the falling ramp and the settling after it
+
+Every input P has its own piecewise-linear source ``Vin_P`` on node ``in_P``,
+with p the pin's name in lower case. It starts at level ``p_v0`` and has
+three edges. Edge n starts at ``p_tn``, ramps for ``p_rn`` and ends at level
+``p_vn``. All of these are ``.param`` values, so each point sets the wave of
+every input. An edge that a point does not use starts at 1, 2 or 3
+microseconds (edges 1, 2 and 3), far past every stop time, with a 1 ps ramp,
+and keeps the level before it. Every output O drives its own capacitor
+``Cload_O`` to ground, whose value is the ``.param`` ``load_o``, again in
+lower case. The circuit declares every input at 0 V with unused edges and
+every load at 1 fF, and a point that leaves an input or load out gets these
+values.
+
+Thresholds and ramps
+--------------------
+
+An input edge is a straight ramp. Its time between the slew thresholds is the
+index value times slew_derate_from_library, so with the kit's 20% and 80%
+thresholds and a derate of 1 the ramp takes the index over 0.6 from rail to
+rail. Delay runs from the input threshold to the output threshold, and slew
+between the slew thresholds, all from the kit header. Every transient uses a
+1 ps print step and a 20 ps largest step, with reltol 1e-5 and trtol 1.
 
 Tables
 ------
 
 Each arc starts on a grid of 5 input slews from 10 ps to 1.5 ns by 5 loads
-from 0.5 fF to 160 fF, both spaced geometrically. The engine then checks
-linear interpolation at the midpoint of every interval along each axis and at
-the centre of every cell. Where interpolation misses the direct run by more
-than 2.5% or 1 ps, whichever is larger, the midpoint joins the index. This is
-half the arc bound of 5% or 2 ps. Refinement stops after three rounds, and the
-report gives the misses that are left and the worst relative miss of each
-table.
+from 0.5 fF to 160 fF, both spaced geometrically. The four tables of an arc
+(cell_rise, rise_transition, cell_fall and fall_transition) share one index.
+The check points are the midpoint of every interval along each axis and the
+centre of every cell, and the engine runs each of them directly. Where linear
+interpolation misses the direct run by more than 2.5% or 1 ps, whichever is
+larger, the midpoint of that interval joins the index. This is half the arc
+bound of 5% or 2 ps. Refinement stops when no check point misses, or after
+three rounds, and the report gives the misses that are left and the worst
+relative miss of each table.
 
 A delay or slew entry is the largest over every way of making that output
-edge: each sensitizing state of the other inputs, and for a non-unate arc each
-input edge.
+edge, that is each sensitizing state of the other inputs with the input edge
+that makes the edge under it. The flip-flop's and the latch's arcs have one
+way for each edge of Q, so each of their entries comes from one run.
+
+Flip-flop and latch arcs
+------------------------
+
+CLK to Q of dfxtp_1 and GATE to Q of dlxtp_1 are measured on the same
+sequence. The clock or GATE makes a first pulse that loads D's first level
+into Q, D moves to its new level while the clock or GATE is low, and the
+measured rising edge then clocks the flip-flop or opens the latch. The fast
+ramp below is the rising ramp of the smallest slew index value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time
+     - CLK or GATE
+     - D
+   * - 0
+     - low
+     - the level opposite to Q's target
+   * - 0.2 ns
+     - rises on the fast ramp
+     -
+   * - 1.0 ns
+     - falls on the fast ramp
+     -
+   * - 1.2 ns
+     -
+     - moves to Q's target on the fast ramp
+   * - 3 ns plus twice 20 kohm times the load
+     - rises on the index slew, the measured edge
+     -
+
+Q must lie within 10% of the rail of its old level at the measured edge and
+of its target at the end. A point where it does not stops with an error. The
+delay runs from the clock's or GATE's input threshold on the measured edge to
+Q's last crossing of the output threshold.
+
+D to Q of the latch is measured like a gate arc, with GATE held high and D
+making one edge.
 
 Setup and hold
 --------------
 
-Setup and hold of the flip-flop's data pin are found by bisection on the time
-between the 50% points of the data and clock edges, for each pair of clock
-slew and data slew in a 3 by 3 table (10 ps, 122.5 ps and 1.5 ns). A trial
-passes when Q ends within 10% of the rail of the expected value and CLK to Q
-is no more than 10% above its value with a relaxed data edge. The bracket
-from -1 ns to 1.5 ns is checked first and moved outward by its own span at
-most three times. A bisection that still does not bracket stops with an
-error. Bisection ends when the bracket is 0.5 ps or narrower, and the passing
-end is written. All trials of one table run in one interactive ngspice
-process.
+Setup and hold of D are found by bisection for each pair of clock slew and
+data slew in a 3 by 3 table of 10 ps, 122.5 ps and 1.5 ns, with Q driving
+2 fF. The clock slew is that of CLK for the flip-flop and of GATE's closing
+edge for the latch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - timing_type
+     - Related edge
+     - Tables
+   * - dfxtp_1
+     - setup_rising, hold_rising
+     - CLK rising
+     - rise_constraint, fall_constraint
+   * - dlxtp_1
+     - setup_falling, hold_falling
+     - GATE falling
+     - rise_constraint, fall_constraint
+
+The search variable is the time between the input threshold crossings of
+the data edge and the clock edge. For setup it is the time by which the data
+edge comes before the clock edge, and for hold the time by which it comes
+after. D takes three levels in turn, v0 from the start, v1 from 1.2 ns and
+v2 after the constrained data edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - v0
+     - v1
+     - v2
+     - Q must show
+   * - setup, rise_constraint (both cells)
+     - 0
+     - 0
+     - VDD
+     - VDD
+   * - setup, fall_constraint (both cells)
+     - VDD
+     - VDD
+     - 0
+     - 0
+   * - hold_rising, rise_constraint
+     - VDD
+     - 0
+     - VDD
+     - 0
+   * - hold_rising, fall_constraint
+     - 0
+     - VDD
+     - 0
+     - VDD
+   * - hold_falling, rise_constraint
+     - 0
+     - 0
+     - VDD
+     - 0
+   * - hold_falling, fall_constraint
+     - VDD
+     - VDD
+     - 0
+     - VDD
+
+The flip-flop's trials use the sequence of its CLK to Q arc, with D at v0
+and v1 in place of the two levels there, the constrained data edge added, and
+the measured edge at the time given below. Q holds v0 before the measured
+CLK edge and must move to the level in the last column. The latch's GATE
+rises at 0.2 ns and stays high until the closing edge. The open latch passes
+v0 and v1 to Q at once, so Q already shows the old level, and the data edge
+must reach Q before GATE closes (setup) or must not reach it after (hold).
+
+A trial passes by these rules. Q's final value is read 10 ps before the stop
+time.
+
+* Setup, for the flip-flop and the latch. Q ends within 10% of the rail of
+  the new level, and the delay is no more than 10% above its value in the
+  relaxed trial. The delay is CLK to Q for the flip-flop and D to Q for the
+  latch.
+* Hold of the flip-flop. The same rule, with the held level in place of the
+  new one.
+* Hold of the latch. Q stays within 10% of the rail of the held level from
+  the closing edge to the end, so its largest and smallest value over that
+  span and its final value all lie within that band.
+
+A trial that fails to reach the level may have no delay, and that is part of
+its outcome. A trial whose Q ends at the required level but never crosses
+the output threshold stops with an error.
+
+Each point of a constraint table starts with a relaxed trial, with the data
+edge 2 ns before the clock edge for setup or 2 ns after it for hold. Q must
+start within 10% of the rail of its expected level and the relaxed trial must
+pass, or the point stops with an error. Its delay is the reference of the
+pushout rule. The bracket from -1 ns to 1.5 ns is then checked at both ends
+and moved outward by its own span at most three times. A bisection that still
+does not bracket stops with an error. Bisection ends when the bracket is
+0.5 ps or narrower, and the passing end is written.
+
+The bench's window opens two fast ramps after D's move to v1 starts, and no
+data edge may start before it. The measured clock or GATE edge of every trial
+starts at the sum of four terms.
+
+* The time at which the window opens.
+* The upper end of the setup bracket after one upward move.
+* The time from the start of the slowest data edge to its threshold
+  crossing, the larger of a rising and a falling edge at the largest slew.
+* A margin of 20 ps.
+
+The edge is therefore derived from the corner's header and not fixed. It
+keeps the data edge of every setup trial inside the window while the bracket
+has moved upward no more than once. A trial whose data edge would start
+before the window opens stops with an error that names the trial.
 
 Pin capacitance
 ---------------
 
-Each input is ramped up and down with a 122.5 ps slew while the other inputs
-hold a sensitizing state and each output drives 2 fF. The charge delivered
-over each ramp and the settling after it, divided by VDD, gives
-rise_capacitance and fall_capacitance. capacitance is their mean.
+Each input rises at 0.2 ns, settles for 2 ns, falls, and settles for 2 ns
+again, while each output drives 2 fF. Both ramps are the longer of the rise
+and fall ramps of a 122.5 ps index slew. The charge that the pin's source
+delivers over each ramp and the settling after it, divided by VDD, gives
+rise_capacitance and fall_capacitance. A charge of the wrong sign stops the
+run. capacitance is the mean of the two. The points run on the cell's own
+circuit, in its capacitance block.
+
+The other inputs hold the first sensitizing state of the pin's arc, counted
+from all other inputs low. A pin with no such arc has every other input low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - Other inputs
+   * - inv_1, inv_4, buf_2
+     - A
+     - none
+   * - nand2_1
+     - A, B
+     - the other input high
+   * - nor2_1
+     - A, B
+     - the other input low
+   * - dfxtp_1
+     - CLK, D
+     - the other input low
+   * - dlxtp_1
+     - D
+     - GATE high
+   * - dlxtp_1
+     - GATE
+     - D low
+
+Settling windows
+----------------
+
+A table point runs on for at least 2 ns plus 20 kohm times the load after its
+measured edge ends. The measured edge of a flip-flop or latch point starts at
+3 ns plus twice 20 kohm times the load, so that Q settles from the first
+pulse for longer at a larger load. The 20 kohm is sized by nor2_1, the
+weakest output that taprow characterises, which drives about 12.5 kohm. That
+value comes from the kit's largest rise transition of nor2_1, taken as ln 4
+time constants, over the load at which it is given. A window that is too
+short fails its measure or its level check, so it stops the run rather than
+giving a figure.
+
+Constraint trials, with their 2 fF load, run on for 2 ns after the clock
+edge ends. A hold trial whose data edge comes after the clock edge runs on
+for its skew more. Capacitance points settle for 2 ns after each ramp.
+
+Progress and report
+-------------------
+
+The stage prints a line when it starts, with its cells, workers and cap. Each
+cell then prints lines that begin with its short name, such as ``inv_1:``.
+They give the points of each arc, each refinement round with its misses and
+grid, each constraint table when it is bisected, and a last line with the
+cell's transients, ngspice processes and seconds. The stage ends with a line
+that gives the Liberty written, the transients, the ngspice processes, the
+wall time and the CPU time.
+
+``build/reports/kit_cells_CORNER.json`` holds these entries.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Content
+   * - corner
+     - the corner
+   * - cells
+     - for each cell and arc, the index sizes, the refinement rounds, the
+       misses left and the worst relative miss of each table, and the
+       values of each constraint table in library units
+   * - transients, cap
+     - the transients of the stage and its cap
+   * - workers
+     - the worker count
+   * - processes
+     - the ngspice processes started, over all cells
+   * - cell_transients, cell_seconds
+     - the transients and wall seconds of each cell
+   * - seconds
+     - the wall seconds of the stage
+   * - cpu_seconds
+     - the user and system seconds of the stage, its workers and their
+       ngspice processes
+   * - liberty
+     - the Liberty file written
+
+The stage's measured times are given in ``reports/runner_benchmark.md``, and
+the median error of each cell against the kit's tables in
+``reports/kit_cells_reference.md``.
 
 Limits
 ------
@@ -128,18 +597,17 @@ Limits
 
    * - Limit
      - Value
-   * - transients of the kit-cell stage at one corner
+   * - transients of the kit-cell stage at one corner, over all workers
      - 20,000
-   * - points of one ngspice process
-     - 400
+   * - ngspice processes a cell
+     - 1
+   * - ngspice threads a process
+     - 1
+   * - memory set aside for each worker
+     - 160 MiB
    * - refinement rounds
      - 3
    * - bracket moves of one bisection
      - 3
    * - bisection resolution
      - 0.5 ps
-
-Each worker runs one ngspice process with one thread in its own run folder
-under ``build/runs/``. The pool has as many workers as the machine has cores,
-and fewer where 160 MiB a run does not fit in free memory. A batch deck of
-dfxtp_1 peaked at 81 MiB resident when measured with ``/usr/bin/time -v``.

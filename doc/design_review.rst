@@ -6,18 +6,24 @@ each finding against the taprow architecture, the fix that the plan now
 carries, and the test or run that covers it. The first table holds findings
 R1 to R12 of the Design review of the taprow plan. The second holds cases S1
 to S5 from a second reading of the plan, with the short checks that were run
-for them.
+for them. The third holds findings K1 to K3, which the first landing and the
+runs after it measured. The fourth holds findings V1 to V5 from a review of
+the plan as it was changed for the earlier findings.
 
-Only the characterisation engine is being built now, on three kit cells
-(sky130_fd_sc_hd inv_1, nand2_1 and dfxtp_1 at tt). The macro, the bitcell
-tile, the wire model and the scale operation are not built yet. A covering
-test or run that does not exist yet is marked "not built yet" in the Status
-column, and no figure on this page comes from one.
+The work now in progress characterises seven kit cells (sky130_fd_sc_hd
+inv_1, inv_4, buf_2, nand2_1, nor2_1, dfxtp_1 and dlxtp_1) at tt, ss and ff,
+with one ngspice process a circuit. The macro, the bitcell tile, the wire
+model and the scale operation are not built yet. A covering test or run that
+does not exist yet is marked "not built yet" in the Status column, and no
+figure on this page comes from one. A covering test or run that the change
+now being made adds is marked "built in this change". Each finding whose
+test or run is not built in full stands on the pending list, signoff/pending,
+under the key taprow:review: followed by its ID.
 
 Reading the tables
 ------------------
 
-Each row of the first table has these columns.
+Each row of the first, third and fourth tables has these columns.
 
 .. list-table::
    :header-rows: 1
@@ -109,7 +115,8 @@ First review
        its count of transients, and the budget is written for 2 cores.
      - The stage times that .ci/run prints, and the count cap of each stage
        with a test just past the cap.
-     - Built with the kit-cell stage; macro stages not built yet.
+     - Built with the kit-cell stage, which keeps its count cap. The macro
+       stages are not built yet.
    * - R6
      - Serious
      - The two wire-model faults (Sakurai coefficients exchanged, bitline
@@ -288,6 +295,162 @@ Every part that a rule binds is not built yet, so every case has the status
      - The wire terms of each entry kind must follow its path. Q transition
        and the setup and hold of D carry no wire term. The CI unseen check
        must include a point at W 12.
+     - Not built yet.
+
+First landing
+-------------
+
+Findings K1 to K3 come from the section "Second review, and the first
+landing" of the Design review of the taprow plan. The first landing
+characterised three kit cells at tt. That landing and the runs after it
+measured what the plan had only estimated. Read the failing case of each row
+against the plan as it stood before the finding. Every fix in this table is
+built in the change now being made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 27 21 12
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+     - Status
+   * - K1
+     - Serious
+     - On the kit's plain netlists at tt, the median of the reference
+       comparison over the whole corner was 8.4% against its 25% limit,
+       while dfxtp_1 on its own was 26.8%. The median is taken over every
+       table entry, and the 224 entries of dfxtp_1 are outnumbered by the
+       3,036 entries of the refined gate tables. One cell above the limit
+       therefore did not show in the corner's figure.
+     - The corner median remains the gate, as the plan specifies. The median
+       of each cell, on the plain and the extracted netlists at every
+       corner, is reported beside it from signoff's reference CSV. Moving
+       the kit cells to the extracted netlists was measured first and
+       rejected, because ss and ff then miss their 10% limit (K3).
+     - The ``taprow medians`` command, which prints each cell's median
+       beside the corner's from the reference CSV of a run, with its own
+       tests. The reference check of signoff at each corner.
+     - Built in this change; the report's figures are in
+       reports/kit_cells_reference.md.
+   * - K2
+     - Minor
+     - Three kit cells at tt took 450 s on 2 cores, and about half of that
+       time went on 47 loads of the models. At that rate the plan's seven
+       cells at three corners would take about 50 minutes of CI on 2 cores
+       before any macro stage is added.
+     - CI characterises tt afresh, and signoff simulates the committed ss
+       and ff samples again. The models are loaded once for each circuit
+       rather than once for each job, as V1 sets out.
+     - The stage times that .ci/run prints on 2 cores.
+     - Built in this change; stage times in reports/runner_benchmark.md.
+   * - K3
+     - Serious
+     - At ss and ff the kit's tables and ngspice on the combined models
+       differ by 10% to 39% for each cell, on the plain and the extracted
+       netlists alike. On the extracted netlists the ss and ff medians miss
+       their 10% limit. On the plain netlists every corner median is within
+       25%, but dfxtp_1 is not.
+     - The kit cells stay on the plain netlists at tt, ss and ff. The
+       per-cell figures on both netlists at every corner are published in
+       reports/kit_cells_reference.md. No limit is changed.
+     - The reference check of signoff at ss and ff in CI, run on the
+       committed samples.
+     - Built in this change.
+
+Review of the changed plan
+--------------------------
+
+Findings V1 to V5 come from the section "Review of the changed plan" of the
+Design review of the taprow plan. They were found in the plan as it was
+changed for S1 to S5 and K1 to K3, partly with short ngspice runs on this
+machine. Read the failing case of each row against the plan as it stood
+before the finding. Only V1 is built in the change now being made. V2 to V5
+bind parts that are not built yet, so no test or run covers them, and each
+stands on the pending list under taprow:review:V2 to taprow:review:V5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 27 21 12
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+     - Status
+   * - V1
+     - Serious
+     - With one ngspice session a worker and corner, each job brings a new
+       netlist into the session. In ngspice 45 every further netlist in a
+       session loads slower than the one before (6.8 s, 21.7 s and 44.3 s in
+       pipe mode), and the earlier circuits stay in memory. The 55 or so
+       loads of one worker would therefore take hours.
+     - Each circuit, that is one netlist and bench at one corner, has its
+       own ngspice process. The process stays open across every job and
+       refinement round of that circuit and takes each new point by
+       alterparam and reset. A second netlist is never loaded into an open
+       process, so slews, loads, edges and sizes are .param values of the
+       bench.
+     - Runner tests that a session gives the same figures as the batch
+       runner to the last digit on one table, that a second point on an
+       open circuit costs under 1 s, that a second netlist is refused, and
+       that a failed measure does not spoil the next point. The kit-cell
+       stage time on 2 cores.
+     - Built in this change.
+   * - V2
+     - Serious
+     - Each sky130 device instance is a subcircuit that carries its own 48
+       model bins. With the kit's spinit an inverter chain peaked at 431 MB
+       with 500 transistors and at 1.64 GB with 2,000, so R 256, W 16 would
+       need about 20 GB in one process. The sweep could not run its large
+       sizes.
+     - The macro renderer writes each transistor as an M element, with one
+       model card for each distinct size at a corner, taken from the kit's
+       matching bin with mismatch switched off. The netlist is written once
+       for each corner, and signoff includes that very file. The pool limits
+       its workers by the measured peak of each circuit.
+     - A CI test that the M-element netlist agrees with the subcircuit form
+       at R 16, W 4 to 0.1%. The sweep log of peak memory of each worker at
+       R 128 and R 256, W 16.
+     - Not built yet.
+   * - V3
+     - Serious
+     - After the fix of S1 the setup of A depends on the enable line and its
+       return, and min_period on the predecode lines, but the scale entries
+       left those lines out. A missing fixed l^2 term is absorbed at the
+       fitted sizes with a residual of 0.22 ps and then misses by 9.7 ps at
+       R 256. The return line was in neither the extracted strip nor the
+       template.
+     - Each entry kind carries every line on its path. The constraints of A
+       carry the predecode, enable and return lines. min_period and the
+       pulse widths carry those and the wordline and bitline as well. The
+       return line is drawn and extracted with the other lines.
+     - A scale unit test with a synthetic missing l^2 term, which must fail
+       at R 256. The sweep comparison at R 256.
+     - Not built yet.
+   * - V4
+     - Minor
+     - The 2 ms stopped-clock bench of S2 at a largest step of 10 ps needs
+       2e8 time points at R 200, and it would not finish.
+     - The bench sets its own largest step, about 1 us once the read is
+       over. Every transient has a cap on its time points and fails when it
+       reaches the cap.
+     - A unit test of a transient that is stopped by its point cap. The
+       bench's point count in the sweep log.
+     - Not built yet.
+   * - V5
+     - Minor
+     - The CI budget did not count the pulse-width bisections, the row
+       read-back or the unseen size at W 12. With them it would have come
+       to about 57 of the 60 minutes on 2 cores.
+     - The stage rows count every bisection, read-back and size. A trial
+       reads back only the rows it touched. Before a stage is added that
+       would take the total past 50 minutes on 2 cores, the budget is worked
+       out again.
+     - The stage times that .ci/run prints on 2 cores.
      - Not built yet.
 
 Running the second-review checks

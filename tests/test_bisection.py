@@ -2,7 +2,7 @@
 
 import pytest
 
-from taprow.characterise.bisection import RESOLUTION, WIDENINGS, BisectionError, bisect, max_trials
+from taprow.characterise.bisection import RESOLUTION, WIDENINGS, BisectionError, bisect
 
 
 class Step:
@@ -30,8 +30,8 @@ def test_finds_edge_in_bracket():
     step = Step(0.3137e-9)
     found = bisect(step, -1.0e-9, 1.5e-9)
     check_found(found, step, RESOLUTION)
-    assert found.trials <= max_trials(-1.0e-9, 1.5e-9)
-    assert found.trials == max_trials(-1.0e-9, 1.5e-9) - WIDENINGS
+    # two ends, then 13 halvings of 2.5 ns down to 0.5 ps
+    assert found.trials == 2 + 13
 
 
 def test_returns_passing_side():
@@ -48,7 +48,6 @@ def test_moves_within_limit(edge, moves):
     found = bisect(step, 0.0, 1.0, resolution=1e-3)
     check_found(found, step, 1e-3)
     assert found.trials == 2 + moves + 10
-    assert found.trials <= max_trials(0.0, 1.0, resolution=1e-3)
 
 
 @pytest.mark.parametrize("edge, side", [(4.5, "upper end fails"), (-3.5, "lower end passes")])
@@ -58,13 +57,6 @@ def test_fourth_move_fails(edge, side):
     with pytest.raises(BisectionError, match=side):
         bisect(step, 0.0, 1.0, resolution=1e-3)
     assert step.calls == 2 + WIDENINGS
-
-
-def test_max_trials():
-    print("max_trials: two ends, three moves and the halvings")
-    assert WIDENINGS == 3
-    assert max_trials(0.0, 1.0, resolution=1e-3) == 2 + 3 + 10
-    assert max_trials(-1.0e-9, 1.5e-9) == 2 + 3 + 13
 
 
 @pytest.mark.parametrize("low, high", [(1.0, 1.0), (1.0, 0.0)])

@@ -141,32 +141,57 @@ class Bench:
 NAMES = ["cell_rise", "rise_transition"]
 
 
-def test_refine_converges_in_three_rounds():
-    print("refine: a kink that needs three rounds converges in three")
-    bench = Bench(48.0)
+def check_again(bench, result):
+    """The misses of the final grid, from a direct measurement of its check points."""
+    values = {**result.values, **{point: bench.value(*point) for point in check_points(result.slews, result.loads)}}
+    misses, _ = find_misses(result.slews, result.loads, values, NAMES, NS)
+    return misses
+
+
+def test_refine_converges_in_two_rounds():
+    print("refine: a kink that needs two rounds converges in two, and its final grid is checked")
+    bench = Bench(24.0)
     result = refine(bench, [0.0, 1.0], [0.0, 1.0], NAMES, NS, progress=print)
-    assert result.rounds == 3
-    assert result.misses == []
-    assert result.slews == [0.0, 0.25, 0.375, 0.5, 1.0]
-    assert len(result.loads) > 2
+    assert result.rounds == 2
+    assert result.checked and result.misses == []
+    assert result.slews == [0.0, 0.25, 0.5, 1.0]
     # Expect one call a round, because every split grid point was already a check point.
-    assert bench.calls == 2 + 3
+    assert bench.calls == 2 + 2
 
 
 def test_refine_stops_after_three_rounds():
-    print("refine: a kink that needs four rounds stops at three with misses left")
-    bench = Bench(96.0)
+    print("refine: a kink that needs three rounds stops after the third split, with its final grid unchecked")
+    bench = Bench(48.0)
     result = refine(bench, [0.0, 1.0], [0.0, 1.0], NAMES, NS, progress=print)
     assert REFINE_ROUNDS == 3
     assert result.rounds == 3
-    assert result.misses
+    assert not result.checked
+    assert result.slews == [0.0, 0.25, 0.375, 0.5, 1.0]
+    assert bench.calls == 2 + 2
+    assert all((s, l) in result.values for s in result.slews for l in result.loads)
+    assert check_again(bench, result) == []
+
+    print("refine: the same kink with the final check converges, at one more call")
+    checked_bench = Bench(48.0)
+    checked = refine(checked_bench, [0.0, 1.0], [0.0, 1.0], NAMES, NS, final_check=True)
+    assert checked.rounds == 3 and checked.checked and checked.misses == []
+    assert (checked.slews, checked.loads) == (result.slews, result.loads)
+    assert checked_bench.calls == bench.calls + 1
+
+
+def test_refine_leaves_misses_after_three_rounds():
+    print("refine: a kink that needs four rounds stops at three, and the final check reports the misses left")
+    bench = Bench(96.0)
+    result = refine(bench, [0.0, 1.0], [0.0, 1.0], NAMES, NS, final_check=True)
+    assert result.rounds == 3 and result.checked
     assert {miss.table for miss in result.misses} == {"cell_rise"}
     assert result.slews == [0.0, 0.25, 0.375, 0.5, 1.0]
     assert {miss.slew for miss in result.misses} == {0.3125}
     assert all(abs(miss.interpolated - miss.direct) == pytest.approx(2.0) for miss in result.misses)
+    assert check_again(Bench(96.0), refine(Bench(96.0), [0.0, 1.0], [0.0, 1.0], NAMES, NS))
 
     print("refine: the same kink with a fourth round allowed converges")
-    more = refine(Bench(96.0), [0.0, 1.0], [0.0, 1.0], NAMES, NS, rounds=4)
+    more = refine(Bench(96.0), [0.0, 1.0], [0.0, 1.0], NAMES, NS, rounds=4, final_check=True)
     assert more.rounds == 4 and more.misses == []
 
 
@@ -176,7 +201,7 @@ def test_refine_bilinear_needs_no_round():
     slews, loads = geometric(0.01, 1.5, 5), geometric(0.0005, 0.16, 5)
     result = refine(bench, slews, loads, NAMES, NS)
     assert result.rounds == 0
-    assert result.misses == []
+    assert result.checked and result.misses == []
     assert (result.slews, result.loads) == (slews, loads)
     assert bench.calls == 2
     assert len(result.values) == 25 + len(check_points(slews, loads))

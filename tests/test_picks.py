@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from taprow.characterise.capacitance import charges_to_capacitance
-from taprow.characterise.constraints import KINDS, ConstraintError, Kind, judge
+from taprow.characterise.constraints import FLOP_KINDS, LATCH_KINDS, ConstraintError, Kind, judge, judge_hold
 from taprow.characterise.tables import TableError, worst
 from taprow.spice.runner import SpiceError
 
@@ -93,26 +93,50 @@ def test_charges_of_wrong_sign_fail(charge_rise, charge_fall):
         charges_to_capacitance(charge_rise, charge_fall, VDD, "inv pin A")
 
 
-# (timing_type, data edge): D before the first edge, D at the measured edge, D after the data edge, Q captured
+# (timing_type, data edge): D before the first edge, D at the clock edge, D after the data edge, Q kept
 LEVELS = {
     ("setup_rising", "rise"): (0.0, 0.0, VDD, VDD),
     ("setup_rising", "fall"): (VDD, VDD, 0.0, 0.0),
     ("hold_rising", "rise"): (VDD, 0.0, VDD, 0.0),
     ("hold_rising", "fall"): (0.0, VDD, 0.0, VDD),
+    ("setup_falling", "rise"): (0.0, 0.0, VDD, VDD),
+    ("setup_falling", "fall"): (VDD, VDD, 0.0, 0.0),
+    ("hold_falling", "rise"): (0.0, 0.0, VDD, 0.0),
+    ("hold_falling", "fall"): (VDD, VDD, 0.0, VDD),
 }
 
 
 @pytest.mark.parametrize("key", list(LEVELS))
 def test_kind_levels(key):
-    print(f"Kind {key[0]} {key[1]}: D levels and captured Q")
+    print(f"Kind {key[0]} {key[1]}: D levels and the Q level that must result")
     kind = Kind(*key)
     v0, v1, v2, captured = LEVELS[key]
     assert kind.levels(VDD) == (v0, v1, v2)
     assert kind.captured(VDD) == captured
-    assert kind.captured(VDD) != v0
+    assert kind.captured(VDD) != v2 or kind.setup
     assert kind.table == f"{key[1]}_constraint"
+    assert kind.latch == key[0].endswith("falling")
 
 
-def test_four_kinds():
-    print("KINDS: setup and hold for each data edge")
-    assert {(kind.timing_type, kind.data_edge) for kind in KINDS} == set(LEVELS)
+def test_four_kinds_each():
+    print("FLOP_KINDS and LATCH_KINDS: setup and hold for each data edge, against the rising or falling edge")
+    assert {(kind.timing_type, kind.data_edge) for kind in FLOP_KINDS} == {k for k in LEVELS if k[0].endswith("rising")}
+    assert {(kind.timing_type, kind.data_edge) for kind in LATCH_KINDS} == {k for k in LEVELS
+                                                                          if k[0].endswith("falling")}
+
+
+@pytest.mark.parametrize("held", [0.0, VDD])
+@pytest.mark.parametrize("stray, passes", [(0.17, True), (0.19, False)])
+def test_judge_hold_band(held, stray, passes):
+    print(f"judge_hold: Q held at {held} V strays {stray} V toward the other rail, the band is 0.18 V")
+    toward = stray if held == 0.0 else -stray
+    result = {"qend": held, "qmax": max(held, held + toward), "qmin": min(held, held + toward)}
+    assert judge_hold(result, held, VDD) is passes
+
+
+@pytest.mark.parametrize("name", ["qmax", "qmin", "qend"])
+def test_judge_hold_each_measure(name):
+    print(f"judge_hold: a stray seen only in {name} fails the hold")
+    result = {"qend": 0.0, "qmax": 0.0, "qmin": 0.0}
+    result[name] = 0.3 if name != "qmin" else -0.3
+    assert not judge_hold(result, 0.0, VDD)

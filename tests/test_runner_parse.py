@@ -2,7 +2,10 @@
 
 import pytest
 
-from taprow.spice.runner import DONE_TAG, RESULT_TAG, Point, SpiceError, parse_bench, parse_results, render_batch, spice_number
+from taprow.spice.runner import (
+    DONE_TAG, RESULT_TAG, Circuit, Point, SpiceError, parse_bench, parse_results, render_batch, render_point,
+    spice_number,
+)
 
 TEMPLATE = """\
 * runner test bench
@@ -33,13 +36,15 @@ def points() -> list:
 def test_parse_bench():
     print("parse_bench: circuit, block and measures of a template")
     bench = parse_bench("arc", TEMPLATE)
-    assert bench.measures == ["delay", "slew"]
+    assert bench.measures() == ["delay", "slew"]
     assert bench.circuit.startswith("* runner test bench")
     assert ".control" not in bench.circuit
     assert "Cload out 0 'load'" in bench.circuit
-    assert "* measures of one point" not in bench.block
-    assert ".endc" not in bench.block and ".end" not in bench.block
-    assert bench.block.splitlines()[0] == "tran ${step} ${stop}"
+    block = bench.block(None)
+    assert list(bench.blocks) == ["main"]
+    assert "* measures of one point" not in block
+    assert ".endc" not in block and ".end" not in block
+    assert block.splitlines()[0] == "tran ${step} ${stop}"
 
 
 def test_parse_bench_without_control_fails():
@@ -61,7 +66,7 @@ def test_parse_bench_without_measures_fails():
 def test_render_batch():
     print("render_batch: alterparam lines and measures suffixed with the point index")
     bench = parse_bench("arc", TEMPLATE)
-    lines = render_batch(bench, FIELDS, points()).splitlines()
+    lines = render_batch(Circuit(bench, FIELDS), points()).splitlines()
     assert "Vin in 0 pwl(0 0 1e-10 0 '1e-10+ramp' 1.8)" in lines
     start = lines.index(".control")
     assert lines[start + 1] == "set noaskquit"
@@ -93,7 +98,77 @@ def test_render_batch_missing_field_fails():
     print("render_batch: a template field with no value fails")
     bench = parse_bench("arc", TEMPLATE)
     with pytest.raises(SpiceError, match="vdd"):
-        render_batch(bench, {"tstart": 1e-10, "step": 1e-12}, points())
+        render_batch(Circuit(bench, {"tstart": 1e-10, "step": 1e-12}), points())
+
+
+BLOCKS = """\
+* two-block bench
+.param level=0 ramp=1e-10 half='level/2'
+Vin in 0 pwl(0 0 1e-10 'level')
+
+.control
+* block first
+tran 1e-12 ${stop}
+meas tran top find v(in) at=${stop}
+* block second
+tran 1e-12 ${stop}
+meas tran low min v(in)
+meas tran high max v(in)
+.endc
+.end
+"""
+
+
+def test_blocks_and_their_measures():
+    print("parse_bench: '* block' lines divide the control lines, each block with its own measures")
+    bench = parse_bench("two", BLOCKS)
+    assert list(bench.blocks) == ["first", "second"]
+    assert bench.measures("first") == ["top"]
+    assert bench.measures("second") == ["low", "high"]
+    with pytest.raises(SpiceError, match="must name one of the blocks"):
+        bench.measures()
+    with pytest.raises(SpiceError, match="no block 'third'"):
+        bench.measures("third")
+
+
+def test_block_twice_and_empty_block_fail():
+    print("parse_bench: a block named twice, or a block that measures nothing, fails")
+    with pytest.raises(SpiceError, match="stands twice"):
+        parse_bench("two", BLOCKS.replace("* block second", "* block first"))
+    with pytest.raises(SpiceError, match="block 'second' measures nothing"):
+        parse_bench("two", BLOCKS.replace("meas tran low min v(in)\nmeas tran high max v(in)\n", ""))
+
+
+def test_numeric_parameters_only():
+    print("Circuit: numeric .param values are the point parameters; an expression is derived and left out")
+    circuit = Circuit(parse_bench("two", BLOCKS), {})
+    assert circuit.parameters == {"level": 0.0, "ramp": 1e-10}
+
+
+def test_left_out_parameter_goes_back():
+    print("render_point: a parameter a point leaves out is set back to its declared value")
+    circuit = Circuit(parse_bench("two", BLOCKS), {})
+    lines = render_point(circuit, 3, Point("only ramp", {"ramp": 2e-10}, {"stop": 1e-9}, "first")).splitlines()
+    assert lines[:3] == ["alterparam level=0.0", "alterparam ramp=2e-10", "reset"]
+    assert "meas tran top_3 find v(in) at=1e-09" in lines
+
+
+def test_held_values_need_no_line():
+    print("render_point: values that ngspice holds already get no alterparam line, the others do")
+    circuit = Circuit(parse_bench("two", BLOCKS), {})
+    point = Point("level up", {"level": 1.8, "ramp": 1e-10}, {"stop": 1e-9}, "second")
+    lines = render_point(circuit, 0, point, held={"level": 0.0, "ramp": 1e-10}).splitlines()
+    assert lines[:2] == ["alterparam level=1.8", "reset"]
+    held_all = render_point(circuit, 1, point, held={"level": 1.8, "ramp": 1e-10}).splitlines()
+    assert held_all[0] == "reset"
+
+
+@pytest.mark.parametrize("name", ["half", "nosuch"])
+def test_unknown_or_derived_parameter_fails(name):
+    print(f"render_point: setting '{name}', which is not a numeric .param, fails")
+    circuit = Circuit(parse_bench("two", BLOCKS), {})
+    with pytest.raises(SpiceError, match=name):
+        render_point(circuit, 0, Point("bad", {name: 1.0}, {"stop": 1e-9}, "first"))
 
 
 def test_spice_number():
@@ -103,7 +178,7 @@ def test_spice_number():
     with pytest.raises(SpiceError):
         spice_number(float("nan"))
     with pytest.raises(SpiceError):
-        render_batch(parse_bench("arc", TEMPLATE), FIELDS, [Point("bad", {"ramp": float("inf")}, {"stop": 1e-9})])
+        render_batch(Circuit(parse_bench("arc", TEMPLATE), FIELDS), [Point("bad", {"ramp": float("inf")}, {"stop": 1e-9})])
 
 
 def log(*results: str) -> str:

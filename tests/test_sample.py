@@ -1,44 +1,61 @@
-"""Committed kit-cell sample."""
+"""Committed kit-cell samples."""
 
 from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
-SAMPLE = Path(__file__).resolve().parents[1] / "lib" / "kit_cells_tt.lib"
+LIB = Path(__file__).resolve().parents[1] / "lib"
+CORNERS = ("tt", "ss", "ff")
+CELLS = ("inv_1", "inv_4", "buf_2", "nand2_1", "nor2_1", "dfxtp_1", "dlxtp_1")
 
 
-@pytest.fixture(scope="module")
-def library():
-    return parse_liberty(SAMPLE.read_text())
+def sample(corner: str) -> Path:
+    return LIB / f"kit_cells_{corner}.lib"
 
 
-def test_sample_names_its_command():
-    print("the sample's first line names the command that made it")
-    first = SAMPLE.read_text().splitlines()[0]
-    assert "taprow kit-cells --corner tt --out lib/kit_cells_tt.lib" in first
+@pytest.fixture(scope="module", params=CORNERS)
+def library(request):
+    return request.param, parse_liberty(sample(request.param).read_text())
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sample_names_its_command(corner):
+    print(f"the {corner} sample's first line names the command that made it")
+    first = sample(corner).read_text().splitlines()[0]
+    assert f"taprow kit-cells --corner {corner} --out lib/kit_cells_{corner}.lib" in first
+
+
+def test_sample_holds_seven_cells(library):
+    corner, lib = library
+    names = [str(cell.args[0]).strip('"') for cell in lib.get_groups("cell")]
+    print(f"{corner}: {len(names)} cells")
+    assert names == [f"sky130_fd_sc_hd__{name}" for name in CELLS]
 
 
 def test_max_capacitance_is_largest_load(library):
     """max_capacitance of each output is the largest load of its delay tables, by hand from the indices."""
+    corner, lib = library
     outputs = 0
-    for cell in library.get_groups("cell"):
+    for cell in lib.get_groups("cell"):
         for pin in cell.get_groups("pin"):
             if pin["direction"] != "output":
                 continue
             outputs += 1
             loads = [max(float(x) for x in table.get_array("index_2")[0])
                      for timing in pin.get_groups("timing") for table in timing.get_groups("cell_rise")]
-            print(f"{cell.args[0]} {pin.args[0]}: max_capacitance {pin['max_capacitance']}, largest load {max(loads)}")
+            print(f"{corner} {cell.args[0]} {pin.args[0]}: max_capacitance {pin['max_capacitance']}, "
+                  f"largest load {max(loads)}")
             assert float(pin["max_capacitance"]) == pytest.approx(max(loads), rel=1e-9)
-    assert outputs == 3
+    assert outputs == 7
 
 
 def test_tables_match_their_templates(library):
-    print("every table carries the index of the template it names")
-    templates = {group.args[0]: group for group in library.get_groups("lu_table_template")}
+    corner, lib = library
+    print(f"{corner}: every table carries the index of the template it names")
+    templates = {group.args[0]: group for group in lib.get_groups("lu_table_template")}
     count = 0
-    for cell in library.get_groups("cell"):
+    for cell in lib.get_groups("cell"):
         for pin in cell.get_groups("pin"):
             for timing in pin.get_groups("timing"):
                 for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
@@ -48,4 +65,5 @@ def test_tables_match_their_templates(library):
                         for axis in ("index_1", "index_2"):
                             assert list(table.get_array(axis)[0]) == list(template.get_array(axis)[0])
                         count += 1
-    assert count == 4 * 4 + 2 * 2
+    # ten delay arcs of four tables, and four constraint timings of two tables
+    assert count == 10 * 4 + 4 * 2

@@ -15,7 +15,16 @@ def _characterise(args) -> int:
     command = "taprow " + " ".join(shlex.quote(word) for word in sys.argv[1:])
     netlists = Path(args.netlists) if args.netlists else None
     build_kit_cells(args.corner, out, Path(args.runs), report, cells=cells, workers=args.workers,
-                    command=command, netlist_folder=netlists)
+                    command=command, netlist_folder=netlists, final_check=args.check_final_grid)
+    return 0
+
+
+def _medians(args) -> int:
+    from .reference import format_markdown, format_text, parse_run, read_runs
+
+    runs = [parse_run(text) for text in args.run]
+    rows = read_runs(runs, args.corners)
+    print(format_markdown(rows) if args.markdown else format_text(rows))
     return 0
 
 
@@ -29,10 +38,26 @@ def main(argv=None) -> int:
     kit.add_argument("--report", help="refinement report to write (default build/reports/kit_cells_CORNER.json)")
     kit.add_argument("--runs", default="build/runs/kit_cells", help="folder of the run folders")
     kit.add_argument("--workers", type=int, help="ngspice workers (default: by cores and memory)")
-    kit.add_argument("--cells", nargs="+", help="cells to characterise (default: the three kit cells)")
+    kit.add_argument("--cells", nargs="+", help="cells to characterise (default: the seven kit cells)")
     kit.add_argument("--netlists", help="folder of CELL.spice netlists, such as signoff extract writes "
                                         "(default: the kit's SPICE library)")
+    kit.add_argument("--check-final-grid", action="store_true",
+                     help="check interpolation once more on the grid that the last refinement round makes, "
+                          "for the report only (the tables do not change)")
     kit.set_defaults(handler=_characterise)
+
+    medians = commands.add_parser(
+        "medians", help="print each cell's median error against the kit's tables, from signoff's reference CSVs",
+        description="Reads OUT/models/reference.CORNER.csv of each signoff run and prints, for each run and corner, "
+                    "the median error of the delay and slew entries over all cells and for each cell. Constraints "
+                    "are left out. The columns are the cells of every run and corner, and a cell that one of them "
+                    "lacks is printed as n/a, because a corner's library may leave a cell out. Nothing is judged.")
+    medians.add_argument("--run", action="append", required=True, metavar="LABEL=FOLDER",
+                         help="a signoff out folder and its label, such as plain=build/signoff/kit_cells (repeatable)")
+    medians.add_argument("--corners", nargs="+", metavar="CORNER",
+                         help="corners to read (default: every reference CSV of each run, tt, ss and ff first)")
+    medians.add_argument("--markdown", action="store_true", help="print a Markdown table")
+    medians.set_defaults(handler=_medians)
 
     args = parser.parse_args(argv)
     try:

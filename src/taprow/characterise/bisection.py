@@ -57,8 +57,3 @@ def bisect(passes, low: float, high: float, resolution: float = RESOLUTION, wide
         else:
             low = middle
     return Bisection(high, low, high, trials)
-
-
-def max_trials(low: float, high: float, resolution: float = RESOLUTION, widenings: int = WIDENINGS) -> int:
-    """Most trials that one bisection can take, for the stage budget."""
-    return 2 + widenings + max(0, math.ceil(math.log2((high - low) / resolution)))

@@ -1,14 +1,13 @@
 """Input pin capacitance as charge over swing."""
 
-from ..spice.runner import Point, SpiceError
+from ..spice.runner import Point, Session, SpiceError
 from .cells import CellSpec, combinational_arcs
-from .engine import Context
-from .tables import side_sources
+from .engine import Setup, Wave, wave_params
+from .tables import SETTLE, side_waves
 
 CAPACITANCE_SLEW = 0.1224745
 OUTPUT_LOAD = 0.002
 RAMP_START = 0.2e-9
-SETTLE = 2e-9
 
 
 def side_levels(spec: CellSpec, pin: str) -> dict:
@@ -19,26 +18,17 @@ def side_levels(spec: CellSpec, pin: str) -> dict:
     return {other: False for other in spec.inputs if other != pin}
 
 
-def capacitance_job(context: Context, spec: CellSpec, pin: str, slew: float = CAPACITANCE_SLEW) -> dict:
-    vdd = context.corner.vdd
-    side = side_levels(spec, pin)
-    nodes = {pin: "pin", **{other: f"side_{other}" for other in side},
-             **{output: f"out_{output}" for output in spec.outputs}}
-    sources = side_sources(side, vdd)
-    loads = "\n".join(f"Cload_{output} out_{output} 0 {OUTPUT_LOAD * context.capacitance_scale!r}"
-                      for output in spec.outputs)
-    ramp = max(context.ramp(slew, "rise"), context.ramp(slew, "fall"))
+def capacitance_point(setup: Setup, spec: CellSpec, pin: str, slew: float = CAPACITANCE_SLEW) -> Point:
+    """The pin rises at RAMP_START and falls once settled, the other inputs held at their side levels."""
+    vdd = setup.corner.vdd
+    ramp = max(setup.ramp(slew, "rise"), setup.ramp(slew, "fall"))
     fall = RAMP_START + ramp + SETTLE
     stop = fall + ramp + SETTLE
-    fields = {
-        **context.cell_fields(spec.name, nodes),
-        "side_sources": sources,
-        "loads": loads,
-        "trise": RAMP_START,
-        "tfall": fall,
-    }
-    point = Point(f"{spec.name} pin {pin}", {"ramp": ramp}, {"stop": stop})
-    return context.job("capacitance", fields, [point], f"{spec.name}/capacitance_{pin}")
+    waves = {pin: Wave(0.0, ((RAMP_START, ramp, vdd), (fall, ramp, 0.0))),
+             **side_waves(side_levels(spec, pin), vdd)}
+    params = wave_params(waves, {output: OUTPUT_LOAD * setup.capacitance_scale for output in spec.outputs})
+    return Point(f"{spec.name} pin {pin} capacitance", params,
+                 {"input": pin, "trise": RAMP_START, "tfall": fall, "stop": stop}, "capacitance")
 
 
 def charges_to_capacitance(charge_rise: float, charge_fall: float, vdd: float, where: str) -> tuple:
@@ -53,13 +43,12 @@ def charges_to_capacitance(charge_rise: float, charge_fall: float, vdd: float, w
     return rise, fall
 
 
-def characterise_capacitance(context: Context, spec: CellSpec) -> dict:
+def characterise_capacitance(session: Session, setup: Setup, spec: CellSpec) -> dict:
     """rise_capacitance and fall_capacitance of each input, in library units."""
-    jobs = [capacitance_job(context, spec, pin) for pin in spec.inputs]
-    results = context.run(jobs, f"{spec.name} capacitance")
     values = {}
-    for pin, result in zip(spec.inputs, results):
-        rise, fall = charges_to_capacitance(result[0]["charge_rise"], result[0]["charge_fall"],
-                                            context.corner.vdd, f"{spec.name} pin {pin}")
-        values[pin] = (rise / context.capacitance_scale, fall / context.capacitance_scale)
+    for pin in spec.inputs:
+        result = session.run(capacitance_point(setup, spec, pin))
+        rise, fall = charges_to_capacitance(result["charge_rise"], result["charge_fall"], setup.corner.vdd,
+                                            f"{spec.name} pin {pin}")
+        values[pin] = (rise / setup.capacitance_scale, fall / setup.capacitance_scale)
     return values

@@ -28,15 +28,37 @@ class FlipFlop:
 
 
 @dataclass(frozen=True)
+class Latch:
+    state: str
+    state_inverted: str
+    enable: str
+    data_in: str
+
+
+@dataclass(frozen=True)
 class CellSpec:
     name: str
     inputs: tuple
     outputs: dict
     flip_flop: FlipFlop | None = None
+    latch: Latch | None = None
 
     @property
     def clock(self) -> str | None:
-        return self.flip_flop.clocked_on if self.flip_flop else None
+        if self.flip_flop:
+            return self.flip_flop.clocked_on
+        return self.latch.enable if self.latch else None
+
+    @property
+    def data(self) -> str | None:
+        if self.flip_flop:
+            return self.flip_flop.next_state
+        return self.latch.data_in if self.latch else None
+
+    @property
+    def state(self) -> str | None:
+        storage = self.flip_flop or self.latch
+        return storage.state if storage else None
 
 
 @dataclass(frozen=True)
@@ -51,9 +73,15 @@ class Arc:
 
 KIT_CELLS = {
     "sky130_fd_sc_hd__inv_1": CellSpec("sky130_fd_sc_hd__inv_1", ("A",), {"Y": "!A"}),
+    "sky130_fd_sc_hd__inv_4": CellSpec("sky130_fd_sc_hd__inv_4", ("A",), {"Y": "!A"}),
+    "sky130_fd_sc_hd__buf_2": CellSpec("sky130_fd_sc_hd__buf_2", ("A",), {"X": "A"}),
     "sky130_fd_sc_hd__nand2_1": CellSpec("sky130_fd_sc_hd__nand2_1", ("A", "B"), {"Y": "!(A&B)"}),
+    "sky130_fd_sc_hd__nor2_1": CellSpec("sky130_fd_sc_hd__nor2_1", ("A", "B"), {"Y": "!(A|B)"}),
     "sky130_fd_sc_hd__dfxtp_1": CellSpec(
         "sky130_fd_sc_hd__dfxtp_1", ("CLK", "D"), {"Q": "IQ"}, FlipFlop("IQ", "IQ_N", "CLK", "D")
+    ),
+    "sky130_fd_sc_hd__dlxtp_1": CellSpec(
+        "sky130_fd_sc_hd__dlxtp_1", ("D", "GATE"), {"Q": "IQ"}, latch=Latch("IQ", "IQ_N", "GATE", "D")
     ),
 }
 
@@ -65,10 +93,19 @@ def cell_spec(name: str) -> CellSpec:
         raise CellError(f"cell '{name}' has no description in taprow") from None
 
 
+def transparent_arcs(spec: CellSpec) -> list:
+    """Arcs from the latch's data input to its output while the enable holds the latch open."""
+    if not spec.latch:
+        return []
+    latch = spec.latch
+    return [Arc(latch.data_in, output, "positive_unate", (({latch.enable: True}, "positive_unate"),))
+            for output, text in spec.outputs.items() if text == latch.state]
+
+
 def combinational_arcs(spec: CellSpec) -> list:
     arcs = []
-    if spec.flip_flop:
-        return arcs
+    if spec.flip_flop or spec.latch:
+        return transparent_arcs(spec)
     for output, text in spec.outputs.items():
         function = Function(text)
         unknown = set(function.inputs) - set(spec.inputs)

@@ -1,22 +1,22 @@
-"""Setup and hold of a flip-flop by bisection."""
+"""Setup and hold of flip-flops and latches by bisection."""
 
 from dataclasses import dataclass
 
 import numpy as np
 
-from ..spice.runner import Point, SpiceError
-from .bisection import bisect, max_trials
+from ..spice.runner import Point, Session, SpiceError
+from .bisection import bisect
 from .cells import CellSpec
-from .engine import Context, open_session
-from .tables import DATA_EDGE, END_MARGIN, SETTLE, flop_fields
+from .engine import Setup, Wave, wave_params
+from .tables import CLOCK_EDGE, DATA_EDGE, END_MARGIN, FIRST_EDGE, SETTLE, fast_ramp, sequential_fields, sequential_waves
 
 CONSTRAINT_SLEWS = (0.01, 0.1224745, 1.5)
 CONSTRAINT_LOAD = 0.002
-# measured clock edge of a constraint bench, seconds, late enough for one widening of the bracket
-CONSTRAINT_CLOCK = 8e-9
 BRACKET = (-1.0e-9, 1.5e-9)
+# least time between the bench's data window opening and a trial's data edge
+DATA_MARGIN = 20e-12
 RELAXED = 2.0e-9
-# a passing capture: Q within 10% of the rail, and CLK to Q within 10% of its relaxed value
+# a passing capture: Q within 10% of the rail, and clock or data to Q within 10% of its relaxed value
 LEVEL_FRACTION = 0.1
 PUSHOUT = 0.1
 
@@ -27,7 +27,7 @@ class ConstraintError(RuntimeError):
 
 @dataclass(frozen=True)
 class Kind:
-    """One constraint table: setup or hold, for a rising or falling data edge."""
+    """One constraint table: setup or hold against the rising clock or the closing enable, for one data edge."""
 
     timing_type: str
     data_edge: str
@@ -36,29 +36,55 @@ class Kind:
     def table(self) -> str:
         return f"{self.data_edge}_constraint"
 
+    @property
+    def setup(self) -> bool:
+        return self.timing_type.startswith("setup")
+
+    @property
+    def latch(self) -> bool:
+        return self.timing_type.endswith("_falling")
+
     def levels(self, vdd: float) -> tuple:
-        """D levels v0 (loaded by the first edge), v1 (held at the edge) and v2 (after the data edge)."""
+        """D levels v0 (loaded first), v1 (held at the clock edge) and v2 (after the data edge)."""
         high, low = vdd, 0.0
-        rising = self.data_edge == "rise"
-        if self.timing_type == "setup_rising":
-            return (low, low, high) if rising else (high, high, low)
-        return (high, low, high) if rising else (low, high, low)
+        new = high if self.data_edge == "rise" else low
+        old = vdd - new
+        if self.latch:
+            # The open latch passes v0 and v1 to Q at once, so Q already shows the old level.
+            return (old, old, new)
+        if self.setup:
+            return (old, old, new)
+        return (new, old, new)
 
     def captured(self, vdd: float) -> float:
         v0, v1, v2 = self.levels(vdd)
-        return v2 if self.timing_type == "setup_rising" else v1
+        return v2 if self.setup else v1
 
 
-KINDS = (
+FLOP_KINDS = (
     Kind("setup_rising", "rise"),
     Kind("setup_rising", "fall"),
     Kind("hold_rising", "rise"),
     Kind("hold_rising", "fall"),
 )
+LATCH_KINDS = (
+    Kind("setup_falling", "rise"),
+    Kind("setup_falling", "fall"),
+    Kind("hold_falling", "rise"),
+    Kind("hold_falling", "fall"),
+)
+
+
+def kinds(spec: CellSpec) -> tuple:
+    if spec.flip_flop:
+        return FLOP_KINDS
+    if spec.latch:
+        return LATCH_KINDS
+    return ()
 
 
 def judge(qend: float, delay, reference: float, captured: float, vdd: float) -> bool:
-    """A trial passes when Q holds the expected value and CLK to Q is pushed out no more than 10%."""
+    """A trial passes when Q holds the expected value and its delay is pushed out no more than 10%."""
     if abs(qend - captured) > LEVEL_FRACTION * vdd:
         return False
     if delay is None:
@@ -66,87 +92,106 @@ def judge(qend: float, delay, reference: float, captured: float, vdd: float) -> 
     return delay <= (1.0 + PUSHOUT) * reference
 
 
-def constraint_job(context: Context, spec: CellSpec, kind: Kind, output: str) -> dict:
-    vdd = context.corner.vdd
+def judge_hold(result: dict, held: float, vdd: float) -> bool:
+    """A latch keeps its level when Q ends there and never strays more than 10% of the rail from it."""
+    stray = max(abs(result["qmax"] - held), abs(result["qmin"] - held), abs(result["qend"] - held))
+    return stray <= LEVEL_FRACTION * vdd
+
+
+def trial_clock(setup: Setup, kind: Kind, clock_ramp: float, data_ramp: float, skew: float) -> float:
+    """Start of a trial's measured clock edge.
+
+    The edge stands at the bench's usual time, or later where the trial's data edge would otherwise start
+    before the data window opens. Each trial therefore simulates no longer than it needs, and a bracket
+    may move as far as the bisection allows.
+    """
+    closing = "fall" if kind.latch else "rise"
+    earliest = DATA_EDGE + 2 * fast_ramp(setup) + DATA_MARGIN
+    lead = skew if kind.setup else -skew
+    needed = earliest + setup.crossing(kind.data_edge) * data_ramp + lead - setup.crossing(closing) * clock_ramp
+    return max(CLOCK_EDGE, needed)
+
+
+def trial_point(setup: Setup, spec: CellSpec, kind: Kind, clock_ramp: float, data_ramp: float, skew: float,
+                label: str) -> Point:
+    """One trial: the data edge's threshold crossing stands skew before (setup) or after (hold) the clock's."""
+    vdd = setup.corner.vdd
+    clock = trial_clock(setup, kind, clock_ramp, data_ramp, skew)
+    closing = "fall" if kind.latch else "rise"
+    clock_mid = clock + setup.crossing(closing) * clock_ramp
+    data_mid = clock_mid - skew if kind.setup else clock_mid + skew
+    data_start = data_mid - setup.crossing(kind.data_edge) * data_ramp
+    stop = clock + clock_ramp + SETTLE + max(0.0, 0.0 if kind.setup else skew)
     levels = kind.levels(vdd)
     captured = kind.captured(vdd)
-    start_level = levels[0]
-    if captured == start_level:
-        raise ConstraintError(f"{kind}: Q would not move, so CLK to Q cannot be judged")
-    output_edge = "rise" if captured > start_level else "fall"
-    fields = flop_fields(context, spec, output, levels, output_edge)
-    job = context.job("flop", fields, [], f"{spec.name}/{kind.timing_type}_{kind.data_edge}")
-    job.update(
-        kind=(kind.timing_type, kind.data_edge),
-        captured=captured,
-        start=start_level,
-        vdd=vdd,
-        clock_fraction=context.header.fraction("input_threshold_pct_rise"),
-        data_fraction=context.header.fraction(f"input_threshold_pct_{kind.data_edge}"),
-        pairs=[(clock, data, context.ramp(clock, "rise"), context.ramp(data, kind.data_edge))
-               for clock in CONSTRAINT_SLEWS for data in CONSTRAINT_SLEWS],
-        load=CONSTRAINT_LOAD * context.capacitance_scale,
-    )
-    return job
+    start = levels[1] if kind.latch else levels[0]
+    edge = "rise" if captured > start else "fall"
+    fields = {**sequential_fields(setup, spec, list(spec.outputs)[0], edge), "stop": stop, "tend": stop - END_MARGIN}
 
-
-def _trial_point(job: dict, clock_ramp: float, data_ramp: float, skew: float, label: str) -> Point:
-    clock_mid = CONSTRAINT_CLOCK + job["clock_fraction"] * clock_ramp
-    if job["kind"][0] == "setup_rising":
-        data_mid = clock_mid - skew
+    if kind.latch:
+        fast = fast_ramp(setup)
+        waves = {
+            spec.clock: Wave(0.0, ((FIRST_EDGE, fast, vdd), (clock, clock_ramp, 0.0))),
+            spec.data: Wave(levels[0], ((DATA_EDGE, fast, levels[1]), (data_start, data_ramp, levels[2]))),
+        }
+        block = "setup" if kind.setup else "hold"
+        fields.update(data=spec.data, data_level=setup.level(f"input_threshold_pct_{kind.data_edge}"),
+                      data_edge=kind.data_edge, dstart=data_start, tclose=clock)
     else:
-        data_mid = clock_mid + skew
-    data_start = data_mid - job["data_fraction"] * data_ramp
-    earliest = DATA_EDGE + 2 * job["fields"]["fast"]
-    if data_start < earliest:
-        raise ConstraintError(f"{label}: data edge at {data_start * 1e9:.3f} ns falls before the bench's "
-                              f"window opens at {earliest * 1e9:.3f} ns")
-    stop = CONSTRAINT_CLOCK + clock_ramp + SETTLE + max(0.0, skew if job["kind"][0] == "hold_rising" else 0.0)
-    return Point(
-        label,
-        {"ramp": clock_ramp, "dramp": data_ramp, "dstart": data_start, "load": job["load"],
-         "tclock": CONSTRAINT_CLOCK},
-        {"stop": stop, "tend": stop - END_MARGIN, "tclock": CONSTRAINT_CLOCK},
-    )
+        waves = sequential_waves(setup, spec, levels, (clock, clock_ramp), (data_start, data_ramp))
+        block = "clock_to_q"
+        fields["tclock"] = clock
+    params = wave_params(waves, {output: CONSTRAINT_LOAD * setup.capacitance_scale for output in spec.outputs})
+    return Point(label, params, fields, block)
 
 
-def run_constraint_job(job: dict) -> dict:
-    """Worker side: bisect every point of one constraint table in one ngspice process."""
-    vdd, captured = job["vdd"], job["captured"]
-    values, trials = [], 0
-    with open_session(job) as session:
-        for clock, data, clock_ramp, data_ramp in job["pairs"]:
-            label = f"{job['kind'][0]} {job['kind'][1]} clock slew {clock:g} data slew {data:g}"
+def bisect_table(session: Session, setup: Setup, spec: CellSpec, kind: Kind, progress=print) -> list:
+    """Bisect every point of one constraint table on the cell's open session, in seconds."""
+    vdd = setup.corner.vdd
+    captured = kind.captured(vdd)
+    levels = kind.levels(vdd)
+    start = levels[1] if kind.latch else levels[0]
+    values = []
+    for clock in CONSTRAINT_SLEWS:
+        for data in CONSTRAINT_SLEWS:
+            label = f"{kind.timing_type} {kind.data_edge} clock slew {clock:g} data slew {data:g}"
+            clock_ramp = setup.ramp(clock, "fall" if kind.latch else "rise")
+            data_ramp = setup.ramp(data, kind.data_edge)
 
             def run(skew):
-                point = _trial_point(job, clock_ramp, data_ramp, skew, f"{label} skew {skew * 1e12:.2f} ps")
+                point = trial_point(setup, spec, kind, clock_ramp, data_ramp, skew,
+                                    f"{label} skew {skew * 1e12:.2f} ps")
                 return session.run(point, optional=("delay", "slew"))
 
             relaxed = run(RELAXED)
-            if abs(relaxed["qstart"] - job["start"]) > LEVEL_FRACTION * vdd:
-                raise SpiceError(f"{label}: Q starts at {relaxed['qstart']:.3f} V, not at {job['start']} V")
-            if relaxed["delay"] is None or abs(relaxed["qend"] - captured) > LEVEL_FRACTION * vdd:
-                raise SpiceError(f"{label}: the relaxed capture fails, Q ends at {relaxed['qend']:.3f} V")
-            reference = relaxed["delay"]
+            if abs(relaxed["qstart"] - start) > LEVEL_FRACTION * vdd:
+                raise SpiceError(f"{label}: Q starts at {relaxed['qstart']:.3f} V, not at {start} V")
+            if kind.latch and not kind.setup:
+                if not judge_hold(relaxed, captured, vdd):
+                    raise SpiceError(f"{label}: the relaxed hold fails, Q ends at {relaxed['qend']:.3f} V")
 
-            def passes(skew):
-                result = run(skew)
-                return judge(result["qend"], result["delay"], reference, captured, vdd)
+                def passes(skew):
+                    return judge_hold(run(skew), captured, vdd)
+            else:
+                if relaxed["delay"] is None or abs(relaxed["qend"] - captured) > LEVEL_FRACTION * vdd:
+                    raise SpiceError(f"{label}: the relaxed capture fails, Q ends at {relaxed['qend']:.3f} V")
+                reference = relaxed["delay"]
+
+                def passes(skew):
+                    result = run(skew)
+                    return judge(result["qend"], result["delay"], reference, captured, vdd)
 
             found = bisect(passes, *BRACKET, what=label)
             values.append(found.value)
-            trials += found.trials + 1
-    return {"values": values, "trials": trials}
+    progress(f"  {kind.timing_type} {kind.table}: 9 points bisected")
+    return values
 
 
-def characterise_constraints(context: Context, spec: CellSpec, output: str) -> dict:
-    """Setup and hold tables of the data pin, each 3 by 3 over clock and data slew."""
-    jobs = [constraint_job(context, spec, kind, output) for kind in KINDS]
-    most = len(CONSTRAINT_SLEWS) ** 2 * (max_trials(*BRACKET) + 1)
-    context.budget.take(most * len(jobs), f"{spec.name} constraints")
-    results = context.pool.map(run_constraint_job, jobs, f"{spec.name} constraints")
+def characterise_constraints(session: Session, setup: Setup, spec: CellSpec, progress=print) -> dict:
+    """Setup and hold tables of the data pin, each 3 by 3 over clock and data slew, in library units."""
     tables = {}
-    for kind, result in zip(KINDS, results):
-        grid = np.array(result["values"]).reshape(len(CONSTRAINT_SLEWS), len(CONSTRAINT_SLEWS))
-        tables[(kind.timing_type, kind.table)] = grid / context.time_scale
+    for kind in kinds(spec):
+        values = bisect_table(session, setup, spec, kind, progress)
+        grid = np.array(values).reshape(len(CONSTRAINT_SLEWS), len(CONSTRAINT_SLEWS))
+        tables[(kind.timing_type, kind.table)] = grid / setup.time_scale
     return tables

@@ -1,4 +1,4 @@
-"""Characterisation context and jobs."""
+"""Characterisation setup, input waves and the cell circuit."""
 
 from dataclasses import dataclass
 from pathlib import Path
@@ -6,34 +6,35 @@ from pathlib import Path
 from ..corners import Corner
 from ..kit import Kit
 from ..liberty.header import Header
-from ..spice.pool import Budget, Pool
-from ..spice.runner import Session, load_bench, run_batch
-from .cells import CellError, instance_line
+from ..spice.pool import worker_budget
+from ..spice.runner import Circuit, Session, SpiceError, load_bench, spice_number
+from .cells import CellError, CellSpec, instance_line
 
 # transient print step and largest internal step; with the benches' reltol and trtol these
 # kept delay within 0.1 ps and slew within 1% of a 0.1 ps fixed-step run of dfxtp_1
 TRAN_STEP = 1e-12
 MAX_STEP = 20e-12
 
+# edges of a wave that a point leaves unused stand far past every stop time
+EDGES = 3
+IDLE_EDGE = 1e-6
+IDLE_RAMP = 1e-12
 
-@dataclass
-class Context:
-    """Everything a characterisation step needs: kit, corner, header, pool and budget."""
+
+@dataclass(frozen=True)
+class Setup:
+    """What a worker needs to characterise at one corner: kit, corner, header and run folders."""
 
     kit: Kit
     corner: Corner
     header: Header
     run_root: Path
-    pool: Pool
-    budget: Budget
-    progress: object = print
     netlist_folder: Path | None = None
 
     def deck_fields(self) -> dict:
         return {
             "models": str(self.kit.models),
             "process": self.corner.process,
-            "netlist": str(self.kit.cell_netlist),
             "temp": self.corner.temp,
             "vdd": self.corner.vdd,
             "step": TRAN_STEP,
@@ -48,11 +49,6 @@ class Context:
         if not path.is_file():
             raise CellError(f"no netlist {path} for {cell}")
         return path
-
-    def cell_fields(self, cell: str, nodes: dict) -> dict:
-        """Deck fields that place one cell: its netlist and its instance line."""
-        netlist = self.netlist(cell)
-        return {"netlist": str(netlist), "instance": instance_line(netlist, cell, nodes)}
 
     @property
     def time_scale(self) -> float:
@@ -72,34 +68,92 @@ class Context:
         upper = self.header.fraction(f"slew_upper_threshold_pct_{edge}")
         return slew * self.time_scale * self.header.slew_derate_from_library / (upper - lower)
 
+    def crossing(self, edge: str) -> float:
+        """Share of a ramp's time at which an input edge crosses its delay threshold."""
+        fraction = self.header.fraction(f"input_threshold_pct_{edge}")
+        return fraction if edge == "rise" else 1.0 - fraction
+
     def slew_levels(self, edge: str) -> tuple:
         lower = self.level(f"slew_lower_threshold_pct_{edge}")
         upper = self.level(f"slew_upper_threshold_pct_{edge}")
         return (lower, upper) if edge == "rise" else (upper, lower)
 
-    def job(self, bench: str, fields: dict, points: list, folder: str, optional=()) -> dict:
-        return {
-            "bench": bench,
-            "fields": {**self.deck_fields(), **fields},
-            "points": points,
-            "folder": str(self.run_root / folder),
-            "spinit": str(self.kit.spinit),
-            "optional": tuple(optional),
-        }
-
-    def run(self, jobs: list, what: str) -> list:
-        """Run batch jobs in the pool after taking their transients from the budget."""
-        self.budget.take(sum(len(job["points"]) for job in jobs), what)
-        return self.pool.map(run_job, jobs, what)
+    def output_fields(self, edge: str) -> dict:
+        """Measure fields of an output edge: its delay threshold and its slew levels in order."""
+        first, second = self.slew_levels(edge)
+        return {"output_level": self.level(f"output_threshold_pct_{edge}"), "output_edge": edge,
+                "slew_first": first, "slew_second": second}
 
 
-def run_job(job: dict) -> list:
-    """Worker side: one batch deck in its own run folder."""
-    bench = load_bench(job["bench"])
-    return run_batch(bench, job["fields"], job["points"], Path(job["folder"]), Path(job["spinit"]),
-                     optional=job["optional"])
+@dataclass(frozen=True)
+class Wave:
+    """A piecewise-linear input: a start level and up to three (time, ramp, level) edges."""
+
+    start: float
+    edges: tuple = ()
+
+    def params(self, pin: str) -> dict:
+        if len(self.edges) > EDGES:
+            raise SpiceError(f"input {pin}: {len(self.edges)} edges, the bench has {EDGES}")
+        prefix = pin.lower()
+        values = {f"{prefix}_v0": self.start}
+        level, previous_end = self.start, 0.0
+        for number in range(1, EDGES + 1):
+            if number <= len(self.edges):
+                time, ramp, level = self.edges[number - 1]
+            else:
+                time, ramp = IDLE_EDGE * number, IDLE_RAMP
+            if ramp <= 0 or time <= previous_end:
+                raise SpiceError(f"input {pin}: edge {number} at {time:.4g} s with ramp {ramp:.4g} s "
+                                 f"does not follow the edge before it")
+            values.update({f"{prefix}_t{number}": time, f"{prefix}_r{number}": ramp, f"{prefix}_v{number}": level})
+            previous_end = time + ramp
+        return values
 
 
-def open_session(job: dict) -> Session:
-    """Worker side: an interactive ngspice process for a search."""
-    return Session(load_bench(job["bench"]), job["fields"], Path(job["folder"]), Path(job["spinit"]))
+def steady(level: float) -> Wave:
+    return Wave(level)
+
+
+def source_line(pin: str) -> str:
+    prefix = pin.lower()
+    corners = [f"0 '{prefix}_v0'"]
+    for number in range(1, EDGES + 1):
+        corners.append(f"'{prefix}_t{number}' '{prefix}_v{number - 1}'")
+        corners.append(f"'{prefix}_t{number}+{prefix}_r{number}' '{prefix}_v{number}'")
+    return f"Vin_{pin} in_{pin} 0 pwl({' '.join(corners)})"
+
+
+def cell_circuit(setup: Setup, spec: CellSpec, bench: str) -> Circuit:
+    """The one circuit of a cell: its instance, a source on every input and a load on every output."""
+    netlist = setup.netlist(spec.name)
+    nodes = {**{pin: f"in_{pin}" for pin in spec.inputs}, **{pin: f"out_{pin}" for pin in spec.outputs}}
+    parameters = {}
+    for pin in spec.inputs:
+        parameters.update(steady(0.0).params(pin))
+    for pin in spec.outputs:
+        parameters[f"load_{pin.lower()}"] = 1e-15
+    fields = {
+        **setup.deck_fields(),
+        "netlist": str(netlist),
+        "instance": instance_line(netlist, spec.name, nodes),
+        "parameters": " ".join(f"{name}={spice_number(value)}" for name, value in parameters.items()),
+        "sources": "\n".join(source_line(pin) for pin in spec.inputs),
+        "loads": "\n".join(f"Cload_{pin} out_{pin} 0 'load_{pin.lower()}'" for pin in spec.outputs),
+    }
+    return Circuit(load_bench(bench), fields)
+
+
+def wave_params(waves: dict, loads: dict) -> dict:
+    """The .param values of one point from the wave of each input and the load of each output in farads."""
+    params = {}
+    for pin, wave in waves.items():
+        params.update(wave.params(pin))
+    for pin, load in loads.items():
+        params[f"load_{pin.lower()}"] = load
+    return params
+
+
+def open_session(setup: Setup, circuit: Circuit, folder: str) -> Session:
+    """Worker side: the one ngspice process of a circuit, counting into the stage's budget."""
+    return Session(circuit, setup.run_root / folder, setup.kit.spinit, budget=worker_budget())

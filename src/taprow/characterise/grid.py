@@ -55,12 +55,15 @@ class Miss:
 
 @dataclass
 class Refinement:
+    """A refined grid; misses and worst are those of the last check, which saw the final grid when checked is true."""
+
     slews: list
     loads: list
     values: dict = field(default_factory=dict)
     rounds: int = 0
     misses: list = field(default_factory=list)
     worst: dict = field(default_factory=dict)
+    checked: bool = False
 
 
 def table(values: dict, name: str, slews: list, loads: list) -> np.ndarray:
@@ -93,10 +96,12 @@ def splits(slews: list, loads: list, misses: list) -> tuple:
 
 
 def refine(measure, slews: list, loads: list, names: list, time_scale: float,
-           rounds: int = REFINE_ROUNDS, progress=None) -> Refinement:
+           rounds: int = REFINE_ROUNDS, progress=None, final_check: bool = False) -> Refinement:
     """Measure a grid, then split intervals where interpolation misses, at most rounds times.
 
-    measure(points) returns a dict of table values for each (slew, load) point.
+    measure(points) returns a dict of table values for each (slew, load) point. The grid that the
+    last round makes is measured but checked again only with final_check, because that check
+    changes no table and only reports the misses left.
     """
     result = Refinement(list(slews), list(loads))
 
@@ -112,6 +117,7 @@ def refine(measure, slews: list, loads: list, names: list, time_scale: float,
     while True:
         fill(check_points(result.slews, result.loads))
         result.misses, result.worst = find_misses(result.slews, result.loads, result.values, names, time_scale)
+        result.checked = True
         if not result.misses or result.rounds == rounds:
             break
         result.rounds += 1
@@ -120,4 +126,7 @@ def refine(measure, slews: list, loads: list, names: list, time_scale: float,
             progress(f"  refinement round {result.rounds}: {len(result.misses)} misses, "
                      f"grid {len(result.slews)} by {len(result.loads)}")
         fill([(s, l) for s in result.slews for l in result.loads])
+        result.checked = False
+        if result.rounds == rounds and not final_check:
+            break
     return result

@@ -1,8 +1,8 @@
 """Kit-cell Liberty at one corner."""
 
 import json
+import resource
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,53 +12,84 @@ from ..kit import open_kit
 from ..liberty.header import read_header
 from ..liberty.writer import Cell, Library, Pin, Table, Template, Timing, write_liberty
 from ..spice.pool import Budget, Pool, worker_count
+from ..spice.runner import processes_started
 from .capacitance import characterise_capacitance
 from .cells import POWER_PINS, cell_area, cell_spec, combinational_arcs
 from .constraints import CONSTRAINT_SLEWS, characterise_constraints
-from .engine import Context
+from .engine import Setup, cell_circuit, open_session
 from .grid import table
-from .tables import characterise_output, comb_candidates, flop_candidates
+from .tables import characterise_output, comb_candidates, sequential_candidates
 
-KIT_CELL_NAMES = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__dfxtp_1")
+KIT_CELL_NAMES = (
+    "sky130_fd_sc_hd__inv_1",
+    "sky130_fd_sc_hd__inv_4",
+    "sky130_fd_sc_hd__buf_2",
+    "sky130_fd_sc_hd__nand2_1",
+    "sky130_fd_sc_hd__nor2_1",
+    "sky130_fd_sc_hd__dfxtp_1",
+    "sky130_fd_sc_hd__dlxtp_1",
+)
 # transients of the kit-cell stage at one corner
 KIT_CELL_CAP = 20000
-# memory a worker, with headroom: a dfxtp_1 batch deck peaked at 81 MiB resident under /usr/bin/time -v
+# memory a worker, with headroom: the largest process of a seven-cell run at tt, an open ngspice
+# session, peaked at 96 MiB resident under /usr/bin/time -v
 KIT_CELL_RUN_BYTES = 160 * 2**20
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 CONSTRAINT_VARIABLES = ("related_pin_transition", "constrained_pin_transition")
 TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+# Start cells in the order of their seconds in a seven-cell run at tt on 2 cores, longest first,
+# so that the short ones fill in behind them; a cell not named here starts last.
+LONGEST_FIRST = ("dfxtp_1", "dlxtp_1", "nor2_1", "inv_4", "nand2_1", "inv_1", "buf_2")
 
 
 def short_name(cell: str) -> str:
     return cell.split("__", 1)[-1]
 
 
-def characterise_cell(context: Context, name: str) -> dict:
-    """Tables, constraints and pin capacitance of one cell."""
+def bench_of(spec) -> str:
+    if spec.flip_flop:
+        return "flop"
+    return "latch" if spec.latch else "combinational"
+
+
+def characterise_cell(job: tuple) -> dict:
+    """Worker side: tables, constraints and pin capacitance of one cell on its one ngspice process."""
+    setup, name, final_check = job
     spec = cell_spec(name)
+    short = short_name(name)
     start = time.monotonic()
-    context.progress(f"{short_name(name)}: characterising")
+    print(f"{short}: characterising", flush=True)
+
+    def progress(text):
+        print(f"{short}{text}" if text.startswith(":") else f"{short}: {text.strip()}", flush=True)
+
+    circuit = cell_circuit(setup, spec, bench_of(spec))
+    started = processes_started()
     outputs = {}
-    for output in spec.outputs:
-        if spec.flip_flop:
-            candidates = flop_candidates(context, spec, output)
-            arcs = [(spec.flip_flop.clocked_on, "rising_edge", "non_unate", candidates)]
-        else:
+    with open_session(setup, circuit, short) as session:
+        for output in spec.outputs:
             arcs = []
+            if spec.flip_flop or spec.latch:
+                arcs.append((spec.clock, "rising_edge", "non_unate", sequential_candidates(setup, spec, output)))
+            block = "d_to_q" if spec.latch else "arc"
             for arc in combinational_arcs(spec):
                 if arc.output == output:
-                    arcs.append((arc.pin, "combinational", arc.sense, comb_candidates(context, spec, arc)))
-        for related, timing_type, sense, candidates in arcs:
-            refined = characterise_output(context, f"{short_name(name)}_{related}", candidates,
-                                          bool(spec.flip_flop))
-            outputs.setdefault(output, []).append((related, timing_type, sense, refined))
-    constraints = characterise_constraints(context, spec, list(spec.outputs)[0]) if spec.flip_flop else {}
-    capacitance = characterise_capacitance(context, spec)
-    context.progress(f"{short_name(name)}: done in {time.monotonic() - start:.0f} s")
-    return {"spec": spec, "outputs": outputs, "constraints": constraints, "capacitance": capacitance}
+                    arcs.append((arc.pin, "combinational", arc.sense, comb_candidates(setup, spec, arc, block)))
+            for related, timing_type, sense, candidates in arcs:
+                refined = characterise_output(session, setup, spec, f"{related} to {output}", candidates,
+                                              progress=progress, final_check=final_check)
+                outputs.setdefault(output, []).append((related, timing_type, sense, refined))
+        constraints = characterise_constraints(session, setup, spec, progress)
+        capacitance = characterise_capacitance(session, setup, spec)
+        transients = session.count
+    processes = processes_started() - started
+    seconds = time.monotonic() - start
+    print(f"{short}: done, {transients} transients on {processes} ngspice process(es) in {seconds:.0f} s", flush=True)
+    return {"spec": spec, "outputs": outputs, "constraints": constraints, "capacitance": capacitance,
+            "transients": transients, "processes": processes, "seconds": round(seconds, 1)}
 
 
-def assemble(context: Context, results: dict, library_name: str, comment: str) -> tuple:
+def assemble(setup: Setup, results: dict, library_name: str, comment: str) -> tuple:
     """Build the Liberty model and the refinement report from the measured cells."""
     templates, cells, report = [], [], {}
     constraint_template = Template("constraint_3x3", CONSTRAINT_VARIABLES, (CONSTRAINT_SLEWS, CONSTRAINT_SLEWS))
@@ -69,7 +100,7 @@ def assemble(context: Context, results: dict, library_name: str, comment: str) -
             rise, fall = result["capacitance"][pin_name]
             pin = Pin(pin_name, "input", clock=pin_name == spec.clock, rise_capacitance=rise, fall_capacitance=fall)
             for (timing_type, table_name), values in sorted(result["constraints"].items()):
-                if pin_name != spec.flip_flop.next_state:
+                if pin_name != spec.data:
                     continue
                 timing = next((t for t in pin.timings if t.timing_type == timing_type), None)
                 if timing is None:
@@ -80,7 +111,7 @@ def assemble(context: Context, results: dict, library_name: str, comment: str) -
                 entry[f"{timing_type} {table_name}"] = np.round(values, 6).tolist()
             pins.append(pin)
         for output, arcs in result["outputs"].items():
-            pin = Pin(output, "output", function=spec.flip_flop.state if spec.flip_flop else spec.outputs[output])
+            pin = Pin(output, "output", function=spec.state or spec.outputs[output])
             for related, timing_type, sense, refined in arcs:
                 template = Template(f"delay_{short_name(name)}_{related}", DELAY_VARIABLES,
                                     (refined.slews, refined.loads))
@@ -94,19 +125,20 @@ def assemble(context: Context, results: dict, library_name: str, comment: str) -
                     "slews": len(refined.slews),
                     "loads": len(refined.loads),
                     "rounds": refined.rounds,
-                    "misses_left": len(refined.misses),
-                    "worst_relative_miss": {k: round(v, 4) for k, v in refined.worst.items()},
+                    "final_grid_checked": refined.checked,
+                    "misses_at_last_check": len(refined.misses),
+                    "worst_relative_miss_at_last_check": {k: round(v, 4) for k, v in refined.worst.items()},
                 }
             pins.append(pin)
-        area = cell_area(context.kit.cell_lef, name)
-        cells.append(Cell(name, area, POWER_PINS, pins, spec.flip_flop))
+        area = cell_area(setup.kit.cell_lef, name)
+        cells.append(Cell(name, area, POWER_PINS, pins, spec.flip_flop, spec.latch))
         report[name] = entry
     if any(result["constraints"] for result in results.values()):
         templates.append(constraint_template)
-    corner = context.corner
+    corner = setup.corner
     library = Library(
         name=library_name,
-        header=context.header,
+        header=setup.header,
         process=1.0,
         temperature=corner.temp,
         voltage=corner.vdd,
@@ -119,26 +151,40 @@ def assemble(context: Context, results: dict, library_name: str, comment: str) -
     return library, report
 
 
+def cpu_seconds() -> float:
+    """User and system time of this process and of every child it has waited for, ngspice included."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def build_kit_cells(corner_name: str, out: Path, run_root: Path, report_path: Path | None = None,
                     cells=KIT_CELL_NAMES, workers: int | None = None, command: str = "", progress=print,
-                    netlist_folder: Path | None = None) -> dict:
-    """Characterise the kit cells at one corner and write their Liberty."""
+                    netlist_folder: Path | None = None, final_check: bool = False) -> dict:
+    """Characterise the kit cells at one corner, one cell a worker and one ngspice process a cell."""
     start = time.monotonic()
+    cpu_start = cpu_seconds()
     kit = open_kit()
     corner = find_corner(corner_name)
     header = read_header(kit.cell_liberty(corner.kit_header))
-    workers = workers or worker_count(KIT_CELL_RUN_BYTES)
+    for name in cells:
+        cell_spec(name)
+    workers = min(workers or worker_count(KIT_CELL_RUN_BYTES), len(cells))
     budget = Budget(f"kit cells {corner_name}", KIT_CELL_CAP)
     progress(f"kit cells at {corner_name}: {len(cells)} cells, {workers} workers, cap {KIT_CELL_CAP} transients")
-    with Pool(workers, progress) as pool:
-        context = Context(kit, corner, header, Path(run_root), pool, budget, progress, netlist_folder)
-        with ThreadPoolExecutor(max_workers=len(cells)) as threads:
-            futures = {name: threads.submit(characterise_cell, context, name) for name in cells}
-            results = {name: future.result() for name, future in futures.items()}
+    setup = Setup(kit, corner, header, Path(run_root), Path(netlist_folder) if netlist_folder else None)
+
+    # start the longest cells first
+    order = sorted(cells, key=lambda name: LONGEST_FIRST.index(short_name(name)) if short_name(name) in LONGEST_FIRST
+                   else len(LONGEST_FIRST))
+    with Pool(workers, progress, budget) as pool:
+        measured = pool.map(characterise_cell, [(setup, name, final_check) for name in order], "kit cells")
+    results = {name: measured[order.index(name)] for name in cells}
+
     made_by = f" with the command '{command}'" if command else ""
     source = f"netlists in {netlist_folder}" if netlist_folder else "the kit's SPICE netlists"
     comment = f"Generated by taprow{made_by} from ngspice runs of {source}. Do not edit."
-    library, report = assemble(context, results, f"taprow_kit_cells_{corner.library_suffix}", comment)
+    library, report = assemble(setup, results, f"taprow_kit_cells_{corner.library_suffix}", comment)
     write_liberty(library, out)
     summary = {
         "corner": corner_name,
@@ -146,11 +192,16 @@ def build_kit_cells(corner_name: str, out: Path, run_root: Path, report_path: Pa
         "transients": budget.used,
         "cap": budget.cap,
         "workers": workers,
+        "processes": sum(result["processes"] for result in results.values()),
+        "cell_transients": {name: result["transients"] for name, result in results.items()},
+        "cell_seconds": {name: result["seconds"] for name, result in results.items()},
         "seconds": round(time.monotonic() - start, 1),
+        "cpu_seconds": round(cpu_seconds() - cpu_start, 1),
         "liberty": str(out),
     }
     if report_path:
         report_path.parent.mkdir(parents=True, exist_ok=True)
         report_path.write_text(json.dumps(summary, indent=1) + "\n")
-    progress(f"kit cells at {corner_name}: wrote {out}, {budget.used} transients in {summary['seconds']} s")
+    progress(f"kit cells at {corner_name}: wrote {out}, {budget.used} transients on {summary['processes']} "
+             f"ngspice processes in {summary['seconds']} s, {summary['cpu_seconds']} CPU s")
     return summary

@@ -4,9 +4,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ..spice.runner import Point, SpiceError
+from ..spice.runner import Point, Session, SpiceError
 from .cells import Arc, CellSpec
-from .engine import Context
+from .engine import Setup, Wave, steady, wave_params
 from .grid import Refinement, geometric, refine
 
 DEFAULT_SLEWS = (0.01, 1.5)
@@ -16,17 +16,18 @@ DEFAULT_COUNT = 5
 # bench timing, seconds
 INPUT_START = 0.1e-9
 SETTLE = 2e-9
-# output resistance for the settling time of the weakest cell that taprow characterises
-SETTLE_OHMS = 40e3
-# points of one ngspice process; each process spends about 9 s loading the models
-POINTS_A_JOB = 400
+# Size settling windows by 20 kohm times the load. nor2_1, the weakest output taprow characterises,
+# drives about 12.5 kohm (the kit's largest rise transition over its load, taken as ln 4 time constants),
+# and a window too short fails its measure or its level check rather than giving a figure.
+SETTLE_OHMS = 20e3
 # final levels are read just before the stop time, which ngspice may fall a hair short of
 END_MARGIN = 10e-12
 
-# flip-flop timeline, seconds
+# sequential timeline, seconds
 FIRST_EDGE = 0.2e-9
 FIRST_FALL = 1.0e-9
 DATA_EDGE = 1.2e-9
+SECOND_DATA_EDGE = 1.5e-9
 CLOCK_EDGE = 3.0e-9
 
 
@@ -37,12 +38,17 @@ class TableError(RuntimeError):
 @dataclass
 class Candidate:
     """One way to make the output edge: input edge and side state of a combinational arc,
-    or the captured value of a flip-flop, with the Q levels expected before and after."""
+    or the stored value of a flip-flop or latch, with the Q levels expected before and after."""
 
     label: str
+    block: str
+    output: str
     output_edge: str
     input_edge: str
     fields: dict
+    pin: str | None = None
+    levels: tuple = ()
+    side: tuple = ()
     expect: tuple | None = None
 
 
@@ -64,148 +70,150 @@ def worst(tables: list) -> np.ndarray:
     return np.max(np.stack([np.asarray(t, dtype=float) for t in tables]), axis=0)
 
 
-def stop_time(context: Context, ramp: float, load_pf: float) -> float:
-    return INPUT_START + ramp + SETTLE + load_pf * context.capacitance_scale * SETTLE_OHMS
+def stop_time(setup: Setup, ramp: float, load_pf: float) -> float:
+    return INPUT_START + ramp + SETTLE + load_pf * setup.capacitance_scale * SETTLE_OHMS
 
 
-def side_sources(side: dict, vdd: float) -> str:
-    """Voltage sources that hold the other inputs at their levels, on nodes side_PIN."""
-    return "\n".join(f"Vside_{pin} side_{pin} 0 {vdd if level else 0.0}" for pin, level in sorted(side.items()))
+def side_waves(side: dict, vdd: float) -> dict:
+    """Steady waves that hold the other inputs at their levels."""
+    return {pin: steady(vdd if level else 0.0) for pin, level in side.items()}
 
 
-def flop_fields(context: Context, spec: CellSpec, output: str, levels: tuple, output_edge: str) -> dict:
-    """Fields of the flop bench: D levels v0, v1, v2 and the measured output edge."""
-    flop = spec.flip_flop
-    nodes = {flop.clocked_on: "clk", flop.next_state: "d", output: "q"}
-    first, second = context.slew_levels(output_edge)
-    return {
-        **context.cell_fields(spec.name, nodes),
-        "fast": context.ramp(DEFAULT_SLEWS[0], "rise"),
-        "tfirst": FIRST_EDGE,
-        "tfall": FIRST_FALL,
-        "tdata": DATA_EDGE,
-        "v0": levels[0],
-        "v1": levels[1],
-        "v2": levels[2],
-        "clock_level": context.level("input_threshold_pct_rise"),
-        "output_level": context.level(f"output_threshold_pct_{output_edge}"),
-        "output_edge": output_edge,
-        "slew_first": first,
-        "slew_second": second,
-    }
-
-
-def comb_candidates(context: Context, spec: CellSpec, arc: Arc) -> list:
-    vdd = context.corner.vdd
+def comb_candidates(setup: Setup, spec: CellSpec, arc: Arc, block: str = "arc") -> list:
+    vdd = setup.corner.vdd
     candidates = []
     for side, sense in arc.states:
-        sources = side_sources(side, vdd)
-        nodes = {arc.pin: "in", arc.output: "out", **{pin: f"side_{pin}" for pin in side}}
-        placed = context.cell_fields(spec.name, nodes)
         state = "".join(f"{pin}{int(level)}" for pin, level in sorted(side.items())) or "none"
         for input_edge in ("rise", "fall"):
             output_edge = edge_of(sense, input_edge)
-            first, second = context.slew_levels(output_edge)
+            start, end = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
             candidates.append(Candidate(
                 f"{arc.pin}_{input_edge}_{state}",
+                block,
+                arc.output,
                 output_edge,
                 input_edge,
                 {
-                    **placed,
-                    "side_sources": sources,
-                    "start_level": 0.0 if input_edge == "rise" else vdd,
-                    "end_level": vdd if input_edge == "rise" else 0.0,
-                    "tstart": INPUT_START,
-                    "input_level": context.level(f"input_threshold_pct_{input_edge}"),
+                    "input": arc.pin,
+                    "output": arc.output,
+                    "input_level": setup.level(f"input_threshold_pct_{input_edge}"),
                     "input_edge": input_edge,
-                    "output_level": context.level(f"output_threshold_pct_{output_edge}"),
-                    "output_edge": output_edge,
-                    "slew_first": first,
-                    "slew_second": second,
+                    **setup.output_fields(output_edge),
                 },
+                pin=arc.pin,
+                levels=(start, end),
+                side=tuple(sorted(side.items())),
             ))
     return candidates
 
 
-def flop_candidates(context: Context, spec: CellSpec, output: str) -> list:
-    vdd = context.corner.vdd
+def sequential_fields(setup: Setup, spec: CellSpec, output: str, output_edge: str) -> dict:
+    """Measure fields of a clock or enable edge that moves Q."""
+    return {
+        "clock": spec.clock,
+        "enable": spec.clock,
+        "output": output,
+        "clock_level": setup.level("input_threshold_pct_rise"),
+        **setup.output_fields(output_edge),
+    }
+
+
+def fast_ramp(setup: Setup) -> float:
+    return setup.ramp(DEFAULT_SLEWS[0], "rise")
+
+
+def sequential_waves(setup: Setup, spec: CellSpec, levels: tuple, clock_edge: tuple,
+                     data_edge: tuple | None = None) -> dict:
+    """CLK or GATE loads D level v0 on a fast first pulse; D moves to v1, then to v2 on data_edge.
+
+    clock_edge is the (time, ramp) of the measured clock edge, which opens a latch or clocks a
+    flip-flop; data_edge is the (time, ramp) of the second D edge.
+    """
+    fast = fast_ramp(setup)
+    vdd = setup.corner.vdd
+    v0, v1, v2 = levels
+    second = data_edge or (SECOND_DATA_EDGE, fast)
+    return {
+        spec.clock: Wave(0.0, ((FIRST_EDGE, fast, vdd), (FIRST_FALL, fast, 0.0), (clock_edge[0], clock_edge[1], vdd))),
+        spec.data: Wave(v0, ((DATA_EDGE, fast, v1), (second[0], second[1], v2))),
+    }
+
+
+def sequential_candidates(setup: Setup, spec: CellSpec, output: str) -> list:
+    vdd = setup.corner.vdd
+    block = "clock_to_q" if spec.flip_flop else "gate_to_q"
     candidates = []
     for output_edge, target in (("rise", vdd), ("fall", 0.0)):
         levels = (vdd - target, target, target)
-        candidates.append(Candidate(f"{output}_{output_edge}", output_edge, "rise",
-                                    flop_fields(context, spec, output, levels, output_edge),
-                                    (vdd - target, target)))
+        candidates.append(Candidate(f"{output}_{output_edge}", block, output, output_edge, "rise",
+                                    sequential_fields(setup, spec, output, output_edge),
+                                    levels=levels, expect=(vdd - target, target)))
     return candidates
 
 
-def _points(context: Context, candidate: Candidate, pairs: list, flop: bool) -> list:
-    points = []
-    for slew, load in pairs:
-        ramp = context.ramp(slew, candidate.input_edge)
-        stop = stop_time(context, ramp, load)
-        fields = {}
-        if flop:
-            # Let Q settle from the first edge before the measured one, longer for a larger load.
-            clock = CLOCK_EDGE + 2.0 * load * context.capacitance_scale * SETTLE_OHMS
-            stop += clock
-            params = {"ramp": ramp, "load": load * context.capacitance_scale, "tclock": clock,
-                      "dramp": candidate.fields["fast"], "dstart": DATA_EDGE + 0.3e-9}
-            fields["tclock"] = clock
-        else:
-            params = {"ramp": ramp, "load": load * context.capacitance_scale}
-        fields.update(stop=stop, tend=stop - END_MARGIN)
-        points.append(Point(f"{candidate.label} slew {slew:g} load {load:g}", params, fields))
-    return points
+def candidate_point(setup: Setup, spec: CellSpec, candidate: Candidate, slew: float, load: float) -> Point:
+    """The point of one candidate at one (slew, load) pair of the table's index."""
+    ramp = setup.ramp(slew, candidate.input_edge)
+    load_farads = load * setup.capacitance_scale
+    stop = stop_time(setup, ramp, load)
+    fields = {}
+    if candidate.block in ("clock_to_q", "gate_to_q"):
+        # Let Q settle from the first edge before the measured one, longer for a larger load.
+        clock = CLOCK_EDGE + 2.0 * load_farads * SETTLE_OHMS
+        stop += clock
+        waves = sequential_waves(setup, spec, candidate.levels, (clock, ramp))
+        fields["tclock"] = clock
+    else:
+        start, end = candidate.levels
+        waves = {candidate.pin: Wave(start, ((INPUT_START, ramp, end),)), **side_waves(dict(candidate.side),
+                                                                                      setup.corner.vdd)}
+    fields.update(stop=stop, tend=stop - END_MARGIN)
+    params = wave_params(waves, {output: load_farads for output in spec.outputs})
+    return Point(f"{candidate.label} slew {slew:g} load {load:g}", params, {**candidate.fields, **fields},
+                 candidate.block)
 
 
-def measure_candidates(context: Context, cell: str, candidates: list, pairs: list, flop: bool) -> dict:
+def measure_candidates(session: Session, setup: Setup, spec: CellSpec, candidates: list, pairs: list) -> dict:
     """Delay and slew in library units at each (slew, load) pair for each candidate."""
-    bench = "flop" if flop else "arc"
-    jobs, owners = [], []
-    for candidate in candidates:
-        for first in range(0, len(pairs), POINTS_A_JOB):
-            chunk = pairs[first : first + POINTS_A_JOB]
-            folder = f"{cell}/{candidate.label}_{first // POINTS_A_JOB}_{len(pairs)}"
-            jobs.append(context.job(bench, candidate.fields, _points(context, candidate, chunk, flop), folder))
-            owners.append((candidate, chunk))
-    results = context.run(jobs, f"{cell} {bench} {len(pairs)} points")
     measured = {candidate.label: {} for candidate in candidates}
-    vdd = context.corner.vdd
-    for (candidate, chunk), values in zip(owners, results):
-        for pair, value in zip(chunk, values):
-            if flop:
-                _check_flop_levels(candidate, pair, value, vdd)
-            measured[candidate.label][pair] = (value["delay"] / context.time_scale,
-                                               value["slew"] / context.time_scale)
+    vdd = setup.corner.vdd
+    for candidate in candidates:
+        for pair in pairs:
+            value = session.run(candidate_point(setup, spec, candidate, *pair))
+            if candidate.expect:
+                _check_levels(candidate, pair, value, vdd)
+            measured[candidate.label][pair] = (value["delay"] / setup.time_scale, value["slew"] / setup.time_scale)
     return measured
 
 
-def _check_flop_levels(candidate: Candidate, pair, value: dict, vdd: float):
+def _check_levels(candidate: Candidate, pair, value: dict, vdd: float):
     for name, expected in zip(("qstart", "qend"), candidate.expect):
         if abs(value[name] - expected) > 0.1 * vdd:
             raise SpiceError(f"{candidate.label} at slew {pair[0]} load {pair[1]}: Q is {value[name]:.3f} V "
                              f"at {name}, not within 10% of {expected} V")
 
 
-def characterise_output(context: Context, cell: str, candidates: list, flop: bool,
-                        slews=None, loads=None) -> Refinement:
+def characterise_output(session: Session, setup: Setup, spec: CellSpec, label: str, candidates: list,
+                        slews=None, loads=None, progress=print, final_check: bool = False) -> Refinement:
     """Refined cell_rise, rise_transition, cell_fall and fall_transition of one output."""
     slews = slews or geometric(*DEFAULT_SLEWS, DEFAULT_COUNT)
     loads = loads or geometric(*DEFAULT_LOADS, DEFAULT_COUNT)
 
     def measure(pairs):
-        measured = measure_candidates(context, cell, candidates, pairs, flop)
+        progress(f"  {label}: {len(pairs)} points")
+        measured = measure_candidates(session, setup, spec, candidates, pairs)
         values = {}
         for pair in pairs:
             entry = {}
             for edge in ("rise", "fall"):
                 chosen = [measured[c.label][pair] for c in candidates if c.output_edge == edge]
                 if not chosen:
-                    raise TableError(f"{cell}: no candidate makes a {edge} output")
+                    raise TableError(f"{label}: no candidate makes a {edge} output")
                 entry[f"cell_{edge}"] = float(worst([[delay] for delay, _ in chosen])[0])
                 entry[f"{edge}_transition"] = float(worst([[slew] for _, slew in chosen])[0])
             values[pair] = entry
         return values
 
     names = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
-    return refine(measure, slews, loads, names, context.time_scale, progress=context.progress)
+    return refine(measure, slews, loads, names, setup.time_scale,
+                  progress=lambda text: progress(f"  {label}:{text[1:]}"), final_check=final_check)

@@ -58,6 +58,7 @@ class Cell:
     pg_pins: dict
     pins: list
     flip_flop: object = None
+    latch: object = None
 
 
 @dataclass
@@ -180,6 +181,12 @@ def _cell(text: _Text, cell: Cell):
         text.open("ff", f'"{flop.state}", "{flop.state_inverted}"')
         text.attribute("clocked_on", f'"{flop.clocked_on}"')
         text.attribute("next_state", f'"{flop.next_state}"')
+        text.close()
+    if cell.latch:
+        latch = cell.latch
+        text.open("latch", f'"{latch.state}", "{latch.state_inverted}"')
+        text.attribute("enable", f'"{latch.enable}"')
+        text.attribute("data_in", f'"{latch.data_in}"')
         text.close()
     for pin in cell.pins:
         text.open("pin", f'"{pin.name}"')

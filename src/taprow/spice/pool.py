@@ -5,32 +5,48 @@ import os
 import threading
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
-from dataclasses import dataclass, field
 
 
 class BudgetError(RuntimeError):
     """A stage asked for more transients than its cap."""
 
 
-@dataclass
 class Budget:
-    """Transient count of one stage, capped."""
+    """Transient count of one stage, capped, shared by the stage's workers."""
 
-    stage: str
-    cap: int
-    used: int = 0
-    _lock: threading.Lock = field(default_factory=threading.Lock, repr=False, compare=False)
+    def __init__(self, stage: str, cap: int):
+        self.stage = stage
+        self.cap = cap
+        # Keep the count in shared memory, because every worker process runs transients of the stage.
+        self._used = multiprocessing.get_context("spawn").Value("q", 0)
+
+    @property
+    def used(self) -> int:
+        return self._used.value
 
     def take(self, count: int, what: str = "") -> None:
         if count < 0:
             raise ValueError("a transient count cannot be negative")
-        with self._lock:
-            if self.used + count > self.cap:
+        with self._used.get_lock():
+            if self._used.value + count > self.cap:
                 raise BudgetError(
-                    f"stage {self.stage}: {what or 'work'} needs {count} transients with {self.used} used, "
+                    f"stage {self.stage}: {what or 'work'} needs {count} transients with {self._used.value} used, "
                     f"over the cap of {self.cap}"
                 )
-            self.used += count
+            self._used.value += count
+
+
+_worker_budget = None
+
+
+def install_budget(budget):
+    global _worker_budget
+    _worker_budget = budget
+
+
+def worker_budget():
+    """The budget of the stage whose pool started this worker, or None outside a pool."""
+    return _worker_budget
 
 
 def memory_bytes() -> int:
@@ -58,16 +74,17 @@ def worker_count(run_bytes: int, cores: int | None = None, available: int | None
 
 
 class Pool:
-    """A process pool that several threads of one stage share."""
+    """A process pool of one stage, whose workers share the stage's transient budget."""
 
-    def __init__(self, workers: int, progress=print):
+    def __init__(self, workers: int, progress=print, budget: Budget | None = None):
         if workers < 1:
             raise ValueError("a pool needs at least one worker")
         self.workers = workers
         self.progress = progress
-        # Start workers by spawn, because threads of the stage submit jobs and a fork taken
-        # while another thread holds a lock can hang the worker.
-        self._executor = ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("spawn"))
+        # Start workers by spawn, so that a worker never inherits a lock that another thread
+        # of the parent held at the moment of a fork.
+        self._executor = ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("spawn"),
+                                             initializer=install_budget, initargs=(budget,))
         self._lock = threading.Lock()
         self.jobs_done = 0
 

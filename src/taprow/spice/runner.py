@@ -19,37 +19,74 @@ SPICEINIT_EXTRA = ("set num_threads=1", "set rndseed=1")
 
 _MEAS = re.compile(r"^(\s*meas\s+\w+\s+)(\w+)(\s.*)$", re.IGNORECASE)
 _NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+_BLOCK = re.compile(r"^\*\s*block\s+(\w+)\s*$", re.IGNORECASE)
+_PARAM_LINE = re.compile(r"^\s*\.param\s+(.*)$", re.IGNORECASE)
+_PARAM = re.compile(r"(\w+)\s*=\s*('[^']*'|\{[^}]*\}|[^\s=]+)")
 
 
 class SpiceError(RuntimeError):
     """An ngspice run that gave no usable result."""
 
 
+_started = 0
+
+
+def processes_started() -> int:
+    """ngspice processes that this Python process has started so far."""
+    return _started
+
+
+def _count_start():
+    global _started
+    _started += 1
+
+
 @dataclass
 class Point:
-    """One transient of a bench: its label, its .param values and its fields."""
+    """One transient of a circuit: its label, its .param values, its fields and its measurement block."""
 
     label: str
     params: dict = field(default_factory=dict)
     fields: dict = field(default_factory=dict)
+    block: str | None = None
 
 
 @dataclass
 class Bench:
-    """A deck template split into its circuit and its per-point block."""
+    """A deck template split into its circuit and its named measurement blocks."""
 
     name: str
     circuit: str
-    block: str
+    blocks: dict
 
-    @property
-    def measures(self) -> list[str]:
+    def block(self, name: str | None) -> str:
+        if name is None:
+            if len(self.blocks) != 1:
+                raise SpiceError(f"bench {self.name}: a point must name one of the blocks {sorted(self.blocks)}")
+            return next(iter(self.blocks.values()))
+        if name not in self.blocks:
+            raise SpiceError(f"bench {self.name} has no block '{name}'")
+        return self.blocks[name]
+
+    def measures(self, block: str | None = None) -> list[str]:
         names = []
-        for line in self.block.splitlines():
+        for line in self.block(block).splitlines():
             match = _MEAS.match(line)
             if match:
                 names.append(match.group(2))
         return names
+
+
+@dataclass
+class Circuit:
+    """A bench with its circuit fields filled in: the text that one ngspice process loads."""
+
+    bench: Bench
+    fields: dict
+
+    def __post_init__(self):
+        self.text = _substitute(self.bench.circuit, self.fields, f"bench {self.bench.name}")
+        self.parameters = circuit_parameters(self.text, self.bench.name)
 
 
 def load_bench(name: str, folder: Path = BENCH_DIR) -> Bench:
@@ -61,6 +98,7 @@ def load_bench(name: str, folder: Path = BENCH_DIR) -> Bench:
 
 
 def parse_bench(name: str, text: str) -> Bench:
+    """Split a template at .control; '* block NAME' lines divide the control lines into blocks."""
     lines = text.splitlines()
     try:
         start = next(i for i, line in enumerate(lines) if line.strip().lower() == ".control")
@@ -70,11 +108,44 @@ def parse_bench(name: str, text: str) -> Bench:
     if end < start:
         raise SpiceError(f"bench {name}: .endc stands before .control")
     circuit = "\n".join(lines[:start]) + "\n"
-    block = "\n".join(line for line in lines[start + 1 : end] if not line.lstrip().startswith("*"))
-    bench = Bench(name, circuit, block + "\n")
-    if not bench.measures:
+
+    # divide the control lines at block markers
+    blocks, current = {}, None
+    for line in lines[start + 1 : end]:
+        marker = _BLOCK.match(line.strip())
+        if marker:
+            current = marker.group(1)
+            if current in blocks:
+                raise SpiceError(f"bench {name}: block '{current}' stands twice")
+            blocks[current] = []
+            continue
+        if line.lstrip().startswith("*") or not line.strip():
+            continue
+        if current is None:
+            current = "main"
+            blocks[current] = []
+        blocks[current].append(line)
+
+    bench = Bench(name, circuit, {key: "\n".join(body) + "\n" for key, body in blocks.items()})
+    if not bench.blocks:
         raise SpiceError(f"bench {name}: the .control block measures nothing")
+    for block in bench.blocks:
+        if not bench.measures(block):
+            raise SpiceError(f"bench {name}: block '{block}' measures nothing")
     return bench
+
+
+def circuit_parameters(text: str, where: str) -> dict:
+    """Numeric .param values of a circuit, which every point resets; expressions are derived and left alone."""
+    parameters = {}
+    for line in text.splitlines():
+        match = _PARAM_LINE.match(line)
+        if not match:
+            continue
+        for name, value in _PARAM.findall(match.group(1)):
+            if _NUMBER.match(value):
+                parameters[name.lower()] = float(value)
+    return parameters
 
 
 def spice_number(value) -> str:
@@ -100,31 +171,43 @@ def _text(value) -> str:
     return str(value)
 
 
-def render_circuit(bench: Bench, fields: dict) -> str:
-    return _substitute(bench.circuit, fields, f"bench {bench.name}")
+def point_values(circuit: Circuit, point: Point) -> dict:
+    """Every numeric .param of the circuit at one point: the point's own values, the declared ones elsewhere."""
+    unknown = sorted(set(name.lower() for name in point.params) - set(circuit.parameters))
+    if unknown:
+        raise SpiceError(f"bench {circuit.bench.name}, point {point.label}: {unknown} are not numeric .param "
+                         f"values of the circuit")
+    return {**circuit.parameters, **{name.lower(): float(value) for name, value in point.params.items()}}
 
 
-def render_point(bench: Bench, index: int, point: Point, fields: dict) -> str:
-    """Write the control lines of one point, its measures suffixed by its index."""
-    where = f"bench {bench.name}, point {point.label}"
-    lines = [f"alterparam {name}={spice_number(value)}" for name, value in point.params.items()]
+def render_point(circuit: Circuit, index: int, point: Point, held: dict | None = None) -> str:
+    """Control lines of one point: its .param values, a reset, and its block with indexed measures.
+
+    A parameter that the point leaves out goes back to its declared value, so that no point
+    inherits a value from the one before it. held gives the values that ngspice holds already,
+    which need no alterparam line.
+    """
+    where = f"bench {circuit.bench.name}, point {point.label}"
+    values = point_values(circuit, point)
+    held = held or {}
+    lines = [f"alterparam {name}={spice_number(value)}" for name, value in values.items() if held.get(name) != value]
     lines.append("reset")
-    for line in _substitute(bench.block, {**fields, **point.fields}, where).splitlines():
+    block = circuit.bench.block(point.block)
+    for line in _substitute(block, {**circuit.fields, **point.fields}, where).splitlines():
         match = _MEAS.match(line)
         if match:
             line = f"{match.group(1)}{match.group(2)}_{index}{match.group(3)}"
         lines.append(line)
-    values = " ".join(f"{name}=$&{name}_{index}" for name in bench.measures)
-    lines.append(f'echo "{RESULT_TAG} {index} {values}"')
+    measured = " ".join(f"{name}=$&{name}_{index}" for name in circuit.bench.measures(point.block))
+    lines.append(f'echo "{RESULT_TAG} {index} {measured}"')
     lines.append("destroy all")
     return "\n".join(lines) + "\n"
 
 
-def render_batch(bench: Bench, fields: dict, points: list[Point]) -> str:
-    text = render_circuit(bench, fields)
-    text += ".control\nset noaskquit\n"
+def render_batch(circuit: Circuit, points: list[Point]) -> str:
+    text = circuit.text + ".control\nset noaskquit\n"
     for index, point in enumerate(points):
-        text += render_point(bench, index, point, fields)
+        text += render_point(circuit, index, point)
     text += f'echo "{DONE_TAG}"\nquit\n.endc\n.end\n'
     return text
 
@@ -170,7 +253,7 @@ def parse_results(bench: Bench, points: list[Point], log: str, deck: str, option
         if index not in found:
             raise SpiceError(f"{deck}, point {point.label}: ngspice gave no result{_last_error(log)}")
         values = {}
-        for name in bench.measures:
+        for name in bench.measures(point.block):
             text = found[index].get(name)
             if text is None:
                 raise SpiceError(f"{deck}, point {point.label}: result line lacks {name}")
@@ -200,16 +283,18 @@ def _error_near(log: str, name: str) -> str:
     return ""
 
 
-def run_batch(bench: Bench, fields: dict, points: list[Point], folder: Path, spinit: Path,
+def run_batch(circuit: Circuit, points: list[Point], folder: Path, spinit: Path,
               deck_name: str | None = None, optional=()) -> list[dict]:
-    """Run all points of a bench in one ngspice process and return their measures."""
+    """Run all points of a circuit in one ngspice batch process and return their measures."""
+    bench = circuit.bench
     if not points:
         raise SpiceError(f"bench {bench.name}: no points to run")
     folder = prepare_folder(folder, spinit)
     deck_name = deck_name or bench.name
     deck = folder / f"{deck_name}.sp"
-    deck.write_text(render_batch(bench, fields, points))
+    deck.write_text(render_batch(circuit, points))
     log_path = folder / f"{deck_name}.log"
+    _count_start()
     with open(log_path, "w") as log_file:
         status = subprocess.run(
             [_ngspice(), "-b", deck.name], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT,
@@ -224,16 +309,32 @@ def run_batch(bench: Bench, fields: dict, points: list[Point], folder: Path, spi
 
 
 class Session:
-    """One ngspice process that runs points of a bench one at a time, for searches."""
+    """One ngspice process in pipe mode that holds one circuit and runs its points one at a time.
 
-    def __init__(self, bench: Bench, fields: dict, folder: Path, spinit: Path, deck_name: str | None = None):
-        self.bench = bench
-        self.fields = dict(fields)
+    The circuit stays loaded across every point, each taken by alterparam and reset. A second
+    netlist is never loaded into the same process, because ngspice 45 loads each further netlist
+    of a session slower than the last and keeps the earlier circuits in memory.
+    """
+
+    def __init__(self, circuit: Circuit, folder: Path, spinit: Path, deck_name: str | None = None, budget=None):
+        self.circuit = None
+        self.budget = budget
         self.folder = prepare_folder(folder, spinit)
-        self.deck = self.folder / f"{deck_name or bench.name}.sp"
-        self.deck.write_text(render_circuit(bench, fields) + ".end\n")
-        self.log = open(self.folder / f"{self.deck.stem}.log", "w")
+        self.deck = self.folder / f"{deck_name or circuit.bench.name}.sp"
         self.count = 0
+        self.process = None
+        self.log = None
+        self.load(circuit)
+
+    def load(self, circuit: Circuit):
+        if self.circuit is not None:
+            raise SpiceError(f"{self.deck}: ngspice already holds this circuit, and a second netlist "
+                             f"is never loaded into an open process")
+        self.circuit = circuit
+        self.held = dict(circuit.parameters)
+        self.deck.write_text(circuit.text + ".end\n")
+        self.log = open(self.folder / f"{self.deck.stem}.log", "w")
+        _count_start()
         self.process = subprocess.Popen(
             [_ngspice(), "-p", self.deck.name], cwd=self.folder, stdin=subprocess.PIPE,
             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
@@ -262,13 +363,17 @@ class Session:
         return output
 
     def run(self, point: Point, optional=()) -> dict:
+        if self.budget is not None:
+            self.budget.take(1, point.label)
         index = self.count
         self.count += 1
-        output = self._send(render_point(self.bench, index, point, self.fields))
-        return parse_results(self.bench, [point], output, str(self.deck), optional, first=index)[0]
+        text = render_point(self.circuit, index, point, self.held)
+        self.held = point_values(self.circuit, point)
+        output = self._send(text)
+        return parse_results(self.circuit.bench, [point], output, str(self.deck), optional, first=index)[0]
 
     def close(self):
-        if self.process.poll() is None:
+        if self.process is not None and self.process.poll() is None:
             try:
                 self.process.stdin.write("quit\n")
                 self.process.stdin.flush()
@@ -276,7 +381,8 @@ class Session:
             except BrokenPipeError:
                 pass
             self.process.wait()
-        self.log.close()
+        if self.log is not None:
+            self.log.close()
 
     def __enter__(self):
         return self

@@ -172,7 +172,8 @@ def build_kit_cells(corner_name: str, out: Path, run_root: Path, report_path: Pa
     workers = min(workers or worker_count(KIT_CELL_RUN_BYTES), len(cells))
     budget = Budget(f"kit cells {corner_name}", KIT_CELL_CAP)
     progress(f"kit cells at {corner_name}: {len(cells)} cells, {workers} workers, cap {KIT_CELL_CAP} transients")
-    setup = Setup(kit, corner, header, Path(run_root), Path(netlist_folder) if netlist_folder else None)
+    # Give each corner its own run folders, because runs of one cell at two corners would share deck files.
+    setup = Setup(kit, corner, header, Path(run_root) / corner_name, Path(netlist_folder) if netlist_folder else None)
 
     # start the longest cells first
     order = sorted(cells, key=lambda name: LONGEST_FIRST.index(short_name(name)) if short_name(name) in LONGEST_FIRST

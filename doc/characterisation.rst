@@ -359,7 +359,7 @@ ramp below is the rising ramp of the smallest slew index value.
    * - 1.2 ns
      -
      - moves to Q's target on the fast ramp
-   * - 3 ns plus twice 20 kohm times the load
+   * - 3 ns plus twice 40 kohm times the load
      - rises on the index slew, the measured edge
      -
 
@@ -531,15 +531,16 @@ from all other inputs low. A pin with no such arc has every other input low.
 Settling windows
 ----------------
 
-A table point runs on for at least 2 ns plus 20 kohm times the load after its
+A table point runs on for at least 2 ns plus 40 kohm times the load after its
 measured edge ends. The measured edge of a flip-flop or latch point starts at
-3 ns plus twice 20 kohm times the load, so that Q settles from the first
-pulse for longer at a larger load. The 20 kohm is sized by nor2_1, the
-weakest output that taprow characterises, which drives about 12.5 kohm. That
-value comes from the kit's largest rise transition of nor2_1, taken as ln 4
-time constants, over the load at which it is given. A window that is too
-short fails its measure or its level check, so it stops the run rather than
-giving a figure.
+3 ns plus twice 40 kohm times the load, so that Q settles from the first
+pulse for longer at a larger load. The 40 kohm is sized by nor2_1, the
+weakest output that taprow characterises, which drives about 20.5 kohm at ss.
+That value comes from the kit's largest rise transition of nor2_1 at ss,
+taken as ln 4 time constants, over the load at which it is given. A window
+that is too short fails its measure or its level check, so it stops the run
+rather than giving a figure. Note that half the resistance is not enough: a
+run at ss with 20 kohm stopped on the rising output of nor2_1 at 0.16 pF.
 
 Constraint trials, with their 2 fF load, run on for 2 ns after the clock
 edge ends. A hold trial whose data edge comes after the clock edge runs on

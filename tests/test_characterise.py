@@ -4,10 +4,13 @@ from pathlib import Path
 
 import pytest
 
-from taprow.characterise.cells import cell_spec, combinational_arcs
+from taprow.characterise.cells import CellError, cell_spec, combinational_arcs
 from taprow.characterise.constraints import BRACKET, CONSTRAINT_SLEWS, DATA_MARGIN, Kind, trial_clock, trial_point
 from taprow.characterise.engine import IDLE_EDGE, Setup, Wave, cell_circuit, source_line, steady
-from taprow.characterise.tables import CLOCK_EDGE, DATA_EDGE, Candidate, candidate_point, characterise_output, comb_candidates
+from taprow.characterise.kitcells import build_kit_cells
+from taprow.characterise.tables import (
+    CLOCK_EDGE, DATA_EDGE, Candidate, candidate_point, characterise_output, comb_candidates,
+)
 from taprow.corners import corner
 from taprow.kit import open_kit
 from taprow.liberty.header import read_header
@@ -165,3 +168,15 @@ def test_trial_clock(setup, timing_type):
     # one picosecond further out moves the clock edge by one picosecond
     further = far + (1e-12 if kind.setup else -1e-12)
     assert trial_clock(setup, kind, clock_ramp, data_ramp, further) == pytest.approx(clock + 1e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("cells, message", [
+    (("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_1"), "more than once"),
+    (("sky130_fd_sc_hd__nokit_1",), "no description"),
+])
+def test_bad_cell_list_fails_before_any_run(tmp_path, cells, message):
+    print(f"build_kit_cells: {cells} fails before any ngspice run, and nothing is written")
+    out = tmp_path / "kit_cells.lib"
+    with pytest.raises(CellError, match=message):
+        build_kit_cells("tt", out, tmp_path / "runs", cells=cells, progress=lambda text: None)
+    assert not out.exists() and not (tmp_path / "runs").exists()

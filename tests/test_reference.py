@@ -59,12 +59,14 @@ def test_constraint_left_out(tmp_path):
 
 
 ROW_FAILURES = [
-    ("a non-number", [CELL_A[0], "a,A-Y,combinational,cell_fall,0 1,abc,100\n"], r"line 3: own_ps 'abc' is not a number"),
+    ("a non-number", [CELL_A[0], "a,A-Y,combinational,cell_fall,0 1,abc,100\n"],
+     r"line 3: own_ps 'abc' is not a number"),
     ("an infinite value", ["a,A-Y,combinational,cell_rise,0 0,inf,100\n"], r"line 2: own_ps 'inf' is not a number"),
     ("an empty field", ["a,A-Y,combinational,cell_rise,0 0,110,\n"], r"line 2: kit_ps '' is not a number"),
     ("too few fields", ["a,A-Y,combinational,cell_rise\n"], r"line 2: 4 fields where the header has 7"),
     ("a kit value of zero", ["a,A-Y,combinational,cell_rise,0 0,10,0\n"], r"line 2: kit_ps is zero"),
-    ("an empty cell column", CELL_A + [",A-Y,combinational,cell_rise,0 0,110,100\n"], r"line 5: the cell column is empty"),
+    ("an empty cell column", CELL_A + [",A-Y,combinational,cell_rise,0 0,110,100\n"],
+     r"line 5: the cell column is empty"),
     ("no delay or slew entry", ["b,CLK-D,setup_rising,rise_constraint,0 0,500,100\n"], r"holds no delay or slew entry"),
 ]
 

@@ -178,7 +178,8 @@ def test_spice_number():
     with pytest.raises(SpiceError):
         spice_number(float("nan"))
     with pytest.raises(SpiceError):
-        render_batch(Circuit(parse_bench("arc", TEMPLATE), FIELDS), [Point("bad", {"ramp": float("inf")}, {"stop": 1e-9})])
+        render_batch(Circuit(parse_bench("arc", TEMPLATE), FIELDS),
+                     [Point("bad", {"ramp": float("inf")}, {"stop": 1e-9})])
 
 
 def log(*results: str) -> str:

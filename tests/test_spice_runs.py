@@ -92,7 +92,8 @@ def test_constraint_at_stated_value(setup, sample, cell, bench, timing_type, dat
     data_ramp = setup.ramp(data_slew, data_edge)
     vdd = setup.corner.vdd
     captured = kind.captured(vdd)
-    with Session(cell_circuit(setup, spec, bench), setup.run_root / f"{cell}_{timing_type}", setup.kit.spinit) as session:
+    folder = setup.run_root / f"{cell}_{timing_type}"
+    with Session(cell_circuit(setup, spec, bench), folder, setup.kit.spinit) as session:
         def trial(skew_ps):
             point = trial_point(setup, spec, kind, clock_ramp, data_ramp, skew_ps * 1e-12, f"skew {skew_ps:.2f} ps")
             return session.run(point, optional=("delay", "slew"))

@@ -36,7 +36,8 @@ def main(argv=None) -> int:
     kit.add_argument("--corner", default="tt", help="tt, ss or ff (default tt)")
     kit.add_argument("--out", help="Liberty file to write (default build/lib/CORNER/kit_cells_CORNER.lib)")
     kit.add_argument("--report", help="refinement report to write (default build/reports/kit_cells_CORNER.json)")
-    kit.add_argument("--runs", default="build/runs/kit_cells", help="folder of the run folders, one folder a corner inside it")
+    kit.add_argument("--runs", default="build/runs/kit_cells",
+                     help="folder of the run folders, one folder a corner inside it")
     kit.add_argument("--workers", type=int, help="ngspice workers (default: by cores and memory)")
     kit.add_argument("--cells", nargs="+", help="cells to characterise (default: the seven kit cells)")
     kit.add_argument("--netlists", help="folder of CELL.spice netlists, such as signoff extract writes "

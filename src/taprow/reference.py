@@ -107,7 +107,8 @@ def parse_run(text: str) -> tuple[str, Path]:
     """Split a --run argument LABEL=FOLDER."""
     label, equals, folder = text.partition("=")
     if not equals or not label.strip() or not folder.strip():
-        raise ReferenceFileError(f"--run {text!r} must have the form LABEL=FOLDER, such as plain=build/signoff/kit_cells")
+        raise ReferenceFileError(f"--run {text!r} must have the form LABEL=FOLDER, "
+                                 f"such as plain=build/signoff/kit_cells")
     return label.strip(), Path(folder.strip())
 
 

@@ -8,7 +8,9 @@ from ..spice.runner import Point, Session, SpiceError
 from .bisection import bisect
 from .cells import CellSpec
 from .engine import Setup, Wave, wave_params
-from .tables import CLOCK_EDGE, DATA_EDGE, END_MARGIN, FIRST_EDGE, SETTLE, fast_ramp, sequential_fields, sequential_waves
+from .tables import (
+    CLOCK_EDGE, DATA_EDGE, END_MARGIN, FIRST_EDGE, SETTLE, fast_ramp, sequential_fields, sequential_waves,
+)
 
 CONSTRAINT_SLEWS = (0.01, 0.1224745, 1.5)
 CONSTRAINT_LOAD = 0.002

@@ -14,7 +14,7 @@ from ..liberty.writer import Cell, Library, Pin, Table, Template, Timing, write_
 from ..spice.pool import Budget, Pool, worker_count
 from ..spice.runner import processes_started
 from .capacitance import characterise_capacitance
-from .cells import POWER_PINS, cell_area, cell_spec, combinational_arcs
+from .cells import POWER_PINS, CellError, cell_area, cell_spec, combinational_arcs
 from .constraints import CONSTRAINT_SLEWS, characterise_constraints
 from .engine import Setup, cell_circuit, open_session
 from .grid import table
@@ -61,7 +61,7 @@ def characterise_cell(job: tuple) -> dict:
     print(f"{short}: characterising", flush=True)
 
     def progress(text):
-        print(f"{short}{text}" if text.startswith(":") else f"{short}: {text.strip()}", flush=True)
+        print(f"{short}: {text.strip()}", flush=True)
 
     circuit = cell_circuit(setup, spec, bench_of(spec))
     started = processes_started()
@@ -167,11 +167,18 @@ def build_kit_cells(corner_name: str, out: Path, run_root: Path, report_path: Pa
     kit = open_kit()
     corner = find_corner(corner_name)
     header = read_header(kit.cell_liberty(corner.kit_header))
+
+    # check the cell list
     for name in cells:
         cell_spec(name)
+    repeated = sorted({name for name in cells if list(cells).count(name) > 1})
+    if repeated:
+        raise CellError(f"cells named more than once: {', '.join(repeated)}")
+
     workers = min(workers or worker_count(KIT_CELL_RUN_BYTES), len(cells))
     budget = Budget(f"kit cells {corner_name}", KIT_CELL_CAP)
     progress(f"kit cells at {corner_name}: {len(cells)} cells, {workers} workers, cap {KIT_CELL_CAP} transients")
+
     # Give each corner its own run folders, because runs of one cell at two corners would share deck files.
     setup = Setup(kit, corner, header, Path(run_root) / corner_name, Path(netlist_folder) if netlist_folder else None)
 

@@ -16,10 +16,10 @@ DEFAULT_COUNT = 5
 # bench timing, seconds
 INPUT_START = 0.1e-9
 SETTLE = 2e-9
-# Size settling windows by 20 kohm times the load. nor2_1, the weakest output taprow characterises,
-# drives about 12.5 kohm (the kit's largest rise transition over its load, taken as ln 4 time constants),
-# and a window too short fails its measure or its level check rather than giving a figure.
-SETTLE_OHMS = 20e3
+# Size settling windows by 40 kohm times the load. nor2_1, the weakest output taprow characterises,
+# drives about 20.5 kohm at ss (the kit's largest rise transition over its load, taken as ln 4 time
+# constants). A window too short fails its measure or its level check rather than giving a figure.
+SETTLE_OHMS = 40e3
 # final levels are read just before the stop time, which ngspice may fall a hair short of
 END_MARGIN = 10e-12
 

@@ -7,7 +7,7 @@ import pytest
 from taprow.characterise.cells import CellError, cell_spec, combinational_arcs
 from taprow.characterise.constraints import BRACKET, CONSTRAINT_SLEWS, DATA_MARGIN, Kind, trial_clock, trial_point
 from taprow.characterise.engine import IDLE_EDGE, Setup, Wave, cell_circuit, source_line, steady
-from taprow.characterise.kitcells import build_kit_cells
+from taprow.characterise.kitcells import build_kit_cells, run_folder_lock
 from taprow.characterise.tables import (
     CLOCK_EDGE, DATA_EDGE, Candidate, candidate_point, characterise_output, comb_candidates,
 )
@@ -180,3 +180,13 @@ def test_bad_cell_list_fails_before_any_run(tmp_path, cells, message):
     with pytest.raises(CellError, match=message):
         build_kit_cells("tt", out, tmp_path / "runs", cells=cells, progress=lambda text: None)
     assert not out.exists() and not (tmp_path / "runs").exists()
+
+
+def test_run_folder_in_use_fails(tmp_path):
+    print("build_kit_cells: a run folder that another run holds fails before any ngspice run")
+    out = tmp_path / "kit_cells.lib"
+    with run_folder_lock(tmp_path / "runs" / "tt"):
+        with pytest.raises(RuntimeError, match="in use by another taprow run"):
+            build_kit_cells("tt", out, tmp_path / "runs", cells=("sky130_fd_sc_hd__inv_1",), progress=lambda text: None)
+    assert not out.exists()
+    assert not list((tmp_path / "runs" / "tt").glob("inv_1"))

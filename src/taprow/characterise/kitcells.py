@@ -1,8 +1,10 @@
 """Kit-cell Liberty at one corner."""
 
+import fcntl
 import json
 import resource
 import time
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -151,6 +153,19 @@ def assemble(setup: Setup, results: dict, library_name: str, comment: str) -> tu
     return library, report
 
 
+@contextmanager
+def run_folder_lock(folder: Path):
+    """Hold the run folder for one stage, failing at once when another run holds it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / ".taprow.lock", "w") as lock:
+        try:
+            fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            raise RuntimeError(f"run folder {folder} is in use by another taprow run; "
+                               f"give this run another --runs folder") from None
+        yield folder
+
+
 def cpu_seconds() -> float:
     """User and system time of this process and of every child it has waited for, ngspice included."""
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -185,7 +200,7 @@ def build_kit_cells(corner_name: str, out: Path, run_root: Path, report_path: Pa
     # start the longest cells first
     order = sorted(cells, key=lambda name: LONGEST_FIRST.index(short_name(name)) if short_name(name) in LONGEST_FIRST
                    else len(LONGEST_FIRST))
-    with Pool(workers, progress, budget) as pool:
+    with run_folder_lock(setup.run_root), Pool(workers, progress, budget) as pool:
         measured = pool.map(characterise_cell, [(setup, name, final_check) for name in order], "kit cells")
     results = {name: measured[order.index(name)] for name in cells}
 

@@ -359,7 +359,7 @@ ramp below is the rising ramp of the smallest slew index value.
    * - 1.2 ns
      -
      - moves to Q's target on the fast ramp
-   * - 3 ns plus twice 40 kohm times the load
+   * - 3 ns plus 40 kohm times the load
      - rises on the index slew, the measured edge
      -
 
@@ -533,8 +533,10 @@ Settling windows
 
 A table point runs on for at least 2 ns plus 40 kohm times the load after its
 measured edge ends. The measured edge of a flip-flop or latch point starts at
-3 ns plus twice 40 kohm times the load, so that Q settles from the first
-pulse for longer at a larger load. The 40 kohm is sized by nor2_1, the
+3 ns plus 40 kohm times the load, so that Q settles from the first pulse for
+longer at a larger load. The Q outputs of dfxtp_1 and dlxtp_1 drive about
+10.5 kohm at ss by the same reckoning, so that wait holds about four of their
+time constants. The 40 kohm is sized by nor2_1, the
 weakest output that taprow characterises, which drives about 20.5 kohm at ss.
 That value comes from the kit's largest rise transition of nor2_1 at ss,
 taken as ln 4 time constants, over the load at which it is given. A window

@@ -158,8 +158,9 @@ def candidate_point(setup: Setup, spec: CellSpec, candidate: Candidate, slew: fl
     stop = stop_time(setup, ramp, load)
     fields = {}
     if candidate.block in ("clock_to_q", "gate_to_q"):
-        # Let Q settle from the first edge before the measured one, longer for a larger load.
-        clock = CLOCK_EDGE + 2.0 * load_farads * SETTLE_OHMS
+        # Let Q settle from the first edge before the measured one, longer for a larger load. The Q outputs
+        # drive about 10.5 kohm at ss, so one settling resistance holds four of their time constants.
+        clock = CLOCK_EDGE + load_farads * SETTLE_OHMS
         stop += clock
         waves = sequential_waves(setup, spec, candidate.levels, (clock, ramp))
         fields["tclock"] = clock

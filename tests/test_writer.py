@@ -1,6 +1,7 @@
 """Liberty writer, read back with liberty-parser."""
 
 import math
+import os
 
 import numpy as np
 import pytest
@@ -169,3 +170,15 @@ def test_interrupted_write_keeps_existing_file(header, tmp_path, monkeypatch):
         write_liberty(make_library(header, CELL_RISE * 2.0), path)
     assert path.read_bytes() == before
     assert sorted(p.name for p in tmp_path.iterdir()) == ["taprow.lib"]
+
+
+@pytest.mark.parametrize("umask, mode", [(0o022, 0o644), (0o077, 0o600)])
+def test_written_file_follows_umask(header, tmp_path, umask, mode):
+    print(f"writer: under umask {umask:03o} a written Liberty has mode {mode:03o}")
+    path = tmp_path / "lib" / "cells.lib"
+    previous = os.umask(umask)
+    try:
+        write_liberty(make_library(header), path)
+    finally:
+        os.umask(previous)
+    assert path.stat().st_mode & 0o777 == mode

@@ -225,6 +225,11 @@ def write_liberty(library: Library, path) -> Path:
     try:
         with os.fdopen(handle, "w") as stream:
             stream.write(text)
+
+        # Give the file the mode of an ordinary new file, because mkstemp makes it readable by its owner only.
+        umask = os.umask(0)
+        os.umask(umask)
+        os.chmod(temporary, 0o666 & ~umask)
         os.replace(temporary, path)
     except BaseException:
         Path(temporary).unlink(missing_ok=True)

@@ -1,28 +1,38 @@
-# Kit-cell reference medians at tt
+# Kit-cell reference medians
 
-This report gives the median error of the kit-cell delay and slew tables against the kit's own tables of the same corner. signoff's reference check judges the median over all cells of a corner, with a limit of 25% for tables made from the kit's plain SPICE netlists and 10% for tables made from extracted netlists. The signed-off library is made from the plain netlists.
+This report gives the median error of the kit-cell delay and slew tables against the kit's own tables of the same corner, for the seven sky130_fd_sc_hd cells at tt, ss and ff. signoff's reference check judges the median over all cells of a corner, with a limit of 25% for tables made from the kit's plain SPICE netlists and 10% for tables made from extracted netlists. The signed-off libraries are made from the plain netlists. Each cell's median is given beside the corner's so that no cell's distance is hidden in the corner figure.
 
 ## How it was made
 
-The plain figures come from `make signoff`, which rebuilds `build/lib/tt/kit_cells_tt.lib` and runs `signoff run signoff/kit_cells.toml`. The extracted figures come from `make reference-extracted`, which has `signoff extract` write the three cells' netlists, characterises them with `taprow kit-cells --netlists build/extracted`, and runs the measurement configuration `signoff/measure/kit_cells_extracted.toml`. The table is the output of `.venv/bin/python scripts/reference_medians.py build/signoff/kit_cells build/signoff/kit_cells_extracted`, which reads signoff's `models/reference.tt.csv` of each run. The runs were made at commit f254031.
+All runs used the engine of commit 9fa4ec5. The plain tables at ss and ff are the committed samples `lib/kit_cells_ss.lib` and `lib/kit_cells_ff.lib`, made by `make samples`, and the tt tables were rebuilt by `make models`, as CI does. The plain figures come from `signoff run signoff/kit_cells.toml`, which ended SIGNOFF PASS.
+
+The extracted figures come from `make reference-extracted`. It has `signoff extract` write the seven cells' netlists, characterises them at each corner with `taprow kit-cells --netlists build/extracted`, and runs the measurement configuration `signoff/measure/kit_cells_extracted.toml`. That configuration is a measurement only and is not part of CI.
+
+The table is the output of the following command, which reads signoff's `models/reference.CORNER.csv` of each run.
+
+    .venv/bin/taprow medians --run plain=build/signoff/kit_cells --run extracted=build/signoff/kit_cells_extracted --markdown
 
 ## Results
 
-| netlists | cell | entries | median error % |
-|---|---|---|---|
-| plain | all cells | 3260 | 8.39 |
-| plain | sky130_fd_sc_hd__dfxtp_1 | 224 | 26.79 |
-| plain | sky130_fd_sc_hd__inv_1 | 1296 | 10.97 |
-| plain | sky130_fd_sc_hd__nand2_1 | 1740 | 6.02 |
-| extracted | all cells | 2580 | 8.70 |
-| extracted | sky130_fd_sc_hd__dfxtp_1 | 192 | 5.04 |
-| extracted | sky130_fd_sc_hd__inv_1 | 896 | 9.85 |
-| extracted | sky130_fd_sc_hd__nand2_1 | 1492 | 8.96 |
+| corner | netlists | all cells | buf_2 | dfxtp_1 | dlxtp_1 | inv_1 | inv_4 | nand2_1 | nor2_1 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | plain | 8.4% | 8.2% | 26.8% | 20.3% | 11.0% | 6.2% | 6.0% | 8.6% |
+| ss | plain | 17.2% | 21.0% | 39.1% | 35.2% | 17.7% | 16.5% | 14.9% | 14.0% |
+| ff | plain | 12.2% | 6.7% | 25.4% | 19.2% | 13.5% | 9.1% | 13.4% | 14.3% |
+| tt | extracted | 6.7% | 7.8% | 5.0% | 6.1% | 9.8% | 3.3% | 9.0% | 9.5% |
+| ss | extracted | 11.2% | 8.3% | 11.2% | 10.8% | 18.3% | 10.8% | 10.4% | 8.0% |
+| ff | extracted | 19.5% | 18.5% | 17.5% | 19.2% | 24.8% | 10.3% | 21.2% | 24.9% |
 
-signoff's own figures for the two runs are kit_median_error_tt_plain_pct = 8.395 and kit_median_error_tt_extracted_pct = 8.704, which the table repeats.
+The "all cells" column is the corner median that signoff judges. signoff's own figures of the plain run are kit_median_error_tt_plain_pct = 8.364, kit_median_error_ss_plain_pct = 17.170 and kit_median_error_ff_plain_pct = 12.163, which the table repeats. The corner medians count 7124, 5744 and 9112 entries at tt, ss and ff.
+
+The extracted run ended SIGNOFF FAIL on its reference check alone. Its ss median is 11.236% and its ff median 19.479%, against the 10% limit for extracted netlists, while tt passes at 6.7%. Its liberty, logic and arcs checks passed.
 
 ## Notes
 
-Note that the median over all cells counts every table entry once, so the refined grids of inv_1 and nand2_1, which hold many more entries than dfxtp_1, weigh more. On the plain netlists dfxtp_1 alone lies at 26.8%, above the plain limit. The kit's plain netlist gives its transistors no drain and source area or perimeter, so it has no junction capacitance. The extracted netlist has both, and there dfxtp_1 lies at 5.0%.
+On the plain netlists every corner median is within 25%, while dfxtp_1 lies above 25% at every corner and dlxtp_1 at ss. The kit's plain netlist gives its transistors no drain and source area or perimeter, so it has no junction capacitance, and the flip-flop and latch tables are the furthest from the kit's. On the extracted netlists both lie within 11.2% at tt and ss and near 18% at ff, but the corner medians at ss and ff miss the 10% limit. The kit cells therefore stay on the plain netlists at all three corners.
 
-The constraints are not part of these medians. signoff reports them apart, at 24.7% on the plain netlists and 14.5% on the extracted ones, and does not judge them, because setup and hold are defined differently by different characterisers.
+Note that the median over all cells counts every table entry once, so the refined grids of the combinational cells, which hold many more entries than the flip-flop and the latch, weigh more.
+
+signoff's arcs check, which compares every table with fresh ngspice runs on and between grid points, passed 297 of 297 items on the plain libraries at the three corners. It is that check which holds each cell's model to 5% or 2 ps, while these medians compare the method with an independent table.
+
+The constraints are not part of these medians. signoff reports them apart and does not judge them, because setup and hold are defined differently by different characterisers. Their medians are 27%, 37% and 21% at tt, ss and ff on the plain netlists, and 12%, 20% and 19% on the extracted ones.

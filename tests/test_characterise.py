@@ -6,14 +6,11 @@ import pytest
 
 from taprow.characterise.cells import CellError, cell_spec, combinational_arcs
 from taprow.characterise.constraints import BRACKET, CONSTRAINT_SLEWS, DATA_MARGIN, Kind, trial_clock, trial_point
-from taprow.characterise.engine import IDLE_EDGE, Setup, Wave, cell_circuit, source_line, steady
+from taprow.characterise.engine import IDLE_EDGE, Wave, cell_circuit, source_line, steady
 from taprow.characterise.kitcells import build_kit_cells, run_folder_lock
 from taprow.characterise.tables import (
     CLOCK_EDGE, DATA_EDGE, Candidate, candidate_point, characterise_output, comb_candidates,
 )
-from taprow.corners import corner
-from taprow.kit import open_kit
-from taprow.liberty.header import read_header
 from taprow.spice.runner import SpiceError
 
 
@@ -27,13 +24,6 @@ class FakeSession:
     def run(self, point, optional=()):
         self.points.append(point)
         return self.answer(point)
-
-
-@pytest.fixture(scope="module")
-def setup():
-    kit = open_kit()
-    tt = corner("tt")
-    return Setup(kit, tt, read_header(kit.cell_liberty(tt.kit_header)), Path("build/runs/unit"))
 
 
 def test_ramp_is_index_over_threshold_span(setup):

@@ -80,43 +80,31 @@ def test_pool_needs_a_worker():
         Pool(0)
 
 
-RC = """\
-* RC step
-.param r=1000
-Vin in 0 pwl(0 0 1e-12 1)
-R1 in out 'r'
-C1 out 0 1e-12
-.control
-tran 1e-11 2e-9
-meas tran level find v(out) at=1e-9
-.endc
-.end
-"""
 
 
 def rc_points(job) -> int:
     """Worker side: run count points of an RC step on one session, counting into the stage's budget."""
-    folder, spinit, count = job
+    folder, spinit, cases, count = job
     from taprow.spice.pool import worker_budget
-    from taprow.spice.runner import Circuit, Point, Session, parse_bench
+    from taprow.spice.runner import Circuit, Point, Session, load_bench
 
-    with Session(Circuit(parse_bench("rc", RC), {}), folder, spinit, budget=worker_budget()) as session:
+    with Session(Circuit(load_bench("rc_step", cases), {}), folder, spinit, budget=worker_budget()) as session:
         for number in range(count):
             session.run(Point(f"r {number}", {"r": 1000.0 + number}))
     return count
 
 
-def test_budget_shared_by_workers(tmp_path):
+def test_budget_shared_by_workers(tmp_path, cases):
     print("pool: two workers of 3 transients each against a cap of 5; one fails and exactly 5 are counted")
     spinit = open_kit().spinit
     budget = Budget("pool test", 5)
     with Pool(2, progress=None, budget=budget) as pool:
         with pytest.raises(BudgetError, match="pool test"):
-            pool.map(rc_points, [(tmp_path / "first", spinit, 3), (tmp_path / "second", spinit, 3)])
+            pool.map(rc_points, [(tmp_path / "first", spinit, cases, 3), (tmp_path / "second", spinit, cases, 3)])
     assert budget.used == 5
 
     print("pool: the same two workers against a cap of 6 both finish")
     budget = Budget("pool test", 6)
     with Pool(2, progress=None, budget=budget) as pool:
-        assert pool.map(rc_points, [(tmp_path / "third", spinit, 3), (tmp_path / "fourth", spinit, 3)]) == [3, 3]
+        assert pool.map(rc_points, [(tmp_path / "third", spinit, cases, 3), (tmp_path / "fourth", spinit, cases, 3)]) == [3, 3]
     assert budget.used == 6

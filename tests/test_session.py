@@ -7,23 +7,13 @@ from pathlib import Path
 import pytest
 
 from taprow.characterise.cells import cell_spec, combinational_arcs
-from taprow.characterise.engine import Setup, cell_circuit
+from taprow.characterise.engine import cell_circuit
 from taprow.characterise.grid import geometric
 from taprow.characterise.tables import DEFAULT_COUNT, DEFAULT_LOADS, DEFAULT_SLEWS, candidate_point, comb_candidates
-from taprow.corners import corner
-from taprow.kit import open_kit
-from taprow.liberty.header import read_header
 from taprow.spice.pool import Budget, BudgetError
-from taprow.spice.runner import Circuit, Point, Session, SpiceError, parse_bench, processes_started, run_batch
+from taprow.spice.runner import Circuit, Point, Session, SpiceError, load_bench, processes_started, run_batch
 
 INV = "sky130_fd_sc_hd__inv_1"
-
-
-@pytest.fixture(scope="module")
-def setup(tmp_path_factory):
-    kit = open_kit()
-    tt = corner("tt")
-    return Setup(kit, tt, read_header(kit.cell_liberty(tt.kit_header)), tmp_path_factory.mktemp("session"))
 
 
 @pytest.fixture(scope="module")
@@ -97,24 +87,12 @@ def test_second_netlist_refused(setup, session, inverter, table_points, batch):
     assert session.run(table_points[3]) == batch[3]
 
 
-RC = """\
-* RC step
-.param r=1000
-Vin in 0 pwl(0 0 1e-12 1)
-R1 in out 'r'
-C1 out 0 1e-12
-.control
-tran 1e-11 5e-9
-meas tran level find v(out) at=1e-9
-.endc
-.end
-"""
 
 
-def test_budget_stops_session(setup):
+def test_budget_stops_session(setup, cases):
     print("session: with a budget of 2 transients the third point fails before it runs")
     budget = Budget("session test", 2)
-    circuit = Circuit(parse_bench("rc", RC), {})
+    circuit = Circuit(load_bench("rc_step", cases), {})
     with Session(circuit, setup.run_root / "budget", setup.kit.spinit, budget=budget) as capped:
         first = capped.run(Point("r 1k", {"r": 1000.0}))
         second = capped.run(Point("r 2k", {"r": 2000.0}))

@@ -8,23 +8,13 @@ from liberty.parser import parse_liberty
 
 from taprow.characterise.cells import cell_spec, combinational_arcs, instance_line
 from taprow.characterise.constraints import CONSTRAINT_SLEWS, Kind, judge, judge_hold, trial_point
-from taprow.characterise.engine import Setup, cell_circuit
+from taprow.characterise.engine import cell_circuit
 from taprow.characterise.tables import candidate_point, comb_candidates
-from taprow.corners import corner
-from taprow.kit import open_kit
-from taprow.liberty.header import read_header
 from taprow.spice.runner import Circuit, Point, Session, SpiceError, load_bench, parse_bench, run_batch
 
 ROOT = Path(__file__).resolve().parents[1]
 SAMPLE = ROOT / "lib" / "kit_cells_tt.lib"
 CASES = ROOT / "tests" / "cases"
-
-
-@pytest.fixture(scope="module")
-def setup(tmp_path_factory):
-    kit = open_kit()
-    tt = corner("tt")
-    return Setup(kit, tt, read_header(kit.cell_liberty(tt.kit_header)), tmp_path_factory.mktemp("runs"))
 
 
 @pytest.fixture(scope="module")

@@ -176,18 +176,13 @@ def _cell(text: _Text, cell: Cell):
         text.attribute("pg_type", pg_type)
         text.attribute("voltage_name", f'"{voltage_name}"')
         text.close()
-    if cell.flip_flop:
-        flop = cell.flip_flop
-        text.open("ff", f'"{flop.state}", "{flop.state_inverted}"')
-        text.attribute("clocked_on", f'"{flop.clocked_on}"')
-        text.attribute("next_state", f'"{flop.next_state}"')
-        text.close()
-    if cell.latch:
-        latch = cell.latch
-        text.open("latch", f'"{latch.state}", "{latch.state_inverted}"')
-        text.attribute("enable", f'"{latch.enable}"')
-        text.attribute("data_in", f'"{latch.data_in}"')
-        text.close()
+    for group, storage, attributes in (("ff", cell.flip_flop, ("clocked_on", "next_state")),
+                                       ("latch", cell.latch, ("enable", "data_in"))):
+        if storage:
+            text.open(group, f'"{storage.state}", "{storage.state_inverted}"')
+            for name in attributes:
+                text.attribute(name, f'"{getattr(storage, name)}"')
+            text.close()
     for pin in cell.pins:
         text.open("pin", f'"{pin.name}"')
         text.attribute("direction", pin.direction)

@@ -116,6 +116,8 @@ def test_kind_levels(key):
     assert kind.captured(VDD) != v2 or kind.setup
     assert kind.table == f"{key[1]}_constraint"
     assert kind.latch == key[0].endswith("falling")
+    assert kind.closing == ("fall" if kind.latch else "rise")
+    assert kind.start(VDD) == (v1 if kind.latch else v0)
 
 
 def test_four_kinds_each():

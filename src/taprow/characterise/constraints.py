@@ -9,7 +9,8 @@ from .bisection import bisect
 from .cells import CellSpec
 from .engine import Setup, Wave, wave_params
 from .tables import (
-    CLOCK_EDGE, DATA_EDGE, END_MARGIN, FIRST_EDGE, SETTLE, fast_ramp, sequential_fields, sequential_waves,
+    CLOCK_EDGE, DATA_EDGE, END_MARGIN, FIRST_EDGE, LEVEL_FRACTION, SETTLE, fast_ramp, sequential_fields,
+    sequential_waves,
 )
 
 CONSTRAINT_SLEWS = (0.01, 0.1224745, 1.5)
@@ -18,8 +19,7 @@ BRACKET = (-1.0e-9, 1.5e-9)
 # least time between the bench's data window opening and a trial's data edge
 DATA_MARGIN = 20e-12
 RELAXED = 2.0e-9
-# a passing capture: Q within 10% of the rail, and clock or data to Q within 10% of its relaxed value
-LEVEL_FRACTION = 0.1
+# a passing capture also has its clock or data to Q delay within 10% of the relaxed value
 PUSHOUT = 0.1
 
 
@@ -46,6 +46,11 @@ class Kind:
     def latch(self) -> bool:
         return self.timing_type.endswith("_falling")
 
+    @property
+    def closing(self) -> str:
+        """Edge of the clock or enable that the data is judged against."""
+        return "fall" if self.latch else "rise"
+
     def levels(self, vdd: float) -> tuple:
         """D levels v0 (loaded first), v1 (held at the clock edge) and v2 (after the data edge)."""
         high, low = vdd, 0.0
@@ -61,6 +66,11 @@ class Kind:
     def captured(self, vdd: float) -> float:
         v0, v1, v2 = self.levels(vdd)
         return v2 if self.setup else v1
+
+    def start(self, vdd: float) -> float:
+        """Q before the data edge: v1 already passed by the open latch, or v0 loaded into the flip-flop."""
+        v0, v1, v2 = self.levels(vdd)
+        return v1 if self.latch else v0
 
 
 FLOP_KINDS = (
@@ -107,10 +117,9 @@ def trial_clock(setup: Setup, kind: Kind, clock_ramp: float, data_ramp: float, s
     before the data window opens. Each trial therefore simulates no longer than it needs, and a bracket
     may move as far as the bisection allows.
     """
-    closing = "fall" if kind.latch else "rise"
     earliest = DATA_EDGE + 2 * fast_ramp(setup) + DATA_MARGIN
     lead = skew if kind.setup else -skew
-    needed = earliest + setup.crossing(kind.data_edge) * data_ramp + lead - setup.crossing(closing) * clock_ramp
+    needed = earliest + setup.crossing(kind.data_edge) * data_ramp + lead - setup.crossing(kind.closing) * clock_ramp
     return max(CLOCK_EDGE, needed)
 
 
@@ -119,15 +128,12 @@ def trial_point(setup: Setup, spec: CellSpec, kind: Kind, clock_ramp: float, dat
     """One trial: the data edge's threshold crossing stands skew before (setup) or after (hold) the clock's."""
     vdd = setup.corner.vdd
     clock = trial_clock(setup, kind, clock_ramp, data_ramp, skew)
-    closing = "fall" if kind.latch else "rise"
-    clock_mid = clock + setup.crossing(closing) * clock_ramp
+    clock_mid = clock + setup.crossing(kind.closing) * clock_ramp
     data_mid = clock_mid - skew if kind.setup else clock_mid + skew
     data_start = data_mid - setup.crossing(kind.data_edge) * data_ramp
     stop = clock + clock_ramp + SETTLE + max(0.0, 0.0 if kind.setup else skew)
     levels = kind.levels(vdd)
-    captured = kind.captured(vdd)
-    start = levels[1] if kind.latch else levels[0]
-    edge = "rise" if captured > start else "fall"
+    edge = "rise" if kind.captured(vdd) > kind.start(vdd) else "fall"
     fields = {**sequential_fields(setup, spec, list(spec.outputs)[0], edge), "stop": stop, "tend": stop - END_MARGIN}
 
     if kind.latch:
@@ -151,13 +157,12 @@ def bisect_table(session: Session, setup: Setup, spec: CellSpec, kind: Kind, pro
     """Bisect every point of one constraint table on the cell's open session, in seconds."""
     vdd = setup.corner.vdd
     captured = kind.captured(vdd)
-    levels = kind.levels(vdd)
-    start = levels[1] if kind.latch else levels[0]
+    start = kind.start(vdd)
     values = []
     for clock in CONSTRAINT_SLEWS:
         for data in CONSTRAINT_SLEWS:
             label = f"{kind.timing_type} {kind.data_edge} clock slew {clock:g} data slew {data:g}"
-            clock_ramp = setup.ramp(clock, "fall" if kind.latch else "rise")
+            clock_ramp = setup.ramp(clock, kind.closing)
             data_ramp = setup.ramp(data, kind.data_edge)
 
             def run(skew):
@@ -185,7 +190,7 @@ def bisect_table(session: Session, setup: Setup, spec: CellSpec, kind: Kind, pro
 
             found = bisect(passes, *BRACKET, what=label)
             values.append(found.value)
-    progress(f"  {kind.timing_type} {kind.table}: 9 points bisected")
+    progress(f"  {kind.timing_type} {kind.table}: {len(values)} points bisected")
     return values
 
 

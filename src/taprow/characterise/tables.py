@@ -22,6 +22,8 @@ SETTLE = 2e-9
 SETTLE_OHMS = 40e3
 # final levels are read just before the stop time, which ngspice may fall a hair short of
 END_MARGIN = 10e-12
+# Q counts as at a level within this share of the rail
+LEVEL_FRACTION = 0.1
 
 # sequential timeline, seconds
 FIRST_EDGE = 0.2e-9
@@ -189,7 +191,7 @@ def measure_candidates(session: Session, setup: Setup, spec: CellSpec, candidate
 
 def _check_levels(candidate: Candidate, pair, value: dict, vdd: float):
     for name, expected in zip(("qstart", "qend"), candidate.expect):
-        if abs(value[name] - expected) > 0.1 * vdd:
+        if abs(value[name] - expected) > LEVEL_FRACTION * vdd:
             raise SpiceError(f"{candidate.label} at slew {pair[0]} load {pair[1]}: Q is {value[name]:.3f} V "
                              f"at {name}, not within 10% of {expected} V")
 

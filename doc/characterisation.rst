@@ -469,25 +469,26 @@ Each point of a constraint table starts with a relaxed trial, with the data
 edge 2 ns before the clock edge for setup or 2 ns after it for hold. Q must
 start within 10% of the rail of its expected level and the relaxed trial must
 pass, or the point stops with an error. Its delay is the reference of the
-pushout rule. The bracket from -1 ns to 1.5 ns is then checked at both ends
-and moved outward by its own span at most three times. A bisection that still
-does not bracket stops with an error. Bisection ends when the bracket is
-0.5 ps or narrower, and the passing end is written.
+pushout rule.
 
-The bench's window opens two fast ramps after D's move to v1 starts, and no
-data edge may start before it. The measured clock or GATE edge of every trial
-starts at the sum of four terms.
+The first point of a table is bisected from the bracket -1 ns to 1.5 ns.
+Every later point, taken by clock slew and then by data slew, is bisected
+from a bracket of 120 ps around the value that its neighbours predict. That
+is the left neighbour or the upper neighbour on the table's edge, and inside
+the table the left and upper values less the upper-left one. A bracket is
+checked at both ends first and moved outward by its own span at most three
+times. Where the bracket around the prediction cannot be moved onto the
+edge, the point is bisected again from -1 ns to 1.5 ns, and a bisection that
+still does not bracket stops with an error. Bisection ends when the bracket
+is 0.5 ps or narrower, and the passing end is written. On the kit cells at
+tt, ss and ff, the predicted brackets take about a quarter fewer trials than
+the full bracket.
 
-* The time at which the window opens.
-* The upper end of the setup bracket after one upward move.
-* The time from the start of the slowest data edge to its threshold
-  crossing, the larger of a rising and a falling edge at the largest slew.
-* A margin of 20 ps.
-
-The edge is therefore derived from the corner's header and not fixed. It
-keeps the data edge of every setup trial inside the window while the bracket
-has moved upward no more than once. A trial whose data edge would start
-before the window opens stops with an error that names the trial.
+The bench's window opens two fast ramps after D's move to v1 starts, and a
+trial's data edge starts no earlier than 20 ps after that. The measured clock
+or GATE edge of a trial starts at 3 ns, or later where the trial's data edge
+would otherwise start too early. Each trial therefore simulates no longer
+than it needs, and a bracket may move as far as the bisection allows.
 
 Pin capacitance
 ---------------

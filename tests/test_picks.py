@@ -6,7 +6,9 @@ import numpy as np
 import pytest
 
 from taprow.characterise.capacitance import charges_to_capacitance
-from taprow.characterise.constraints import FLOP_KINDS, LATCH_KINDS, ConstraintError, Kind, judge, judge_hold
+from taprow.characterise.constraints import (
+    FLOP_KINDS, LATCH_KINDS, ConstraintError, Kind, judge, judge_hold, neighbour_guess,
+)
 from taprow.characterise.tables import TableError, worst
 from taprow.spice.runner import SpiceError
 
@@ -142,3 +144,17 @@ def test_judge_hold_each_measure(name):
     result = {"qend": 0.0, "qmax": 0.0, "qmin": 0.0}
     result[name] = 0.3 if name != "qmin" else -0.3
     assert not judge_hold(result, 0.0, VDD)
+
+
+def test_neighbour_guess():
+    print("neighbour_guess: none for the first point, the one neighbour on an edge, bilinear inside")
+    # a 3 by 3 table, rows first, whose values all differ
+    table = [10.0, 14.0, 30.0, 11.0, 17.0, 40.0, 25.0, 26.0, 70.0]
+    assert neighbour_guess(table[:0], 0, 0, 3) is None
+    assert neighbour_guess(table[:1], 0, 1, 3) == 10.0
+    assert neighbour_guess(table[:2], 0, 2, 3) == 14.0
+    assert neighbour_guess(table[:3], 1, 0, 3) == 10.0
+    assert neighbour_guess(table[:4], 1, 1, 3) == 11.0 + 14.0 - 10.0
+    assert neighbour_guess(table[:5], 1, 2, 3) == 17.0 + 30.0 - 14.0
+    assert neighbour_guess(table[:6], 2, 0, 3) == 11.0
+    assert neighbour_guess(table[:8], 2, 2, 3) == 26.0 + 40.0 - 17.0

@@ -57,3 +57,26 @@ def bisect(passes, low: float, high: float, resolution: float = RESOLUTION, wide
         else:
             low = middle
     return Bisection(high, low, high, trials)
+
+
+def bisect_near(passes, guess: float | None, half_span: float, low: float, high: float,
+                resolution: float = RESOLUTION, what: str = "bisection") -> Bisection:
+    """Bisect from a bracket around a guess, or from [low, high] where there is no guess or the
+    bracket around it cannot be moved onto the edge. Trials of both attempts are counted."""
+    if guess is None:
+        return bisect(passes, low, high, resolution, what=what)
+    if half_span <= 0:
+        raise BisectionError(f"{what}: half span must be positive")
+    calls = 0
+
+    def counted(x):
+        nonlocal calls
+        calls += 1
+        return passes(x)
+
+    try:
+        return bisect(counted, guess - half_span, guess + half_span, resolution, what=what)
+    except BisectionError:
+        found = bisect(passes, low, high, resolution, what=what)
+        found.trials += calls
+        return found

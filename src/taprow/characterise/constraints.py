@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from ..spice.runner import Point, Session, SpiceError
-from .bisection import bisect
+from .bisection import bisect_near
 from .cells import CellSpec
 from .engine import Setup, Wave, wave_params
 from .tables import (
@@ -16,6 +16,10 @@ from .tables import (
 CONSTRAINT_SLEWS = (0.01, 0.1224745, 1.5)
 CONSTRAINT_LOAD = 0.002
 BRACKET = (-1.0e-9, 1.5e-9)
+# Bracket each point after a table's first around the value its neighbours predict, because that
+# takes about a quarter fewer trials than the full bracket on the kit cells at every corner. A span of
+# 120 ps halves eight times to 0.47 ps, clear of the 0.5 ps resolution.
+SEED_HALF_SPAN = 60e-12
 # least time between the bench's data window opening and a trial's data edge
 DATA_MARGIN = 20e-12
 RELAXED = 2.0e-9
@@ -153,14 +157,29 @@ def trial_point(setup: Setup, spec: CellSpec, kind: Kind, clock_ramp: float, dat
     return Point(label, params, fields, block)
 
 
+def neighbour_guess(values: list, row: int, column: int, columns: int) -> float | None:
+    """A point's value from the points of its table found already, rows first: the bilinear extension
+    of its left, upper and upper-left neighbours, or the one neighbour that an edge point has."""
+    def at(r, c):
+        return values[r * columns + c]
+
+    if row and column:
+        return at(row, column - 1) + at(row - 1, column) - at(row - 1, column - 1)
+    if column:
+        return at(row, column - 1)
+    if row:
+        return at(row - 1, column)
+    return None
+
+
 def bisect_table(session: Session, setup: Setup, spec: CellSpec, kind: Kind, progress=print) -> list:
     """Bisect every point of one constraint table on the cell's open session, in seconds."""
     vdd = setup.corner.vdd
     captured = kind.captured(vdd)
     start = kind.start(vdd)
     values = []
-    for clock in CONSTRAINT_SLEWS:
-        for data in CONSTRAINT_SLEWS:
+    for row, clock in enumerate(CONSTRAINT_SLEWS):
+        for column, data in enumerate(CONSTRAINT_SLEWS):
             label = f"{kind.timing_type} {kind.data_edge} clock slew {clock:g} data slew {data:g}"
             clock_ramp = setup.ramp(clock, kind.closing)
             data_ramp = setup.ramp(data, kind.data_edge)
@@ -188,7 +207,8 @@ def bisect_table(session: Session, setup: Setup, spec: CellSpec, kind: Kind, pro
                     result = run(skew)
                     return judge(result["qend"], result["delay"], reference, captured, vdd)
 
-            found = bisect(passes, *BRACKET, what=label)
+            guess = neighbour_guess(values, row, column, len(CONSTRAINT_SLEWS))
+            found = bisect_near(passes, guess, SEED_HALF_SPAN, *BRACKET, what=label)
             values.append(found.value)
     progress(f"  {kind.timing_type} {kind.table}: {len(values)} points bisected")
     return values

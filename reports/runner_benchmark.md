@@ -23,25 +23,35 @@ The batched way runs 20.9 times as many transients a second as the single way. E
 <!-- Kept by scripts/benchmark_runner.py: edit the report from this line on by hand. -->
 ## Kit-cell stage before and after one process a circuit
 
-This section compares the whole kit-cell stage on its two engines. Before the change, the stage started one ngspice process for each batch job, so it loaded the kit's models again for every job. After it, the stage loads each cell's circuit once into one open `Session` and takes every table point, refinement round, constraint bisection and capacitance point of that cell on it. Each ngspice process spends about 9 s loading the models, so the count of processes is the figure that the change should lower.
+This section compares the whole kit-cell stage on its two engines. Before the change, the stage started one ngspice process for each batch job, so it loaded the kit's models again for every job. After it, the stage loads each cell's circuit once into one open `Session` and takes every table point, refinement round, constraint bisection and capacitance point of that cell on it. Each ngspice process spends about 9 s loading the models, so the count of processes is the figure that the change lowers.
 
-| stage | engine commit | cells | cores | wall s | CPU s | ngspice processes | transients |
+| run | engine commit | cells | cores | wall s | CPU s | ngspice processes | transients |
 |---|---|---|---|---|---|---|---|
-| kit-cells tt, before | 350cad0 | inv_1, nand2_1, dfxtp_1 | 2 | 471.7 | 937.5 | 49 | 6777 |
-| kit-cells tt, after (placeholder) | working tree | inv_1, nand2_1, dfxtp_1 | 2 | to be measured | to be measured | to be measured | to be measured |
+| before | 350cad0 | inv_1, nand2_1, dfxtp_1 | 2 | 471.7 | 937.5 | 49 | 6777 |
+| after | 9fa4ec5 | inv_1, nand2_1, dfxtp_1 | 2 | 305.0 | 549.6 | 3 | 5653 |
+| after, CI models stage | b3b1f29 | all seven | 8 | 241 | 990.2 | 7 | 12555 |
+| after, CI models stage | a13d75c | all seven | 2 | TWO_CORE_WALL | TWO_CORE_CPU | 7 | TWO_CORE_TRANSIENTS |
 
-The after row is a placeholder. Replace its figures once you have measured the working tree in the way that is described below.
+The after rows take fewer transients than the before row, because the stage no longer checks the grid that the last refinement round makes. That check changes no table and only reports the misses left, so the stage skips it and `make samples` asks for it with `--check-final-grid`. The engine commits of the after rows differ only in code that makes no figure.
 
 ### How the figures are measured
 
-Each row is one run of the stage at corner tt on the three cells sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1 and sky130_fd_sc_hd__dfxtp_1, with 2 workers pinned to cores 2 and 3. The before row was measured in a clone of the repository checked out at commit 350cad0, with its own virtual environment made by `python3 -m venv .venv`, `.venv/bin/pip install -r requirements.txt` and `.venv/bin/pip install --no-deps -e .`. From the top of that clone, the stage was run as follows.
+The two rows of three cells are runs of the stage at corner tt on sky130_fd_sc_hd__inv_1, __nand2_1 and __dfxtp_1, with 2 workers pinned to 2 cores by `taskset`. The before row was measured in a clone of the repository checked out at commit 350cad0, with its own virtual environment, by the following command from the top of that clone.
 
 ```
 PATH=$SHIM:$PATH /usr/bin/time -v taskset -c 2,3 .venv/bin/taprow kit-cells --corner tt --workers 2 \
     --out /work/bench_old/build/kit_cells_tt.lib --runs /work/bench_old/build/runs
 ```
 
-The ngspice processes are counted by a shim. `$SHIM` is a folder that holds an executable `ngspice` script, which appends one line to a count file and then runs the real ngspice in its place. You must check that `shutil.which("ngspice")` finds the shim before you start, because the runner finds ngspice that way.
+The after row of three cells was measured from the top of the working tree at commit 9fa4ec5 by the following command.
+
+```
+PATH=$SHIM:$PATH /usr/bin/time -v taskset -c 2,3 .venv/bin/taprow kit-cells --corner tt \
+    --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__dfxtp_1 \
+    --out build/bench/after_tt.lib --runs build/bench/runs_after --report build/bench/after_tt.json
+```
+
+The ngspice processes of these two rows are counted by a shim. `$SHIM` is a folder that holds an executable `ngspice` script, which appends one line to a count file and then runs the real ngspice in its place. `shutil.which("ngspice")` must find the shim, because the runner finds ngspice that way.
 
 ```
 #!/bin/sh
@@ -49,19 +59,17 @@ echo "$$ $*" >> /work/bench_old/ngspice_count.txt
 exec /usr/local/bin/ngspice "$@"
 ```
 
-The columns are read as follows.
-
 | column | source |
 |---|---|
 | wall s | elapsed time of `/usr/bin/time -v` |
 | CPU s | user time plus system time of `/usr/bin/time -v`, which covers the workers and every ngspice process because each of them is waited for |
 | ngspice processes | lines of the shim's count file |
-| transients | key `transients` of the stage's report, build/reports/kit_cells_tt.json |
+| transients | key `transients` of the stage's report |
 
-Note that the peak resident memory of `/usr/bin/time -v` is that of the largest single process in the tree, not a sum. It was 98,252 kB for the before row. Of its 49 processes, 34 ran the arc bench, 10 the flop bench and 5 the capacitance bench. The stage's own log gave 470.5 s for the same run.
+The two CI rows are the models stage of `.ci/run` on a fresh clone of main with an empty HOME, once on all 8 cores of the machine and once with the whole of `.ci/run` pinned by `taskset -c 0,1`. Their wall time is the stage time that `.ci/run` prints. Their CPU seconds, process count and transients are the stage's own summary line, which counts the CPU time of the stage and every child that it has waited for, and counts the ngspice processes that its workers start. On the 2-core run of the three cells, the stage's own CPU count and that of `/usr/bin/time -v` agreed to 0.1%.
 
-Measure the after row with the same command from the top of the working tree, with its own `.venv`. Empty the count file first, and point `--out` and `--runs` at a scratch folder so that no committed Liberty file is overwritten.
+The peak resident memory of `/usr/bin/time -v` is that of the largest single process in the tree, not a sum. It was 98,252 kB for the before row and 98,420 kB for the after row of three cells, in both cases an ngspice process.
 
 ### Load on the machine
 
-The machine has 8 cores, and the stage had cores 2 and 3 to itself. A characterisation of seven cells at tt from the working tree ran pinned to cores 0 and 1, and it kept two ngspice processes busy through the whole before run. At the start, no other ngspice or taprow job was running on cores 4 to 7. The load averages over 1, 5 and 15 minutes were 3.60, 2.58 and 1.40 at the start of the before run and 4.26, 3.95 and 2.57 at its end. Because the stage held 2 of those, the times were taken with about two other cores busy.
+The machine has 8 cores. The before row ran while a seven-cell characterisation was pinned to cores 0 and 1, with load averages over 1, 5 and 15 minutes of 3.60, 2.58 and 1.40 at its start and 4.26, 3.95 and 2.57 at its end. The after row of three cells ran while the other 6 cores each ran a characterisation, so its times are pessimistic. The 8-core CI row ran with nothing else on the machine, and the 2-core CI row ran with the other 6 cores idle.

@@ -167,6 +167,12 @@ def averages(load: tuple) -> str:
     return listed(f"{value:.2f}" for value in load)
 
 
+def counted(count: int, noun: str) -> str:
+    """A count with its noun, plural where the count is not one."""
+    plural = noun + ("es" if noun.endswith("s") else "s")
+    return f"{count} {noun if count == 1 else plural}"
+
+
 def write_report(rows, slews, loads, cores, machine, worst, opened, made_on) -> str:
     rates = {row["way"]: row for row in rows}
     batched, single, session = rates["batched"], rates["single"], rates["session"]
@@ -192,7 +198,7 @@ The benchmark compares three ways to run the transients of one delay table of `t
 
 All three ways run the arc {PIN} to {OUTPUT} of {CELL} with {PIN} rising at corner {CORNER}. The grid is the default one of {len(slews)} slews from {slews[0]:g} to {slews[-1]:g} ns and {len(loads)} loads from {loads[0]:g} to {loads[-1]:g} pF, which gives {batched['transients']} points. The circuit is built by `cell_circuit` of `taprow.characterise.engine`, and the points by `comb_candidates` and `candidate_point` of `taprow.characterise.tables`. The ways run one after the other in the order of the table below, in one Python process with no pool and one ngspice thread. Wall time is taken with `time.monotonic` around each way, so it includes writing the decks, loading the models and reading the results. The processes are counted by `processes_started` of the runner. The figures below were made on {made_on}.
 
-The Python process and its ngspice processes were allowed {len(cores)} cores, numbered {listed(cores)}, while other jobs could use the machine's other cores. At the start, {machine['start_ngspice']} other ngspice processes were running and the load averages over 1, 5 and 15 minutes were {averages(machine['start_load'])}. At the end, {machine['end_ngspice']} other ngspice processes were running and the load averages were {averages(machine['end_load'])}. Note that the times hold for that load only.
+The Python process and its ngspice processes were allowed {counted(len(cores), 'core')}, numbered {listed(cores)}, while other jobs could use the machine's other cores. At the start, {counted(machine['start_ngspice'], 'other ngspice process')} {'was' if machine['start_ngspice'] == 1 else 'were'} running and the load averages over 1, 5 and 15 minutes were {averages(machine['start_load'])}. At the end, {counted(machine['end_ngspice'], 'other ngspice process')} {'was' if machine['end_ngspice'] == 1 else 'were'} running and the load averages were {averages(machine['end_load'])}. Note that the times hold for that load only.
 
 ## Results
 

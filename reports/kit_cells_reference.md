@@ -4,9 +4,9 @@ This report gives the median error of the kit-cell delay and slew tables against
 
 ## How it was made
 
-All runs used the engine of commit 9fa4ec5. The plain tables at ss and ff are the committed samples `lib/kit_cells_ss.lib` and `lib/kit_cells_ff.lib`, made by `make samples`, and the tt tables were rebuilt by `make models`, as CI does. The plain figures come from `signoff run signoff/kit_cells.toml`, which ended SIGNOFF PASS.
+The plain tables at ss and ff are the committed samples `lib/kit_cells_ss.lib` and `lib/kit_cells_ff.lib` of commit 1c61f9e, made by `make samples`, and the tt tables were rebuilt by `make models` from the same engine, as CI does. The plain figures come from `signoff run signoff/kit_cells.toml` on them, which ended SIGNOFF PASS.
 
-The extracted figures come from `make reference-extracted`. It has `signoff extract` write the seven cells' netlists, characterises them at each corner with `taprow kit-cells --netlists build/extracted`, and runs the measurement configuration `signoff/measure/kit_cells_extracted.toml`. That configuration is a measurement only and is not part of CI.
+The extracted figures come from the steps of `make reference-extracted`. They have `signoff extract` write the seven cells' netlists, characterise them at each corner with `taprow kit-cells --netlists build/extracted`, and run the measurement configuration `signoff/measure/kit_cells_extracted.toml`. That configuration is a measurement only and is not part of CI. These steps were run with the engine of commit 9fa4ec5. The only change to the engine since then brackets the constraint bisections differently. The plain samples of the two engines differ in their 24 constraint rows and their header line alone, so the delay and slew tables that these medians compare are not affected.
 
 The table is the output of the following command, which reads signoff's `models/reference.CORNER.csv` of each run.
 

@@ -6,19 +6,19 @@ The benchmark compares three ways to run the transients of one delay table of `t
 
 ## Method
 
-All three ways run the arc A to Y of sky130_fd_sc_hd__inv_1 with A rising at corner tt. The grid is the default one of 5 slews from 0.01 to 1.5 ns and 5 loads from 0.0005 to 0.16 pF, which gives 25 points. The circuit is built by `cell_circuit` of `taprow.characterise.engine`, and the points by `comb_candidates` and `candidate_point` of `taprow.characterise.tables`. The ways run one after the other in the order of the table below, in one Python process with no pool and one ngspice thread. Wall time is taken with `time.monotonic` around each way, so it includes writing the decks, loading the models and reading the results. The processes are counted by `processes_started` of the runner. The figures below were made on the working tree on commit 350cad0, with uncommitted changes.
+All three ways run the arc A to Y of sky130_fd_sc_hd__inv_1 with A rising at corner tt. The grid is the default one of 5 slews from 0.01 to 1.5 ns and 5 loads from 0.0005 to 0.16 pF, which gives 25 points. The circuit is built by `cell_circuit` of `taprow.characterise.engine`, and the points by `comb_candidates` and `candidate_point` of `taprow.characterise.tables`. The ways run one after the other in the order of the table below, in one Python process with no pool and one ngspice thread. Wall time is taken with `time.monotonic` around each way, so it includes writing the decks, loading the models and reading the results. The processes are counted by `processes_started` of the runner. The figures below were made on commit caecc7a.
 
-The Python process and its ngspice processes were allowed 2 cores, numbered 2 and 3, while other jobs could use the machine's other cores. At the start, 2 other ngspice processes were running and the load averages over 1, 5 and 15 minutes were 3.23, 4.01 and 3.28. At the end, 3 other ngspice processes were running and the load averages were 3.65, 3.71 and 3.30. Note that the times hold for that load only.
+The Python process and its ngspice processes were allowed 1 core, numbered 5, while other jobs could use the machine's other cores. At the start, 2 other ngspice processes were running and the load averages over 1, 5 and 15 minutes were 2.21, 2.52 and 3.31. At the end, 0 other ngspice processes were running and the load averages were 1.51, 2.31 and 3.05. Note that the times hold for that load only.
 
 ## Results
 
 | way | processes | transients | seconds | transients a second |
 |---|---|---|---|---|
-| batched | 1 | 25 | 9.5 | 2.63 |
-| single | 25 | 25 | 199.1 | 0.126 |
-| session | 1 | 25 | 10.2 | 2.45 |
+| batched | 1 | 25 | 9.9 | 2.53 |
+| single | 25 | 25 | 235.9 | 0.106 |
+| session | 1 | 25 | 10.6 | 2.36 |
 
-The batched way runs 20.9 times as many transients a second as the single way. Each extra process of the single way costs about 7.9 s, which is mostly the model load. The session took 9.3 s to load its circuit and then 0.04 s a point, so it runs at 0.93 times the rate of the batched way. All three ways gave the same delay and slew at every point, to the last digit, against the limit of 1e-6 relative. The script stops with an error instead of writing this report if any point differs by more.
+The batched way runs 23.9 times as many transients a second as the single way. Each extra process of the single way costs about 9.4 s, which is mostly the model load. The session took 9.6 s to load its circuit and then 0.04 s a point, so it runs at 0.93 times the rate of the batched way. All three ways gave the same delay and slew at every point, to the last digit, against the limit of 1e-6 relative. The script stops with an error instead of writing this report if any point differs by more.
 
 <!-- Kept by scripts/benchmark_runner.py: edit the report from this line on by hand. -->
 ## Kit-cell stage before and after one process a circuit
@@ -29,10 +29,10 @@ This section compares the whole kit-cell stage on its two engines. Before the ch
 |---|---|---|---|---|---|---|---|
 | before | 350cad0 | inv_1, nand2_1, dfxtp_1 | 2 | 471.7 | 937.5 | 49 | 6777 |
 | after | 9fa4ec5 | inv_1, nand2_1, dfxtp_1 | 2 | 305.0 | 549.6 | 3 | 5653 |
-| after, CI models stage | b3b1f29 | all seven | 8 | 241 | 990.2 | 7 | 12555 |
-| after, CI models stage | a13d75c | all seven | 2 | TWO_CORE_WALL | TWO_CORE_CPU | 7 | TWO_CORE_TRANSIENTS |
+| after, CI models stage | caecc7a | all seven | 8 | 227 | 1047.6 | 7 | 12252 |
+| after, CI models stage | 1c61f9e | all seven | 2 | 532 | 1014.9 | 7 | 12252 |
 
-The after rows take fewer transients than the before row, because the stage no longer checks the grid that the last refinement round makes. That check changes no table and only reports the misses left, so the stage skips it and `make samples` asks for it with `--check-final-grid`. The engine commits of the after rows differ only in code that makes no figure.
+The after rows take fewer transients than the before row, because the stage no longer checks the grid that the last refinement round makes. That check changes no table and only reports the misses left, so the stage skips it and `make samples` asks for it with `--check-final-grid`. The after row of three cells was made before the constraint bisections were bracketed around the value that neighbouring points predict, which takes out about a quarter of their trials. The two CI rows are made with that change.
 
 ### How the figures are measured
 
@@ -72,4 +72,4 @@ The peak resident memory of `/usr/bin/time -v` is that of the largest single pro
 
 ### Load on the machine
 
-The machine has 8 cores. The before row ran while a seven-cell characterisation was pinned to cores 0 and 1, with load averages over 1, 5 and 15 minutes of 3.60, 2.58 and 1.40 at its start and 4.26, 3.95 and 2.57 at its end. The after row of three cells ran while the other 6 cores each ran a characterisation, so its times are pessimistic. The 8-core CI row ran with nothing else on the machine, and the 2-core CI row ran with the other 6 cores idle.
+The machine has 8 cores. The before row ran while a seven-cell characterisation was pinned to cores 0 and 1, with load averages over 1, 5 and 15 minutes of 3.60, 2.58 and 1.40 at its start and 4.26, 3.95 and 2.57 at its end. The after row of three cells ran while the other 6 cores each ran a characterisation, so its times are pessimistic. The 8-core CI row ran with nothing else on the machine, and its whole `.ci/run` took 414 s. The 2-core CI row ran while `scripts/benchmark_runner.py` used one of the other 6 cores for about 5 minutes, and the rest were idle. Its whole `.ci/run` took 727 s on the 2 cores.

@@ -98,8 +98,10 @@ You write the kit-cell Liberty at tt with ``make models``. The command runs
 kit's SPICE netlists with the combined models. It writes
 ``build/lib/tt/kit_cells_tt.lib`` and the stage report
 ``build/reports/kit_cells_tt.json``. Each cell runs in its own folder under
-``build/runs/kit_cells/``, such as ``build/runs/kit_cells/inv_1/``, which
-holds the deck that ngspice loaded and the log of everything it printed.
+the corner's run folder, such as ``build/runs/kit_cells/tt/inv_1/``, which
+holds the deck that ngspice loaded and the log of everything it printed. A
+stage holds a lock on its corner's run folder, so a second run that names the
+same folder stops at once. Give it another ``--runs`` folder.
 
 ``make samples`` renews the committed samples ``lib/kit_cells_tt.lib``,
 ``lib/kit_cells_ss.lib`` and ``lib/kit_cells_ff.lib``, one corner after the
@@ -153,8 +155,12 @@ finding K3 of the Design review of the taprow plan.
      - stage report to write
      - ``build/reports/kit_cells_CORNER.json``
    * - ``--runs``
-     - folder of the run folders
+     - folder of the run folders, one folder a corner inside it
      - ``build/runs/kit_cells``
+   * - ``--check-final-grid``
+     - check interpolation once more on the grid that the last refinement
+       round makes, for the report only
+     - off
    * - ``--netlists``
      - folder of ``CELL.spice`` netlists
      - the kit's SPICE library
@@ -233,8 +239,9 @@ stops the stage with an error.
 The pool starts its workers by spawn. It has as many workers as the machine
 has cores, fewer where 160 MiB a worker does not fit in free memory, and
 never more than there are cells. ``--workers`` sets the count instead, up to
-the number of cells. Each worker runs one cell at a time, and the flip-flop
-and the latch start first because they take longest. Every ngspice process
+the number of cells. Each worker runs one cell at a time. Cells start in the
+order of their times in a seven-cell run at tt on 2 cores, longest first, so
+that the short ones fill in behind the flip-flop and the latch. Every ngspice process
 reads the kit's spinit with one thread and a fixed random seed added.
 
 The batch runner, ``run_batch``, is still part of ``taprow.spice``. It writes
@@ -323,9 +330,12 @@ The check points are the midpoint of every interval along each axis and the
 centre of every cell, and the engine runs each of them directly. Where linear
 interpolation misses the direct run by more than 2.5% or 1 ps, whichever is
 larger, the midpoint of that interval joins the index. This is half the arc
-bound of 5% or 2 ps. Refinement stops when no check point misses, or after
-three rounds, and the report gives the misses that are left and the worst
-relative miss of each table.
+bound of 5% or 2 ps. Refinement stops when no check point misses, or once
+the grid of the third round is measured. That last grid is checked again only
+with ``--check-final-grid``, which ``make samples`` uses, because the check
+changes no table and only reports the misses left. The report gives, for each
+arc, whether its final grid was checked, and the misses and the worst
+relative miss of each table at the last check.
 
 A delay or slew entry is the largest over every way of making that output
 edge, that is each sensitizing state of the other inputs with the input edge
@@ -533,17 +543,18 @@ Settling windows
 ----------------
 
 A table point runs on for at least 2 ns plus 40 kohm times the load after its
-measured edge ends. The measured edge of a flip-flop or latch point starts at
-3 ns plus 40 kohm times the load, so that Q settles from the first pulse for
-longer at a larger load. The Q outputs of dfxtp_1 and dlxtp_1 drive about
-10.5 kohm at ss by the same reckoning, so that wait holds about four of their
-time constants. The 40 kohm is sized by nor2_1, the
-weakest output that taprow characterises, which drives about 20.5 kohm at ss.
-That value comes from the kit's largest rise transition of nor2_1 at ss,
-taken as ln 4 time constants, over the load at which it is given. A window
-that is too short fails its measure or its level check, so it stops the run
-rather than giving a figure. Note that half the resistance is not enough: a
-run at ss with 20 kohm stopped on the rising output of nor2_1 at 0.16 pF.
+measured edge ends. The 40 kohm is sized by nor2_1, the weakest output that
+taprow characterises, which drives about 20.5 kohm at ss. That value is the
+kit's largest rise transition of nor2_1 at ss over the load at which it is
+given, taken as ln 4 time constants. Half the resistance is not enough,
+because the ss sample run with 20 kohm at commit 2cacbf6 stopped on the
+rising output of nor2_1 at 0.16 pF. A window that is too short fails its
+measure or its level check, so it stops the run rather than giving a figure.
+
+The measured edge of a flip-flop or latch point starts at 3 ns plus 40 kohm
+times the load, so that Q settles from the first pulse for longer at a larger
+load. The Q outputs of dfxtp_1 and dlxtp_1 drive about 10.5 kohm at ss by the
+same reckoning, so that wait holds about four of their time constants.
 
 Constraint trials, with their 2 fF load, run on for 2 ns after the clock
 edge ends. A hold trial whose data edge comes after the clock edge runs on
@@ -570,9 +581,10 @@ wall time and the CPU time.
    * - corner
      - the corner
    * - cells
-     - for each cell and arc, the index sizes, the refinement rounds, the
-       misses left and the worst relative miss of each table, and the
-       values of each constraint table in library units
+     - for each cell and arc, the index sizes, the refinement rounds,
+       whether the final grid was checked, the misses and the worst
+       relative miss of each table at the last check, and the values of
+       each constraint table in library units
    * - transients, cap
      - the transients of the stage and its cap
    * - workers

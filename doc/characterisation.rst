@@ -490,9 +490,10 @@ checked at both ends first and moved outward by its own span at most three
 times. Where the bracket around the prediction cannot be moved onto the
 edge, the point is bisected again from -1 ns to 1.5 ns, and a bisection that
 still does not bracket stops with an error. Bisection ends when the bracket
-is 0.5 ps or narrower, and the passing end is written. On the kit cells at
-tt, ss and ff, the predicted brackets take about a quarter fewer trials than
-the full bracket.
+is 0.5 ps or narrower, and the passing end is written. In the tt stage of
+CI, dfxtp_1 took 815 transients with the predicted brackets (commit 1c61f9e)
+against 968 with the full bracket for every point (commit a13d75c), with the
+same tables and capacitance points.
 
 The bench's window opens two fast ramps after D's move to v1 starts, and a
 trial's data edge starts no earlier than 20 ps after that. The measured clock

@@ -3,8 +3,8 @@
 import pytest
 
 from taprow.spice.runner import (
-    DONE_TAG, RESULT_TAG, Circuit, Point, SpiceError, parse_bench, parse_results, render_batch, render_point,
-    spice_number,
+    DONE_TAG, RESULT_TAG, Circuit, Point, SpiceError, parse_bench, parse_results, point_values, render_batch,
+    render_point, spice_number,
 )
 
 TEMPLATE = """\
@@ -148,7 +148,8 @@ def test_numeric_parameters_only():
 def test_left_out_parameter_goes_back():
     print("render_point: a parameter a point leaves out is set back to its declared value")
     circuit = Circuit(parse_bench("two", BLOCKS), {})
-    lines = render_point(circuit, 3, Point("only ramp", {"ramp": 2e-10}, {"stop": 1e-9}, "first")).splitlines()
+    point = Point("only ramp", {"ramp": 2e-10}, {"stop": 1e-9}, "first")
+    lines = render_point(circuit, 3, point, point_values(circuit, point)).splitlines()
     assert lines[:3] == ["alterparam level=0.0", "alterparam ramp=2e-10", "reset"]
     assert "meas tran top_3 find v(in) at=1e-09" in lines
 
@@ -157,18 +158,19 @@ def test_held_values_need_no_line():
     print("render_point: values that ngspice holds already get no alterparam line, the others do")
     circuit = Circuit(parse_bench("two", BLOCKS), {})
     point = Point("level up", {"level": 1.8, "ramp": 1e-10}, {"stop": 1e-9}, "second")
-    lines = render_point(circuit, 0, point, held={"level": 0.0, "ramp": 1e-10}).splitlines()
+    values = point_values(circuit, point)
+    lines = render_point(circuit, 0, point, values, held={"level": 0.0, "ramp": 1e-10}).splitlines()
     assert lines[:2] == ["alterparam level=1.8", "reset"]
-    held_all = render_point(circuit, 1, point, held={"level": 1.8, "ramp": 1e-10}).splitlines()
+    held_all = render_point(circuit, 1, point, values, held={"level": 1.8, "ramp": 1e-10}).splitlines()
     assert held_all[0] == "reset"
 
 
 @pytest.mark.parametrize("name", ["half", "nosuch"])
 def test_unknown_or_derived_parameter_fails(name):
-    print(f"render_point: setting '{name}', which is not a numeric .param, fails")
+    print(f"point_values: setting '{name}', which is not a numeric .param, fails")
     circuit = Circuit(parse_bench("two", BLOCKS), {})
     with pytest.raises(SpiceError, match=name):
-        render_point(circuit, 0, Point("bad", {name: 1.0}, {"stop": 1e-9}, "first"))
+        point_values(circuit, Point("bad", {name: 1.0}, {"stop": 1e-9}, "first"))
 
 
 def test_spice_number():

@@ -21,7 +21,7 @@ ${loads}
 tran ${step} ${stop} 0 ${max_step}
 meas tran qstart find v(out_${output}) at=${tclock}
 meas tran qend find v(out_${output}) at=${tend}
-meas tran delay trig v(in_${enable}) val=${clock_level} rise=1 td=${tclock} targ v(out_${output}) val=${output_level} ${output_edge}=LAST
+meas tran delay trig v(in_${clock}) val=${clock_level} rise=1 td=${tclock} targ v(out_${output}) val=${output_level} ${output_edge}=LAST
 meas tran slew trig v(out_${output}) val=${slew_first} ${output_edge}=LAST targ v(out_${output}) val=${slew_second} ${output_edge}=LAST
 * block d_to_q
 tran ${step} ${stop} 0 ${max_step}

@@ -51,7 +51,12 @@ class Candidate:
     pin: str | None = None
     levels: tuple = ()
     side: tuple = ()
-    expect: tuple | None = None
+    sequential: bool = False
+
+    @property
+    def expect(self) -> tuple:
+        """Q before the measured edge and at the end: the first and last D levels of a sequential candidate."""
+        return (self.levels[0], self.levels[-1])
 
 
 def edge_of(sense: str, input_edge: str) -> str:
@@ -113,7 +118,6 @@ def sequential_fields(setup: Setup, spec: CellSpec, output: str, output_edge: st
     """Measure fields of a clock or enable edge that moves Q."""
     return {
         "clock": spec.clock,
-        "enable": spec.clock,
         "output": output,
         "clock_level": setup.level("input_threshold_pct_rise"),
         **setup.output_fields(output_edge),
@@ -149,7 +153,7 @@ def sequential_candidates(setup: Setup, spec: CellSpec, output: str) -> list:
         levels = (vdd - target, target, target)
         candidates.append(Candidate(f"{output}_{output_edge}", block, output, output_edge, "rise",
                                     sequential_fields(setup, spec, output, output_edge),
-                                    levels=levels, expect=(vdd - target, target)))
+                                    levels=levels, sequential=True))
     return candidates
 
 
@@ -159,7 +163,7 @@ def candidate_point(setup: Setup, spec: CellSpec, candidate: Candidate, slew: fl
     load_farads = load * setup.capacitance_scale
     stop = stop_time(setup, ramp, load)
     fields = {}
-    if candidate.block in ("clock_to_q", "gate_to_q"):
+    if candidate.sequential:
         # Let Q settle from the first edge before the measured one, longer for a larger load. The Q outputs
         # drive about 10.5 kohm at ss, so one settling resistance holds four of their time constants.
         clock = CLOCK_EDGE + load_farads * SETTLE_OHMS
@@ -183,7 +187,7 @@ def measure_candidates(session: Session, setup: Setup, spec: CellSpec, candidate
     for candidate in candidates:
         for pair in pairs:
             value = session.run(candidate_point(setup, spec, candidate, *pair))
-            if candidate.expect:
+            if candidate.sequential:
                 _check_levels(candidate, pair, value, vdd)
             measured[candidate.label][pair] = (value["delay"] / setup.time_scale, value["slew"] / setup.time_scale)
     return measured

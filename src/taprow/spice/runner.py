@@ -86,7 +86,7 @@ class Circuit:
 
     def __post_init__(self):
         self.text = _substitute(self.bench.circuit, self.fields, f"bench {self.bench.name}")
-        self.parameters = circuit_parameters(self.text, self.bench.name)
+        self.parameters = circuit_parameters(self.text)
 
 
 def load_bench(name: str, folder: Path = BENCH_DIR) -> Bench:
@@ -135,7 +135,7 @@ def parse_bench(name: str, text: str) -> Bench:
     return bench
 
 
-def circuit_parameters(text: str, where: str) -> dict:
+def circuit_parameters(text: str) -> dict:
     """Numeric .param values of a circuit, which every point resets; expressions are derived and left alone."""
     parameters = {}
     for line in text.splitlines():
@@ -180,15 +180,11 @@ def point_values(circuit: Circuit, point: Point) -> dict:
     return {**circuit.parameters, **{name.lower(): float(value) for name, value in point.params.items()}}
 
 
-def render_point(circuit: Circuit, index: int, point: Point, held: dict | None = None) -> str:
-    """Control lines of one point: its .param values, a reset, and its block with indexed measures.
-
-    A parameter that the point leaves out goes back to its declared value, so that no point
-    inherits a value from the one before it. held gives the values that ngspice holds already,
-    which need no alterparam line.
+def render_point(circuit: Circuit, index: int, point: Point, values: dict, held: dict | None = None) -> str:
+    """Control lines of one point: its .param values from point_values, a reset, and its block with
+    indexed measures. held gives the values that ngspice holds already, which need no alterparam line.
     """
     where = f"bench {circuit.bench.name}, point {point.label}"
-    values = point_values(circuit, point)
     held = held or {}
     lines = [f"alterparam {name}={spice_number(value)}" for name, value in values.items() if held.get(name) != value]
     lines.append("reset")
@@ -207,7 +203,7 @@ def render_point(circuit: Circuit, index: int, point: Point, held: dict | None =
 def render_batch(circuit: Circuit, points: list[Point]) -> str:
     text = circuit.text + ".control\nset noaskquit\n"
     for index, point in enumerate(points):
-        text += render_point(circuit, index, point)
+        text += render_point(circuit, index, point, point_values(circuit, point))
     text += f'echo "{DONE_TAG}"\nquit\n.endc\n.end\n'
     return text
 
@@ -367,8 +363,9 @@ class Session:
             self.budget.take(1, point.label)
         index = self.count
         self.count += 1
-        text = render_point(self.circuit, index, point, self.held)
-        self.held = point_values(self.circuit, point)
+        values = point_values(self.circuit, point)
+        text = render_point(self.circuit, index, point, values, self.held)
+        self.held = values
         output = self._send(text)
         return parse_results(self.circuit.bench, [point], output, str(self.deck), optional, first=index)[0]
 

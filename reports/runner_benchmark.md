@@ -23,7 +23,7 @@ The batched way runs 23.9 times as many transients a second as the single way. E
 <!-- Kept by scripts/benchmark_runner.py: edit the report from this line on by hand. -->
 ## Kit-cell stage before and after one process a circuit
 
-This section compares the whole kit-cell stage on its two engines. Before the change, the stage started one ngspice process for each batch job, so it loaded the kit's models again for every job. After it, the stage loads each cell's circuit once into one open `Session` and takes every table point, refinement round, constraint bisection and capacitance point of that cell on it. Each ngspice process spends about 9 s loading the models, so the count of processes is the figure that the change lowers.
+This section compares the whole kit-cell stage on its two engines. Before the change, the stage started one ngspice process for each batch job, so it loaded the kit's models again for every job. After it, the stage loads each cell's circuit once into one open `Session` and takes every table point, refinement round, constraint bisection and capacitance point of that cell on it. Each ngspice process spends about 9.4 s loading the models, by the benchmark above, so the count of processes is the figure that the change lowers.
 
 | run | engine commit | cells | cores | wall s | CPU s | ngspice processes | transients |
 |---|---|---|---|---|---|---|---|

@@ -6,7 +6,7 @@ BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 CORNERS := tt ss ff
 
-.PHONY: setup models samples test signoff reference-extracted clean
+.PHONY: setup models samples test roundtrip signoff reference-extracted clean
 
 setup: $(STAMP)
 
@@ -26,6 +26,10 @@ samples: $(STAMP)
 
 test: $(STAMP)
 	$(BIN)/python -m pytest -q -s
+
+# parse, write and parse again every kit Liberty and every one the project wrote, read by OpenSTA and Yosys
+roundtrip: $(STAMP)
+	$(BIN)/taprow lib roundtrip --kit-libraries lib/*.lib $(wildcard build/lib/tt/*.lib) --readers
 
 signoff: models
 	signoff run signoff/kit_cells.toml

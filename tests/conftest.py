@@ -27,6 +27,17 @@ def kit_liberty() -> Path:
     return Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / f"{KIT_HEADER}.lib"
 
 
+@pytest.fixture(scope="session")
+def kit_library():
+    """The shipped tt library as a model, read once for the session; tests must not change it."""
+    from taprow.liberty.reader import read
+
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT must name the folder that holds sky130A"
+    print("reading the kit's tt library")
+    return read(Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / f"{KIT_HEADER}.lib")
+
+
 @pytest.fixture(scope="module")
 def setup(tmp_path_factory) -> Setup:
     """Characterisation setup at tt, with its run folders in a fresh temporary folder."""

@@ -12,7 +12,7 @@ def _characterise(args) -> int:
     out = Path(args.out or f"build/lib/{args.corner}/kit_cells_{args.corner}.lib")
     report = Path(args.report or f"build/reports/kit_cells_{args.corner}.json")
     cells = tuple(args.cells) if args.cells else KIT_CELL_NAMES
-    command = "taprow " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+    command = args.command_line
     netlists = Path(args.netlists) if args.netlists else None
     build_kit_cells(args.corner, out, Path(args.runs), report, cells=cells, workers=args.workers,
                     command=command, netlist_folder=netlists, final_check=args.check_final_grid)
@@ -60,7 +60,13 @@ def main(argv=None) -> int:
     medians.add_argument("--markdown", action="store_true", help="print a Markdown table")
     medians.set_defaults(handler=_medians)
 
-    args = parser.parse_args(argv)
+    from .liberty.commands import add_commands
+
+    add_commands(commands)
+
+    words = list(sys.argv[1:] if argv is None else argv)
+    args = parser.parse_args(words)
+    args.command_line = "taprow " + " ".join(shlex.quote(word) for word in words)
     try:
         return args.handler(args)
     except Exception as error:

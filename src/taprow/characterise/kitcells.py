@@ -12,7 +12,7 @@ import numpy as np
 from ..corners import corner as find_corner
 from ..kit import open_kit
 from ..liberty.header import read_header
-from ..liberty.writer import Cell, Library, Pin, Table, Template, Timing, write_liberty
+from ..liberty.cells import Cell, Library, Pin, Table, Template, Timing, write_liberty
 from ..spice.pool import Budget, Pool, worker_count
 from ..spice.runner import processes_started
 from .capacitance import characterise_capacitance

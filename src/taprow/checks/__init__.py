@@ -1,0 +1,1 @@
+"""taprow's own checks."""

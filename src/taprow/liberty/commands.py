@@ -1,0 +1,221 @@
+"""taprow lib commands."""
+
+import argparse
+import os
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+from .model import LibertyError
+from .operations import arcs, edited, merge, put_groups, remove, set_attribute, subset
+from .reader import read
+from .writer import write
+
+# memory of one round trip of the largest kit library, a CCS noise file of 70 MB
+ROUND_TRIP_BYTES = 1_500_000_000
+
+
+class _Ordered(argparse.Action):
+    """Keep --set, --remove and --put in the order given, because later edits see earlier ones."""
+
+    def __call__(self, parser, namespace, value, option_string=None):
+        operations = getattr(namespace, "operations", None) or []
+        operations.append((self.dest, value))
+        namespace.operations = operations
+
+
+def _written(args, library, what: str):
+    path = write(library, args.out, comment=f"Written by taprow with the command '{args.command_line}'. {what}")
+    print(f"wrote {path}: {len(library.children('cell'))} cells, {sum(arcs(library).values())} timing arcs")
+
+
+def _parse(args) -> int:
+    library = read(args.liberty)
+    found = arcs(library)
+    tables = sum(1 for _, group in library.walk() if group.table is not None and group.table.values is not None)
+    print(f"{args.liberty}: library {library.name}, {len(library.children('cell'))} cells, "
+          f"{sum(found.values())} timing arcs, {tables} tables")
+    if args.arcs:
+        for (cell, pin, related, timing_type, sense, when), count in sorted(found.items()):
+            print(f"  {cell} {pin} related_pin={related} timing_type={timing_type or '-'} "
+                  f"timing_sense={sense or '-'} when={when or '-'}" + (f" ({count} groups)" if count > 1 else ""))
+    return 0
+
+
+def _write(args) -> int:
+    _written(args, read(args.liberty), f"Rewritten from {args.liberty}.")
+    return 0
+
+
+def _edit(args) -> int:
+    operations = getattr(args, "operations", None)
+    if not operations:
+        raise LibertyError("edit needs at least one --set, --remove or --put")
+    library = edited(read(args.liberty))
+    for kind, value in operations:
+        if kind == "set":
+            path, text = _assignment(value, "--set", last=False)
+            count = set_attribute(library, path, text)
+            print(f"set {path} = {text.strip()} in {count} groups")
+        elif kind == "remove":
+            count = remove(library, value)
+            print(f"removed {value}: {count} items")
+        else:
+            path, fragment = _assignment(value, "--put", last=True) if "=" in value else ("", value)
+            count = put_groups(library, path, Path(fragment).read_text(), fragment)
+            print(f"put the groups of {fragment} under {path or 'the library'}: {count} groups")
+    _written(args, library, f"Edited from {args.liberty}.")
+    return 0
+
+
+def _assignment(text: str, option: str, last: bool) -> tuple:
+    """PATH and VALUE of PATH=VALUE, split at an equals sign outside selectors and quotes."""
+    depth, quoted, places = 0, False, []
+    for place, character in enumerate(text):
+        if character == '"':
+            quoted = not quoted
+        elif not quoted and character in "([":
+            depth += 1
+        elif not quoted and character in ")]":
+            depth -= 1
+        elif character == "=" and depth == 0 and not quoted:
+            places.append(place)
+    if not places:
+        raise LibertyError(f"{option} '{text}' is not PATH=VALUE")
+    place = places[-1] if last else places[0]
+    return text[:place], text[place + 1:]
+
+
+def _merge(args) -> int:
+    libraries = [read(path) for path in args.liberty]
+    merged = merge(libraries, args.liberty)
+    inputs = sum(sum(arcs(library).values()) for library in libraries)
+    print(f"merged {len(libraries)} libraries holding {inputs} timing arcs")
+    _written(args, merged, f"Merged from {', '.join(args.liberty)}.")
+    return 0
+
+
+def _subset(args) -> int:
+    library = read(args.liberty)
+    _written(args, subset(library, args.cells), f"Subset of {args.liberty}.")
+    return 0
+
+
+def _lookup(args) -> int:
+    from .lookup import arc_table, lookup_table
+
+    library = read(args.liberty)
+    table = arc_table(library, args.cell, args.pin, args.related_pin, args.table,
+                      timing_type=args.timing_type, when=args.when)
+    point = dict(_variable(text) for text in args.at)
+    print(f"{args.table} {args.cell} {args.related_pin} to {args.pin} at "
+          + ", ".join(f"{name} = {value:g}" for name, value in point.items())
+          + f": {lookup_table(library, table, point):.6g}")
+    return 0
+
+
+def _variable(text: str) -> tuple:
+    name, separator, value = text.partition("=")
+    try:
+        return name.strip(), float(value)
+    except ValueError:
+        raise LibertyError(f"--at '{text}' is not VARIABLE=NUMBER") from None
+
+
+def _round_trip(args) -> int:
+    from ..checks.roundtrip import round_trip
+
+    paths = [str(path) for path in args.liberty]
+    if args.kit_libraries:
+        from ..kit import open_kit
+
+        paths += [str(path) for path in open_kit().cell_libraries()]
+    if not paths:
+        raise LibertyError("roundtrip needs Liberty files or --kit-libraries")
+    workers = max(1, min(args.workers or _workers(), len(paths)))
+    print(f"round trip of {len(paths)} Liberty files on {workers} workers"
+          + (", each written file read by OpenSTA and Yosys" if args.readers else ""))
+    results = {}
+    with ProcessPoolExecutor(workers) as pool:
+        futures = {pool.submit(round_trip, path, args.readers): path for path in paths}
+        for future in as_completed(futures):
+            result = future.result()
+            results[result.path] = result
+            verdict = "same" if result.passed else f"FAILED: {result.failure}"
+            print(f"  {result.path}: {result.cells} cells, {result.arcs} arcs, {result.seconds:.1f} s, {verdict}",
+                  flush=True)
+    failed = [path for path in paths if not results[path].passed]
+    print(f"round trip: {len(paths) - len(failed)} of {len(paths)} files the same after parse, write and parse")
+    return 1 if failed else 0
+
+
+def _workers() -> int:
+    cores = len(os.sched_getaffinity(0))
+    try:
+        available = os.sysconf("SC_AVPHYS_PAGES") * os.sysconf("SC_PAGE_SIZE")
+    except (ValueError, OSError):
+        return cores
+    return max(1, min(cores, available // ROUND_TRIP_BYTES))
+
+
+def add_commands(commands):
+    lib = commands.add_parser(
+        "lib", help="parse, write, edit, merge, subset, look up and round-trip Liberty files",
+        description="Liberty operations. Every command that writes checks the whole library first and writes "
+                    "atomically, so that a failure writes nothing and leaves an existing output as it was.")
+    operations = lib.add_subparsers(dest="operation", required=True)
+
+    parse = operations.add_parser("parse", help="read a Liberty file and print what it holds")
+    parse.add_argument("liberty")
+    parse.add_argument("--arcs", action="store_true", help="list every timing arc")
+    parse.set_defaults(handler=_parse)
+
+    rewrite = operations.add_parser("write", help="read a Liberty file and write it again with taprow's writer")
+    rewrite.add_argument("liberty")
+    rewrite.add_argument("--out", required=True)
+    rewrite.set_defaults(handler=_write)
+
+    edit = operations.add_parser(
+        "edit", help="set or remove attributes and groups by path",
+        description="A path names groups from the library down, such as cell(NAME)/pin(A)/timing[related_pin=B], "
+                    "and ends in an attribute for --set. Arguments and selector values may use * and ?, "
+                    "and a step that matches several groups must use one. Edits apply in the order given.")
+    edit.add_argument("liberty")
+    edit.add_argument("--out", required=True)
+    edit.add_argument("--set", dest="set", action=_Ordered, metavar="PATH=VALUE",
+                      help='set an attribute, such as cell(X)/pin(A)/capacitance=0.002 or .../function="!A"')
+    edit.add_argument("--remove", dest="remove", action=_Ordered, metavar="PATH",
+                      help="remove an attribute or the groups that PATH names")
+    edit.add_argument("--put", dest="put", action=_Ordered, metavar="PATH=FILE",
+                      help="replace or add the groups of a Liberty fragment FILE under the groups PATH names")
+    edit.set_defaults(handler=_edit)
+
+    join = operations.add_parser("merge", help="join the cells of libraries with identical headers")
+    join.add_argument("liberty", nargs="+")
+    join.add_argument("--out", required=True)
+    join.set_defaults(handler=_merge)
+
+    part = operations.add_parser("subset", help="keep named cells with the templates and bus types they use")
+    part.add_argument("liberty")
+    part.add_argument("--cells", nargs="+", required=True)
+    part.add_argument("--out", required=True)
+    part.set_defaults(handler=_subset)
+
+    look = operations.add_parser("lookup", help="interpolate one table as OpenSTA does")
+    look.add_argument("liberty")
+    look.add_argument("--cell", required=True)
+    look.add_argument("--pin", required=True)
+    look.add_argument("--related-pin", required=True)
+    look.add_argument("--table", required=True, help="cell_rise, rise_transition, rise_constraint, ...")
+    look.add_argument("--timing-type")
+    look.add_argument("--when")
+    look.add_argument("--at", nargs="+", required=True, metavar="VARIABLE=NUMBER",
+                      help="template variables, such as input_net_transition=0.05 total_output_net_capacitance=0.01")
+    look.set_defaults(handler=_lookup)
+
+    trip = operations.add_parser("roundtrip", help="check that parse, write and parse again loses nothing")
+    trip.add_argument("liberty", nargs="*")
+    trip.add_argument("--kit-libraries", action="store_true",
+                      help="add every sky130_fd_sc_hd Liberty file of the kit, read in place")
+    trip.add_argument("--workers", type=int, help="parallel files (default: by cores and memory)")
+    trip.add_argument("--readers", action="store_true", help="also read each written file with OpenSTA and Yosys")
+    trip.set_defaults(handler=_round_trip)

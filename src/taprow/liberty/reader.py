@@ -1,0 +1,271 @@
+"""Liberty reader."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_multi_liberty
+from liberty.types import ArithExpression, Define, EscapedString, NameBitSelection, WithUnit
+
+from .header import UNIT_ATTRIBUTES, HeaderError, unit_scale
+from .model import POWER_TABLES, Attribute, Expression, Group, LibertyError, Table, Word
+
+_INDEX = re.compile(r"^index_(\d+)$")
+_SEPARATORS = re.compile(r"[,\s]+")
+_LEADING_COMMENT = re.compile(r"^\s*/\*(.*?)\*/", re.DOTALL)
+_COMMENTS = re.compile(r"/\*.*?\*/|//[^\n]*", re.DOTALL)
+_LINE = re.compile(r"Error on line (\d+), position (\d+): (.*)$", re.DOTALL)
+
+
+class LibertySyntaxError(LibertyError):
+    def __init__(self, source: str, line: int | None, reason: str):
+        self.source = source
+        self.line = line
+        self.reason = reason
+        where = f"{source}:{line}" if line is not None else source
+        super().__init__(f"{where}: syntax error: {reason}")
+
+
+def number_text(value: float) -> str:
+    """Ten significant digits where they hold the value exactly, else the shortest exact form."""
+    value = float(value)
+    if not math.isfinite(value):
+        raise LibertyError(f"value {value} is not finite")
+    text = f"{value:.10g}"
+    if float(text) != value:
+        text = repr(value)
+    return "0" if text in ("-0", "0", "0.0", "-0.0") else text
+
+
+def _value(raw):
+    if isinstance(raw, EscapedString):
+        return str(raw.value)
+    if isinstance(raw, bool):
+        return Word("true" if raw else "false")
+    if isinstance(raw, (int, float)):
+        return raw
+    if isinstance(raw, WithUnit):
+        return Word(f"{number_text(raw.value)}{raw.unit}")
+    if isinstance(raw, ArithExpression):
+        return Expression(raw.value)
+    if isinstance(raw, NameBitSelection):
+        return Word(str(raw))
+    if isinstance(raw, str):
+        return Word(raw)
+    raise LibertyError(f"value {raw!r} of type {type(raw).__name__} is not a Liberty value")
+
+
+def numbers(raw, where: str) -> list:
+    """Numbers of an index or values attribute, given as quoted lists or bare numbers."""
+    found = []
+    for item in raw:
+        if isinstance(item, (int, float)) and not isinstance(item, bool):
+            found.append(float(item))
+            continue
+        text = str(item.value if isinstance(item, EscapedString) else item).replace("\\\n", " ")
+        for word in _SEPARATORS.split(text.strip()):
+            if not word:
+                continue
+            try:
+                found.append(float(word))
+            except ValueError:
+                raise LibertyError(f"{where}: '{word}' is not a number") from None
+    return found
+
+
+def _rows(raw, where: str) -> list:
+    return [numbers([item], where) for item in raw]
+
+
+class _Rows(list):
+    """Values as written, row by row, until the indices in force shape them."""
+
+
+def convert(raw, path: str = "") -> Group:
+    """Model of one liberty-parser group and everything below it, tables still unshaped."""
+    group = Group(raw.group_name, tuple(_value(arg) for arg in raw.args))
+    here = f"{path}/{group.label()}" if path else group.label()
+    indices, rows = {}, None
+    for attribute in raw.attributes:
+        name = attribute.name
+        match = _INDEX.match(name)
+        if match and isinstance(attribute.value, list):
+            if int(match.group(1)) in indices:
+                raise LibertyError(f"{here}: {name} is given twice")
+            indices[int(match.group(1))] = np.array(numbers(attribute.value, f"{here}/{name}"))
+        elif name == "values" and isinstance(attribute.value, list):
+            if rows is not None:
+                raise LibertyError(f"{here}: values is given twice")
+            rows = _rows(attribute.value, f"{here}/values")
+        elif isinstance(attribute.value, list):
+            group.attributes.append(Attribute(name, tuple(_value(item) for item in attribute.value), True))
+        else:
+            group.attributes.append(Attribute(name, _value(attribute.value)))
+    for define in raw.defines:
+        if not isinstance(define, Define):
+            raise LibertyError(f"{here}: unreadable define {define!r}")
+        group.defines.append((define.attribute_name, define.group_name, define.attribute_type))
+    if indices or rows is not None:
+        count = max(indices) if indices else 0
+        group.table = Table([indices.get(number) for number in range(1, count + 1)],
+                            None if rows is None else _Rows(rows))
+    group.groups = [convert(child, here) for child in raw.groups]
+    return group
+
+
+def template_kinds(kind: str) -> tuple:
+    if kind in POWER_TABLES:
+        return ("power_lut_template", "lu_table_template")
+    return ("lu_table_template",)
+
+
+def templates_of(library: Group) -> dict:
+    """Library-level template groups by kind and name."""
+    return {(group.kind, group.name): group for group in library.groups if group.kind.endswith("_template")}
+
+
+def find_template(group: Group, templates: dict):
+    if not group.args:
+        return None
+    name = group.name
+    for kind in template_kinds(group.kind):
+        if (kind, name) in templates:
+            return templates[(kind, name)]
+    others = [template for (kind, found), template in templates.items() if found == name]
+    return others[0] if len(others) == 1 else None
+
+
+def indices_in_force(group: Group, templates: dict, here: str) -> list:
+    """Index vectors that shape a table: its own, completed from its template."""
+    own = group.table.indices
+    template = find_template(group, templates)
+    if template is None:
+        if group.args and group.name != "scalar" and not group.kind.endswith("_template"):
+            raise LibertyError(f"{here}: template {group.name} is not defined in the library")
+        if any(index is None for index in own):
+            raise LibertyError(f"{here}: an index is missing and there is no template to give it")
+        return list(own)
+    variables = [name for name in (f"variable_{n}" for n in range(1, 4)) if template.get(name) is not None]
+    given = template.table.indices if template.table else []
+    dimensions = max(len(variables), len(own))
+    if len(own) > max(len(variables), len(given)):
+        raise LibertyError(f"{here}: {len(own)} indices against {len(variables)} variables of template {template.name}")
+    found = []
+    for number in range(1, dimensions + 1):
+        index = own[number - 1] if number <= len(own) else None
+        if index is None and number <= len(given):
+            index = given[number - 1]
+        if index is None:
+            raise LibertyError(f"{here}: index_{number} is in neither the table nor template {template.name}")
+        found.append(index)
+    return found
+
+
+def shape_tables(library: Group, source: str = "") -> Group:
+    """Shape every table's values by the indices in force and check that they fill them."""
+    templates = templates_of(library)
+    for path, group in library.walk():
+        if group.table is None:
+            continue
+        values = group.table.values
+        if not isinstance(values, _Rows):
+            continue
+        here = "/".join([item.label() for item in path] + [group.label()])
+        indices = indices_in_force(group, templates, here)
+        group.table.values = shape_values(values, [len(index) for index in indices], here)
+    return library
+
+
+def shape_values(rows: list, lengths: list, here: str) -> np.ndarray:
+    """Array of the written rows, which must be one row a combination of all indices but the last."""
+    total = math.prod(lengths)
+    count = sum(len(row) for row in rows)
+    if count != total:
+        sizes = " by ".join(str(length) for length in lengths) or "a scalar"
+        raise LibertyError(f"{here}: {count} values do not fill indices of {sizes} ({total} values)")
+    if len(lengths) >= 2:
+        expected_rows, width = math.prod(lengths[:-1]), lengths[-1]
+        if len(rows) != expected_rows or any(len(row) != width for row in rows):
+            raise LibertyError(f"{here}: values must be {expected_rows} rows of {width}, "
+                               f"found rows of {[len(row) for row in rows]}")
+    flat = np.array([value for row in rows for value in row], dtype=float)
+    return flat.reshape(lengths) if lengths else flat.reshape(())
+
+
+def check_units(library: Group, source: str):
+    """Every unit of the header must be present and readable."""
+    for name in UNIT_ATTRIBUTES:
+        found = library.get(name)
+        if found is None:
+            raise LibertyError(f"{source}: the header lacks {name}")
+        try:
+            unit_scale(str(found), f"{source}: {name}")
+        except HeaderError as error:
+            raise LibertyError(str(error)) from None
+    load = library.get("capacitive_load_unit")
+    if load is None:
+        raise LibertyError(f"{source}: the header lacks capacitive_load_unit")
+    if not isinstance(load, tuple) or len(load) != 2 or not isinstance(load[0], (int, float)) \
+            or str(load[1]).lower() not in ("pf", "ff"):
+        raise LibertyError(f"{source}: capacitive_load_unit must be (number, pf or ff), found {load}")
+
+
+def check_names(library: Group, source: str):
+    """Each cell once in the library, and each pin, bus or bundle once in its cell."""
+    for parent_kind, kinds in (("library", ("cell",)), ("cell", ("pin", "bus", "bundle"))):
+        for path, group in library.walk():
+            if group.kind != parent_kind:
+                continue
+            seen = set()
+            for child in group.groups:
+                if child.kind in kinds:
+                    if child.name in seen:
+                        raise LibertyError(f"{source}: {group.label()} has {child.kind} {child.name} twice")
+                    seen.add(child.name)
+
+
+def _syntax(error: Exception, source: str) -> LibertySyntaxError:
+    match = _LINE.match(str(error))
+    if not match:
+        return LibertySyntaxError(source, None, str(error))
+    line, _, reason = match.groups()
+    reason = reason.replace("UnexpectedToken", "unexpected token").replace("UnexpectedEndOfFile()", "end of file")
+    return LibertySyntaxError(source, int(line) + 1, reason)
+
+
+def parse_groups(text: str, source: str = "<text>") -> list:
+    """Every top-level group of a Liberty text, as models with unshaped tables."""
+    if not _COMMENTS.sub("", text).strip():
+        return []
+    try:
+        raw = parse_multi_liberty(text)
+    except Exception as error:
+        raise _syntax(error, source) from None
+    return [convert(group) for group in raw]
+
+
+def parse(text: str, source: str = "<text>") -> Group:
+    """Model of a Liberty text holding one library, checked for units and table sizes."""
+    groups = parse_groups(text, source)
+    if len(groups) != 1 or groups[0].kind != "library":
+        kinds = ", ".join(group.kind for group in groups) or "nothing"
+        raise LibertyError(f"{source}: a Liberty file must hold one library group, found {kinds}")
+    library = groups[0]
+    check_units(library, source)
+    check_names(library, source)
+    shape_tables(library, source)
+    comment = _LEADING_COMMENT.match(text)
+    library.comment = comment.group(1).strip() if comment else ""
+    return library
+
+
+def read(path) -> Group:
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"Liberty file {path} does not exist")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as error:
+        raise LibertyError(f"{path}: not a text file ({error})") from None
+    return parse(text, str(path))

@@ -1,0 +1,7 @@
+/* a library header with no cell group */
+library ("readers_empty") {
+  delay_model : "table_lookup";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  capacitive_load_unit (1, "pf");
+}

@@ -1,0 +1,105 @@
+"""taprow lib commands."""
+
+from pathlib import Path
+
+import pytest
+
+from taprow.checks.readers import check_liberty
+from taprow.cli import main
+from taprow.liberty.model import difference
+from taprow.liberty.operations import arcs, subset
+from taprow.liberty.reader import read
+
+ROOT = Path(__file__).resolve().parent.parent
+TT = str(ROOT / "lib" / "kit_cells_tt.lib")
+SS = str(ROOT / "lib" / "kit_cells_ss.lib")
+INV = "sky130_fd_sc_hd__inv_1"
+FLOP = "sky130_fd_sc_hd__dfxtp_1"
+
+
+def run(*words) -> int:
+    print("  taprow " + " ".join(words))
+    return main(list(words))
+
+
+def test_parse_prints_the_arcs(capsys):
+    print("lib commands: parse prints cells, arcs and tables")
+    assert run("lib", "parse", TT, "--arcs") == 0
+    text = capsys.readouterr().out
+    assert "7 cells, 14 timing arcs, 48 tables" in text
+    assert f"{FLOP} D related_pin=CLK timing_type=setup_rising" in text
+
+
+def test_subset_merge_and_edit_write_readable_files(tmp_path):
+    print("lib commands: subset, merge, edit and write make files that OpenSTA and Yosys read")
+    inverter, flop = tmp_path / "inv.lib", tmp_path / "flop.lib"
+    assert run("lib", "subset", TT, "--cells", INV, "--out", str(inverter)) == 0
+    assert run("lib", "subset", TT, "--cells", FLOP, "--out", str(flop)) == 0
+    merged = tmp_path / "merged.lib"
+    assert run("lib", "merge", str(inverter), str(flop), "--out", str(merged)) == 0
+    assert difference(read(merged), subset(read(TT), [INV, FLOP])) is None
+    assert arcs(read(merged)) == arcs(read(inverter)) + arcs(read(flop))
+    edited = tmp_path / "edited.lib"
+    assert run("lib", "edit", str(merged), "--out", str(edited),
+               "--set", f"cell({INV})/pin(Y)/timing[related_pin=A]/sdf_cond=\"A\"",
+               "--set", f"cell({INV})/pin(A)/capacitance=0.0025",
+               "--remove", f"cell({FLOP})/pin(D)/timing[timing_type=hold_rising]") == 0
+    rewritten = tmp_path / "rewritten.lib"
+    assert run("lib", "write", TT, "--out", str(rewritten)) == 0
+    for path in (inverter, flop, merged, edited, rewritten):
+        check_liberty(path)
+    assert read(edited).child("cell", INV).child("pin", "A").get("capacitance") == 0.0025
+    assert sum(arcs(read(edited)).values()) == sum(arcs(read(merged)).values()) - 1
+    assert merged.read_text().startswith("/* Written by taprow with the command 'taprow lib merge ")
+
+
+def test_edit_put_from_a_fragment(tmp_path):
+    print("lib commands: --put replaces a pin from a fragment file")
+    fragment = tmp_path / "pin.lib"
+    fragment.write_text('pin ("A") {\n  direction : input;\n  capacitance : 0.003;\n}\n')
+    out = tmp_path / "put.lib"
+    assert run("lib", "edit", TT, "--out", str(out), "--put", f"cell({INV})={fragment}") == 0
+    assert read(out).child("cell", INV).child("pin", "A").get("capacitance") == 0.003
+
+
+FAILURES = [
+    ("merge of unequal headers", ["lib", "merge", TT, SS], "headers of"),
+    ("subset of an unknown cell", ["lib", "subset", TT, "--cells", "sky130_fd_sc_hd__xor9_1"], "has no cell"),
+    ("edit on a missing pin", ["lib", "edit", TT, "--set", f"cell({INV})/pin(Q)/capacitance=1"], "matches no group"),
+    ("edit with no operation", ["lib", "edit", TT], "at least one"),
+    ("edit that breaks a table", ["lib", "edit", TT, "--remove", "lu_table_template(delay_inv_1_A)"], "not defined"),
+    ("write of a garbled file", ["lib", "write", "GARBLED"], "syntax error"),
+]
+
+
+@pytest.mark.parametrize("what, words, message", FAILURES, ids=[failure[0] for failure in FAILURES])
+def test_failure_writes_nothing(tmp_path, capsys, what, words, message):
+    print(f"lib commands: {what} fails, and an existing output stays byte for byte")
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text('library ("g") {\n  time_unit : : "1ns";\n}\n')
+    words = [str(garbled) if word == "GARBLED" else word for word in words]
+    out = tmp_path / "out.lib"
+    out.write_text("existing output\n")
+    assert run(*words, "--out", str(out)) == 1
+    assert message in capsys.readouterr().err
+    assert out.read_text() == "existing output\n"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["garbled.lib", "out.lib"]
+
+
+def test_lookup_command(capsys):
+    print("lib commands: lookup prints one interpolated value")
+    assert run("lib", "lookup", TT, "--cell", INV, "--pin", "Y", "--related-pin", "A", "--table", "cell_rise",
+               "--at", "input_net_transition=0.3", "total_output_net_capacitance=0.02") == 0
+    assert "cell_rise sky130_fd_sc_hd__inv_1 A to Y" in capsys.readouterr().out
+    assert run("lib", "lookup", TT, "--cell", INV, "--pin", "Y", "--related-pin", "A", "--table", "cell_rise",
+               "--at", "input_net_transition=fast") == 1
+
+
+def test_roundtrip_command(tmp_path, capsys):
+    print("lib commands: roundtrip passes on the samples and fails on a broken file")
+    assert run("lib", "roundtrip", TT, SS, "--workers", "2") == 0
+    assert "2 of 2 files the same" in capsys.readouterr().out
+    broken = tmp_path / "broken.lib"
+    broken.write_text('library ("b") {\n  time_unit : "1ns";\n}\n')
+    assert run("lib", "roundtrip", TT, str(broken), "--workers", "1") == 1
+    assert "1 of 2 files the same" in capsys.readouterr().out

@@ -1,0 +1,153 @@
+"""Liberty reader: syntax, units, table sizes and names."""
+
+import numpy as np
+import pytest
+
+from taprow.liberty.model import LibertyError
+from taprow.liberty.reader import LibertySyntaxError, parse, read
+
+
+@pytest.fixture
+def small(cases) -> str:
+    return (cases / "reader_small.lib").read_text()
+
+
+def test_small_library(small):
+    print("reader: tables take their shape from their own indices and their template's")
+    library = parse(small, "reader_small.lib")
+    assert library.comment.startswith("A small library for the reader")
+    timing = library.child("cell", "small_inv").child("pin", "Y").child("timing")
+    rise = timing.child("cell_rise")
+    assert rise.table.indices == []
+    assert rise.table.values.shape == (2, 3)
+    assert rise.table.values[1, 2] == 0.269
+    transition = timing.child("rise_transition")
+    assert list(transition.table.indices[0]) == [0.02, 0.2] and len(transition.table.indices) == 1
+    assert transition.table.values.shape == (2, 3)
+    assert timing.child("cell_fall").table.values.shape == ()
+    assert timing.child("cell_fall").table.values == 0.031
+    assert library.get("capacitive_load_unit") == (1, "pf")
+
+
+@pytest.mark.parametrize("old, new, line", [
+    ('    area : 3.75;', '    area : : 3.75;', 25),
+    ('      direction : input;', '      direction ; input;', 27),
+    ('    pin ("A") {', '    pin ("A" "B") {', 26),
+])
+def test_syntax_error_names_its_line(small, old, new, line):
+    print(f"reader: '{new.strip()}' is a syntax error on line {line}")
+    assert small.count(old) == 1
+    with pytest.raises(LibertySyntaxError) as caught:
+        parse(small.replace(old, new), "broken.lib")
+    assert caught.value.line == line
+    assert str(caught.value).startswith(f"broken.lib:{line}: syntax error")
+
+
+def test_unclosed_group_fails_at_the_end(small):
+    print("reader: a library that never closes fails on the last line")
+    text = small.rstrip().removesuffix("}")
+    with pytest.raises(LibertySyntaxError) as caught:
+        parse(text, "open.lib")
+    assert caught.value.line == text.count("\n") + 1
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('"0.035, 0.058, 0.269"', '"0.035, 0.058"', "5 values do not fill indices of 2 by 3"),
+    ('"0.035, 0.058, 0.269"', '"0.035, 0.058, 0.269, 0.3"', "7 values do not fill indices of 2 by 3"),
+    ('"0.021, 0.043, 0.251", \\\n                  "0.035, 0.058, 0.269"', '"0.021, 0.043, 0.251, 0.035, 0.058, 0.269"',
+     "must be 2 rows of 3"),
+    ('values ("0.031");', 'values ("0.031, 0.032");', "2 values do not fill indices of a scalar"),
+    ('index_1 ("0.02, 0.2");', 'index_1 ("0.02, 0.2, 0.3");', "6 values do not fill indices of 3 by 3"),
+])
+def test_value_count_must_fill_indices(small, old, new, words):
+    print(f"reader: a table with {new} fails")
+    assert small.count(old) == 1
+    with pytest.raises(LibertyError, match=words):
+        parse(small.replace(old, new), "count.lib")
+
+
+def test_rows_must_follow_the_first_index(small):
+    print("reader: six values in three rows of two fail on a 2 by 3 table")
+    old = 'values ("0.009, 0.041, 0.352", \\\n                  "0.021, 0.050, 0.366");'
+    assert small.count(old) == 1
+    with pytest.raises(LibertyError, match="must be 2 rows of 3"):
+        parse(small.replace(old, 'values ("0.009, 0.041", "0.352, 0.021", "0.050, 0.366");'), "rows.lib")
+
+
+@pytest.mark.parametrize("line", [
+    '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1mA";',
+    '  pulling_resistance_unit : "1kohm";', '  leakage_power_unit : "1nW";', '  capacitive_load_unit (1, "pf");',
+])
+def test_missing_unit_fails(small, line):
+    name = line.split()[0]
+    print(f"reader: a header without {name} fails")
+    with pytest.raises(LibertyError, match=f"lacks {name}"):
+        parse(small.replace(line + "\n", ""), "units.lib")
+
+
+@pytest.mark.parametrize("old, new", [
+    ('time_unit : "1ns"', 'time_unit : "fast"'),
+    ('capacitive_load_unit (1, "pf")', 'capacitive_load_unit (1, "uf")'),
+    ('capacitive_load_unit (1, "pf")', 'capacitive_load_unit ("pf")'),
+])
+def test_garbled_unit_fails(small, old, new):
+    print(f"reader: {new} fails")
+    with pytest.raises(LibertyError):
+        parse(small.replace(old, new), "units.lib")
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('cell_rise ("delay_2x3")', 'cell_rise ("delay_9x9")', "template delay_9x9 is not defined"),
+    ('index_1 ("0.02, 0.2");', 'index_1 ("0.02, fast");', "'fast' is not a number"),
+    ('pin ("A") {', 'pin ("Y") {', "pin Y twice"),
+])
+def test_bad_content_fails(small, old, new, words):
+    print(f"reader: {new} fails with '{words}'")
+    with pytest.raises(LibertyError, match=words):
+        parse(small.replace(old, new, 1), "bad.lib")
+
+
+def test_cell_given_twice_fails(small):
+    print("reader: a library with one cell twice fails")
+    start = small.index('  cell ("small_inv")')
+    end = small.rindex("}")
+    doubled = small[:end] + small[start:end] + "}\n"
+    with pytest.raises(LibertyError, match="cell small_inv twice"):
+        parse(doubled, "twice.lib")
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "one library group, found nothing"),
+    ('cell ("x") {\n  area : 1;\n}\n', "one library group, found cell"),
+])
+def test_not_one_library_fails(small, text, words):
+    print(f"reader: a file holding {words.split(', found ')[1]} fails")
+    with pytest.raises(LibertyError, match=words):
+        parse(text or "/* nothing */\n", "none.lib")
+
+
+def test_two_libraries_fail(small):
+    print("reader: a file holding two libraries fails")
+    with pytest.raises(LibertyError, match="found library, library"):
+        parse(small + small, "two.lib")
+
+
+def test_missing_and_binary_files_fail(tmp_path):
+    print("reader: a missing file and a file that is not text fail")
+    with pytest.raises(LibertyError, match="does not exist"):
+        read(tmp_path / "absent.lib")
+    binary = tmp_path / "binary.lib"
+    binary.write_bytes(b"library (\xff\xfe) {}")
+    with pytest.raises(LibertyError, match="not a text file"):
+        read(binary)
+
+
+def test_numbers_and_words_keep_their_kind(small):
+    print("reader: numbers stay numbers and names stay names")
+    library = parse(small, "small.lib")
+    pin = library.child("cell", "small_inv").child("pin", "A")
+    assert isinstance(pin.get("capacitance"), float)
+    assert pin.get("direction") == "input"
+    template = library.child("lu_table_template", "delay_2x3")
+    assert template.table.values is None
+    assert np.array_equal(template.table.indices[1], [0.001, 0.01, 0.1])

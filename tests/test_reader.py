@@ -151,3 +151,21 @@ def test_numbers_and_words_keep_their_kind(small):
     template = library.child("lu_table_template", "delay_2x3")
     assert template.table.values is None
     assert np.array_equal(template.table.indices[1], [0.001, 0.01, 0.1])
+
+
+def test_template_of_four_variables(small):
+    print("reader: a CCS noise vector of four indices on a template of four variables is shaped 1 by 1 by 1 by 3")
+    template = ('  lu_table_template ("noise_4") {\n    variable_1 : input_noise_height;\n'
+                '    variable_2 : input_noise_width;\n    variable_3 : total_output_net_capacitance;\n'
+                '    variable_4 : time;\n  }\n')
+    vector = ('      propagated_noise_high () {\n        vector ("noise_4") {\n          index_1 ("1.05");\n'
+              '          index_2 ("3.3");\n          index_3 ("0.001");\n          index_4 ("1.6, 1.7, 1.9");\n'
+              '          values ("1.36, 1.22, 1.13");\n        }\n      }\n')
+    text = small.replace('  cell ("small_inv") {', template + '  cell ("small_inv") {')
+    text = text.replace('    pin ("A") {\n      direction : input;\n',
+                        '    pin ("A") {\n      direction : input;\n' + vector)
+    library = parse(text, "noise.lib")
+    noise = library.child("cell", "small_inv").child("pin", "A").child("propagated_noise_high").child("vector")
+    assert noise.table.values.shape == (1, 1, 1, 3)
+    with pytest.raises(LibertyError, match="4 values do not fill indices of 1 by 1 by 1 by 3"):
+        parse(text.replace('"1.36, 1.22, 1.13"', '"1.36, 1.22, 1.13, 1.0"'), "noise.lib")

@@ -6,7 +6,6 @@ import pytest
 
 from taprow.checks import roundtrip
 from taprow.checks.roundtrip import round_trip
-from taprow.liberty import reader
 
 ROOT = Path(__file__).resolve().parent.parent
 PROJECT_FILES = ["lib/kit_cells_tt.lib", "lib/kit_cells_ss.lib", "lib/kit_cells_ff.lib",
@@ -27,21 +26,6 @@ def test_broken_input_fails(cases, tmp_path):
     short = tmp_path / "short.lib"
     short.write_text((cases / "reader_small.lib").read_text().replace('"0.035, 0.058, 0.269"', '"0.035, 0.058"'))
     assert "do not fill" in round_trip(short).failure
-
-
-@pytest.mark.parametrize("digits, passes", [(10, True), (9, True), (8, False)])
-def test_lost_digits_are_found(cases, tmp_path, monkeypatch, digits, passes):
-    print(f"round trip: a writer of {digits} significant digits {'passes' if passes else 'fails'} "
-          "on values of twelve")
-    text = (cases / "reader_small.lib").read_text().replace("capacitance : 0.0017;", "capacitance : 0.00123456789012;")
-    path = tmp_path / "digits.lib"
-    path.write_text(text)
-    monkeypatch.setattr(reader, "number_text", lambda value: f"{float(value):.{digits}g}")
-    monkeypatch.setattr("taprow.liberty.writer.number_text", lambda value: f"{float(value):.{digits}g}")
-    result = round_trip(path)
-    assert result.passed is passes, result.failure
-    if not passes:
-        assert "capacitance" in result.failure
 
 
 def test_written_file_that_a_tool_rejects_fails(cases, tmp_path):

@@ -12,6 +12,7 @@ from .header import UNIT_ATTRIBUTES, HeaderError, unit_scale
 from .model import POWER_TABLES, Attribute, Expression, Group, LibertyError, Table, Word
 
 _INDEX = re.compile(r"^index_(\d+)$")
+_VARIABLE = re.compile(r"^variable_\d+$")
 _SEPARATORS = re.compile(r"[,\s]+")
 _LEADING_COMMENT = re.compile(r"^\s*/\*(.*?)\*/", re.DOTALL)
 _COMMENTS = re.compile(r"/\*.*?\*/|//[^\n]*", re.DOTALL)
@@ -74,11 +75,7 @@ def numbers(raw, where: str) -> list:
     return found
 
 
-def _rows(raw, where: str) -> list:
-    return [numbers([item], where) for item in raw]
-
-
-class _Rows(list):
+class Rows(list):
     """Values as written, row by row, until the indices in force shape them."""
 
 
@@ -97,7 +94,7 @@ def convert(raw, path: str = "") -> Group:
         elif name == "values" and isinstance(attribute.value, list):
             if rows is not None:
                 raise LibertyError(f"{here}: values is given twice")
-            rows = _rows(attribute.value, f"{here}/values")
+            rows = [numbers([item], f"{here}/values") for item in attribute.value]
         elif isinstance(attribute.value, list):
             group.attributes.append(Attribute(name, tuple(_value(item) for item in attribute.value), True))
         else:
@@ -109,7 +106,10 @@ def convert(raw, path: str = "") -> Group:
     if indices or rows is not None:
         count = max(indices) if indices else 0
         group.table = Table([indices.get(number) for number in range(1, count + 1)],
-                            None if rows is None else _Rows(rows))
+                            None if rows is None else Rows(rows))
+
+    # name the children by this group's full label, which its attributes complete
+    here = f"{path}/{group.label()}" if path else group.label()
     group.groups = [convert(child, here) for child in raw.groups]
     return group
 
@@ -146,11 +146,12 @@ def indices_in_force(group: Group, templates: dict, here: str) -> list:
         if any(index is None for index in own):
             raise LibertyError(f"{here}: an index is missing and there is no template to give it")
         return list(own)
-    variables = [name for name in (f"variable_{n}" for n in range(1, 4)) if template.get(name) is not None]
+    variables = [attribute.name for attribute in template.attributes if _VARIABLE.match(attribute.name)]
     given = template.table.indices if template.table else []
     dimensions = max(len(variables), len(own))
     if len(own) > max(len(variables), len(given)):
-        raise LibertyError(f"{here}: {len(own)} indices against {len(variables)} variables of template {template.name}")
+        raise LibertyError(f"{here}: {len(own)} indices against {len(variables)} variables "
+                           f"of template {template.name}")
     found = []
     for number in range(1, dimensions + 1):
         index = own[number - 1] if number <= len(own) else None
@@ -162,14 +163,14 @@ def indices_in_force(group: Group, templates: dict, here: str) -> list:
     return found
 
 
-def shape_tables(library: Group, source: str = "") -> Group:
+def shape_tables(library: Group) -> Group:
     """Shape every table's values by the indices in force and check that they fill them."""
     templates = templates_of(library)
     for path, group in library.walk():
         if group.table is None:
             continue
         values = group.table.values
-        if not isinstance(values, _Rows):
+        if not isinstance(values, Rows):
             continue
         here = "/".join([item.label() for item in path] + [group.label()])
         indices = indices_in_force(group, templates, here)
@@ -254,7 +255,7 @@ def parse(text: str, source: str = "<text>") -> Group:
     library = groups[0]
     check_units(library, source)
     check_names(library, source)
-    shape_tables(library, source)
+    shape_tables(library)
     comment = _LEADING_COMMENT.match(text)
     library.comment = comment.group(1).strip() if comment else ""
     return library

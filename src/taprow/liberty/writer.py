@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from .model import Expression, Group, LibertyError, Word, is_number
-from .reader import _Rows, check_units, indices_in_force, number_text, shape_values, templates_of
+from .reader import Rows, check_units, indices_in_force, number_text, shape_values, templates_of
 
 INDENT = "  "
 _BARE = re.compile(r"^[A-Za-z_][A-Za-z0-9_.]*$")
@@ -98,7 +98,7 @@ class _Text:
         """Values of a table, which must fill the indices in force exactly."""
         lengths = [len(index) for index in indices_in_force(group, self.templates, here)]
         values = group.table.values
-        if isinstance(values, _Rows):
+        if isinstance(values, Rows):
             return shape_values(values, lengths, here)
         values = np.asarray(values, dtype=float)
         if values.shape != tuple(lengths):

@@ -1,6 +1,6 @@
 # taprow
 
-taprow is the Liberty toolkit of the taprow read macro, a small SRAM-style read memory designed on sky130A. It characterises cells with ngspice on the kit's device models and writes their Liberty. Later releases parse, edit, merge, subset and scale the macro's Liberty for integrators.
+taprow is the Liberty toolkit of the taprow read macro, a small SRAM-style read memory designed on sky130A. It characterises cells with ngspice on the kit's device models and writes their Liberty, and it parses, edits, merges, subsets and writes Liberty files for integrators. A later release scales the macro's Liberty to any array size.
 
 This release characterises seven sky130_fd_sc_hd cells (inv_1, inv_4, buf_2, nand2_1, nor2_1, dfxtp_1 and dlxtp_1) at the tt, ss and ff corners. Every table comes from taprow's own ngspice runs of the kit's SPICE netlists with the combined models in libs.tech/combined. Only the units, thresholds and slew derate are read from the header of the kit's own Liberty.
 
@@ -23,6 +23,22 @@ For example, to characterise one cell at tt with four workers:
 
     .venv/bin/taprow kit-cells --corner tt --cells sky130_fd_sc_hd__inv_1 --workers 4 --out build/lib/tt/inv_1.lib
 
+## Liberty toolkit
+
+The `taprow lib` commands work on any Liberty file with table models. Each command that writes checks the whole library first and replaces its output only at the end, so a failure leaves an existing file as it was. `doc/liberty.rst` describes the model, the paths of `edit` and the rules of `merge` and `subset`.
+
+| command | what it does |
+|---|---|
+| `taprow lib parse FILE` | reads a file and prints its cells, timing arcs and tables |
+| `taprow lib write FILE --out OUT` | writes a file again with taprow's writer |
+| `taprow lib edit FILE --out OUT --set PATH=VALUE --remove PATH --put PATH=FRAGMENT` | sets or removes attributes and groups by path |
+| `taprow lib merge FILE... --out OUT` | joins the cells of libraries with identical headers |
+| `taprow lib subset FILE --cells NAME... --out OUT` | keeps the named cells with the templates and bus types they use |
+| `taprow lib lookup FILE --cell C --pin P --related-pin R --table T --at VARIABLE=NUMBER...` | interpolates one table as OpenSTA does |
+| `taprow lib roundtrip FILE... --kit-libraries --readers` | checks that parse, write and parse again loses nothing |
+
+`make roundtrip` round-trips every sky130_fd_sc_hd Liberty of the kit and every one the project has written, and reads each written file with OpenSTA and Yosys.
+
 ## Sign-off
 
 The project needs the `signoff` command, which the machine provides. `signoff run signoff/kit_cells.toml` judges the kit-cell Liberty against fresh ngspice runs and against the kit's own tables. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the pending list, `signoff/pending`, which holds everything of the plan that is not built or not met yet.
@@ -32,10 +48,11 @@ The project needs the `signoff` command, which the machine provides. `signoff ru
 | report | contents |
 |---|---|
 | `reports/kit_cells_reference.md` | median error of the kit-cell tables against the kit's own, by corner and cell, plain and extracted |
+| `reports/liberty_benchmark.md` | taprow's parse and write of the kit's full tt Liberty beside liberty-parser and OpenSTA |
 | `reports/runner_benchmark.md` | transients a second of the batched runner, one process a point and the open session, and the kit-cell stage before and after one process a circuit |
 | `reports/second_review.md` | short studies of the cases of the second design review |
 
-The user guide is in `doc/`: `characterisation.rst` describes the method, and `design_review.rst` the review findings and their status.
+The user guide is in `doc/`: `characterisation.rst` describes the method, `liberty.rst` the Liberty toolkit, and `design_review.rst` the review findings and their status.
 
 ## Packages
 
@@ -43,4 +60,4 @@ The Python packages are pinned in `requirements.txt` to releases that PyPI serve
 
 ## Continuous integration
 
-`.ci/run` installs what it uses, runs `make test`, rebuilds the kit-cell Liberty at tt, runs the sign-off at all three corners, prints the reference medians and the pending list, and prints the time of each stage.
+`.ci/run` installs what it uses, runs `make test`, rebuilds the kit-cell Liberty at tt, runs `make roundtrip`, runs the sign-off at all three corners, prints the reference medians and the pending list, and prints the time of each stage.

@@ -21,6 +21,8 @@ from taprow.liberty.model import difference
 from taprow.liberty.reader import read
 from taprow.liberty.writer import write
 
+from kept_section import kept_section
+
 ROOT = Path(__file__).resolve().parents[1]
 REPORT = ROOT / "reports" / "liberty_benchmark.md"
 COMMAND = ".venv/bin/python scripts/benchmark_liberty.py"
@@ -159,16 +161,6 @@ def averages(load: tuple) -> str:
     return ", ".join(f"{value:.2f}" for value in load)
 
 
-def kept_section() -> str:
-    if REPORT.is_file():
-        text = REPORT.read_text()
-        position = text.find(KEPT_MARKER)
-        if position >= 0:
-            return text[position:]
-    progress(f"note: {REPORT.relative_to(ROOT)} has no kept section, so only the marker line is written")
-    return KEPT_MARKER + "\n"
-
-
 def write_report(command: str, run: dict, figures: dict, sizes: dict):
     steps = ["| step | what is timed | file inside the timing |", "|---|---|---|"]
     steps += [f"| {step} | {timed} | {inside} |" for step, timed, inside in STEPS]
@@ -197,7 +189,7 @@ A megabyte is {MEGABYTE:,.0f} bytes. The rate of a step is its size over its med
 
 """
     REPORT.parent.mkdir(parents=True, exist_ok=True)
-    REPORT.write_text(text + kept_section())
+    REPORT.write_text(text + kept_section(REPORT, KEPT_MARKER, progress))
     return text
 
 

@@ -16,6 +16,8 @@ from taprow.kit import open_kit
 from taprow.liberty.header import read_header
 from taprow.spice.runner import Session, SpiceError, processes_started, run_batch
 
+from kept_section import kept_section
+
 ROOT = Path(__file__).resolve().parents[1]
 RUN_FOLDER = ROOT / "build" / "bench" / "runner"
 REPORT = ROOT / "reports" / "runner_benchmark.md"
@@ -119,17 +121,6 @@ def compare(points, results) -> float:
     return worst
 
 
-def kept_section() -> str:
-    """The hand-kept part of the old report, from the marker line on, or the marker alone."""
-    if REPORT.is_file():
-        text = REPORT.read_text()
-        position = text.find(KEPT_MARKER)
-        if position >= 0:
-            return text[position:]
-    progress(f"note: {REPORT.relative_to(ROOT)} has no kept section, so only the marker line is written")
-    return KEPT_MARKER + "\n"
-
-
 def source() -> str:
     """The commit that the figures were made on, and whether the work tree differed from it."""
 
@@ -207,7 +198,7 @@ The Python process and its ngspice processes were allowed {counted(len(cores), '
 The batched way runs {batched['rate'] / single['rate']:.1f} times as many transients a second as the single way. Each extra process of the single way costs about {overhead:.1f} s, which is mostly the model load. The session took {opened:.1f} s to load its circuit and then {per_point:.2f} s a point, so it runs at {session['rate'] / batched['rate']:.2f} times the rate of the batched way. All three ways gave the same delay and slew at every point, {agreement}. The script stops with an error instead of writing this report if any point differs by more.
 
 """
-    text += kept_section()
+    text += kept_section(REPORT, KEPT_MARKER, progress)
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text(text)
     return text

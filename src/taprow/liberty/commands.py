@@ -6,7 +6,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from .model import LibertyError
-from .operations import arcs, edited, merge, put_groups, remove, set_attribute, subset
+from .operations import arcs, edited, merge, outside_places, put_groups, remove, set_attribute, subset
 from .reader import read
 from .writer import write
 
@@ -69,16 +69,7 @@ def _edit(args) -> int:
 
 def _assignment(text: str, option: str, last: bool) -> tuple:
     """PATH and VALUE of PATH=VALUE, split at an equals sign outside selectors and quotes."""
-    depth, quoted, places = 0, False, []
-    for place, character in enumerate(text):
-        if character == '"':
-            quoted = not quoted
-        elif not quoted and character in "([":
-            depth += 1
-        elif not quoted and character in ")]":
-            depth -= 1
-        elif character == "=" and depth == 0 and not quoted:
-            places.append(place)
+    places = outside_places(text, "=")
     if not places:
         raise LibertyError(f"{option} '{text}' is not PATH=VALUE")
     place = places[-1] if last else places[0]

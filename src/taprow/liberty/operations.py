@@ -151,23 +151,24 @@ class Segment:
         return text
 
 
-def _split(text: str, separator: str) -> list:
-    """Split on a separator outside quotes, brackets and parentheses."""
-    parts, depth, quoted, current = [], 0, False, ""
-    for character in text:
+def outside_places(text: str, separator: str) -> list:
+    """Places of a separator that stands outside quotes, brackets and parentheses."""
+    places, depth, quoted = [], 0, False
+    for place, character in enumerate(text):
         if character == '"':
             quoted = not quoted
         elif not quoted and character in "([":
             depth += 1
         elif not quoted and character in ")]":
             depth -= 1
-        if character == separator and depth == 0 and not quoted:
-            parts.append(current)
-            current = ""
-        else:
-            current += character
-    parts.append(current)
-    return parts
+        elif character == separator and depth == 0 and not quoted:
+            places.append(place)
+    return places
+
+
+def _split(text: str, separator: str) -> list:
+    edges = [-1] + outside_places(text, separator) + [len(text)]
+    return [text[start + 1:end] for start, end in zip(edges, edges[1:])]
 
 
 def segment(text: str) -> Segment:

@@ -177,7 +177,14 @@ is wrong.
    * - a file that holds no library, or more than one
      - the groups found
 
-Note that liberty-parser accepts a missing semicolon at the end of an
+An open string, an open comment, an unclosed group and text after the end
+of the library are found by a scan of the braces and quotes, and the message
+names the line where each opens. Note that a group that misses only its own
+closing brace is reported on the line of the library group, because the
+braces after it still balance. The test of that case is kept as an expected
+failure until the reader finds the group itself.
+
+Note also that liberty-parser accepts a missing semicolon at the end of an
 attribute, as OpenSTA does, so such a file is read.
 
 Round trip and readers

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from taprow.liberty.model import LibertyError
-from taprow.liberty.reader import LibertySyntaxError, parse, read
+from taprow.liberty.reader import LibertySyntaxError, parse, parse_groups, read
 
 
 @pytest.fixture
@@ -43,12 +43,36 @@ def test_syntax_error_names_its_line(small, old, new, line):
     assert str(caught.value).startswith(f"broken.lib:{line}: syntax error")
 
 
-def test_unclosed_group_fails_at_the_end(small):
-    print("reader: a library that never closes fails on the last line")
+def test_unclosed_library_names_its_first_line(small):
+    print("reader: a library that never closes fails on its first line")
     text = small.rstrip().removesuffix("}")
-    with pytest.raises(LibertySyntaxError) as caught:
+    with pytest.raises(LibertySyntaxError, match="a group opened on this line is not closed") as caught:
         parse(text, "open.lib")
-    assert caught.value.line == text.count("\n") + 1
+    assert caught.value.line == 2
+
+
+@pytest.mark.parametrize("old, new, line, words", [
+    ('      capacitance : 0.0017;', '      capacitance : "0.0017;', 28, "string opened on this line is not closed"),
+    ('    area : 3.75;', '    area : 3.75; /* area', 25, "comment opened on this line is not closed"),
+    ('  cell ("small_inv") {', '  }\n  cell ("small_inv") {', 24, "library group closes on this line, and text follows"),
+])
+def test_errors_found_at_the_end_name_their_line(small, old, new, line, words):
+    print(f"reader: '{new.strip()}' fails on line {line}, not at the end of the file")
+    assert small.count(old) == 1
+    with pytest.raises(LibertySyntaxError, match=words) as caught:
+        parse(small.replace(old, new), "broken.lib")
+    assert caught.value.line == line
+
+
+@pytest.mark.xfail(strict=True, reason="a group that misses its closing brace is found only as the library "
+                                       "left open, because the braces after it still balance")
+def test_cell_without_its_closing_brace_names_its_line(small):
+    print("reader: a pin group that misses its closing brace should fail on the pin's line")
+    old = '      capacitance : 0.0017;\n    }\n'
+    assert small.count(old) == 1
+    with pytest.raises(LibertySyntaxError) as caught:
+        parse(small.replace(old, '      capacitance : 0.0017;\n'), "brace.lib")
+    assert caught.value.line == 26
 
 
 @pytest.mark.parametrize("old, new, words", [
@@ -169,3 +193,12 @@ def test_template_of_four_variables(small):
     assert noise.table.values.shape == (1, 1, 1, 3)
     with pytest.raises(LibertyError, match="4 values do not fill indices of 1 by 1 by 1 by 3"):
         parse(text.replace('"1.36, 1.22, 1.13"', '"1.36, 1.22, 1.13, 1.0"'), "noise.lib")
+
+
+def test_fragment_of_two_groups_names_the_error_line():
+    print("reader: a fragment of two pins with a stray colon in the second fails on that line")
+    text = 'pin ("A") {\n  direction : input;\n}\npin ("B") {\n  direction : : input;\n}\n'
+    assert len(parse_groups(text.replace(": : ", ": "), "fragment")) == 2
+    with pytest.raises(LibertySyntaxError) as caught:
+        parse_groups(text, "fragment")
+    assert caught.value.line == 5 and "unexpected token" in str(caught.value)

@@ -226,29 +226,77 @@ def check_names(library: Group, source: str):
                     seen.add(child.name)
 
 
-def _syntax(error: Exception, source: str) -> LibertySyntaxError:
+def _syntax(error: Exception, source: str, text: str, single: bool) -> LibertySyntaxError:
     match = _LINE.match(str(error))
     if not match:
         return LibertySyntaxError(source, None, str(error))
     line, _, reason = match.groups()
+
+    # Prefer an open string, comment or group found by a plain scan, because the parser meets it only later.
+    found = unbalanced(text, single)
+    if found and found[0] <= int(line) + 1:
+        return LibertySyntaxError(source, *found)
     reason = reason.replace("UnexpectedToken", "unexpected token").replace("UnexpectedEndOfFile()", "end of file")
     return LibertySyntaxError(source, int(line) + 1, reason)
 
 
-def parse_groups(text: str, source: str = "<text>") -> list:
+def unbalanced(text: str, single: bool = True):
+    """Line and reason of an open string, an unclosed group or a stray brace, which the parser finds only at the end.
+
+    With single set, the text must hold one top-level group, so text after it is an error too.
+    """
+    opened, quote, line, place = [], None, 1, 0
+    while place < len(text):
+        character = text[place]
+        if character == "\n":
+            if quote is not None and text[place - 1:place] != "\\":
+                return quote, "a string opened on this line is not closed"
+            line += 1
+        elif quote is not None:
+            if character == '"':
+                quote = None
+        elif text.startswith("/*", place):
+            end = text.find("*/", place + 2)
+            if end < 0:
+                return line, "a comment opened on this line is not closed"
+            line += text.count("\n", place, end)
+            place = end + 1
+        elif text.startswith("//", place):
+            end = text.find("\n", place)
+            place = (end if end >= 0 else len(text)) - 1
+        elif character == '"':
+            quote = line
+        elif character == "{":
+            opened.append(line)
+        elif character == "}":
+            if not opened:
+                return line, "a closing brace stands outside every group"
+            opened.pop()
+            rest = text[place + 1:].lstrip(" \t;\n")
+            if single and not opened and rest and not rest.startswith(("library", "/*", "//")):
+                return line, "the library group closes on this line, and text follows it"
+        place += 1
+    if quote is not None:
+        return quote, "a string opened on this line is not closed"
+    if opened:
+        return opened[-1], "a group opened on this line is not closed"
+    return None
+
+
+def parse_groups(text: str, source: str = "<text>", single: bool = False) -> list:
     """Every top-level group of a Liberty text, as models with unshaped tables."""
     if not _COMMENTS.sub("", text).strip():
         return []
     try:
         raw = parse_multi_liberty(text)
     except Exception as error:
-        raise _syntax(error, source) from None
+        raise _syntax(error, source, text, single) from None
     return [convert(group) for group in raw]
 
 
 def parse(text: str, source: str = "<text>") -> Group:
     """Model of a Liberty text holding one library, checked for units and table sizes."""
-    groups = parse_groups(text, source)
+    groups = parse_groups(text, source, single=True)
     if len(groups) != 1 or groups[0].kind != "library":
         kinds = ", ".join(group.kind for group in groups) or "nothing"
         raise LibertyError(f"{source}: a Liberty file must hold one library group, found {kinds}")

@@ -179,10 +179,11 @@ is wrong.
 
 An open string, an open comment, an unclosed group and text after the end
 of the library are found by a scan of the braces and quotes, and the message
-names the line where each opens. Note that a group that misses only its own
-closing brace is reported on the line of the library group, because the
-braces after it still balance. The test of that case is kept as an expected
-failure until the reader finds the group itself.
+names the line where each opens. A group that misses only its own closing
+brace leaves the braces after it balanced, so the scan finds it by
+indentation, as the first group closed by a brace indented less than the
+group itself. Note that in a file without indentation such an error is
+reported on the line of the library group.
 
 Note also that liberty-parser accepts a missing semicolon at the end of an
 attribute, as OpenSTA does, so such a file is read.

@@ -64,15 +64,23 @@ def test_errors_found_at_the_end_name_their_line(small, old, new, line, words):
     assert caught.value.line == line
 
 
-@pytest.mark.xfail(strict=True, reason="a group that misses its closing brace is found only as the library "
-                                       "left open, because the braces after it still balance")
-def test_cell_without_its_closing_brace_names_its_line(small):
-    print("reader: a pin group that misses its closing brace should fail on the pin's line")
+def test_group_without_its_closing_brace_names_its_line(small):
+    print("reader: a pin group that misses its closing brace fails on the pin's line, found by indentation")
     old = '      capacitance : 0.0017;\n    }\n'
     assert small.count(old) == 1
     with pytest.raises(LibertySyntaxError) as caught:
         parse(small.replace(old, '      capacitance : 0.0017;\n'), "brace.lib")
-    assert caught.value.line == 26
+    assert caught.value.line == 26 and "by the indentation" in str(caught.value)
+
+
+def test_unindented_text_names_the_open_group(small):
+    print("reader: with no indentation to go by, a missing brace is reported on the group left open")
+    flat = "\n".join(line.strip() for line in small.splitlines())
+    old = 'capacitance : 0.0017;\n}\n'
+    assert flat.count(old) == 1
+    with pytest.raises(LibertySyntaxError, match="a group opened on this line is not closed$") as caught:
+        parse(flat.replace(old, 'capacitance : 0.0017;\n'), "flat.lib")
+    assert caught.value.line == 2
 
 
 @pytest.mark.parametrize("old, new, words", [

@@ -240,12 +240,19 @@ def _syntax(error: Exception, source: str, text: str, single: bool) -> LibertySy
     return LibertySyntaxError(source, int(line) + 1, reason)
 
 
+def _indent(text: str, place: int) -> int | None:
+    """Indentation of the line that holds place, or None when place is not the line's first mark."""
+    start = text.rfind("\n", 0, place) + 1
+    lead = text[start:place].expandtabs(8)
+    return len(lead) if not lead.strip() else None
+
+
 def unbalanced(text: str, single: bool = True):
     """Line and reason of an open string, an unclosed group or a stray brace, which the parser finds only at the end.
 
     With single set, the text must hold one top-level group, so text after it is an error too.
     """
-    opened, quote, line, place = [], None, 1, 0
+    opened, quote, line, place, suspect = [], None, 1, 0, None
     while place < len(text):
         character = text[place]
         if character == "\n":
@@ -267,10 +274,16 @@ def unbalanced(text: str, single: bool = True):
         elif character == '"':
             quote = line
         elif character == "{":
-            opened.append(line)
+            lead = text[text.rfind("\n", 0, place) + 1:place].expandtabs(8)
+            opened.append((line, len(lead) - len(lead.lstrip())))
         elif character == "}":
             if not opened:
                 return line, "a closing brace stands outside every group"
+
+            # Note the first brace indented less than the group it closes, which points at a missing brace.
+            indent = _indent(text, place)
+            if suspect is None and indent is not None and indent < opened[-1][1]:
+                suspect = opened[-1][0]
             opened.pop()
             rest = text[place + 1:].lstrip(" \t;\n")
             if single and not opened and rest and not rest.startswith(("library", "/*", "//")):
@@ -279,7 +292,9 @@ def unbalanced(text: str, single: bool = True):
     if quote is not None:
         return quote, "a string opened on this line is not closed"
     if opened:
-        return opened[-1], "a group opened on this line is not closed"
+        if suspect is not None:
+            return suspect, "a group opened on this line is not closed, by the indentation of the braces after it"
+        return opened[-1][0], "a group opened on this line is not closed"
     return None
 
 

@@ -6,11 +6,12 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from .model import LibertyError
-from .operations import arcs, edited, merge, outside_places, put_groups, remove, set_attribute, subset
+from .operations import arcs, merge, outside_places, put_groups, remove, set_attribute, subset
 from .reader import read
 from .writer import write
 
-# memory of one round trip of the largest kit library, a CCS noise file of 70 MB
+# Allow twice the peak of the largest round trip, because the 70 MB CCS noise libraries of the kit
+# peaked at 740 MB a worker in make roundtrip.
 ROUND_TRIP_BYTES = 1_500_000_000
 
 
@@ -50,7 +51,7 @@ def _edit(args) -> int:
     operations = getattr(args, "operations", None)
     if not operations:
         raise LibertyError("edit needs at least one --set, --remove or --put")
-    library = edited(read(args.liberty))
+    library = read(args.liberty)
     for kind, value in operations:
         if kind == "set":
             path, text = _assignment(value, "--set", last=False)

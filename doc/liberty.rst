@@ -196,9 +196,11 @@ parses the written file and compares the two models. With ``--readers`` it
 also reads each written file with OpenSTA and Yosys, and any warning or
 error of either fails. ``make roundtrip`` runs it on every sky130_fd_sc_hd
 Liberty that the kit ships, read in place, and on every Liberty that the
-project has written, and CI runs it as its own stage. Note that the two CCS
-noise libraries of the kit take about 80 s each and about 600 MB of memory,
-so the command runs one file on each worker that the cores and memory allow.
+project has written, and CI runs it as its own stage. The command runs one
+file on each worker that the cores and memory allow. Note that the two CCS
+noise libraries of the kit are the longest. In the round-trip stage of a CI
+run at commit 470a00d on 8 cores, they took 111 s and 106 s of the stage's
+130 s, and in an earlier run of ``make roundtrip`` a worker peaked at 740 MB.
 
 The readers check, ``taprow.checks.readers``, is the project's own check of
 the files that the toolkit writes. It fails when a tool is missing, exits

@@ -30,12 +30,16 @@ class Kit:
     def cell_lef(self) -> Path:
         return self.root / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
 
+    @property
+    def cell_liberty_folder(self) -> Path:
+        return self.root / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+
     def cell_liberty(self, header_name: str) -> Path:
-        return self.root / "libs.ref" / "sky130_fd_sc_hd" / "lib" / f"{header_name}.lib"
+        return self.cell_liberty_folder / f"{header_name}.lib"
 
     def cell_libraries(self) -> list:
         """Every sky130_fd_sc_hd Liberty file that the kit ships."""
-        found = sorted((self.root / "libs.ref" / "sky130_fd_sc_hd" / "lib").glob("sky130_fd_sc_hd__*.lib"))
+        found = sorted(self.cell_liberty_folder.glob("sky130_fd_sc_hd__*.lib"))
         if not found:
             raise KitError(f"kit '{self.name}' ships no sky130_fd_sc_hd Liberty under {self.root}")
         return found

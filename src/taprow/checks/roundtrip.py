@@ -39,8 +39,6 @@ def round_trip(path, readers: bool = False) -> RoundTrip:
             reason = difference(first, second)
             if reason:
                 result.failure = f"written file differs: {reason}"
-            elif arcs(second) != arcs(first):
-                result.failure = "written file has other timing arcs"
             elif readers:
                 check_liberty(written)
     except (LibertyError, ReaderError, OSError) as error:

@@ -8,6 +8,7 @@ import numpy as np
 from .header import THRESHOLD_ATTRIBUTES, UNIT_ATTRIBUTES, Header
 from .model import Attribute, Group, Word
 from .model import Table as ModelTable
+from .reader import SIGNIFICANT_DIGITS
 from .writer import WriterError, write
 from .writer import render as render_group
 
@@ -78,11 +79,11 @@ class Library:
 
 
 def rounded(value: float) -> float:
-    """Value kept to ten significant digits, which hold a parse and write round trip within 1e-9 relative."""
+    """Value kept to the writer's significant digits, so that it is written as it was measured to them."""
     value = float(value)
     if not np.isfinite(value):
         raise WriterError(f"value {value} is not finite")
-    return float(f"{value:.10g}")
+    return float(f"{value:.{SIGNIFICANT_DIGITS}g}")
 
 
 def _index(values) -> np.ndarray:

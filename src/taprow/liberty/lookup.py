@@ -5,7 +5,7 @@ import bisect
 import numpy as np
 
 from .model import Group, LibertyError
-from .reader import find_template, indices_in_force, templates_of
+from .reader import find_template, indices_in_force, template_variables, templates_of
 
 # Liberty takes a timing group without timing_type as combinational
 DEFAULT_TIMING_TYPE = "combinational"
@@ -70,8 +70,7 @@ def _axes(library: Group, table_group: Group) -> tuple:
         raise LibertyError(f"template {table_group.name} is not defined in the library")
     variables = []
     if template is not None:
-        variables = [template.text(f"variable_{number}") for number in range(1, 4)
-                     if template.get(f"variable_{number}") is not None]
+        variables = template_variables(template)
     if len(set(variables)) != len(variables):
         raise TableError(f"template {template.name} names a variable twice in {variables}")
 

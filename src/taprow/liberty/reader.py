@@ -12,7 +12,10 @@ from .header import UNIT_ATTRIBUTES, HeaderError, unit_scale
 from .model import POWER_TABLES, Attribute, Expression, Group, LibertyError, Table, Word
 
 _INDEX = re.compile(r"^index_(\d+)$")
-_VARIABLE = re.compile(r"^variable_\d+$")
+_VARIABLE = re.compile(r"^variable_(\d+)$")
+
+# significant digits that keep a parse and write round trip within 1e-9 relative
+SIGNIFICANT_DIGITS = 10
 _SEPARATORS = re.compile(r"[,\s]+")
 _LEADING_COMMENT = re.compile(r"^\s*/\*(.*?)\*/", re.DOTALL)
 _COMMENTS = re.compile(r"/\*.*?\*/|//[^\n]*", re.DOTALL)
@@ -33,7 +36,7 @@ def number_text(value: float) -> str:
     value = float(value)
     if not math.isfinite(value):
         raise LibertyError(f"value {value} is not finite")
-    text = f"{value:.10g}"
+    text = f"{value:.{SIGNIFICANT_DIGITS}g}"
     if float(text) != value:
         text = repr(value)
     return "0" if text in ("-0", "0", "0.0", "-0.0") else text
@@ -136,6 +139,13 @@ def find_template(group: Group, templates: dict):
     return others[0] if len(others) == 1 else None
 
 
+def template_variables(template: Group) -> list:
+    """Values of a template's variable_N attributes, in the order of N."""
+    found = sorted((int(match.group(1)), attribute.value) for attribute in template.attributes
+                   if (match := _VARIABLE.match(attribute.name)))
+    return [str(value) for _, value in found]
+
+
 def indices_in_force(group: Group, templates: dict, here: str) -> list:
     """Index vectors that shape a table: its own, completed from its template."""
     own = group.table.indices
@@ -146,7 +156,7 @@ def indices_in_force(group: Group, templates: dict, here: str) -> list:
         if any(index is None for index in own):
             raise LibertyError(f"{here}: an index is missing and there is no template to give it")
         return list(own)
-    variables = [attribute.name for attribute in template.attributes if _VARIABLE.match(attribute.name)]
+    variables = template_variables(template)
     given = template.table.indices if template.table else []
     dimensions = max(len(variables), len(own))
     if len(own) > max(len(variables), len(given)):

@@ -8,22 +8,29 @@ R1 to R12 of the Design review of the taprow plan. The second holds cases S1
 to S5 from a second reading of the plan, with the short checks that were run
 for them. The third holds findings K1 to K3, which the first landing and the
 runs after it measured. The fourth holds findings V1 to V5 from a review of
-the plan as it was changed for the earlier findings.
+the plan as it was changed for the earlier findings. The fifth holds
+findings T1 to T4, L1 to L5 and M1 from a review of the landed tile, Liberty
+toolkit and kit corners, and the sixth holds findings W1 to W4 from a review
+of the plan as it was changed for T2 and T3.
 
-The work now in progress characterises seven kit cells (sky130_fd_sc_hd
-inv_1, inv_4, buf_2, nand2_1, nor2_1, dfxtp_1 and dlxtp_1) at tt, ss and ff,
-with one ngspice process a circuit. The macro, the bitcell tile, the wire
-model and the scale operation are not built yet. A covering test or run that
-does not exist yet is marked "not built yet" in the Status column, and no
-figure on this page comes from one. A covering test or run that the change
-now being made adds is marked "built in this change". Each finding whose
-test or run is not built in full stands on the pending list, signoff/pending,
-under the key taprow:review: followed by its ID.
+The work built so far characterises seven kit cells (sky130_fd_sc_hd inv_1,
+inv_4, buf_2, nand2_1, nor2_1, dfxtp_1 and dlxtp_1) at tt, ss and ff, with
+one ngspice process a circuit. It also draws the bitcell tile, the wordline
+driver's row slice and the predecode bus strips, signs them off, and extracts
+the per-unit R, C to ground, couplings and loaded C of every array line from
+their strips. The macro, the wire model and the scale operation are not built
+yet. A covering test or run that does not exist yet is marked "not built
+yet" in the Status column, and no figure on this page comes from one. A
+covering test or run that the change now being made adds is marked "built
+in this change". Each finding whose test or run is not built in full stands
+on the pending list, signoff/pending, under the key taprow:review: followed
+by its ID.
 
 Reading the tables
 ------------------
 
-Each row of the first, third and fourth tables has these columns.
+Each row of the first, third, fourth, fifth and sixth tables has these
+columns.
 
 .. list-table::
    :header-rows: 1
@@ -81,8 +88,9 @@ First review
        and the lvs check of the tile configuration.
      - Built. ``taprow model-bins`` in ``make tile``
        simulates the six device sizes of the tile and the slice at ss, tt
-       and ff. The lvs check of signoff/tile.toml passes on the tile, the
-       slice and their 16-unit strips.
+       and ff. The lvs check of signoff/tile.toml passes on each of the
+       eight cells that it lists, the tile, the slice and their strips of
+       16 units among them.
    * - R3
      - Serious
      - The unweighted regression of the Sakurai coefficient over 200 sampled
@@ -191,12 +199,12 @@ Second review
 Cases S1 to S5 come from a second reading of the plan. For each case the
 shortest check that could show it was run on this machine with ngspice-45
 and the sky130A combined models, or computed, and the rule that the future
-part must keep is written here. The bitcell is not drawn yet, so the access
-transistor takes the size that the cases assume (W 0.42 um, L 0.15 um),
-with an assumed 0.29 um of contacted diffusion beyond the gate. The wire
-per-unit values are assumed until the tile and its strips are extracted.
-Every part that a rule binds is not built yet, so every case has the status
-"not built yet".
+part must keep is written here. The bitcell was not drawn when the checks
+were run, so the access transistor took the size that the cases assume
+(W 0.42 um, L 0.15 um), with an assumed 0.29 um of contacted diffusion
+beyond the gate. The wire per-unit values were assumed, because the tile and
+its strips were not extracted then. The Status column says which part of
+each rule is built now.
 
 .. list-table::
    :header-rows: 1
@@ -258,18 +266,22 @@ Every part that a rule binds is not built yet, so every case has the status
        17 fF). The drain at 1.8 V is 0.279 fF, of which 0.132 fF is junction,
        so 256 rows put 71.5 fF of device capacitance on a bitline. The case
        holds.
-     - Each line must store two capacitances. The netlist segments use the
-       wire-only C. The delay formulas and the scale terms use the loaded C,
-       which adds the gate or junction capacitance of the line's devices at
-       the line's bias, measured in ngspice. Every device in the
-       block templates must carry the drain and source area and perimeter of
-       the drawn tile, because the kit's default of zero drops the junction.
-     - Built for the lines. ``taprow wire extract`` stores the wire-only C of
-       each line and ``taprow wire loaded`` adds the device C of one unit,
-       measured in ngspice on a schematic whose transistors carry the
-       layout's area and perimeter. The block templates come with the
-       read-path blocks, which are on the pending list. The covering wire
-       playback is built with the wire study.
+     - Each line must store its wire C to ground and each of its couplings
+       apart, and a loaded C. The netlist segments use the C to ground and
+       carry each coupling as its own capacitor. The delay formulas and the
+       scale terms use the loaded C, which adds each coupling once and the
+       gate or junction capacitance of the line's devices at the line's
+       bias, measured in ngspice. Every device in the block templates must
+       carry the drain and source area and perimeter of the drawn tile,
+       because the kit's default of zero drops the junction.
+     - Built for the lines. ``taprow wire extract`` stores the C to ground of
+       each line, which leaves out the neighbours named for the line, and
+       fits each coupling apart. ``taprow wire loaded`` adds each coupling
+       once and the device C of one unit, measured in ngspice on a
+       schematic whose transistors carry the layout's area and perimeter.
+       The block templates come with the read-path blocks, which are on the
+       pending list. The covering wire playback comes with the wire study,
+       which is not built yet.
    * - S4
      - The enable and predecode lines run the height of the array but carry
        no wire RC. At R 256 and a 2.5 um row pitch they are 640 um long. The
@@ -280,14 +292,16 @@ Every part that a rule binds is not built yet, so every case has the status
        end 73.4 ps after the step. The same capacitance lumped at the driver
        takes 44.4 ps, which matches the case's 44 ps, and the wire resistance
        adds 29 ps more. The hand Sakurai figure is 72.1 ps. The per-unit
-       values are assumed until a strip of these lines is extracted. The
-       case holds.
+       values were assumed, because no strip of these lines was extracted
+       then. The case holds.
      - The wordline driver template must carry one RC segment a row on the
        enable line and on every predecode line, with per-unit R and C
        extracted from a drawn strip of those lines.
-     - The strip of the driver's row slice is drawn and extracted, and EN,
-       ENR, PA and PB have fitted per-unit R and C. The wordline driver
-       template that carries them is not built yet.
+     - EN and ENR are fitted on the strip of the driver's row slice. The
+       predecode lines are extracted as the tapped and passing segments of
+       the predecode bus strip, each with its per-unit R, C to ground and
+       couplings. The wordline driver template that carries them is not
+       built yet.
    * - S5
      - The scale model adds a r_w c_w l_w^2 to every entry, including Q
        transition and the setup and hold of D, whose paths hold no array
@@ -313,7 +327,7 @@ landing" of the Design review of the taprow plan. The first landing
 characterised three kit cells at tt. That landing and the runs after it
 measured what the plan had only estimated. Read the failing case of each row
 against the plan as it stood before the finding. Every fix in this table is
-built in the change now being made.
+built.
 
 .. list-table::
    :header-rows: 1
@@ -341,8 +355,7 @@ built in the change now being made.
      - The ``taprow medians`` command, which prints each cell's median
        beside the corner's from the reference CSV of a run, with its own
        tests. The reference check of signoff at each corner.
-     - Built in this change; the report's figures are in
-       reports/kit_cells_reference.md.
+     - Built. The report's figures are in reports/kit_cells_reference.md.
    * - K2
      - Minor
      - Three kit cells at tt took 450 s on 2 cores, and about half of that
@@ -353,7 +366,7 @@ built in the change now being made.
        and ff samples again. The models are loaded once for each circuit
        rather than once for each job, as V1 sets out.
      - The stage times that .ci/run prints on 2 cores.
-     - Built in this change; stage times in reports/runner_benchmark.md.
+     - Built. The stage times are in reports/runner_benchmark.md.
    * - K3
      - Serious
      - At ss and ff the kit's tables and ngspice on the combined models
@@ -366,7 +379,7 @@ built in the change now being made.
        reports/kit_cells_reference.md. No limit is changed.
      - The reference check of signoff at ss and ff in CI, run on the
        committed samples.
-     - Built in this change.
+     - Built.
 
 Review of the changed plan
 --------------------------
@@ -375,7 +388,7 @@ Findings V1 to V5 come from the section "Review of the changed plan" of the
 Design review of the taprow plan. They were found in the plan as it was
 changed for S1 to S5 and K1 to K3, partly with short ngspice runs on this
 machine. Read the failing case of each row against the plan as it stood
-before the finding. Only V1 is built in the change now being made. V2 to V5
+before the finding. Only V1 is built. V2 to V5
 bind parts that are not built yet, so no test or run covers them, and each
 stands on the pending list under taprow:review:V2 to taprow:review:V5.
 
@@ -407,7 +420,7 @@ stands on the pending list under taprow:review:V2 to taprow:review:V5.
        open circuit costs under 1 s, that a second netlist is refused, and
        that a failed measure does not spoil the next point. The kit-cell
        stage time on 2 cores.
-     - Built in this change.
+     - Built.
    * - V2
      - Serious
      - Each sky130 device instance is a subcircuit that carries its own 48
@@ -461,6 +474,279 @@ stands on the pending list under taprow:review:V2 to taprow:review:V5.
        out again.
      - The stage times that .ci/run prints on 2 cores.
      - Not built yet.
+
+Review of the landed tile, toolkit and kit corners
+--------------------------------------------------
+
+Findings T1 to T4, L1 to L5 and M1 come from the section "Review of the
+landed tile, toolkit and kit corners" of the Design review of the taprow
+plan. They were found by working cases through what landed with the kit
+corners, the Liberty toolkit and the tile. The tile and its extraction were
+run again, the toolkit was used as a new user would use it, and 800 mutated
+copies of the tt sample were read and written again. T2 and T3 changed the
+plan, which now has predecode lines of two kinds, column strips three
+columns wide and a coupling capacitor between columns in the netlist. Read
+the failing case of each row against the project as it stood before the
+finding.
+
+T1, T3 and T4 are built in this change. The extraction part of T2 is built
+in this change as well, but its renderer test is not, so T2 stands on the
+pending list. L1 to L5 and M1 bind the Liberty toolkit and the kit-cell
+characterisation, are not built yet, and each stands on the pending list
+under taprow:review: followed by its ID.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 27 21 12
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+     - Status
+   * - T1
+     - Serious
+     - The fit limit was 1% of the line's whole value at 16 units, and the
+       end value is most of that value on a metal line. EN, for example, had
+       1,199 of its 1,233 ohm as end value. With 39 ohm added at the EN port
+       of one strip the fit gave EN 4.73 ohm a unit, 119% too high, at a
+       residual of 0.98% of the whole value, and it passed. PA passed the
+       same way with an error of 90% and BL with one of 25%.
+     - The largest residual is judged against the line's own part at 16
+       units, 16 times the slope, and no longer against the whole value.
+     - Fit tests with a wrong EN strip and a wrong BL strip, each of which
+       must fail, and a case just inside the limit that must pass.
+     - Built in this change. test_fit_limit_is_one_percent_of_the_own_part
+       in tests/test_extraction.py sets the residual to 1.001 and 0.999 of
+       the limit, and the first fails while the second passes.
+       test_end_effect_cannot_hide_a_wrong_strip adds 39 ohm to EN and
+       9.3 ohm to BL of the 16-unit strip. Each residual stays under 1% of
+       the whole value (12.42 ohm against 12.73 ohm for EN, 2.96 ohm
+       against 2.99 ohm for BL), and each fit fails.
+       test_failed_fit_writes_nothing adds 500 ohm to WL of bitcell_row_8,
+       39 ohm to EN of driver_column_16 and 9.3 ohm to BL_1 of
+       bitcell_column3_16 in freshly extracted strips, and each run fails
+       and writes no result.
+   * - T2
+     - Serious
+     - Every slice of the driver strip tapped the same PA and PB lines, so
+       the loaded C a row of PA, 3.06 fF, counted a row gate input on every
+       row. In the macro a line is tapped only by the rows of its code. At
+       R 256 a PA line carries about 16 taps of 3.06 fF and 240 passing
+       rows of 0.80 fF, some 240 fF, and not the 782 fF of 256 rows at
+       3.06 fF, which is 3.3 times as much.
+     - The address is predecoded in two halves, as the section The macro of
+       the taprow architecture sets out. A tapped and a passing predecode
+       line are drawn side by side, and the wire C of each kind and the
+       device C of one tap are reported apart.
+     - Extraction of the tapped and passing segments, and a hand count of
+       the taps of a line at R 16 and R 256 in the renderer's test.
+     - The extraction part is built in this change. predecode_tapped_K and
+       predecode_passing_K are drawn, signed off at 16 rows and fitted, and
+       the device C of one tap is reported apart from the line.
+       tests/test_predecode.py counts the taps of each line by hand at
+       R 16, R 24, R 200 and R 256. The extraction report gives a PA line
+       24.6 fF at R 16 and 284.3 fF at R 256 at tt, couplings included.
+       The renderer and its test are not built yet, so T2 stays on the
+       pending list.
+   * - T3
+     - Serious
+     - The column strips were one column wide. In a strip of three columns
+       the middle BL has 0.974 fF of wire C a tile, against the 0.882 fF
+       reported, and the BLB of one column couples to the BL of the next
+       with 249 aF a tile, 26% of the wire C (236 aF by hand from the
+       sidewall coefficient). Every column is read on every access, so
+       every bitline has such a neighbour.
+     - The column strips are three columns wide, and the middle column's
+       values and the coupling between columns are used. The netlist
+       carries one coupling capacitor a row between neighbouring columns,
+       the array has dummy edge columns, and CLK to Q is read on the
+       all-zero and all-one words.
+     - Extraction of the three-column strips, and the coupling compared with
+       the technology file's sidewall coefficient.
+     - Built in this change. bitcell_column3_K is drawn, signed off at 16
+       rows and extracted, and BL and BLB are taken from its middle column.
+       test_coupling_against_the_sidewall_coefficient in
+       tests/test_extraction.py compares BLB-BL left and right, EN-ENR and
+       the four bus couplings with the sidewall coefficient, within 0.8 to
+       1.25. For BLB-BL it finds 235.7 aF by hand against 249.5 aF
+       extracted. The coupling capacitor of the netlist and the all-zero
+       and all-one reads come with the bitcell column template and the
+       macro's benches, which stand on the pending list.
+   * - T4
+     - Minor
+     - The swing check of the loaded C rejects a line that moved more than
+       1 mV off its intended swing, but its only test was 0.9 V off. With
+       the tolerance raised to 0.5 V every test still passed.
+     - Cases just past and just inside the limit.
+     - Unit tests at 1.1 mV and 0.9 mV off the swing.
+     - Built in this change, by the swing-check cases at 1.1 mV and 0.9 mV
+       in tests/test_loaded.py. A wordline and a bitline 1.1 mV off, above
+       and below, fail, and the same lines 0.9 mV off pass.
+   * - L1
+     - Serious
+     - ``taprow lib edit`` with ``--remove
+       'cell(sky130_fd_sc_hd__dfxtp_1)/pin(*)/timing'`` removed all three
+       timing groups of the flop, although the step ``timing`` holds no
+       pattern and matches two groups under pin D. The guard compared the
+       total number of matches with the number of parents, and not the
+       matches under each parent.
+     - A step without a pattern that matches more than one group under any
+       one parent fails.
+     - Edit tests with the pattern on an earlier step, for ``--set`` and
+       for ``--remove``.
+     - Not built yet.
+   * - L2
+     - Serious
+     - Removing pin A of inv_1 with ``taprow lib edit`` wrote a file whose
+       function and related_pin name a pin that is no longer there, and
+       OpenSTA was killed by signal 11 when it read the file.
+     - The check before a write refuses a reference to a pin that the cell
+       lacks.
+     - An edit test that removes a referenced pin and writes nothing.
+     - Not built yet.
+   * - L3
+     - Minor
+     - A short table row, a value that is not a number and a missing
+       template are reported by group path, with no file or line. A merge
+       of two files with the same library name therefore does not say which
+       file is broken.
+     - Every reader error names the file and the line.
+     - Reader tests that expect the file and line for each kind of error.
+     - Not built yet.
+   * - L4
+     - Minor
+     - nan and inf in a table pass ``parse`` and ``lookup`` but fail
+       ``write``, so a file that the reader accepts cannot be written back.
+     - The reader rejects a number that is not finite and names the file and
+       the line.
+     - Reader tests with nan and with inf.
+     - Not built yet.
+   * - L5
+     - Minor
+     - Among 800 mutated copies of the tt sample, a simple attribute given
+       twice in one group (related_power_pin, clocked_on, max_capacitance)
+       was read without a message, and the model then held the attribute
+       twice.
+     - A simple attribute given twice in one group is an error that names
+       both lines. Complex attributes that Liberty allows to repeat stay
+       allowed.
+     - A reader test with a repeated simple attribute and with a repeated
+       voltage_map.
+     - Not built yet.
+   * - M1
+     - Minor
+     - The kit's dfxtp_1 and dlxtp_1 carry a min_pulse_width arc on CLK and
+       on GATE, but the library that taprow writes has none, so OpenSTA
+       checks no pulse width on these cells.
+     - The pulse widths of the kit flop and latch are found by bisection,
+       by the same method as the macro's.
+     - signoff's pulse-width simulation at one grid point, and a test of the
+       arc list against the kit's arc keys.
+     - Not built yet.
+
+Review of the plan as changed for T2 and T3
+-------------------------------------------
+
+Findings W1 to W4 come from the section "Review of the plan as changed for
+T2 and T3" of the Design review of the taprow plan. They were found in the
+plan as changed for the predecode lines, the coupling between columns and
+the dummy columns, by working cases through it with RC ladders in ngspice
+and fits in numpy. Read the failing case of each row against the plan as it
+stood before the finding. This change builds the extraction part of W2, W3
+and W4. W1 and the other parts of W2 to W4 bind the renderer, the templates,
+the benches, the wire playback and the scale operation, which are not built
+yet, so each of W1 to W4 stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 27 21 12
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+     - Status
+   * - W1
+     - Serious
+     - The share of tapped rows of a predecode line changes with n (PB has
+       1.50, 1.67, 1.25 and 1.12 fF a row at R 16, 24, 64 and 256), so one
+       fixed c cannot describe the line. A fit of
+       v0 + v1 n + a r c l^2 + g l over R 16 to 128 missed by 2.8 ps to
+       7.4 ps at R 24 and by 11 ps to 56 ps at R 256 on the predecode part
+       alone. At R 200 the slowest row is row 191, at the end of PB11's 16
+       taps, and it is 10 ps to 16 ps slower than row 199.
+     - The fixed term of each predecode line is the distributed RC delay to
+       its slowest row, computed at each size from the rendered tap layout,
+       and g is fitted against the line's total loaded C from its taps. In
+       the same fit that leaves at most 0.16 ps at R 24 and 1.1 ps at
+       R 256. The benches take the slowest row from the tap layout.
+     - Scale unit cases at R 24 and R 200, and the renderer's slowest-row
+       test at R 200.
+     - Not built yet.
+   * - W2
+     - Serious
+     - A dummy column between the driver and column 0 with its wordlines on
+       VGND shorts every row driver, because the poly wordline forms the
+       access gates. With its gates on the wordline instead, the dummy cells
+       add 50% to the array's transistors at R 16, W 4, conduct from their
+       VPWR lines and sit at the metastable point with no stored value.
+     - The dummy is a pair of metal 1 lines on VPWR with no cells under it.
+       The wordline crosses that pitch over field oxide, and the pitch is
+       drawn, extracted and counted in l_w.
+     - Row strips that start with the dummy pitch, and a hand count of the
+       transistors at R 16, W 4.
+     - The extraction part is built in this change. bitcell_row_K starts
+       with the dummy pitch and bitcell_row_bare_K leaves it out, and the
+       pitch's own 703.7 ohm and 0.3066 fF follow from the end values of
+       the two fits. test_dummy_pitch_resistance_from_sheet_and_squares in
+       tests/test_extraction.py finds 703.7 ohm both by hand and extracted,
+       and test_strip_instances_by_hand in tests/test_tile.py counts no cell
+       in the pitch. The renderer, its hand count of the transistors at
+       R 16, W 4 and the scale operation that counts the pitch in l_w are
+       not built yet, so W2 stays on the pending list.
+   * - W3
+     - Serious
+     - The predecode lines form a bus of 8 to 32 lines, but the strip drew
+       one PA and one PB line with no bus neighbours. An address step lowers
+       one line and raises its neighbour, which doubles their coupling. With
+       two neighbours at the measured metal spacing the passing C a row
+       rises by 63% to 102%, and an RC run gave 19 ps to 22 ps against
+       14.9 ps at R 24 and 213 ps to 259 ps against 141 ps at R 256.
+     - A bus strip with a victim line between two neighbours, tapped and
+       passing, is extracted for its coupling. The template carries
+       coupling capacitors between bus neighbours, and the setup benches of
+       A step between two codes whose lines are neighbours.
+     - Extraction of the bus strip, and the setup of A at R 24 and R 256 in
+       the sweep.
+     - The extraction part is built in this change. predecode_tapped_K and
+       predecode_passing_K run P between P_LEFT and P_RIGHT, and each
+       coupling of P to a neighbour is fitted, at 404.1 aF to 420 aF a row.
+       test_coupling_against_the_sidewall_coefficient checks all four. The
+       template's bus coupling capacitors and the setup of A at R 24 and
+       R 256 are not built yet, so W3 stays on the pending list.
+   * - W4
+     - Serious
+     - The delay formulas used wire plus device C, 1.294 fF a row for the
+       middle bitline, while the netlist line carried the 0.249 fF coupling
+       to a neighbour that stays high on top of that, 1.543 fF a row. The
+       formulas and the netlist were therefore 16% apart.
+     - The C to ground of a line and its coupling are extracted and
+       reported apart. The bitline's loaded C holds the coupling once, and
+       the netlist carries it as its own capacitor.
+     - Wire playback of the bitline against the transistor netlist.
+     - The extraction part is built in this change. ``taprow wire extract``
+       leaves the neighbours named for each line out of its C to ground and
+       fits each coupling from the .ext files, and ``taprow wire loaded``
+       counts each coupling once in the loaded C. At tt BL has 0.7240 fF to
+       ground, 0.2497 fF of coupling and 1.2936 fF of loaded C a row.
+       test_ground_capacitance_leaves_out_the_named_neighbours and
+       test_ground_and_couplings_make_up_the_whole_line in
+       tests/test_extraction.py, and test_loaded_c_by_hand in
+       tests/test_loaded.py, cover that part. The wire playback is not built
+       yet, so W4 stays on the pending list.
 
 Running the second-review checks
 --------------------------------

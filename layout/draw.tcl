@@ -110,6 +110,20 @@ proc wordline_cap {} {
     rect metal1 -0.68 0.32 -0.45 0.79
 }
 
+# Dummy pitch between the driver and column 0: a pair of metal 1 lines on VPWR at the bitline places and
+# no cell, so that column 0 has the neighbour of every other column. The wordline crosses it over field oxide.
+proc dummy_pitch {} {
+    rect poly 0.00 0.48 $::tile_width 0.63
+    rect metal1 0.295 0.00 0.525 $::tile_height
+    rect metal1 1.665 0.00 1.895 $::tile_height
+    rect metal1 0.28 3.84 0.54 4.30
+    rect metal1 1.65 3.84 1.91 4.30
+    via1 0.41 4.07
+    via1 1.78 4.07
+    rect metal2 0.00 0.02 $::tile_width 0.32
+    rect metal2 0.00 3.92 $::tile_width 4.22
+}
+
 # wordline driver row slice geometry
 set slice_width 9.10
 
@@ -228,4 +242,68 @@ proc return_load_cap {} {
     rect li 0.23 -1.205 0.895 -1.035
     rect metal1 0.185 -1.35 0.445 0.00
     rect mcon 0.23 -1.205 0.40 -1.035
+}
+
+# predecode bus row geometry
+set bus_width 3.80
+
+# tap a bus line centred at x with a poly stub to a gate, as a row gate input would be
+proc bus_tap {x} {
+    rect poly [expr {$x - 0.165}] 0.865 [expr {$x + 0.165}] 1.135
+    rect pc [expr {$x - 0.085}] 0.915 [expr {$x + 0.085}] 1.085
+    rect li [expr {$x - 0.085}] 0.835 [expr {$x + 0.085}] 1.165
+    rect mcon [expr {$x - 0.085}] 0.915 [expr {$x + 0.085}] 1.085
+    rect poly [expr {$x + 0.165}] 0.925 2.67 1.075
+}
+
+# One row of three bus lines at the slice's pitch: P_LEFT, P and P_RIGHT. Either P taps the row
+# or P_LEFT does, and then the stub of P_LEFT passes under P.
+proc bus_row {tapped} {
+    # supply rails in metal 2
+    rect metal2 0.00 0.02 $::bus_width 0.32
+    rect metal2 0.00 3.92 $::bus_width 4.22
+
+    # bus lines, VGND and VPWR in metal 1
+    rect metal1 0.185 0.00 0.445 $::tile_height
+    rect metal1 0.685 0.00 0.945 $::tile_height
+    rect metal1 1.185 0.00 1.445 $::tile_height
+    rect metal1 2.885 0.00 3.145 $::tile_height
+    rect metal1 3.385 0.00 3.645 $::tile_height
+    via1 3.015 0.17
+    via1 3.515 4.07
+
+    # tap of this row
+    if {$tapped} { bus_tap 0.815 } else { bus_tap 0.315 }
+
+    # gate that stands for the row gate input, source and drain on VGND
+    rect ndiff 2.10 0.635 2.52 1.365
+    rect ndc 2.225 0.695 2.395 0.865
+    rect ndc 2.225 1.135 2.395 1.305
+    rect li 2.225 0.615 2.395 1.385
+    rect li 2.225 0.695 3.10 0.865
+    rect mcon 2.93 0.695 3.10 0.865
+
+    # substrate tap under VGND
+    rect psd 2.81 1.795 3.22 2.205
+    rect psc 2.93 1.915 3.10 2.085
+    rect li 2.93 1.835 3.10 2.165
+    rect mcon 2.93 1.915 3.10 2.085
+}
+
+# Gate below the first row that loads P of the passing strip, because extresist gives a net
+# without devices no resistance.
+proc bus_end_load {} {
+    rect metal1 0.685 -1.10 0.945 0.00
+    rect poly 0.68 -1.065 0.95 -0.735
+    rect pc 0.73 -0.985 0.90 -0.815
+    rect li 0.73 -1.065 0.90 -0.735
+    rect mcon 0.73 -0.985 0.90 -0.815
+    rect poly 0.95 -0.975 2.67 -0.825
+    rect ndiff 2.10 -1.265 2.52 -0.535
+    rect ndc 2.225 -1.205 2.395 -1.035
+    rect ndc 2.225 -0.765 2.395 -0.595
+    rect li 2.225 -1.285 2.395 -0.515
+    rect li 2.225 -1.205 3.10 -1.035
+    rect metal1 2.885 -1.35 3.145 0.00
+    rect mcon 2.93 -1.205 3.10 -1.035
 }

@@ -15,7 +15,7 @@ set strip_lengths {1 2 4 8 16}
 
 # record the drawn pitch for the extraction fit
 set pitch [open [file join $out pitch.json] w]
-puts $pitch "{\"tile_width_um\": $tile_width, \"tile_height_um\": $tile_height, \"slice_width_um\": $slice_width}"
+puts $pitch "{\"tile_width_um\": $tile_width, \"tile_height_um\": $tile_height, \"slice_width_um\": $slice_width, \"bus_width_um\": $bus_width}"
 close $pitch
 
 # start a flat top cell at the origin
@@ -67,9 +67,9 @@ proc place_slice {row} {
     slice_core
 }
 
-# label the tile pins of the tile at the origin
-proc tile_supply_pins {} {
-    set ::origin_x 0.0
+# label the supply pins of the tile in the given column of the bottom row
+proc tile_supply_pins {{column 0}} {
+    set ::origin_x [expr {$column * $::tile_width}]
     set ::origin_y 0.0
     pin VGND metal1 0.725 0.00 0.985 0.23
     pin VPWR metal1 1.205 0.00 1.465 0.23
@@ -86,9 +86,27 @@ pin BLB metal1 1.665 0.00 1.895 0.23
 tile_supply_pins
 finish_cell bitcell
 
-# strips along the wordline
+# strips along the wordline, after the driver-side dummy pitch
 foreach length $strip_lengths {
     set name bitcell_row_$length
+    begin_cell $name
+    dummy_pitch
+    for {set column 1} {$column <= $length} {incr column} { place_tile $column 0 }
+    place_cap 0
+    set ::origin_x 0.0
+    pin WL metal1 -0.68 0.32 -0.45 0.79
+    for {set column 0} {$column < $length} {incr column} {
+        set ::origin_x [expr {($column + 1) * $tile_width}]
+        pin BL_$column metal1 0.295 0.00 0.525 0.23
+        pin BLB_$column metal1 1.665 0.00 1.895 0.23
+    }
+    tile_supply_pins 1
+    finish_cell $name
+}
+
+# the same strips without the dummy pitch, from which its own R and C follow
+foreach length $strip_lengths {
+    set name bitcell_row_bare_$length
     begin_cell $name
     for {set column 0} {$column < $length} {incr column} { place_tile $column 0 }
     place_cap 0
@@ -119,6 +137,29 @@ foreach length $strip_lengths {
     set ::origin_y 0.0
     pin BL metal1 0.295 0.00 0.525 0.23
     pin BLB metal1 1.665 0.00 1.895 0.23
+    tile_supply_pins
+    finish_cell $name
+}
+
+# strips of three columns, whose middle column has a neighbour column on each side
+foreach length $strip_lengths {
+    set name bitcell_column3_$length
+    begin_cell $name
+    for {set row 0} {$row < $length} {incr row} {
+        for {set column 0} {$column < 3} {incr column} { place_tile $column $row }
+        place_cap $row
+    }
+    for {set row 0} {$row < $length} {incr row} {
+        set ::origin_x 0.0
+        set ::origin_y [expr {$row * $tile_height}]
+        pin WL_$row metal1 -0.68 0.32 -0.45 0.79
+    }
+    set ::origin_y 0.0
+    for {set column 0} {$column < 3} {incr column} {
+        set ::origin_x [expr {$column * $tile_width}]
+        pin BL_$column metal1 0.295 0.00 0.525 0.23
+        pin BLB_$column metal1 1.665 0.00 1.895 0.23
+    }
     tile_supply_pins
     finish_cell $name
 }
@@ -156,6 +197,38 @@ foreach length $strip_lengths {
     set ::origin_y [expr {$length * $tile_height}]
     pin ENR metal1 1.185 -0.23 1.445 0.00
     finish_cell $name
+}
+
+# predecode bus strips: P taps every row, or P only passes while P_LEFT taps
+proc place_bus_row {row tapped} {
+    set ::origin_x 0.0
+    set ::origin_y [expr {$row * $::tile_height}]
+    bus_row $tapped
+}
+
+foreach {kind tapped} {tapped 1 passing 0} {
+    foreach length $strip_lengths {
+        set name predecode_${kind}_$length
+        begin_cell $name
+        for {set row 0} {$row < $length} {incr row} { place_bus_row $row $tapped }
+        set ::origin_x 0.0
+        set ::origin_y 0.0
+        if {!$tapped} { bus_end_load }
+        pin P_LEFT metal1 0.185 0.00 0.445 0.23
+
+        # The passing line is driven from the far end, because its only gate is the load below row 0.
+        if {$tapped} {
+            pin P metal1 0.685 0.00 0.945 0.23
+        } else {
+            set ::origin_y [expr {$length * $tile_height}]
+            pin P metal1 0.685 -0.23 0.945 0.00
+            set ::origin_y 0.0
+        }
+        pin P_RIGHT metal1 1.185 0.00 1.445 0.23
+        pin VGND metal1 2.885 0.00 3.145 0.23
+        pin VPWR metal1 3.385 0.00 3.645 0.23
+        finish_cell $name
+    }
 }
 
 quit -noprompt

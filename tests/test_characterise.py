@@ -28,7 +28,7 @@ class FakeSession:
 
 def test_ramp_is_index_over_threshold_span(setup):
     print("a 100 ps index at 20-80% thresholds and derate 1 is a 166.7 ps ramp")
-    assert setup.ramp(0.1, "rise") == pytest.approx(0.1e-9 / 0.6, rel=1e-12)
+    assert setup.ramp(0.1, "rise") == pytest.approx(0.1e-9 / 0.6, rel=1e-12, abs=0)
     assert setup.level("input_threshold_pct_rise") == pytest.approx(0.9)
     assert setup.slew_levels("fall") == pytest.approx((1.44, 0.36))
     assert setup.crossing("rise") == pytest.approx(0.5) and setup.crossing("fall") == pytest.approx(0.5)
@@ -127,7 +127,7 @@ def test_arc_point_sets_pin_and_sides(setup):
     assert point.params["a_v0"] == 0.0 and point.params["a_v1"] == pytest.approx(1.8)
     assert point.params["a_r1"] == pytest.approx(0.1e-9)
     assert point.params["b_v0"] == 0.0 and point.params["b_v3"] == 0.0
-    assert point.params["load_y"] == pytest.approx(1e-14)
+    assert point.params["load_y"] == pytest.approx(1e-14, abs=0)
     assert point.fields["output_edge"] == "fall"
 
 

@@ -27,17 +27,22 @@ from taprow.wire.extraction import (
 from taprow.wire.tile import COUPLINGS, FAMILIES, LINES, ROOT, STRIP_LENGTHS, read_pitch, strip_cells, strip_name
 
 CASES = Path(__file__).resolve().parent / "cases" / "extraction"
-OPEN_CASE = CASES / "bitcell_row_2_open.spice"
+OPEN_CASE = CASES / "bitcell_row_bare_2_open.spice"
 DRAW = ROOT / "layout" / "draw.tcl"
 TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
 MAGICRC = TECH.with_name("sky130A.magicrc")
 
 FEMTO = 1e-15
 
+
+def approx(expected, rel=1e-6):
+    """pytest.approx without its absolute tolerance of 1e-12, which would pass any femtofarad value."""
+    return pytest.approx(expected, rel=rel, abs=0)
+
 # ohms from the port to the far end, summed along the resistor path in each case file
 HAND_RESISTANCE = {
-    ("bitcell_row_1", "WL"): 451.163 + 440.228,
-    ("bitcell_row_2", "WL"): 451.163 + 440.228 + 263.493 + 440.228,
+    ("bitcell_row_bare_1", "WL"): 451.163 + 440.228,
+    ("bitcell_row_bare_2", "WL"): 451.163 + 440.228 + 263.493 + 440.228,
     ("bitcell_column_1", "BL"): 253.022,
     ("bitcell_column_1", "BLB"): 253.022,
     ("bitcell_column_2", "BL"): 0.149957 + 255.317,
@@ -54,9 +59,9 @@ HAND_RESISTANCE = {
 
 # femtofarads of every capacitor with one end on the net, in the order of each capacitance-only case file
 HAND_CAPACITANCE = {
-    ("bitcell_row_1", "WL"): [0.01024, 0.00936, 0.02976, 0.00469, 0.01231, 0.41083],
-    ("bitcell_row_2", "WL"): [0.00466, 0.01231, 0.0057, 0.01046, 0.00569, 0.02976, 0.00846, 0.01023, 0.01865,
-                              0.60016],
+    ("bitcell_row_bare_1", "WL"): [0.02976, 0.00469, 0.01024, 0.00936, 0.01231, 0.41083],
+    ("bitcell_row_bare_2", "WL"): [0.00846, 0.00466, 0.02976, 0.01046, 0.01023, 0.0057, 0.00569, 0.01865, 0.01231,
+                                   0.60016],
     ("bitcell_column_1", "BL"): [0.09173, 0, 0.01099, 0.02976, 0.05538, 0.7059],
     ("bitcell_column_1", "BLB"): [0.01099, 0.09185, 0, 0.00469, 0.49905, 0.27774],
     ("bitcell_column_2", "BL"): [0.09532, 0.02976, 0, 0.01099, 0.09178, 0.02976, 0.11284, 0.01099, 1.39382],
@@ -111,14 +116,14 @@ def test_committed_cases_parse():
             assert len(netlist.capacitors) == sum(line.startswith("C") for line in text)
 
     # check single elements against their lines
-    netlist = read_netlist(CASES / "bitcell_row_2.spice")
+    netlist = read_netlist(CASES / "bitcell_row_bare_2.spice")
     assert netlist.ports == ("WL", "BL_0", "BLB_0", "BL_1", "BLB_1", "VGND", "VPWR")
-    assert netlist.devices[3].terminals == ("a_111_212.t2", "WL.t2", "BLB_0.t0", "VGND.t7")
+    assert netlist.devices[3].terminals == ("a_111_212.t2", "WL.t2", "BLB_0.t0", "VGND.t9")
     assert netlist.devices[3].model == "sky130_fd_pr__nfet_01v8"
     resistor = netlist.resistors[7]
     assert (resistor.name, resistor.first, resistor.second, resistor.value) == ("R7", "WL.t2", "WL.t1", 263.493)
-    assert netlist.capacitors[16].value == pytest.approx(0.62858 * FEMTO)
-    assert netlist.capacitors[9].value == 0.0
+    assert netlist.capacitors[16].value == approx(0.62858 * FEMTO)
+    assert netlist.capacitors[9].value == approx(0.0057 * FEMTO)
 
 
 def test_continued_lines_and_suffixes(tmp_path):
@@ -129,7 +134,7 @@ def test_continued_lines_and_suffixes(tmp_path):
     netlist = read_netlist(path)
     assert netlist.ports == ("A", "B", "C", "VGND")
     assert netlist.resistors[0].value == 1500.0
-    assert [capacitor.value for capacitor in netlist.capacitors] == pytest.approx([2e-15, 3e-12])
+    assert [capacitor.value for capacitor in netlist.capacitors] == approx([2e-15, 3e-12])
 
 
 @pytest.mark.parametrize("cell, net", sorted(HAND_RESISTANCE))
@@ -137,23 +142,23 @@ def test_line_values_of_committed_cases(cell, net):
     resistance = line_resistance(read_netlist(CASES / f"{cell}.spice"), net)
     capacitance = line_capacitance(read_netlist(CASES / f"{cell}.c.spice"), net)
     print(f"extraction: {cell} {net} R {resistance:.3f} ohm, C {capacitance / FEMTO:.5f} fF")
-    assert resistance == pytest.approx(HAND_RESISTANCE[cell, net], rel=1e-9)
-    assert capacitance == pytest.approx(sum(HAND_CAPACITANCE[cell, net]) * FEMTO, rel=1e-9)
+    assert resistance == approx(HAND_RESISTANCE[cell, net], rel=1e-9)
+    assert capacitance == approx(sum(HAND_CAPACITANCE[cell, net]) * FEMTO, rel=1e-9)
 
 
 def test_far_end_of_the_wordline_is_the_last_gate():
-    print("extraction: every gate of WL in bitcell_row_2, the last one farthest")
-    values = terminal_resistances(read_netlist(CASES / "bitcell_row_2.spice"), "WL")
+    print("extraction: every gate of WL in bitcell_row_bare_2, the last one farthest")
+    values = terminal_resistances(read_netlist(CASES / "bitcell_row_bare_2.spice"), "WL")
     assert list(values) == ["WL.t0", "WL.t1", "WL.t2", "WL.t3"]
-    assert values["WL.t3"] == pytest.approx(451.163)
-    assert values["WL.t0"] == pytest.approx(HAND_RESISTANCE["bitcell_row_2", "WL"])
+    assert values["WL.t3"] == approx(451.163)
+    assert values["WL.t0"] == approx(HAND_RESISTANCE["bitcell_row_bare_2", "WL"])
 
 
 # Faulty netlists
 
 def damaged_copy(folder: Path, old: str, new: str) -> tuple[Path, int]:
-    """A copy of bitcell_row_1 with one line changed; returns the copy and the changed line's number."""
-    lines = (CASES / "bitcell_row_1.spice").read_text().splitlines()
+    """A copy of bitcell_row_bare_1 with one line changed; returns the copy and the changed line's number."""
+    lines = (CASES / "bitcell_row_bare_1.spice").read_text().splitlines()
     number = lines.index(old) + 1
     lines[number - 1] = new
     return write_case(folder, "damaged.spice", "\n".join(lines) + "\n"), number
@@ -165,10 +170,10 @@ def damaged_copy(folder: Path, old: str, new: str) -> tuple[Path, int]:
     ("R3 WL.t1 WL.t0 440.228", "R3 WL.t1 440.228", "two nodes and a value"),
     ("R3 WL.t1 WL.t0 440.228", "L3 WL.t1 WL.t0 1n", "unexpected line"),
     ("C8 WL VGND 0.43915f", "WL VGND 0.43915f garbled", "unexpected line"),
-    ("X5 a_40_126.t1 WL.t1 BL_0.t0 VGND.t0 sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.147 ps=1.54 w=0.42 l=0.15",
-     "X5 a_40_126.t1 WL.t1 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15", "four terminals"),
-    ("X5 a_40_126.t1 WL.t1 BL_0.t0 VGND.t0 sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.147 ps=1.54 w=0.42 l=0.15",
-     "X5 a_40_126.t1 WL.t1 BL_0.t0 VGND.t0 sky130_fd_pr__nfet_01v8 w=wide l=0.15", "not a number"),
+    ("X5 a_40_126.t0 WL.t1 BL_0.t0 VGND.t2 sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.147 ps=1.54 w=0.42 l=0.15",
+     "X5 a_40_126.t0 WL.t1 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15", "four terminals"),
+    ("X5 a_40_126.t0 WL.t1 BL_0.t0 VGND.t2 sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.147 ps=1.54 w=0.42 l=0.15",
+     "X5 a_40_126.t0 WL.t1 BL_0.t0 VGND.t2 sky130_fd_pr__nfet_01v8 w=wide l=0.15", "not a number"),
 ])
 def test_damaged_line_is_named(tmp_path, old, new, message):
     path, number = damaged_copy(tmp_path, old, new)
@@ -179,7 +184,7 @@ def test_damaged_line_is_named(tmp_path, old, new, message):
 
 
 def test_truncated_netlist_fails(tmp_path):
-    lines = (CASES / "bitcell_row_1.spice").read_text().splitlines()
+    lines = (CASES / "bitcell_row_bare_1.spice").read_text().splitlines()
     path = write_case(tmp_path, "truncated.spice", "\n".join(lines[:40]) + "\n")
     print(f"extraction: {path.name} cut after 40 lines, with no .ends")
     with pytest.raises(NetlistError, match="truncated") as caught:
@@ -202,10 +207,55 @@ def test_open_line_names_the_node():
 
 def test_net_that_is_no_port_fails():
     print("extraction: WL_0 asked of a row strip, whose wordline port is WL")
-    with pytest.raises(ExtractionError, match="WL_0 is not a port of bitcell_row_1"):
-        line_resistance(read_netlist(CASES / "bitcell_row_1.spice"), "WL_0")
+    with pytest.raises(ExtractionError, match="WL_0 is not a port of bitcell_row_bare_1"):
+        line_resistance(read_netlist(CASES / "bitcell_row_bare_1.spice"), "WL_0")
     with pytest.raises(ExtractionError, match="not a port"):
-        line_capacitance(read_netlist(CASES / "bitcell_row_1.spice"), "WL_0")
+        line_capacitance(read_netlist(CASES / "bitcell_row_bare_1.spice"), "WL_0")
+
+
+# Capacitance to ground and couplings kept apart
+
+def test_ground_capacitance_leaves_out_the_named_neighbours(tmp_path):
+    print("extraction: P with 1, 2 and 4 fF to VGND, A and B, ground C with A, with B and with both left out")
+    path = write_case(tmp_path, "pair.spice", ".subckt pair P A B VGND\nC0 P VGND 1f\nC1 A P 2f\nC2 P.n0 B.t1 4f\n"
+                                              "C3 A B 8f\n.ends\n")
+    netlist = read_netlist(path)
+    assert line_capacitance(netlist, "P") == approx(7 * FEMTO)
+    assert line_capacitance(netlist, "P", ("A",)) == approx(5 * FEMTO)
+    assert line_capacitance(netlist, "P", ("B",)) == approx(3 * FEMTO)
+    assert line_capacitance(netlist, "P", ("A", "B")) == approx(1 * FEMTO)
+    assert line_capacitance(netlist, "P", ("B", "A")) == approx(1 * FEMTO)
+
+
+def test_neighbour_that_is_no_port_fails(tmp_path):
+    print("extraction: a neighbour that is not a port, and the line itself as its own neighbour")
+    netlist = read_netlist(write_case(tmp_path, "pair.spice", ".subckt pair P A VGND\nC0 P A 1f\n.ends\n"))
+    with pytest.raises(ExtractionError, match="B is not a port of pair"):
+        line_capacitance(netlist, "P", ("B",))
+    with pytest.raises(ExtractionError, match="P cannot be kept apart from itself"):
+        line_capacitance(netlist, "P", ("P",))
+
+
+@pytest.mark.parametrize("line_name", ["BL", "BLB"])
+def test_ground_and_couplings_make_up_the_whole_line(line_name):
+    # Read the capacitors between the middle column's line and its neighbours straight from the case file.
+    line = next(line for line in LINES if line.name == line_name)
+    path = CASES / "bitcell_column3_2.c.spice"
+    netlist = read_netlist(path)
+    partners = line.partners()
+    coupled = 0.0
+    for number, text in enumerate(path.read_text().splitlines(), 1):
+        words = text.split()
+        if words and words[0].startswith("C") and line.net in words[1:3]:
+            other = words[2] if words[1] == line.net else words[1]
+            if other in partners:
+                coupled += extraction.parse_value(words[3])
+    ground = line_capacitance(netlist, line.net, partners)
+    total = line_capacitance(netlist, line.net)
+    print(f"extraction: {line.net} of {path.name}, ground {ground / FEMTO:.5f} fF and couplings to "
+          f"{' and '.join(partners)} {coupled / FEMTO:.5f} fF make {total / FEMTO:.5f} fF")
+    assert coupled > 0.2 * total
+    assert ground + coupled == approx(total, rel=1e-12)
 
 
 # Effective resistance
@@ -213,9 +263,9 @@ def test_net_that_is_no_port_fails():
 def test_series_and_parallel(tmp_path):
     print("extraction: 100 and 200 ohm in series, 100 and 300 ohm in parallel")
     series = read_netlist(network(tmp_path, "series", [("P", "P.n0", 100), ("P.n0", "P.t0", 200)], ["P.t0"]))
-    assert line_resistance(series, "P") == pytest.approx(300.0)
+    assert line_resistance(series, "P") == approx(300.0)
     parallel = read_netlist(network(tmp_path, "parallel", [("P", "P.t0", 100), ("P.t0", "P", 300)], ["P.t0"]))
-    assert line_resistance(parallel, "P") == pytest.approx(75.0)
+    assert line_resistance(parallel, "P") == approx(75.0)
 
 
 def test_bridge(tmp_path):
@@ -224,12 +274,12 @@ def test_bridge(tmp_path):
     print("extraction: an unbalanced bridge of 1 to 5 ohm, 61/21 ohm by hand")
     resistors = [("P", "P.a", 1), ("P", "P.b", 2), ("P.a", "P.b", 3), ("P.a", "P.t0", 4), ("P.b", "P.t0", 5)]
     bridge = read_netlist(network(tmp_path, "bridge", resistors, ["P.t0"]))
-    assert line_resistance(bridge, "P") == pytest.approx(61 / 21)
+    assert line_resistance(bridge, "P") == approx(61 / 21)
 
     # check that a balanced bridge carries nothing across
     resistors = [("P", "P.a", 100), ("P", "P.b", 100), ("P.a", "P.b", 7), ("P.a", "P.t0", 200), ("P.b", "P.t0", 200)]
     balanced = read_netlist(network(tmp_path, "balanced", resistors, ["P.t0"]))
-    assert line_resistance(balanced, "P") == pytest.approx(150.0)
+    assert line_resistance(balanced, "P") == approx(150.0)
 
 
 @pytest.mark.parametrize("order", ["near first", "far first"])
@@ -241,14 +291,14 @@ def test_far_end_is_picked_in_either_order(tmp_path, order):
         resistors.reverse()
         terminals.reverse()
     netlist = read_netlist(network(tmp_path, "branches", resistors, terminals))
-    assert terminal_resistances(netlist, "P") == pytest.approx({"P.t0": 120.0, "P.t1": 450.0})
-    assert line_resistance(netlist, "P") == pytest.approx(450.0)
+    assert terminal_resistances(netlist, "P") == approx({"P.t0": 120.0, "P.t1": 450.0})
+    assert line_resistance(netlist, "P") == approx(450.0)
 
 
 def test_terminal_on_the_port_node_is_zero(tmp_path):
     print("extraction: one gate on the port node itself and one at 80 ohm")
     netlist = read_netlist(network(tmp_path, "at_port", [("P", "P.t0", 80)], ["P", "P.t0"]))
-    assert terminal_resistances(netlist, "P") == pytest.approx({"P": 0.0, "P.t0": 80.0})
+    assert terminal_resistances(netlist, "P") == approx({"P": 0.0, "P.t0": 80.0})
 
 
 def test_net_without_terminal_or_resistors_fails(tmp_path):
@@ -266,31 +316,62 @@ def test_net_without_terminal_or_resistors_fails(tmp_path):
 def test_fit_recovers_slope_and_end():
     print("extraction: 2.5 per unit and 40 of end effect over 1 to 16 units")
     result = fit(STRIP_LENGTHS, [2.5 * length + 40 for length in STRIP_LENGTHS])
-    assert result.slope == pytest.approx(2.5)
-    assert result.intercept == pytest.approx(40)
+    assert result.slope == approx(2.5)
+    assert result.intercept == approx(40)
     assert result.residual == pytest.approx(0, abs=1e-9)
 
 
 @pytest.mark.parametrize("scale, fails", [(1.001, True), (0.999, False)])
-def test_fit_limit_is_one_percent_of_the_longest(scale, fails):
-    # An offset on one point leaves 1 - h of itself in that point's residual, h being the point's leverage.
+def test_fit_limit_is_one_percent_of_the_own_part(scale, fails):
+    # An offset d on the 4-unit point leaves (1 - h) d in that point's residual, h being its leverage, and
+    # moves the slope by d (4 - mean) / spread. Solve (1 - h) d = scale * 0.01 * 16 * slope for d.
     lengths = list(STRIP_LENGTHS)
     mean = sum(lengths) / len(lengths)
     spread = sum((length - mean) ** 2 for length in lengths)
     kept = 1 - 1 / len(lengths) - (4 - mean) ** 2 / spread
-    values = [10.0 * length + 5 for length in lengths]
-    limit = 0.01 * values[-1]
-    offset = scale * limit / kept
+    tilt = (4 - mean) / spread
+    offset = scale * 0.16 * 10.0 / (kept - scale * 0.16 * tilt)
+    values = [10.0 * length + 500 for length in lengths]
     values[lengths.index(4)] += offset
-    print(f"extraction: 4-unit value moved by {offset:.4f}, residual {scale:g} of the limit {limit:.4f}")
+    limit = 0.16 * (10.0 + offset * tilt)
+    print(f"extraction: 4-unit value moved by {offset:.4f} over an end of 500, residual {scale:g} of the limit "
+          f"{limit:.4f}")
     if fails:
-        with pytest.raises(FitError, match=r"residual [0-9.]+ is over the limit 1\.65,") as caught:
+        with pytest.raises(FitError, match=r"residual [0-9.]+ is over the limit [0-9.]+, 1% of the line's own "
+                                           r"part at 16 units") as caught:
             fit(lengths, values, "test line")
         assert "test line" in str(caught.value)
     else:
         result = fit(lengths, values)
-        assert result.residual == pytest.approx(0.999 * limit)
-        assert result.residual_ratio == pytest.approx(0.999 * 0.01)
+        assert result.limit == approx(limit)
+        assert result.residual == approx(0.999 * limit)
+        assert result.residual_ratio == approx(0.999 * 0.01)
+
+
+@pytest.mark.parametrize("name, slope, end, added", [
+    ("EN", 2.164, 1199.0, 39.0),
+    ("BL", 2.446, 250.6, 9.3),
+])
+def test_end_effect_cannot_hide_a_wrong_strip(name, slope, end, added):
+    # Values of the extracted lines, with ohms added to the port of the 16-unit strip: 39 ohm makes the EN
+    # slope 119% high and 9.3 ohm makes the BL slope 25% high. Both stayed under 1% of the 16-unit total.
+    values = [slope * length + end for length in STRIP_LENGTHS]
+    values[-1] += added
+    fitted_slope, fitted_end = _least_squares(values)
+    residual = max(abs(value - fitted_slope * length - fitted_end) for value, length in zip(values, STRIP_LENGTHS))
+    print(f"extraction: {name} with {added:g} ohm on the 16-unit strip, residual {residual:.3f} ohm against "
+          f"1% of the 16-unit total {0.01 * values[-1]:.3f} ohm")
+    assert residual < 0.01 * values[-1]
+    with pytest.raises(FitError, match=f"{name} resistance: fit residual"):
+        fit(STRIP_LENGTHS, values, f"{name} resistance")
+
+
+def _least_squares(values) -> tuple[float, float]:
+    import numpy as np
+
+    design = np.column_stack([np.array(STRIP_LENGTHS, dtype=float), np.ones(len(STRIP_LENGTHS))])
+    (slope, end), *_ = np.linalg.lstsq(design, np.array(values, dtype=float), rcond=None)
+    return float(slope), float(end)
 
 
 @pytest.mark.parametrize("first, second", [(0.3, 0.1), (0.1, 0.3)])
@@ -306,7 +387,7 @@ def test_fit_residual_is_the_largest_in_either_order(first, second):
     largest = float(np.max(np.abs(design @ coefficients - values)))
     result = fit(lengths, values)
     print(f"extraction: offsets {first} at 2 units and {-second} at 8 units, residual {result.residual:.4f}")
-    assert result.residual == pytest.approx(largest)
+    assert result.residual == approx(largest)
     assert result.residual > min(abs(design @ coefficients - values))
 
 
@@ -406,38 +487,52 @@ def test_full_run_writes_every_fit(full_run):
         entry = result["lines"][line.name]
         unit_pitch = pitch[FAMILIES[line.family].pitch]
         print(f"extraction: {line.name} {entry['r_per_unit_ohm']:.3f} ohm and "
-              f"{entry['c_wire_per_unit_f'] / FEMTO:.4f} fF a unit, pitch {unit_pitch} um")
+              f"{entry['c_ground_per_unit_f'] / FEMTO:.4f} fF to ground a unit, pitch {unit_pitch} um")
         assert entry["strips"] == [strip_name(line.family, length) for length in STRIP_LENGTHS]
         assert entry["lengths"] == list(STRIP_LENGTHS)
         assert entry["pitch_um"] == unit_pitch
         first = read_netlist(folder / "extract" / f"{entry['strips'][0]}.spice")
-        assert entry["resistance_ohm"][0] == pytest.approx(line_resistance(first, line.net))
+        assert entry["resistance_ohm"][0] == approx(line_resistance(first, line.net))
         capacitance_only = read_netlist(folder / "extract" / f"{entry['strips'][0]}.c.spice")
-        assert entry["capacitance_f"][0] == pytest.approx(line_capacitance(capacitance_only, line.net))
-        assert entry["r_per_unit_ohm"] > 0 and entry["c_wire_per_unit_f"] > 0
+        assert entry["c_ground_leaves_out"] == list(line.partners())
+        assert entry["capacitance_f"][0] == approx(line_capacitance(capacitance_only, line.net,
+                                                                           line.partners()))
+        assert entry["r_per_unit_ohm"] > 0 and entry["c_ground_per_unit_f"] > 0
         assert entry["r_residual_ratio"] <= 0.01 and entry["c_residual_ratio"] <= 0.01
-        assert entry["r_per_um_ohm"] == pytest.approx(entry["r_per_unit_ohm"] / unit_pitch)
-        assert entry["c_wire_per_um_f"] == pytest.approx(entry["c_wire_per_unit_f"] / unit_pitch)
+        assert entry["r_per_um_ohm"] == approx(entry["r_per_unit_ohm"] / unit_pitch)
+        assert entry["c_ground_per_um_f"] == approx(entry["c_ground_per_unit_f"] / unit_pitch)
+        assert entry["r_end_kind"] == line.r_end.kind and entry["c_end_about"] == line.c_end.about
 
     # check each coupling
-    assert set(result["couplings"]) == {entry[0] for entry in COUPLINGS}
-    for name, family, net, other in COUPLINGS:
-        entry = result["couplings"][name]
-        assert entry["family"] == family and entry["nets"] == [net, other]
+    assert list(result["couplings"]) == [coupling.name for coupling in COUPLINGS]
+    for coupling in COUPLINGS:
+        entry = result["couplings"][coupling.name]
+        assert entry["family"] == coupling.family and entry["nets"] == [coupling.net, coupling.other]
         assert len(entry["capacitance_f"]) == len(STRIP_LENGTHS)
-        assert entry["per_um_f"] == pytest.approx(entry["per_unit_f"] / pitch[FAMILIES[family].pitch])
+        assert entry["per_um_f"] == approx(entry["per_unit_f"] / pitch[FAMILIES[coupling.family].pitch])
+
+    # check the dummy pitch against the two row fits
+    dummy = result["dummy_pitch"]
+    assert dummy["r_ohm"] == approx(result["lines"]["WL"]["r_end_ohm"] - result["lines"]["WL bare"]["r_end_ohm"])
+    assert dummy["c_ground_f"] == approx(result["lines"]["WL"]["c_end_f"] - result["lines"]["WL bare"]["c_end_f"])
 
 
-def test_failed_fit_writes_nothing(full_run, tmp_path, capsys):
+@pytest.mark.parametrize("strip, net, added, line", [
+    ("bitcell_row_8", "WL", 500.0, "WL"),
+    ("driver_column_16", "EN", 39.0, "EN"),
+    ("bitcell_column3_16", "BL_1", 9.3, "BL"),
+])
+def test_failed_fit_writes_nothing(full_run, tmp_path, capsys, strip, net, added, line):
     folder, _ = full_run
     extract = tmp_path / "extract"
     shutil.copytree(folder / "extract", extract)
 
-    # raise the port resistor of WL in the 8-tile row by 500 ohm
-    path = extract / "bitcell_row_8.spice"
+    # raise the port resistor of the line in one strip
+    path = extract / f"{strip}.spice"
     text = path.read_text()
-    port = re.search(r"^(R\d+ WL WL\.\S+ )(\S+)$", text, re.MULTILINE)
-    path.write_text(text.replace(port.group(0), f"{port.group(1)}{float(port.group(2)) + 500}"))
+    port = re.search(rf"^(R\d+ {net} {net}\.\S+ )(\S+)$", text, re.MULTILINE)
+    assert port, f"{path} has no resistor from the port {net}"
+    path.write_text(text.replace(port.group(0), f"{port.group(1)}{float(port.group(2)) + added}"))
 
     # run the fit on the copy and show what it printed
     out = tmp_path / "extraction.json"
@@ -445,10 +540,10 @@ def test_failed_fit_writes_nothing(full_run, tmp_path, capsys):
                      "--extract", str(extract), "--out", str(out)])
     printed = capsys.readouterr()
     message = printed.err
-    print(f"extraction: {port.group(0)} raised by 500 ohm in a copy of the 8-tile row")
+    print(f"extraction: {port.group(0)} raised by {added:g} ohm in a copy of {strip}")
     print(printed.out + message, end="")
     assert code == 1
-    assert "WL resistance: fit residual" in message and "over the limit" in message
+    assert f"{line} resistance: fit residual" in message and "over the limit" in message
     assert not out.exists()
 
 
@@ -588,8 +683,8 @@ def test_coupling_below_the_netlist_resolution_is_read_from_the_ext_file():
     one = ext_coupling(CASES / "bitcell_column_1.ext", "BL", "BLB")
     two = ext_coupling(CASES / "bitcell_column_2.ext", "BLB", "BL")
     print(f"BL to BLB: {one * 1e18:.4f} aF in one tile, {two * 1e18:.4f} aF in two")
-    assert one == pytest.approx(0.193935e-18)
-    assert two == pytest.approx(2 * one, rel=1e-4)
+    assert one == approx(0.193935e-18)
+    assert two == approx(2 * one, rel=1e-4)
 
 
 def test_garbled_cap_line_fails(tmp_path):
@@ -627,26 +722,64 @@ def sidewall_coefficient(layer: str) -> tuple[float, float]:
     raise AssertionError(f"no defaultsidewall statement for {layer}")
 
 
-def test_enable_to_return_coupling_against_the_sidewall_coefficient(full_run):
+def full_height_tracks(proc: str) -> tuple[dict, list]:
+    """Left and right edges of the metal 1 lines that run a unit's whole height, from the left."""
+    sizes, rectangles = drawn(proc)
+    tracks = sorted((left, right) for layer, left, bottom, right, top in rectangles
+                    if layer == "metal1" and bottom == 0.0 and top == sizes["tile_height"])
+    return sizes, tracks
+
+
+def spacing_of(coupling: str) -> float:
+    """Drawn spacing between the two lines of a coupling, read from draw.tcl."""
+    if coupling.startswith("BLB-BL"):
+        # Take BL and BLB as the first and last full-height line of the tile; the next tile starts one width on.
+        sizes, tracks = full_height_tracks("bitcell_core")
+        assert len(tracks) == 4, tracks
+        return sizes["tile_width"] - tracks[-1][1] + tracks[0][0]
+    if coupling == "EN-ENR":
+        # Take ENR and EN as the third and fourth full-height metal 1 lines, counted from VGND at the left.
+        _, tracks = full_height_tracks("slice_core")
+        assert len(tracks) == 6, tracks
+        return tracks[3][0] - tracks[2][1]
+
+    # Take P_LEFT, P and P_RIGHT as the first three full-height lines of a bus row.
+    _, tracks = full_height_tracks("bus_row")
+    assert len(tracks) == 5, tracks
+    return tracks[1][0] - tracks[0][1] if coupling.endswith("left") else tracks[2][0] - tracks[1][1]
+
+
+@pytest.mark.parametrize("coupling", ["BLB-BL left", "BLB-BL right", "EN-ENR", "tapped left", "tapped right",
+                                      "passing left", "passing right"])
+def test_coupling_against_the_sidewall_coefficient(full_run, coupling):
     folder, code = full_run
     assert code == 0
     result = json.loads((folder / "extraction.json").read_text())
-    sizes, rectangles = drawn("slice_core")
-
-    # Take ENR and EN as the third and fourth full-height metal 1 lines, counted from VGND at the left.
-    tracks = sorted((left, right) for layer, left, bottom, right, top in rectangles
-                    if layer == "metal1" and bottom == 0.0 and top == sizes["tile_height"])
-    assert len(tracks) == 6, tracks
-    (_, return_right), (enable_left, _) = tracks[2], tracks[3]
-    spacing = enable_left - return_right
+    sizes, _ = drawn("bitcell_core")
+    spacing = spacing_of(coupling)
     coefficient, offset = sidewall_coefficient("metal1")
     hand = coefficient * sizes["tile_height"] / (spacing + offset) * 1e-18
-    fitted = result["couplings"]["EN-ENR"]["per_unit_f"]
+    fitted = result["couplings"][coupling]["per_unit_f"]
     ratio = fitted / hand
-    print(f"EN to ENR coupling: {coefficient} aF/um over {sizes['tile_height']} um at {spacing:.2f} um spacing "
+    print(f"{coupling} coupling: {coefficient} aF/um over {sizes['tile_height']} um at {spacing:.2f} um spacing "
           f"and offset {offset}: hand {hand * 1e18:.1f} aF, fitted {fitted * 1e18:.1f} aF, ratio {ratio:.3f}, "
           f"bound 0.8 to 1.25")
     assert 0.8 <= ratio <= 1.25
+
+
+def test_dummy_pitch_resistance_from_sheet_and_squares(full_run):
+    folder, code = full_run
+    assert code == 0
+    result = json.loads((folder / "extraction.json").read_text())
+    sizes, rectangles = drawn("dummy_pitch")
+    _, x1, y1, x2, y2 = wordline(rectangles, sizes["tile_width"])
+    sheet = float(tech_values()[("resist", "(allpolynonres)/active")]) / 1000
+    hand = (x2 - x1) / (y2 - y1) * sheet
+    measured = result["dummy_pitch"]["r_ohm"]
+    ratio = measured / hand
+    print(f"extraction: dummy pitch {(x2 - x1) / (y2 - y1):.2f} squares of poly at {sheet:g} ohm is {hand:.1f} ohm, "
+          f"extracted {measured:.1f} ohm, ratio {ratio:.4f} within {RESISTANCE_BOUND}")
+    assert RESISTANCE_BOUND[0] <= ratio <= RESISTANCE_BOUND[1]
 
 
 @pytest.mark.parametrize("net", ["BL", "BLB"])
@@ -660,4 +793,4 @@ def test_capacitance_only_netlist_agrees_with_the_ext_record(net):
     resistive = line_capacitance(read_netlist(CASES / "bitcell_column_1.spice"), net)
     print(f"{net}: .ext record {record / FEMTO:.4f} fF, capacitance-only netlist {netlist / FEMTO:.4f} fF, "
           f"netlist with resistor networks {resistive / FEMTO:.4f} fF")
-    assert netlist == pytest.approx(record, rel=0.005)
+    assert netlist == approx(record, rel=0.005)

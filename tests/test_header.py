@@ -12,7 +12,7 @@ def test_shipped_tt_header(kit_liberty):
     assert header.units["voltage_unit"] == "1V"
     assert header.capacitive_load_unit == (1.0, "pf")
     assert header.time_scale == pytest.approx(1e-9)
-    assert header.capacitance_scale == pytest.approx(1e-12)
+    assert header.capacitance_scale == pytest.approx(1e-12, abs=0)
     for edge in ("rise", "fall"):
         assert header.thresholds[f"input_threshold_pct_{edge}"] == 50.0
         assert header.thresholds[f"output_threshold_pct_{edge}"] == 50.0

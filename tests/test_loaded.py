@@ -1,6 +1,7 @@
 """Loaded capacitance of the array lines."""
 
 import ast
+import dataclasses
 import json
 import math
 import re
@@ -17,8 +18,9 @@ from taprow.spice.statements import statements
 from taprow.kit import open_kit
 from taprow.spice.runner import processes_started
 from taprow.wire import loaded
-from taprow.wire.loaded import FIGURES, LoadedError, bench_deck, measure_loaded, read_extraction, read_schematics
-from taprow.wire.tile import LINES, SCHEMATIC_DIR
+from taprow.wire.loaded import (FIGURES, SWING_TOLERANCE, TAPS, CornerRun, LoadedError, bench_deck, format_results,
+                                judge_log, loaded_results, measure_loaded, read_extraction, read_schematics)
+from taprow.wire.tile import COUPLINGS, FAMILIES, LINES, SCHEMATIC_DIR
 
 CASES = Path(__file__).resolve().parent / "cases"
 EXTRACTION_CASE = CASES / "loaded_extraction.json"
@@ -26,6 +28,23 @@ BITCELL = SCHEMATIC_DIR / "bitcell.spice"
 
 ACCESS_DEVICE = "sky130_fd_pr__nfet_01v8"
 EPSILON_0 = 8.8541878128e-12
+
+# Compare farads with abs=0, because pytest.approx also allows 1e-12 absolute, which would pass any
+# capacitance of a unit.
+
+# Sum of the stand-in couplings that each line names, a unit and a um, added by hand from the case file
+HAND_COUPLINGS = {
+    "WL": (0.0, 0.0),
+    "WL bare": (0.0, 0.0),
+    "BL": (2.709e-16, 6.02e-17),
+    "BLB": (2.259e-16, 5.02e-17),
+    "BL one column": (1.8e-18, 4.0e-19),
+    "BLB one column": (1.8e-18, 4.0e-19),
+    "EN": (4.05e-16, 9.0e-17),
+    "ENR": (4.05e-16, 9.0e-17),
+    "predecode tapped": (6.75e-16, 1.5e-16),
+    "predecode passing": (5.85e-16, 1.3e-16),
+}
 
 # A hand estimate must agree within a factor 1.4 either way. That is below the square root of 2,
 # so a measurement off by a factor 2 cannot pass.
@@ -238,36 +257,60 @@ def tt_results(tmp_path_factory):
 
 
 def device_farads(results: dict, line: str) -> float:
-    """Loaded minus wire C of one unit at tt."""
+    """Loaded C less the C to ground and the couplings of one unit at tt."""
     entry = results["lines"][line]
-    return entry["corners"]["tt"]["c_loaded_per_unit_f"] - entry["c_wire_per_unit_f"]
+    values = entry["corners"]["tt"]
+    return values["c_loaded_per_unit_f"] - entry["c_ground_per_unit_f"] - entry["c_coupling_per_unit_f"]
 
 
 def test_real_run_at_tt(tt_results):
-    print("wire loaded: device C of every line at tt")
-    extraction = json.loads(EXTRACTION_CASE.read_text())["lines"]
+    print("wire loaded: device C of every line at tt, added to its C to ground and its couplings")
+    extraction = json.loads(EXTRACTION_CASE.read_text())
     assert tt_results["command"].startswith("taprow wire loaded --extraction")
     assert re.fullmatch(r"[0-9a-f]{40}", tt_results["commit"]["head"])
     assert isinstance(tt_results["commit"]["work_tree_changed"], bool)
     assert list(tt_results["lines"]) == [line.name for line in LINES]
 
     # check every line's figures against the wire C that it adds to
+    by_figure = {}
     for line in LINES:
         entry = tt_results["lines"][line.name]
-        wire = extraction[line.name]
+        wire = extraction["lines"][line.name]
         values = entry["corners"]["tt"]
         device = values["c_device_per_unit_f"]
-        print(f"  {line.name}: {device * 1e15:.3f} fF, {entry['swing']}")
-        for key in ("r_per_unit_ohm", "r_per_um_ohm", "c_wire_per_unit_f", "c_wire_per_um_f", "pitch_um"):
+        coupling, coupling_per_um = HAND_COUPLINGS[line.name]
+        print(f"  {line.name}: device {device * 1e15:.3f} fF, couplings {coupling * 1e15:.4f} fF, {entry['swing']}")
+        for key in ("r_per_unit_ohm", "r_per_um_ohm", "c_ground_per_unit_f", "c_ground_per_um_f", "pitch_um"):
             assert entry[key] == wire[key]
-        if line.load == "none":
+        assert "c_wire_per_unit_f" not in entry and "c_wire_per_um_f" not in entry
+        assert entry["couplings"] == {name: extraction["couplings"][name]["per_unit_f"] for name in line.couplings}
+        assert entry["c_coupling_per_unit_f"] == pytest.approx(coupling, rel=1e-12, abs=0)
+        assert entry["c_coupling_per_um_f"] == pytest.approx(coupling_per_um, rel=1e-12, abs=0)
+
+        # expect no device C on a line without a figure, and the same C on lines that share one
+        if line.device is None:
             assert device == 0.0
+            assert entry["swing"] == "none, no device counted on the line"
         else:
             assert device > 0
-        assert values["c_loaded_per_unit_f"] == pytest.approx(wire["c_wire_per_unit_f"] + device, rel=1e-12)
-        assert values["c_device_per_um_f"] == pytest.approx(device / wire["pitch_um"], rel=1e-12)
-        assert values["c_loaded_per_um_f"] == pytest.approx(wire["c_wire_per_um_f"] + device / wire["pitch_um"],
-                                                            rel=1e-12)
+            assert by_figure.setdefault(line.device, device) == device
+
+        per_um = device / wire["pitch_um"]
+        assert values["c_loaded_per_unit_f"] == pytest.approx(wire["c_ground_per_unit_f"] + coupling + device,
+                                                              rel=1e-12, abs=0)
+        assert values["c_device_per_um_f"] == pytest.approx(per_um, rel=1e-12, abs=0)
+        assert values["c_loaded_per_um_f"] == pytest.approx(wire["c_ground_per_um_f"] + coupling_per_um + per_um,
+                                                            rel=1e-12, abs=0)
+
+    # check the row gate input of one tap of each predecode half
+    taps = tt_results["taps"]["lines"]
+    assert list(taps) == ["PA", "PB"]
+    for half, entry in taps.items():
+        farads = entry["corners"]["tt"]["c_device_f"]
+        other = "PB" if half == "PA" else "PA"
+        print(f"  {half} tap: {farads * 1e15:.3f} fF, {entry['swing']}")
+        assert farads > 0
+        assert entry["swing"] == f"0 V to VDD, {other} and EN at 0 V, unselected row"
 
     # check the selected row, which is reported only
     selected = tt_results["selected_row"]["lines"]
@@ -354,6 +397,137 @@ def test_bitline_against_hand_estimate(tt_results, kit_models):
     assert within_bound(ratio)
 
 
+# figures, lines and couplings without ngspice
+
+def test_figures_are_listed_apart_from_the_lines():
+    print("wire loaded: FIGURES is its own list, with PA and PB figures that no line carries")
+    assert [figure.key for figure in FIGURES] == ["wl", "bl", "blb", "en", "pa", "pb",
+                                                  "en_selected", "pa_selected", "pb_selected"]
+    assert [figure.key for figure in FIGURES if figure.selected] == ["en_selected", "pa_selected", "pb_selected"]
+    assert not any(line.name in ("PA", "PB") for line in LINES)
+    assert [line.name for line in LINES if line.device is None] == ["ENR", "predecode tapped", "predecode passing"]
+    assert TAPS == {"PA": "pa", "PB": "pb"}
+
+
+def test_every_line_names_a_figure_and_couplings_beside_it():
+    print("wire loaded: each line's device is a figure, and each of its couplings runs beside its net")
+    figures = {figure.key: figure for figure in FIGURES}
+    couplings = {coupling.name: coupling for coupling in COUPLINGS}
+    for line in LINES:
+        print(f"  {line.name}: device {line.device}, couplings {', '.join(line.couplings) or 'none'}")
+
+        # check the figure that gives the line its device C
+        if line.device is not None:
+            assert line.device in figures, f"{line.name} names figure {line.device}, which FIGURES lacks"
+            figure = figures[line.device]
+            assert not figure.selected
+            assert figure.cell == FAMILIES[line.family].unit
+
+        # check each coupling by name and by the strips and net that it runs beside
+        for name in line.couplings:
+            assert name in couplings, f"{line.name} names coupling {name}, which COUPLINGS lacks"
+        assert len(set(line.couplings)) == len(line.couplings)
+        assert len(line.partners()) == len(line.couplings)
+
+    # check the figure of each predecode half
+    for half, key in TAPS.items():
+        assert figures[key].line == half and figures[key].cell == "driver_slice" and not figures[key].selected
+
+
+def test_partners_are_the_neighbour_nets():
+    print("wire loaded: partners gives the net across each coupling and refuses one that runs elsewhere")
+    by_name = {line.name: line for line in LINES}
+    assert by_name["BL"].partners() == ("BLB_0", "BLB_1")
+    assert by_name["BLB"].partners() == ("BL_1", "BL_2")
+    assert by_name["ENR"].partners() == ("EN",)
+    assert by_name["predecode passing"].partners() == ("P_LEFT", "P_RIGHT")
+
+    # check a coupling on other strips and one on the same strips beside other nets
+    with pytest.raises(ValueError, match="coupling EN-ENR does not run beside BL_1 of the column3 strips"):
+        dataclasses.replace(by_name["BL"], couplings=("EN-ENR",)).partners()
+    with pytest.raises(ValueError, match="coupling BLB-BL right does not run beside BL_1 of the column3 strips"):
+        dataclasses.replace(by_name["BL"], couplings=("BLB-BL right",)).partners()
+
+
+# device C a unit at tt and ss, simple and unequal, standing in for two ngspice runs
+STAND_IN_DEVICES = {
+    "tt": {"wl": 7.5e-16, "bl": 3.2e-16, "blb": 3.3e-16, "en": 1.4e-15, "pa": 2.0e-15, "pb": 1.6e-15,
+           "en_selected": 1.1e-15, "pa_selected": 1.2e-15, "pb_selected": 1.3e-15},
+    "ss": {"wl": 7.4e-16, "bl": 3.6e-16, "blb": 3.7e-16, "en": 1.5e-15, "pa": 1.9e-15, "pb": 1.7e-15,
+           "en_selected": 1.0e-15, "pa_selected": 0.9e-15, "pb_selected": 0.8e-15},
+}
+
+
+def _stand_in_results() -> dict:
+    runs = [CornerRun(corner(name), dict(devices)) for name, devices in STAND_IN_DEVICES.items()]
+    commit = {"head": None, "work_tree_changed": None}
+    return loaded_results(read_extraction(EXTRACTION_CASE), runs, "test", commit, EXTRACTION_CASE)
+
+
+def test_loaded_c_by_hand():
+    print("wire loaded: loaded C is C to ground, each coupling once and the device C, by hand on stand-in values")
+    results = _stand_in_results()
+    lines = results["lines"]
+    assert list(results["corners"]) == ["tt", "ss"]
+
+    # add ground, couplings and device by hand for a few lines
+    hand = {
+        ("BL", "tt"): 7.2e-16 + 2.7e-16 + 9.0e-19 + 3.2e-16,
+        ("BLB", "ss"): 6.75e-16 + 9.0e-19 + 2.25e-16 + 3.7e-16,
+        ("BL one column", "tt"): 9.0e-16 + 1.8e-18 + 3.2e-16,
+        ("WL bare", "ss"): 3.066e-16 + 7.4e-16,
+        ("EN", "tt"): 9.9e-16 + 4.05e-16 + 1.4e-15,
+        ("ENR", "ss"): 5.4e-16 + 4.05e-16,
+        ("predecode tapped", "tt"): 4.95e-16 + 3.6e-16 + 3.15e-16,
+        ("predecode passing", "ss"): 1.8e-16 + 4.5e-16 + 1.35e-16,
+    }
+    for (line, name), farads in hand.items():
+        loaded_c = lines[line]["corners"][name]["c_loaded_per_unit_f"]
+        print(f"  {line} at {name}: {loaded_c * 1e15:.4f} fF, by hand {farads * 1e15:.4f} fF")
+        assert loaded_c == pytest.approx(farads, rel=1e-12, abs=0)
+
+    # check the a um figures of one line with a device and one without
+    bitline = lines["BL"]["corners"]["ss"]
+    assert bitline["c_device_per_um_f"] == pytest.approx(0.8e-16, rel=1e-12, abs=0)
+    assert bitline["c_loaded_per_um_f"] == pytest.approx(1.6e-16 + 6.02e-17 + 0.8e-16, rel=1e-12, abs=0)
+    tapped = lines["predecode tapped"]["corners"]["tt"]
+    assert tapped["c_device_per_unit_f"] == 0.0 and tapped["c_device_per_um_f"] == 0.0
+    assert tapped["c_loaded_per_um_f"] == pytest.approx(1.1e-16 + 1.5e-16, rel=1e-12, abs=0)
+
+    # check every line against its coupling sum and its figure
+    for line in LINES:
+        entry = lines[line.name]
+        assert list(entry["couplings"]) == list(line.couplings)
+        assert entry["c_coupling_per_unit_f"] == pytest.approx(HAND_COUPLINGS[line.name][0], rel=1e-12, abs=0)
+        assert entry["c_coupling_per_um_f"] == pytest.approx(HAND_COUPLINGS[line.name][1], rel=1e-12, abs=0)
+        for name, devices in STAND_IN_DEVICES.items():
+            device = devices[line.device] if line.device else 0.0
+            assert entry["corners"][name]["c_device_per_unit_f"] == device
+
+    # check the taps and the selected row, which no loaded C uses
+    taps = results["taps"]["lines"]
+    assert {half: entry["corners"]["tt"]["c_device_f"] for half, entry in taps.items()} == {"PA": 2.0e-15,
+                                                                                           "PB": 1.6e-15}
+    assert {half: entry["corners"]["ss"]["c_device_f"] for half, entry in taps.items()} == {"PA": 1.9e-15,
+                                                                                           "PB": 1.7e-15}
+    selected = results["selected_row"]["lines"]
+    assert {line: entry["corners"]["ss"]["c_device_per_unit_f"] for line, entry in selected.items()} == {
+        "EN": 1.0e-15, "PA": 0.9e-15, "PB": 0.8e-15}
+
+
+def test_printed_tables_give_the_taps():
+    print("wire loaded: the printed tables give ground, coupling, device and loaded C and the tap of each half")
+    text = format_results(_stand_in_results())
+    print(text)
+    assert "line               ground  coupling  tt device  tt loaded  ss device  ss loaded" in text
+    assert re.search(r"^BL +0\.720 +0\.271 +0\.320 +1\.311 +0\.360 +1\.351$", text, re.MULTILINE)
+    assert re.search(r"^predecode tapped +0\.495 +0\.675 +0\.000 +1\.170 +0\.000 +1\.170$", text, re.MULTILINE)
+    assert "row gate input of one predecode tap (fF)" in text
+    assert re.search(r"^PA +2\.000 +1\.900$", text, re.MULTILINE)
+    assert re.search(r"^PB +1\.600 +1\.700$", text, re.MULTILINE)
+    assert re.search(r"^  PA tap +0 V to VDD, PB and EN at 0 V, unselected row$", text, re.MULTILINE)
+
+
 # inputs that must fail before ngspice starts
 
 def test_deck_includes_the_schematics_and_the_kit_library():
@@ -383,28 +557,58 @@ def test_missing_extraction_fails(tmp_path, capsys):
     assert not (tmp_path / "capacitance.json").exists()
 
 
-def _extraction_without(line: str) -> str:
+def _extraction_without(section: str, name: str | None = None) -> str:
+    """The extraction case with one section, line or coupling left out."""
     values = json.loads(EXTRACTION_CASE.read_text())
-    del values["lines"][line]
+    if name is None:
+        del values[section]
+    else:
+        del values[section][name]
     return json.dumps(values)
 
 
-def _extraction_with(line: str, name: str, value) -> str:
+def _extraction_with(section: str, name: str, field: str | None, value) -> str:
+    """The extraction case with one field of a line or coupling, or the whole entry, replaced."""
     values = json.loads(EXTRACTION_CASE.read_text())
-    values["lines"][line][name] = value
+    if field is None:
+        values[section][name] = value
+    else:
+        values[section][name][field] = value
     return json.dumps(values)
+
+
+def _extraction_of_old_names() -> str:
+    """The extraction case with the C to ground under the names that the extraction wrote before couplings."""
+    text = EXTRACTION_CASE.read_text()
+    assert "c_ground_per_unit_f" in text
+    return text.replace("c_ground_per_", "c_wire_per_")
 
 
 @pytest.mark.parametrize("text, message", [
     ('{"lines": {"WL": ', r"extraction\.json is not JSON"),
-    ('{"lines": []}', r'has no "lines" object'),
+    ('{"lines": [], "couplings": {}}', r'has no "lines" object'),
     ("[1, 2]", r'has no "lines" object'),
-    (_extraction_without("BLB"), r"extraction\.json lacks line BLB"),
-    (_extraction_without("ENR"), r"extraction\.json lacks line ENR"),
-    (_extraction_with("WL", "c_wire_per_unit_f", "0.4f"), r"WL c_wire_per_unit_f is '0\.4f', not a number"),
-    (_extraction_with("PA", "r_per_um_ohm", None), r"PA r_per_um_ohm is None, not a number"),
-    (_extraction_with("BL", "pitch_um", 0), r"BL pitch_um is 0, not a positive number"),
-    (_extraction_with("EN", "c_wire_per_um_f", True), r"EN c_wire_per_um_f is True, not a number"),
+    (_extraction_without("couplings"), r'extraction\.json has no "couplings" object'),
+    ('{"lines": {}, "couplings": []}', r'extraction\.json has no "couplings" object'),
+    (_extraction_without("lines", "BLB"), r"extraction\.json lacks line BLB$"),
+    (_extraction_without("lines", "ENR"), r"extraction\.json lacks line ENR"),
+    (_extraction_without("lines", "predecode passing"), r"extraction\.json lacks line predecode passing"),
+    (_extraction_without("couplings", "tapped right"), r"extraction\.json lacks coupling tapped right"),
+    (_extraction_without("couplings", "BL-BLB one column"), r"extraction\.json lacks coupling BL-BLB one column"),
+    (_extraction_with("couplings", "EN-ENR", None, 4.05e-16), r"extraction\.json lacks coupling EN-ENR"),
+    (_extraction_with("couplings", "passing left", "per_um_f", -1e-16),
+     r"coupling passing left per_um_f is -1e-16, not a positive number"),
+    (_extraction_with("couplings", "BLB-BL right", "per_unit_f", "2.25e-16"),
+     r"coupling BLB-BL right per_unit_f is '2\.25e-16', not a number"),
+    (_extraction_with("lines", "WL", "c_ground_per_unit_f", "0.4f"),
+     r"WL c_ground_per_unit_f is '0\.4f', not a number"),
+    (_extraction_with("lines", "predecode tapped", "r_per_um_ohm", None),
+     r"predecode tapped r_per_um_ohm is None, not a number"),
+    (_extraction_with("lines", "BL", "pitch_um", 0), r"BL pitch_um is 0, not a positive number"),
+    (_extraction_with("lines", "EN", "c_ground_per_um_f", True), r"EN c_ground_per_um_f is True, not a number"),
+    (_extraction_with("lines", "WL bare", "c_ground_per_um_f", float("inf")),
+     r"WL bare c_ground_per_um_f is inf, not a positive number"),
+    (_extraction_of_old_names(), r"WL c_ground_per_unit_f is None, not a number"),
 ])
 def test_garbled_extraction_fails(tmp_path, text, message):
     print(f"wire loaded: garbled extraction.json, expecting '{message}'")
@@ -417,10 +621,18 @@ def test_garbled_extraction_fails(tmp_path, text, message):
 
 
 def test_extraction_case_reads():
-    print("wire loaded: the extraction case gives every line")
+    print("wire loaded: the extraction case gives every line and the couplings that each line names")
     wire = read_extraction(EXTRACTION_CASE)
     assert list(wire) == [line.name for line in LINES]
     assert wire["WL"]["pitch_um"] == 2.19
+    for line in LINES:
+        assert list(wire[line.name]["couplings"]) == list(line.couplings)
+    assert wire["predecode passing"]["c_ground_per_unit_f"] == 1.8e-16
+    assert wire["predecode passing"]["couplings"]["passing left"] == {"per_unit_f": 4.5e-16, "per_um_f": 1.0e-16}
+
+    # check that the case names every coupling that a line names, and no other
+    named = {name for line in LINES for name in line.couplings}
+    assert set(json.loads(EXTRACTION_CASE.read_text())["couplings"]) == named
 
 
 @pytest.mark.parametrize("cell", ["bitcell", "driver_slice"])
@@ -460,8 +672,9 @@ def test_changed_slice_fails(tmp_path, change, message):
 
 # stand-ins for ngspice that fail in one way each
 
-def _result_lines(changes: dict | None = None, drop: str | None = None) -> str:
-    """Echo lines of a plausible result of every figure, with some replaced or one left out."""
+def _results(changes: dict | None = None, drop: str | None = None) -> list:
+    """Result lines of a plausible run of every figure, as ngspice prints them, with some replaced or one left
+    out."""
     changes = changes or {}
     vdd = corner("tt").vdd
     lines = []
@@ -469,8 +682,13 @@ def _result_lines(changes: dict | None = None, drop: str | None = None) -> str:
         if figure.key == drop:
             continue
         values = f"1e-15 0 {vdd}" if figure.swing == "rise" else f"-3e-16 {vdd} {vdd / 2}"
-        lines.append(f"echo '{loaded.RESULT_TAG} {figure.key} {changes.get(figure.key, values)}'")
-    return "\n".join(lines)
+        lines.append(f"{loaded.RESULT_TAG} {figure.key} {changes.get(figure.key, values)}")
+    return lines
+
+
+def _result_lines(changes: dict | None = None, drop: str | None = None) -> str:
+    """Echo lines of a plausible result of every figure, with some replaced or one left out."""
+    return "\n".join(f"echo '{line}'" for line in _results(changes, drop))
 
 
 FAKE_RUNS = [
@@ -491,6 +709,8 @@ FAKE_RUNS = [
      r"BLB at tt: a charge of 3e-16 C over -0\.9 V is not a positive capacitance"),
     (_result_lines({"bl": "-3e-16 1.8 1.8"}) + "\necho taprow_done",
      r"BL at tt: the line moved 0 V, not the intended -0\.9 V"),
+    (_result_lines({"pa": "1e-15 0 1.8011"}) + "\necho taprow_done",
+     r"PA at tt: the line moved 1\.801 V, not the intended 1\.8 V"),
     (_result_lines(), r"stopped before the last figure at tt"),
 ]
 
@@ -515,5 +735,44 @@ def test_stand_in_results_pass(tmp_path, monkeypatch):
     monkeypatch.setattr(runner, "_ngspice", lambda: str(fake))
     result = loaded.run_corner(open_kit(), corner("tt"), tmp_path / "run")
     assert set(result.capacitance) == {figure.key for figure in FIGURES}
-    assert result.capacitance["wl"] == pytest.approx(1e-15 / 1.8)
-    assert result.capacitance["bl"] == pytest.approx(3e-16 / 0.9)
+    assert result.capacitance["wl"] == pytest.approx(1e-15 / 1.8, rel=1e-12, abs=0)
+    assert result.capacitance["bl"] == pytest.approx(3e-16 / 0.9, rel=1e-12, abs=0)
+
+
+
+# Each swing is 1.1 mV or 0.9 mV off its intended swing at tt, VDD 1.8 V. A rising line must move 1.8 V
+# and a read line -0.9 V.
+SWING_FAILS = [
+    ("wl", "1e-15 0 1.8011", r"WL at tt: the line moved 1\.801 V, not the intended 1\.8 V"),
+    ("wl", "1e-15 0 1.7989", r"WL at tt: the line moved 1\.799 V, not the intended 1\.8 V"),
+    ("bl", "-3e-16 1.8 0.9011", r"BL at tt: the line moved -0\.8989 V, not the intended -0\.9 V"),
+    ("bl", "-3e-16 1.8 0.8989", r"BL at tt: the line moved -0\.9011 V, not the intended -0\.9 V"),
+]
+SWING_PASSES = [
+    ("wl", "1e-15 0 1.8009", 1e-15 / 1.8009),
+    ("wl", "1e-15 0 1.7991", 1e-15 / 1.7991),
+    ("bl", "-3e-16 1.8 0.9009", 3e-16 / 0.8991),
+    ("bl", "-3e-16 1.8 0.8991", 3e-16 / 0.9009),
+]
+
+
+def test_swing_tolerance_is_one_millivolt():
+    print("wire loaded: the swing check allows 1 mV")
+    assert SWING_TOLERANCE == 1e-3
+
+
+@pytest.mark.parametrize("key, values, message", SWING_FAILS)
+def test_swing_off_by_more_than_the_tolerance_fails(key, values, message):
+    print(f"wire loaded: {key} printing '{values}', 1.1 mV off its swing, expecting '{message}'")
+    log = "\n".join(_results({key: values}) + [loaded.DONE_TAG])
+    with pytest.raises(LoadedError, match=message):
+        judge_log(log, corner("tt"), "loaded.sp", 0)
+
+
+@pytest.mark.parametrize("key, values, farads", SWING_PASSES)
+def test_swing_within_the_tolerance_passes(key, values, farads):
+    print(f"wire loaded: {key} printing '{values}', 0.9 mV off its swing, must pass")
+    log = "\n".join(_results({key: values}) + [loaded.DONE_TAG])
+    capacitance = judge_log(log, corner("tt"), "loaded.sp", 0)
+    assert capacitance[key] == pytest.approx(farads, rel=1e-12, abs=0)
+    assert capacitance["blb" if key == "bl" else "bl"] == pytest.approx(3e-16 / 0.9, rel=1e-12, abs=0)

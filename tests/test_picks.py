@@ -83,8 +83,8 @@ def test_judge_level_without_crossing_fails():
 def test_charges_to_capacitance():
     print("charges_to_capacitance: rise is -q_rise/vdd and fall is q_fall/vdd")
     rise, fall = charges_to_capacitance(-3.6e-15, 2.7e-15, VDD, "inv pin A")
-    assert rise == pytest.approx(2.0e-15, rel=1e-12)
-    assert fall == pytest.approx(1.5e-15, rel=1e-12)
+    assert rise == pytest.approx(2.0e-15, rel=1e-12, abs=0)
+    assert fall == pytest.approx(1.5e-15, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("charge_rise, charge_fall", [(3.6e-15, 2.7e-15), (-3.6e-15, -2.7e-15),

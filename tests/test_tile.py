@@ -35,6 +35,27 @@ def test_strip_ports_follow_the_layout_order():
     assert strip_schematic("row", 2).splitlines()[2] == ".subckt bitcell_row_2 WL BL_0 BLB_0 BL_1 BLB_1 VGND VPWR"
     assert strip_schematic("column", 2).splitlines()[2] == ".subckt bitcell_column_2 WL_0 WL_1 BL BLB VGND VPWR"
     assert strip_schematic("driver", 2).splitlines()[2] == ".subckt driver_column_2 PA PB EN VGND VPWR WL_0 WL_1 ENR"
+    assert strip_schematic("row_bare", 1).splitlines()[2] == ".subckt bitcell_row_bare_1 WL BL_0 BLB_0 VGND VPWR"
+    assert strip_schematic("column3", 2).splitlines()[2] == (".subckt bitcell_column3_2 WL_0 WL_1 BL_0 BLB_0 BL_1 "
+                                                             "BLB_1 BL_2 BLB_2 VGND VPWR")
+    for kind in ("tapped", "passing"):
+        assert strip_schematic(kind, 2).splitlines()[2] == f".subckt predecode_{kind}_2 P_LEFT P P_RIGHT VGND VPWR"
+
+
+@pytest.mark.parametrize("family, tiles, gates", [
+    ("row", 4, 0), ("row_bare", 4, 0), ("column", 4, 0), ("column3", 12, 0), ("driver", 0, 1),
+    ("tapped", 0, 4), ("passing", 0, 5),
+])
+def test_strip_instances_by_hand(family, tiles, gates):
+    # Count by hand for four units: three tiles a row in column3, no cell in the dummy pitch, one gate a row
+    # on the tapped line or on P_LEFT, and the load gate of the return and of the passing line.
+    lines = strip_schematic(family, 4).splitlines()
+    print(f"{family}: {tiles} tiles and {gates} load gates expected in four units")
+    assert sum(line.startswith("Xtile") for line in lines) == tiles
+    assert sum(line.startswith("XM") for line in lines) == gates
+    for line in lines:
+        if line.startswith("XM"):
+            assert all(f" {key}=" in line for key in ("ad", "as", "pd", "ps")), line
 
 
 def test_unknown_family_fails():
@@ -71,6 +92,7 @@ def test_generator_draws_every_cell_clean(tmp_path):
     print(f"pitch {pitch}")
     assert pitch["tile_width_um"] == pytest.approx(2.19)
     assert pitch["tile_height_um"] == pytest.approx(4.50)
+    assert pitch["bus_width_um"] == pytest.approx(3.80)
 
 
 def test_generator_stops_on_a_drc_error(tmp_path):

@@ -26,7 +26,8 @@ NETLIST_SUFFIXES = (".spice", ".c.spice", ".ext")
 TIME_LIMIT = 600.0  # seconds for one Magic run over every strip
 VERSION_TIME_LIMIT = 60.0  # seconds for `magic --version`
 
-# largest fit residual, relative to the value of the longest strip
+# Judge the largest fit residual against the line's own part at 16 units, the slope times 16, because the
+# end effect can be most of a short metal line's total and would hide a wrong strip.
 RESIDUAL_LIMIT = 0.01
 FEWEST_LENGTHS = 3
 
@@ -258,11 +259,26 @@ def line_resistance(netlist: Netlist, net: str) -> float:
     return max(terminal_resistances(netlist, net).values())
 
 
-def line_capacitance(netlist: Netlist, net: str) -> float:
-    """Wire capacitance of the net to everything else, devices excluded."""
+def line_capacitance(netlist: Netlist, net: str, exclude=()) -> float:
+    """Wire capacitance of the net to everything but the nets in exclude, devices left out.
+
+    Each net in exclude must be a port, so that a misspelt neighbour cannot leave its coupling in.
+    """
     _check_port(netlist, net)
-    return float(sum(capacitor.value for capacitor in netlist.capacitors
-                     if on_net(capacitor.first, net) != on_net(capacitor.second, net)))
+    for other in exclude:
+        _check_port(netlist, other)
+        if other == net:
+            raise ExtractionError(f"{netlist.path}: {net} cannot be kept apart from itself")
+    total = 0.0
+    for capacitor in netlist.capacitors:
+        first, second = on_net(capacitor.first, net), on_net(capacitor.second, net)
+        if first == second:
+            continue
+        far = capacitor.second if first else capacitor.first
+        if any(on_net(far, other) for other in exclude):
+            continue
+        total += capacitor.value
+    return float(total)
 
 
 def read_couplings(path) -> dict:
@@ -324,13 +340,15 @@ def fit(lengths, values, name: str = "values") -> Fit:
     (slope, intercept), *_ = np.linalg.lstsq(design, values, rcond=None)
     residual = float(np.max(np.abs(design @ np.array([slope, intercept]) - values)))
 
-    # judge the residual against the longest strip's value
-    longest = abs(float(values[int(np.argmax(lengths))]))
-    limit = RESIDUAL_LIMIT * longest
+    # judge the residual against the line's own part at the longest strip
+    longest = float(lengths.max())
+    own = abs(float(slope)) * longest
+    limit = RESIDUAL_LIMIT * own
     if residual > limit:
         raise FitError(f"{name}: fit residual {residual:.4g} is over the limit {limit:.4g}, "
-                       f"{RESIDUAL_LIMIT:.0%} of the {lengths.max():g}-unit value {longest:.4g}")
-    return Fit(float(slope), float(intercept), residual, residual / longest if longest else 0.0, limit)
+                       f"{RESIDUAL_LIMIT:.0%} of the line's own part at {longest:g} units, "
+                       f"{longest:g} times the slope {float(slope):.4g}")
+    return Fit(float(slope), float(intercept), residual, residual / own if own else 0.0, limit)
 
 
 def _family_netlists(extract_dir: Path, family: str, suffix: str = ".spice") -> list:
@@ -345,21 +363,22 @@ def _family_netlists(extract_dir: Path, family: str, suffix: str = ".spice") -> 
 
 
 def extract_lines(extract_dir, layout_dir, report=None) -> dict:
-    """Per-unit and per-micron R and C of every line, and every coupling, from the extracted strips."""
+    """Per-unit and per-micron R and C of every line, every coupling and the dummy pitch, from the strips."""
     extract_dir = Path(extract_dir)
     pitch = read_pitch(layout_dir)
     say = report or (lambda text: None)
-    families = {line.family for line in LINES} | {entry[1] for entry in COUPLINGS}
+    families = {line.family for line in LINES} | {coupling.family for coupling in COUPLINGS}
     netlists = {family: _family_netlists(extract_dir, family) for family in families}
     capacitance_netlists = {family: _family_netlists(extract_dir, family, ".c.spice") for family in families}
 
-    # fit R and C of each line
+    # fit R and C to ground of each line, its couplings kept apart
     lines = {}
     for line in LINES:
         family = FAMILIES[line.family]
         strips = netlists[line.family]
+        partners = line.partners()
         resistance = [line_resistance(netlist, line.net) for netlist in strips]
-        capacitance = [line_capacitance(netlist, line.net) for netlist in capacitance_netlists[line.family]]
+        capacitance = [line_capacitance(netlist, line.net, partners) for netlist in capacitance_netlists[line.family]]
         r_fit = fit(STRIP_LENGTHS, resistance, f"{line.name} resistance")
         c_fit = fit(STRIP_LENGTHS, capacitance, f"{line.name} capacitance")
         unit_pitch = float(pitch[family.pitch])
@@ -369,32 +388,40 @@ def extract_lines(extract_dir, layout_dir, report=None) -> dict:
             "strips": [netlist.cell for netlist in strips],
             "lengths": list(STRIP_LENGTHS),
             "pitch_um": unit_pitch,
+            "couplings": list(line.couplings),
+            "c_ground_leaves_out": list(partners),
             "resistance_ohm": resistance,
             "capacitance_f": capacitance,
             "r_per_unit_ohm": r_fit.slope,
             "r_end_ohm": r_fit.intercept,
+            "r_end_kind": line.r_end.kind,
+            "r_end_about": line.r_end.about,
             "r_residual_ohm": r_fit.residual,
             "r_residual_ratio": r_fit.residual_ratio,
-            "c_wire_per_unit_f": c_fit.slope,
+            "c_ground_per_unit_f": c_fit.slope,
             "c_end_f": c_fit.intercept,
+            "c_end_kind": line.c_end.kind,
+            "c_end_about": line.c_end.about,
             "c_residual_f": c_fit.residual,
             "c_residual_ratio": c_fit.residual_ratio,
             "r_per_um_ohm": r_fit.slope / unit_pitch,
-            "c_wire_per_um_f": c_fit.slope / unit_pitch,
+            "c_ground_per_um_f": c_fit.slope / unit_pitch,
         }
-        say(f"{line.name:4} {line.family:7} R {r_fit.slope:9.3f} ohm/unit (residual {r_fit.residual_ratio:.4%})  "
-            f"C {c_fit.slope * 1e15:8.4f} fF/unit (residual {c_fit.residual_ratio:.4%})")
+        say(f"{line.name:17} {line.family:8} R {r_fit.slope:9.3f} ohm/unit (residual {r_fit.residual_ratio:.4%})  "
+            f"C to ground {c_fit.slope * 1e15:8.4f} fF/unit (residual {c_fit.residual_ratio:.4%})")
 
     # fit each coupling
     couplings = {}
-    for name, family_name, net, other in COUPLINGS:
-        strips = netlists[family_name]
-        values = [ext_coupling(extract_dir / f"{netlist.cell}.ext", net, other) for netlist in strips]
-        c_fit = fit(STRIP_LENGTHS, values, f"{name} coupling")
-        unit_pitch = float(pitch[FAMILIES[family_name].pitch])
-        couplings[name] = {
-            "family": family_name,
-            "nets": [net, other],
+    for coupling in COUPLINGS:
+        strips = netlists[coupling.family]
+        values = [ext_coupling(extract_dir / f"{netlist.cell}.ext", coupling.net, coupling.other)
+                  for netlist in strips]
+        c_fit = fit(STRIP_LENGTHS, values, f"{coupling.name} coupling")
+        unit_pitch = float(pitch[FAMILIES[coupling.family].pitch])
+        couplings[coupling.name] = {
+            "family": coupling.family,
+            "nets": [coupling.net, coupling.other],
+            "about": coupling.about,
             "strips": [netlist.cell for netlist in strips],
             "lengths": list(STRIP_LENGTHS),
             "capacitance_f": values,
@@ -404,10 +431,23 @@ def extract_lines(extract_dir, layout_dir, report=None) -> dict:
             "residual_ratio": c_fit.residual_ratio,
             "per_um_f": c_fit.slope / unit_pitch,
         }
-        say(f"{name:7} {family_name:7} coupling {c_fit.slope * 1e18:9.4g} aF/unit "
+        say(f"{coupling.name:17} {coupling.family:8} coupling {c_fit.slope * 1e18:9.4g} aF/unit "
             f"(residual {c_fit.residual_ratio:.4%})")
 
-    return {"pitch_um": pitch, "lines": lines, "couplings": couplings}
+    dummy = dummy_pitch(lines)
+    say(f"dummy pitch: R {dummy['r_ohm']:.1f} ohm, C to ground {dummy['c_ground_f'] * 1e15:.4f} fF")
+    return {"pitch_um": pitch, "lines": lines, "couplings": couplings, "dummy_pitch": dummy}
+
+
+def dummy_pitch(lines: dict) -> dict:
+    """R and C to ground of the wordline across the dummy pitch: the row strips' end values with it and without."""
+    with_dummy, bare = lines["WL"], lines["WL bare"]
+    return {
+        "about": "end value of the WL fit over the row strips that start with the dummy pitch, less the end value "
+                 "over the same strips without it",
+        "r_ohm": with_dummy["r_end_ohm"] - bare["r_end_ohm"],
+        "c_ground_f": with_dummy["c_end_f"] - bare["c_end_f"],
+    }
 
 
 def write_result(result: dict, path) -> Path:
@@ -515,8 +555,8 @@ def add_command(commands):
         "extract", help="extract the strips with Magic and fit per-unit R and C of each line",
         description="Runs layout/extract.tcl on every strip, reads the resistance and capacitance of each array "
                     "line from the netlists, and fits value = per-unit value * length + end effect over the "
-                    f"strip lengths. A fit whose largest residual is over {RESIDUAL_LIMIT:.0%} of the longest "
-                    "strip's value fails the command, and nothing is written then.")
+                    f"strip lengths. A fit whose largest residual is over {RESIDUAL_LIMIT:.0%} of the line's own part at "
+                    "16 units (16 times the slope) fails the command, and nothing is written then.")
     parser.add_argument("--layout", default=str(DEFAULT_LAYOUT),
                         help=f"folder of CELL.mag and pitch.json (default {DEFAULT_LAYOUT})")
     parser.add_argument("--extract", default=str(DEFAULT_EXTRACT),

@@ -14,7 +14,7 @@ from ..corners import corner as named_corner
 from ..kit import Kit, open_kit
 from ..spice.runner import prepare_folder, run_deck, spice_number
 from ..spice.statements import statements
-from .tile import FAMILIES, LINES, ROOT, SCHEMATIC_DIR, commit_state
+from .tile import COUPLINGS, FAMILIES, LINES, ROOT, SCHEMATIC_DIR, commit_state
 
 TIME_LIMIT = 300.0  # seconds for one corner's ngspice run
 
@@ -49,7 +49,8 @@ CELL_PORTS = {
 }
 CELL_INPUTS = {"bitcell": ("WL", "BL", "BLB"), "driver_slice": ("PA", "PB", "EN")}
 SUPPLIES = ("VGND", "VPWR")
-WIRE_FIELDS = ("c_wire_per_unit_f", "c_wire_per_um_f", "r_per_unit_ohm", "r_per_um_ohm", "pitch_um")
+WIRE_FIELDS = ("c_ground_per_unit_f", "c_ground_per_um_f", "r_per_unit_ohm", "r_per_um_ohm", "pitch_um")
+COUPLING_FIELDS = ("per_unit_f", "per_um_f")
 
 _ERROR = re.compile(r"error|failed", re.IGNORECASE)
 
@@ -103,22 +104,23 @@ class Figure:
         return ", ".join(words)
 
 
-def _figures() -> tuple:
-    # Give each loaded line its own instance, and each row gate input a second one with the row selected,
-    # so that every swing runs in the one transient and none disturbs another. Bitlines are swung as in a
-    # read, every other line from 0 V to VDD.
-    figures = []
-    for selected in (False, True):
-        for line in LINES:
-            if line.load == "none" or (selected and line.family != "driver"):
-                continue
-            key = line.name.lower() + ("_selected" if selected else "")
-            swing = "read" if line.family == "column" else "rise"
-            figures.append(Figure(key, line.name, FAMILIES[line.family].unit, swing, selected))
-    return tuple(figures)
+# Give each figure its own instance, and each row gate input a second one with the row selected, so that
+# every swing runs in the one transient and none disturbs another. Bitlines are swung as in a read, every
+# other line from 0 V to VDD. PA and PB are the row gate inputs that a predecode tap feeds.
+FIGURES = (
+    Figure("wl", "WL", "bitcell", "rise"),
+    Figure("bl", "BL", "bitcell", "read"),
+    Figure("blb", "BLB", "bitcell", "read"),
+    Figure("en", "EN", "driver_slice", "rise"),
+    Figure("pa", "PA", "driver_slice", "rise"),
+    Figure("pb", "PB", "driver_slice", "rise"),
+    Figure("en_selected", "EN", "driver_slice", "rise", True),
+    Figure("pa_selected", "PA", "driver_slice", "rise", True),
+    Figure("pb_selected", "PB", "driver_slice", "rise", True),
+)
 
-
-FIGURES = _figures()
+# figures of the row gate inputs that a predecode tap feeds, by predecode half
+TAPS = {"PA": "pa", "PB": "pb"}
 
 
 @dataclass
@@ -132,7 +134,8 @@ class CornerRun:
 
 
 def _unloaded_lines() -> list:
-    return [line for line in LINES if line.load == "none"]
+    """Lines that carry no device and run through a unit cell with a schematic."""
+    return [line for line in LINES if line.device is None and FAMILIES[line.family].unit in CELL_PORTS]
 
 
 def read_schematics(folder: Path = SCHEMATIC_DIR) -> dict:
@@ -316,8 +319,16 @@ def judge_log(log: str, corner: Corner, deck, status: int) -> dict:
     return capacitance
 
 
+def _number(path, where: str, value) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise LoadedError(f"{path}: {where} is {value!r}, not a number")
+    if not math.isfinite(value) or value <= 0:
+        raise LoadedError(f"{path}: {where} is {value!r}, not a positive number")
+    return float(value)
+
+
 def read_extraction(path) -> dict:
-    """Wire R and C of every line from the extraction's JSON."""
+    """Wire R, C to ground and couplings of every line from the extraction's JSON."""
     path = Path(path)
     try:
         values = json.loads(path.read_text())
@@ -330,6 +341,20 @@ def read_extraction(path) -> dict:
     lines = values.get("lines") if isinstance(values, dict) else None
     if not isinstance(lines, dict):
         raise LoadedError(f"{path} has no \"lines\" object")
+    couplings = values.get("couplings")
+    if not isinstance(couplings, dict):
+        raise LoadedError(f"{path} has no \"couplings\" object")
+
+    # check every coupling that a line names
+    coupled = {}
+    for coupling in COUPLINGS:
+        if not any(coupling.name in line.couplings for line in LINES):
+            continue
+        entry = couplings.get(coupling.name)
+        if not isinstance(entry, dict):
+            raise LoadedError(f"{path} lacks coupling {coupling.name}")
+        coupled[coupling.name] = {name: _number(path, f"coupling {coupling.name} {name}", entry.get(name))
+                                  for name in COUPLING_FIELDS}
 
     # check every field of every line
     wire = {}
@@ -337,42 +362,42 @@ def read_extraction(path) -> dict:
         entry = lines.get(line.name)
         if not isinstance(entry, dict):
             raise LoadedError(f"{path} lacks line {line.name}")
-        wire[line.name] = {}
-        for name in WIRE_FIELDS:
-            value = entry.get(name)
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
-                raise LoadedError(f"{path}: {line.name} {name} is {value!r}, not a number")
-            if not math.isfinite(value) or value <= 0:
-                raise LoadedError(f"{path}: {line.name} {name} is {value!r}, not a positive number")
-            wire[line.name][name] = float(value)
+        wire[line.name] = {name: _number(path, f"{line.name} {name}", entry.get(name)) for name in WIRE_FIELDS}
+        wire[line.name]["couplings"] = {name: coupled[name] for name in line.couplings}
     return wire
 
 
 def loaded_results(wire: dict, runs, command: str, commit: dict, extraction) -> dict:
-    """The capacitance.json content: wire, device and loaded C of every line at every corner."""
-    by_line = {figure.line: figure for figure in FIGURES if not figure.selected}
+    """The capacitance.json content: C to ground, couplings, device and loaded C of every line at every corner."""
+    by_key = {figure.key: figure for figure in FIGURES}
     results = {
         "command": command,
         "commit": commit,
         "extraction": str(extraction),
         "method": "device C is charge over swing from the integrated current of a 0 V meter in series with the "
-                  "swung line of one unit, quasi-statically in ngspice; loaded C is wire C plus device C",
+                  "swung line of one unit, quasi-statically in ngspice; loaded C is the wire C to ground, each "
+                  "coupling of the line once, as to a neighbour that stays put, and the device C",
         "corners": {run.corner.name: {"vdd_v": run.corner.vdd, "temp_c": run.corner.temp} for run in runs},
         "lines": {},
     }
 
-    # add wire and device C of each line
+    # add C to ground, couplings and device C of each line
     for line in LINES:
         extracted = wire[line.name]
-        figure = by_line.get(line.name)
+        figure = by_key[line.device] if line.device else None
+        coupling = sum(entry["per_unit_f"] for entry in extracted["couplings"].values())
+        coupling_per_um = sum(entry["per_um_f"] for entry in extracted["couplings"].values())
         entry = {
             "load": line.load,
-            "swing": figure.describe() if figure else "none, no device on the line",
+            "swing": figure.describe() if figure else "none, no device counted on the line",
             "pitch_um": extracted["pitch_um"],
             "r_per_unit_ohm": extracted["r_per_unit_ohm"],
             "r_per_um_ohm": extracted["r_per_um_ohm"],
-            "c_wire_per_unit_f": extracted["c_wire_per_unit_f"],
-            "c_wire_per_um_f": extracted["c_wire_per_um_f"],
+            "c_ground_per_unit_f": extracted["c_ground_per_unit_f"],
+            "c_ground_per_um_f": extracted["c_ground_per_um_f"],
+            "couplings": {name: values["per_unit_f"] for name, values in extracted["couplings"].items()},
+            "c_coupling_per_unit_f": coupling,
+            "c_coupling_per_um_f": coupling_per_um,
             "corners": {},
         }
         for run in runs:
@@ -380,11 +405,23 @@ def loaded_results(wire: dict, runs, command: str, commit: dict, extraction) -> 
             per_um = device / extracted["pitch_um"]
             entry["corners"][run.corner.name] = {
                 "c_device_per_unit_f": device,
-                "c_loaded_per_unit_f": extracted["c_wire_per_unit_f"] + device,
+                "c_loaded_per_unit_f": extracted["c_ground_per_unit_f"] + coupling + device,
                 "c_device_per_um_f": per_um,
-                "c_loaded_per_um_f": extracted["c_wire_per_um_f"] + per_um,
+                "c_loaded_per_um_f": extracted["c_ground_per_um_f"] + coupling_per_um + per_um,
             }
         results["lines"][line.name] = entry
+
+    # report the row gate input of a predecode tap apart, because a line's taps depend on the array size
+    results["taps"] = {
+        "about": "device C of the row gate input that one predecode tap feeds, unselected row",
+        "lines": {
+            half: {
+                "swing": by_key[key].describe(),
+                "corners": {run.corner.name: {"c_device_f": run.capacitance[key]} for run in runs},
+            }
+            for half, key in TAPS.items()
+        },
+    }
 
     # report the selected row apart, because no loaded C uses it
     results["selected_row"] = {
@@ -456,21 +493,26 @@ def _table(heads, rows) -> list:
 
 
 def format_results(results: dict) -> str:
-    """Tables of wire, device and loaded C of each line by corner, in fF a unit, and the swing of each figure."""
+    """Tables of C to ground, coupling, device and loaded C of each line by corner, in fF a unit, the taps,
+    and the swing of each figure."""
     names = list(results["corners"])
-    heads = ["line", "wire"]
+    heads = ["line", "ground", "coupling"]
     for name in names:
         heads += [f"{name} device", f"{name} loaded"]
     rows = []
     for line, entry in results["lines"].items():
-        row = [line, f"{entry['c_wire_per_unit_f'] * 1e15:.3f}"]
+        row = [line, f"{entry['c_ground_per_unit_f'] * 1e15:.3f}", f"{entry['c_coupling_per_unit_f'] * 1e15:.3f}"]
         for name in names:
             values = entry["corners"][name]
             row += [f"{values['c_device_per_unit_f'] * 1e15:.3f}", f"{values['c_loaded_per_unit_f'] * 1e15:.3f}"]
         rows.append(row)
     text = ["capacitance a unit (fF)"] + _table(heads, rows)
 
-    # add the selected row, which is reported only
+    # add the taps and the selected row, which are reported apart
+    taps = results["taps"]["lines"]
+    rows = [[half] + [f"{entry['corners'][name]['c_device_f'] * 1e15:.3f}" for name in names]
+            for half, entry in taps.items()]
+    text += ["", "row gate input of one predecode tap (fF)"] + _table(["line"] + names, rows)
     selected = results["selected_row"]["lines"]
     rows = [[line] + [f"{entry['corners'][name]['c_device_per_unit_f'] * 1e15:.3f}" for name in names]
             for line, entry in selected.items()]
@@ -482,6 +524,8 @@ def format_results(results: dict) -> str:
     width = max(len(line) for line in results["lines"]) + len(" selected row")
     for line, entry in results["lines"].items():
         text.append(f"  {line.ljust(width)}  {entry['swing']}")
+    for half, entry in taps.items():
+        text.append(f"  {(half + ' tap').ljust(width)}  {entry['swing']}")
     for line, entry in selected.items():
         text.append(f"  {(line + ' selected row').ljust(width)}  {entry['swing']}")
     return "\n".join(text)

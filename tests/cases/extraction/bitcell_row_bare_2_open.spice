@@ -1,6 +1,6 @@
 * bitcell_row_2 with R5 (WL.t1 to WL.t0, 440.228 ohm) removed, which leaves the access gate on WL.t0 open
 
-.subckt bitcell_row_2 WL BL_0 BLB_0 BL_1 BLB_1 VGND VPWR
+.subckt bitcell_row_bare_2 WL BL_0 BLB_0 BL_1 BLB_1 VGND VPWR
 X0 a_111_212.t1 a_40_126.t4 VPWR.t5 VPWR.t4 sky130_fd_pr__pfet_01v8 ad=0.1218 pd=1.42 as=0.1638 ps=1.2 w=0.42 l=0.15
 X1 a_549_212.t0 a_478_126.t3 VGND.t3 VGND.t2 sky130_fd_pr__nfet_01v8 ad=0.1856 pd=1.86 as=0.2496 ps=1.42 w=0.64 l=0.15
 X2 VGND.t5 a_549_212.t3 a_478_126.t1 VGND.t4 sky130_fd_pr__nfet_01v8 ad=0.2496 pd=1.42 as=0.1856 ps=1.86 w=0.64 l=0.15

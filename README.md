@@ -15,10 +15,12 @@ You need a machine with the sky130A kit under `$PDK_ROOT`, ngspice, Magic and Py
 | `make models` | characterises the kit cells at tt and writes `build/lib/tt/kit_cells_tt.lib` |
 | `make test` | runs the test suite with pytest |
 | `make layout` | draws the bitcell tile, the driver slice and their strips into `build/layout` |
-| `make wire` | extracts the strips with Magic and writes per-unit R, wire-only C and loaded C to `build/wire` |
+| `make wire` | extracts the strips with Magic and writes per-unit R, C to ground, couplings and loaded C to `build/wire` |
 | `make tile` | loads every tile device size at each corner, runs `make wire` and signs off the tile |
 
 `make samples` renews the committed samples `lib/kit_cells_tt.lib`, `lib/kit_cells_ss.lib` and `lib/kit_cells_ff.lib`. `make signoff` rebuilds the tt models, runs the sign-off on them and on the committed ss and ff samples, and prints the reference medians. `make reference-extracted` characterises the same cells at every corner on the netlists that `signoff extract` writes and measures their median error against the kit's tables, for comparison only.
+
+After `make wire`, `.venv/bin/taprow wire report` writes `reports/tile_extraction.md` from the two results in `build/wire`, and its header names the commands and commits that made them.
 
 `taprow medians --run plain=build/signoff/kit_cells` reads signoff's `models/reference.CORNER.csv` of a run and prints the median error of the delay and slew tables against the kit's tables, over all cells and for each cell. Give `--run` once for each run, and add `--markdown` for the table of `reports/kit_cells_reference.md`. A cell that a run or corner leaves out is shown as n/a. The command gates nothing, because signoff judges the corner median.
 
@@ -54,7 +56,7 @@ The project needs the `signoff` command, which the machine provides. `signoff ru
 | `reports/liberty_benchmark.md` | taprow's parse and write of the kit's full tt Liberty beside liberty-parser and OpenSTA |
 | `reports/runner_benchmark.md` | transients a second of the batched runner, one process a point and the open session, and the kit-cell stage before and after one process a circuit |
 | `reports/second_review.md` | short studies of the cases of the second design review |
-| `reports/tile_extraction.md` | per-unit R, wire-only C and loaded C of every array line, with fit residuals and couplings |
+| `reports/tile_extraction.md` | per-unit R, C to ground, couplings and loaded C of every array line, with fit residuals, end values, the dummy pitch and the predecode hand count |
 
 The user guide is in `doc/`: `characterisation.rst` describes the method, `liberty.rst` the Liberty toolkit, `tile.rst` the bitcell tile, the driver slice and their extraction, and `design_review.rst` the review findings and their status.
 

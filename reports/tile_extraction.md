@@ -1,6 +1,6 @@
 # Extraction of the tile and slice lines
 
-`taprow wire report` wrote this report from `build/wire/extraction.json` and `build/wire/capacitance.json`. `taprow wire extract` made the first with Magic 8.3.629 at commit c1f01b0ac6 with uncommitted changes, and `taprow wire loaded` made the second at commit c1f01b0ac6 with uncommitted changes.
+`taprow wire report` wrote this report from `build/wire/extraction.json` and `build/wire/capacitance.json`. `taprow wire extract` made the first with Magic 8.3.629 at commit 7f11712e2e, and `taprow wire loaded` made the second at commit 7f11712e2e.
 
 ## Resistance
 

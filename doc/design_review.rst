@@ -703,7 +703,8 @@ yet, so each of W1 to W4 stands on the pending list.
        pitch's own 703.7 ohm and 0.3066 fF follow from the end values of
        the two fits. test_dummy_pitch_resistance_from_sheet_and_squares in
        tests/test_extraction.py finds 703.7 ohm both by hand and extracted,
-       and test_strip_instances_by_hand in tests/test_tile.py counts no cell
+       test_dummy_pitch_capacitance_from_area_and_perimeter finds 0.3081 fF
+       by hand against 0.3066 fF extracted, and test_strip_instances_by_hand in tests/test_tile.py counts no cell
        in the pitch. The renderer, its hand count of the transistors at
        R 16, W 4 and the scale operation that counts the pitch in l_w are
        not built yet, so W2 stays on the pending list.

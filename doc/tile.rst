@@ -532,7 +532,9 @@ that the line has once at one of its ends.
 The dummy pitch's own R and C to ground are the end values of bitcell_row_K
 less those of bitcell_row_bare_K. They are 703.7 ohm and 0.3066 fF. A test
 counts the poly squares of the dummy pitch in the drawing and finds 703.7 ohm
-from the sheet resistance of the technology file as well.
+from the sheet resistance of the technology file as well. A second test adds
+the area and edge capacitance of that poly and of the two dummy lines that
+cross it, from the same file, and finds 0.3081 fF.
 
 Loaded C and the swing of each line
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -619,19 +619,19 @@ def test_resistance_from_sheet_and_squares(full_run, name, layer, proc, left, re
     assert RESISTANCE_BOUND[0] <= ratio <= RESISTANCE_BOUND[1]
 
 
-def test_wordline_capacitance_from_area_and_perimeter(full_run):
-    # The wordline is chosen because no other poly runs beside it, so Magic's sidewall coupling, which the
-    # bitlines and the driver's metal 1 lines carry to their close neighbours, plays no part. The estimate
-    # leaves out fringe to the cell's storage nodes, so the extracted value is expected somewhat above it.
-    folder, _ = full_run
-    sizes, rectangles = drawn("bitcell_core")
+def poly_wordline_estimate(proc: str, gates_expected: int) -> tuple[float, float, int]:
+    """Hand C to ground of the wordline across one unit that a draw.tcl procedure paints.
+
+    Returns farads, the length of poly wire outside the gates, and the number of crossings counted.
+    """
+    sizes, rectangles = drawn(proc)
     tech = tech_values()
     _, left, bottom, right, top = wordline(rectangles, sizes["tile_width"])
 
     # cut the access gates out of the wordline
     gates = sorted((max(x1, left), min(x2, right)) for layer, x1, y1, x2, y2 in rectangles
                    if layer == "ndiff" and x1 < right and x2 > left and y1 <= bottom and y2 >= top)
-    assert len(gates) == 2, "the wordline must cross two access transistors"
+    assert len(gates) == gates_expected, f"the wordline of {proc} must cross {gates_expected} access transistors"
     wires, start = [], left
     for gate_left, gate_right in gates:
         wires.append((start, gate_left))
@@ -667,12 +667,32 @@ def test_wordline_capacitance_from_area_and_perimeter(full_run):
         if layer == "metal1":
             assert not any(other == "li" and x1 < right_edge and x2 > left_edge
                            for other, left_edge, right_edge in crossings)
+    return estimate * 1e-18, length, len(crossings)
 
-    hand = estimate * 1e-18
+
+def test_wordline_capacitance_from_area_and_perimeter(full_run):
+    # The wordline is chosen because no other poly runs beside it, so Magic's sidewall coupling, which the
+    # bitlines and the driver's metal 1 lines carry to their close neighbours, plays no part. The estimate
+    # leaves out fringe to the cell's storage nodes, so the extracted value is expected somewhat above it.
+    folder, _ = full_run
+    hand, length, crossings = poly_wordline_estimate("bitcell_core", 2)
     fitted = fresh_fit(folder, "WL", line_capacitance, ".c.spice").slope
     ratio = fitted / hand
-    print(f"extraction: WL {length:.2f} um of poly wire and {len(crossings)} crossings give "
+    print(f"extraction: WL {length:.2f} um of poly wire and {crossings} crossings give "
           f"{hand / FEMTO:.4f} fF a unit, fitted {fitted / FEMTO:.4f} fF, ratio {ratio:.3f} within "
+          f"{CAPACITANCE_BOUND}")
+    assert CAPACITANCE_BOUND[0] <= ratio <= CAPACITANCE_BOUND[1]
+
+
+def test_dummy_pitch_capacitance_from_area_and_perimeter(full_run):
+    # The dummy pitch has no gate, so the whole of its poly is wire, crossed by the two dummy lines.
+    folder, code = full_run
+    assert code == 0
+    hand, length, crossings = poly_wordline_estimate("dummy_pitch", 0)
+    measured = json.loads((folder / "extraction.json").read_text())["dummy_pitch"]["c_ground_f"]
+    ratio = measured / hand
+    print(f"extraction: dummy pitch {length:.2f} um of poly wire and {crossings} crossings give "
+          f"{hand / FEMTO:.4f} fF, extracted {measured / FEMTO:.4f} fF, ratio {ratio:.3f} within "
           f"{CAPACITANCE_BOUND}")
     assert CAPACITANCE_BOUND[0] <= ratio <= CAPACITANCE_BOUND[1]
 

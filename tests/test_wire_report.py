@@ -207,3 +207,12 @@ def test_missing_or_garbled_result_fails(tmp_path):
     with pytest.raises(ReportError, match="not JSON"):
         write_report(tmp_path / "garbled.json", tmp_path / "garbled.json", tmp_path / "report.md")
     assert not (tmp_path / "report.md").exists()
+
+
+def test_line_without_a_listed_corner_fails():
+    print("wire report: a line whose loaded C lacks the ss corner that the results list")
+    capacitance = json.loads(json.dumps(CAPACITANCE))
+    line = next(iter(capacitance["lines"].values()))
+    del line["corners"]["ss"]
+    with pytest.raises(ReportError, match="the results lack 'ss'"):
+        format_report(EXTRACTION, capacitance)

@@ -88,7 +88,14 @@ def elmore(capacitance: dict, rows: int, corner: str, line: str = ELMORE_LINE) -
 
 
 def format_report(extraction: dict, capacitance: dict, command: str = DEFAULT_COMMAND) -> str:
-    """The report as Markdown; every value is read from the two results."""
+    """The report as Markdown; every value is read from the two results, and a missing one fails."""
+    try:
+        return _format(extraction, capacitance, command)
+    except KeyError as error:
+        raise ReportError(f"the results lack {error}") from None
+
+
+def _format(extraction: dict, capacitance: dict, command: str) -> str:
     try:
         lines_r = extraction["lines"]
         couplings = extraction["couplings"]

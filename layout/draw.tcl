@@ -226,6 +226,15 @@ proc slice_core {} {
     rect metal1 8.355 3.00 8.615 3.40
 }
 
+# n diffusion of a 0.42 um gate under a poly line at height centre, both sides contacted to one li strip
+proc gate_diffusion {left centre} {
+    set bottom [expr {$centre - 0.365}]
+    rect ndiff $left $bottom [expr {$left + 0.42}] [expr {$centre + 0.365}]
+    rect ndc [expr {$left + 0.125}] [expr {$bottom + 0.06}] [expr {$left + 0.295}] [expr {$bottom + 0.23}]
+    rect ndc [expr {$left + 0.125}] [expr {$centre + 0.135}] [expr {$left + 0.295}] [expr {$centre + 0.305}]
+    rect li [expr {$left + 0.125}] [expr {$bottom - 0.02}] [expr {$left + 0.295}] [expr {$centre + 0.385}]
+}
+
 # Gate below the first slice that loads ENR where the address latches would be, so that
 # extresist, which works from the devices on a net, gives the return line its resistance.
 proc return_load_cap {} {
@@ -235,10 +244,7 @@ proc return_load_cap {} {
     rect li 1.23 -1.065 1.40 -0.735
     rect mcon 1.23 -0.985 1.40 -0.815
     rect poly 0.45 -0.975 1.18 -0.825
-    rect ndiff 0.60 -1.265 1.02 -0.535
-    rect ndc 0.725 -1.205 0.895 -1.035
-    rect ndc 0.725 -0.765 0.895 -0.595
-    rect li 0.725 -1.285 0.895 -0.515
+    gate_diffusion 0.60 -0.90
     rect li 0.23 -1.205 0.895 -1.035
     rect metal1 0.185 -1.35 0.445 0.00
     rect mcon 0.23 -1.205 0.40 -1.035
@@ -276,10 +282,7 @@ proc bus_row {tapped} {
     if {$tapped} { bus_tap 0.815 } else { bus_tap 0.315 }
 
     # gate that stands for the row gate input, source and drain on VGND
-    rect ndiff 2.10 0.635 2.52 1.365
-    rect ndc 2.225 0.695 2.395 0.865
-    rect ndc 2.225 1.135 2.395 1.305
-    rect li 2.225 0.615 2.395 1.385
+    gate_diffusion 2.10 1.00
     rect li 2.225 0.695 3.10 0.865
     rect mcon 2.93 0.695 3.10 0.865
 
@@ -299,10 +302,7 @@ proc bus_end_load {} {
     rect li 0.73 -1.065 0.90 -0.735
     rect mcon 0.73 -0.985 0.90 -0.815
     rect poly 0.95 -0.975 2.67 -0.825
-    rect ndiff 2.10 -1.265 2.52 -0.535
-    rect ndc 2.225 -1.205 2.395 -1.035
-    rect ndc 2.225 -0.765 2.395 -0.595
-    rect li 2.225 -1.285 2.395 -0.515
+    gate_diffusion 2.10 -0.90
     rect li 2.225 -1.205 3.10 -1.035
     rect metal1 2.885 -1.35 3.145 0.00
     rect mcon 2.93 -1.205 3.10 -1.035

@@ -121,47 +121,34 @@ foreach length $strip_lengths {
     finish_cell $name
 }
 
-# strips along the bitlines
-foreach length $strip_lengths {
-    set name bitcell_column_$length
+# Draw a strip of length rows and the given number of columns along the bitlines. One column names
+# its bitlines BL and BLB, and more columns name them BL_i and BLB_i.
+proc column_strip {name length columns} {
     begin_cell $name
     for {set row 0} {$row < $length} {incr row} {
-        place_tile 0 $row
+        for {set column 0} {$column < $columns} {incr column} { place_tile $column $row }
         place_cap $row
     }
     for {set row 0} {$row < $length} {incr row} {
         set ::origin_x 0.0
-        set ::origin_y [expr {$row * $tile_height}]
+        set ::origin_y [expr {$row * $::tile_height}]
         pin WL_$row metal1 -0.68 0.32 -0.45 0.79
     }
     set ::origin_y 0.0
-    pin BL metal1 0.295 0.00 0.525 0.23
-    pin BLB metal1 1.665 0.00 1.895 0.23
+    for {set column 0} {$column < $columns} {incr column} {
+        set suffix [expr {$columns == 1 ? "" : "_$column"}]
+        set ::origin_x [expr {$column * $::tile_width}]
+        pin BL$suffix metal1 0.295 0.00 0.525 0.23
+        pin BLB$suffix metal1 1.665 0.00 1.895 0.23
+    }
     tile_supply_pins
     finish_cell $name
 }
 
-# strips of three columns, whose middle column has a neighbour column on each side
+# strips along the bitlines, one column wide and three columns wide
 foreach length $strip_lengths {
-    set name bitcell_column3_$length
-    begin_cell $name
-    for {set row 0} {$row < $length} {incr row} {
-        for {set column 0} {$column < 3} {incr column} { place_tile $column $row }
-        place_cap $row
-    }
-    for {set row 0} {$row < $length} {incr row} {
-        set ::origin_x 0.0
-        set ::origin_y [expr {$row * $tile_height}]
-        pin WL_$row metal1 -0.68 0.32 -0.45 0.79
-    }
-    set ::origin_y 0.0
-    for {set column 0} {$column < 3} {incr column} {
-        set ::origin_x [expr {$column * $tile_width}]
-        pin BL_$column metal1 0.295 0.00 0.525 0.23
-        pin BLB_$column metal1 1.665 0.00 1.895 0.23
-    }
-    tile_supply_pins
-    finish_cell $name
+    column_strip bitcell_column_$length $length 1
+    column_strip bitcell_column3_$length $length 3
 }
 
 # driver row slice and its strips along the array's height

@@ -5,6 +5,7 @@ import json
 
 import pytest
 
+from taprow.wire import report
 from taprow.wire.report import ReportError, elmore, format_report, predecode_count, read_json, write_report
 
 
@@ -137,6 +138,19 @@ def test_predecode_count_by_hand(rows):
         assert (entry["lines"], entry["taps"], entry["passing"]) == (lines, taps, passing)
         assert entry["tap_device_f"] == pytest.approx(device * 1e-15, rel=1e-9, abs=0)
         assert entry["total_f"] == pytest.approx(total * 1e-15, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("layout", [
+    {"PA": [[0, 2], [1, 3, 5, 7]], "PB": [[0, 1, 2, 3, 5, 7]]},
+    {"PA": [[1, 3, 5, 7], [0, 2]], "PB": [[0, 1, 2, 3, 5, 7]]},
+])
+def test_predecode_count_takes_the_most_tapped_line(monkeypatch, layout):
+    # A stand-in tap layout whose PA lines carry 2 and 4 taps, given in both orders.
+    print(f"wire report: PA lines with {[len(rows) for rows in layout['PA']]} taps, the line of 4 counted")
+    monkeypatch.setattr(report, "taps", lambda rows: layout)
+    counted = {entry["half"]: entry for entry in predecode_count(EXTRACTION, CAPACITANCE, 16, "tt")}
+    assert (counted["PA"]["lines"], counted["PA"]["taps"], counted["PA"]["passing"]) == (2, 4, 12)
+    assert (counted["PB"]["lines"], counted["PB"]["taps"], counted["PB"]["passing"]) == (1, 6, 10)
 
 
 def test_report_gives_the_predecode_count():

@@ -235,19 +235,31 @@ proc gate_diffusion {left centre} {
     rect li [expr {$left + 0.125}] [expr {$bottom - 0.02}] [expr {$left + 0.295}] [expr {$centre + 0.385}]
 }
 
+# Draw a gate below row 0 that loads the metal 1 line at line_left, with its diffusion at gate_left and
+# its source and drain tied to the VGND line at ground_left.
+proc end_load_gate {line_left gate_left ground_left} {
+    rect metal1 $line_left -1.10 [expr {$line_left + 0.26}] 0.00
+    rect poly [expr {$line_left - 0.005}] -1.065 [expr {$line_left + 0.265}] -0.735
+    rect pc [expr {$line_left + 0.045}] -0.985 [expr {$line_left + 0.215}] -0.815
+    rect li [expr {$line_left + 0.045}] -1.065 [expr {$line_left + 0.215}] -0.735
+    rect mcon [expr {$line_left + 0.045}] -0.985 [expr {$line_left + 0.215}] -0.815
+    if {$gate_left < $line_left} {
+        rect poly [expr {$gate_left - 0.15}] -0.975 [expr {$line_left - 0.005}] -0.825
+    } else {
+        rect poly [expr {$line_left + 0.265}] -0.975 [expr {$gate_left + 0.57}] -0.825
+    }
+    gate_diffusion $gate_left -0.90
+    set tie_left [expr {min($gate_left + 0.125, $ground_left + 0.045)}]
+    set tie_right [expr {max($gate_left + 0.295, $ground_left + 0.215)}]
+    rect li $tie_left -1.205 $tie_right -1.035
+    rect metal1 $ground_left -1.35 [expr {$ground_left + 0.26}] 0.00
+    rect mcon [expr {$ground_left + 0.045}] -1.205 [expr {$ground_left + 0.215}] -1.035
+}
+
 # Gate below the first slice that loads ENR where the address latches would be, so that
 # extresist, which works from the devices on a net, gives the return line its resistance.
 proc return_load_cap {} {
-    rect metal1 1.185 -1.10 1.445 0.00
-    rect poly 1.18 -1.065 1.45 -0.735
-    rect pc 1.23 -0.985 1.40 -0.815
-    rect li 1.23 -1.065 1.40 -0.735
-    rect mcon 1.23 -0.985 1.40 -0.815
-    rect poly 0.45 -0.975 1.18 -0.825
-    gate_diffusion 0.60 -0.90
-    rect li 0.23 -1.205 0.895 -1.035
-    rect metal1 0.185 -1.35 0.445 0.00
-    rect mcon 0.23 -1.205 0.40 -1.035
+    end_load_gate 1.185 0.60 0.185
 }
 
 # predecode bus row geometry
@@ -296,14 +308,5 @@ proc bus_row {tapped} {
 # Gate below the first row that loads P of the passing strip, because extresist gives a net
 # without devices no resistance.
 proc bus_end_load {} {
-    rect metal1 0.685 -1.10 0.945 0.00
-    rect poly 0.68 -1.065 0.95 -0.735
-    rect pc 0.73 -0.985 0.90 -0.815
-    rect li 0.73 -1.065 0.90 -0.735
-    rect mcon 0.73 -0.985 0.90 -0.815
-    rect poly 0.95 -0.975 2.67 -0.825
-    gate_diffusion 2.10 -0.90
-    rect li 2.225 -1.205 3.10 -1.035
-    rect metal1 2.885 -1.35 3.145 0.00
-    rect mcon 2.93 -1.205 3.10 -1.035
+    end_load_gate 0.685 2.10 2.885
 }

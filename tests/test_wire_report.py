@@ -128,7 +128,7 @@ def test_write_report_names_the_command(tmp_path):
 @pytest.mark.parametrize("rows", [16, 256])
 def test_predecode_count_by_hand(rows):
     print(f"wire report: predecode hand count at R {rows} against totals added by hand")
-    counted = predecode_count(EXTRACTION, CAPACITANCE, rows, "tt")
+    counted = predecode_count(CAPACITANCE, rows, "tt")
     assert [entry["half"] for entry in counted] == ["PA", "PB"]
     for entry in counted:
         lines, taps, passing, device, total = HAND_COUNT[(rows, entry["half"])]
@@ -148,7 +148,7 @@ def test_predecode_count_takes_the_most_tapped_line(monkeypatch, layout):
     # A stand-in tap layout whose PA lines carry 2 and 4 taps, given in both orders.
     print(f"wire report: PA lines with {[len(rows) for rows in layout['PA']]} taps, the line of 4 counted")
     monkeypatch.setattr(report, "taps", lambda rows: layout)
-    counted = {entry["half"]: entry for entry in predecode_count(EXTRACTION, CAPACITANCE, 16, "tt")}
+    counted = {entry["half"]: entry for entry in predecode_count(CAPACITANCE, 16, "tt")}
     assert (counted["PA"]["lines"], counted["PA"]["taps"], counted["PA"]["passing"]) == (2, 4, 12)
     assert (counted["PB"]["lines"], counted["PB"]["taps"], counted["PB"]["passing"]) == (1, 6, 10)
 

@@ -50,21 +50,15 @@ def _table(heads: list, rows: list) -> list:
     return lines
 
 
-def predecode_count(extraction: dict, capacitance: dict, rows: int, corner: str) -> list:
+def predecode_count(capacitance: dict, rows: int, corner: str) -> list:
     """Taps, passing rows and total loaded C of the most tapped PA line and PB line of an array of R rows.
 
-    A tapped row adds the tapped segment's C to ground and couplings and one row gate input, and a passing
-    row adds the passing segment's C to ground and couplings.
+    A tapped row adds the tapped segment's loaded C, which is its C to ground and couplings, and one row gate
+    input. A passing row adds the passing segment's loaded C.
     """
-    lines = extraction["lines"]
-    couplings = extraction["couplings"]
-
-    # sum C to ground and each coupling once, a row of each kind
-    def row_c(name):
-        line = lines[name]
-        return line["c_ground_per_unit_f"] + sum(couplings[each]["per_unit_f"] for each in line["couplings"])
-
-    tapped, passing = row_c("predecode tapped"), row_c("predecode passing")
+    lines = capacitance["lines"]
+    tapped = lines["predecode tapped"]["corners"][corner]["c_loaded_per_unit_f"]
+    passing = lines["predecode passing"]["corners"][corner]["c_loaded_per_unit_f"]
     counted = []
     for half, line_taps in taps(rows).items():
         most = max(len(rows_of_line) for rows_of_line in line_taps)
@@ -203,7 +197,7 @@ def _format(extraction: dict, capacitance: dict, command: str) -> str:
             f"ground and both its couplings. End values are left out.", ""]
     rows = []
     for count in COUNTED_ROWS:
-        for entry in predecode_count(extraction, capacitance, count, ELMORE_CORNER):
+        for entry in predecode_count(capacitance, count, ELMORE_CORNER):
             rows.append([str(entry["rows"]), entry["half"], str(entry["lines"]), str(entry["taps"]),
                          str(entry["passing"]), f"{entry['tap_device_f'] * 1e15:.4f}", f"{entry['total_f'] * 1e15:.1f}"])
     out += _table(["R", "half", "lines", "taps a line", "passing rows", "tap device C (fF)", "loaded C a line (fF)"],

@@ -1,0 +1,1 @@
+"""Macro netlist renderer and stored pattern."""

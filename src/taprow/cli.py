@@ -95,6 +95,13 @@ def main(argv=None) -> int:
     add_loaded_command(wire_commands)
     add_report_command(wire_commands)
 
+    macro = commands.add_parser("macro", help="render the macro netlist")
+    macro_commands = macro.add_subparsers(dest="macro_command", required=True)
+
+    from .macro.layout import add_command as add_netlist_command
+
+    add_netlist_command(macro_commands)
+
     words = list(sys.argv[1:] if argv is None else argv)
     args = parser.parse_args(words)
     args.command_line = "taprow " + " ".join(shlex.quote(word) for word in words)

@@ -6,7 +6,7 @@ BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 CORNERS := tt ss ff
 
-.PHONY: setup models samples test roundtrip signoff reference-extracted layout wire tile clean
+.PHONY: setup models samples test roundtrip signoff reference-extracted layout wire netlist tile clean
 
 setup: $(STAMP)
 
@@ -24,7 +24,8 @@ samples: $(STAMP)
 		$(BIN)/taprow kit-cells --corner $$corner --out lib/kit_cells_$$corner.lib --check-final-grid || exit 1; \
 	done
 
-test: $(STAMP)
+# the macro tests render from the extracted lines
+test: $(STAMP) wire
 	$(BIN)/python -m pytest -q -s
 
 # parse, write and parse again every kit Liberty and every one the project wrote, read by OpenSTA and Yosys
@@ -38,23 +39,40 @@ signoff: models
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # draw the bitcell tile, the driver slice and their strips into build/layout
-layout:
+LAYOUT_DRAWN := build/layout/.drawn
+
+layout: $(LAYOUT_DRAWN)
+
+$(LAYOUT_DRAWN): $(wildcard layout/*.tcl)
 	mkdir -p build/layout
 	$(MAGIC) layout/generate.tcl </dev/null >build/layout/generate.log 2>&1 || { tail -40 build/layout/generate.log; exit 1; }
 	grep '^layout:' build/layout/generate.log
+	touch $@
 
 # extract the strips, fit per-unit R and C, and measure each line's loaded C
-wire: $(STAMP) layout
+WIRE_SOURCES := $(wildcard src/taprow/wire/*.py) $(wildcard spice/tile/*.spice)
+
+wire: build/wire/capacitance.json
+
+build/wire/extraction.json: $(LAYOUT_DRAWN) $(WIRE_SOURCES) $(STAMP)
 	$(BIN)/taprow wire extract
+
+build/wire/capacitance.json: build/wire/extraction.json
 	$(BIN)/taprow wire loaded
+
+# render one macro size with its tap layout and stored pattern into build/netlist
+ROWS ?= 16
+WIDTH ?= 4
+
+netlist: $(STAMP) wire
+	$(BIN)/taprow macro netlist --rows $(ROWS) --width $(WIDTH)
 
 # schematics that hold transistors; the other strips only instantiate the tile and the slice
 DEVICE_SCHEMATICS = $(shell grep -l sky130_fd_pr__ spice/tile/*.spice)
 
-# load every device size at each corner, extract, and sign off the tile
-tile: $(STAMP) layout
-	$(BIN)/taprow model-bins $(DEVICE_SCHEMATICS)
-	$(MAKE) wire
+# load every device size of the tile, the slice and the macro at each corner, and sign off the tile
+tile: $(STAMP) netlist
+	$(BIN)/taprow model-bins $(DEVICE_SCHEMATICS) build/netlist/taprow_r$(ROWS)_w$(WIDTH).sp
 	signoff run signoff/tile.toml
 
 KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__nand2_1 \

@@ -1,0 +1,160 @@
+"""Hold of the stored pattern with CLK low."""
+
+import math
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..corners import Corner
+from ..kit import Kit
+from ..spice.runner import prepare_folder, run_deck, spice_number
+from .netlist import Netlist
+from .pattern import StoredPattern, storage_paths
+
+DEFAULT_RUNS = Path("build/runs/macro_hold")
+DECK_NAME = "macro_hold"
+INSTANCE = "xmacro"
+SETTLE_S = 2e-9
+STEP_S = 10e-12
+RESULT_TAG = "taprow_hold"
+DONE_TAG = "taprow_done"
+
+# a node holds its bit while it stays within this share of VDD of its rail
+RAIL_SHARE = 0.1
+
+# seconds that one hold run may take, far above the run at R 16, W 4
+TIME_LIMIT = 600.0
+
+_ERROR = re.compile(r"\berror\b|\babort", re.IGNORECASE)
+
+
+class HoldError(RuntimeError):
+    """A hold run that failed or could not be judged."""
+
+
+@dataclass(frozen=True)
+class Moved:
+    """One stored bit that did not hold."""
+
+    row: int
+    column: int
+    stored: int
+    true_v: float
+    complement_v: float
+
+    def __str__(self) -> str:
+        return (f"row {self.row} column {self.column} stored {self.stored}: "
+                f"Q {self.true_v:.3f} V, QB {self.complement_v:.3f} V")
+
+
+def _measure(row: int, column: int) -> tuple[str, str]:
+    return f"q_{row}_{column}", f"qb_{row}_{column}"
+
+
+def hold_deck(kit: Kit, corner: Corner, netlist: Netlist, pattern: StoredPattern, address: int = 0) -> str:
+    """A deck that holds CLK low with one address applied, settles the operating point with the stored
+    pattern as initial conditions, and runs a transient of SETTLE_S."""
+    size = netlist.size
+    if netlist.path is None:
+        raise HoldError(f"the netlist of {size.name} is not written to a file")
+    if (pattern.rows, pattern.width) != (size.rows, size.width):
+        raise HoldError(f"the stored pattern is {pattern.rows} by {pattern.width}, and the netlist "
+                        f"{size.rows} by {size.width}")
+    if not 0 <= address < 1 << size.address_bits:
+        raise HoldError(f"address {address} does not fit {size.address_bits} address bits")
+    vdd = spice_number(corner.vdd)
+    lines = [
+        f"* taprow hold of the stored pattern of {size.name} at {corner.name}, CLK low",
+        f'.lib "{kit.models}" {corner.process}',
+        f'.include "{Path(netlist.path).resolve()}"',
+        f".temp {spice_number(corner.temp)}",
+        "",
+        "* supplies",
+        f"Vsupply VPWR 0 {vdd}",
+        "Vground VGND 0 0",
+        f"Vwell VPB 0 {vdd}",
+        "Vsubstrate VNB 0 0",
+        "",
+        f"* CLK low, address {address}, data low",
+        "Vclock CLK 0 0",
+    ]
+    lines += [f"Vaddress{bit} A{bit} 0 {vdd if address >> bit & 1 else 0}" for bit in range(size.address_bits)]
+    lines += [f"Vdata{bit} D{bit} 0 0" for bit in range(size.width)]
+    ports = (["CLK"] + [f"A{bit}" for bit in range(size.address_bits)] + [f"D{bit}" for bit in range(size.width)]
+             + [f"Q{bit}" for bit in range(size.width)] + ["VPWR", "VGND", "VPB", "VNB"])
+    lines += ["", f"X{INSTANCE[1:]} {' '.join(ports)} {size.name}", "", "* stored pattern"]
+    lines += pattern.ic_lines(INSTANCE, corner.vdd)
+
+    # measure both nodes of every cell at the end
+    lines += ["", ".control", "set noaskquit", f"tran {spice_number(STEP_S)} {spice_number(SETTLE_S)}"]
+    end = spice_number(SETTLE_S)
+    for row in range(size.rows):
+        for column in range(size.width):
+            true_path, complement_path = storage_paths(row, column)
+            true_name, complement_name = _measure(row, column)
+            lines += [
+                f"meas tran {true_name} find v({INSTANCE}.{true_path}) at={end}",
+                f"meas tran {complement_name} find v({INSTANCE}.{complement_path}) at={end}",
+                f'echo "{RESULT_TAG} {row} {column} $&{true_name} $&{complement_name}"',
+            ]
+    lines += [f'echo "{DONE_TAG}"', "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def judge_hold(log: str, pattern: StoredPattern, vdd: float, deck, status: int = 0) -> list:
+    """The stored bits that did not hold; an error, a gap or a garbled line in the log fails."""
+    lines = log.splitlines()
+    errors = [line.strip() for line in lines if _ERROR.search(line)]
+    if status != 0:
+        raise HoldError(f"{deck}: ngspice exited with {status}" + (f" ({errors[-1]})" if errors else ""))
+    if errors:
+        raise HoldError(f"{deck}: ngspice reports an error: {errors[0]}")
+    if not any(line.strip() == DONE_TAG for line in lines):
+        raise HoldError(f"{deck}: ngspice stopped before the last measure")
+
+    # read one line a cell
+    levels = {}
+    for line in lines:
+        words = line.split()
+        if not words or words[0] != RESULT_TAG:
+            continue
+        try:
+            row, column = int(words[1]), int(words[2])
+            true_v, complement_v = float(words[3]), float(words[4])
+        except (IndexError, ValueError):
+            raise HoldError(f"{deck}: garbled result line '{line.strip()}'") from None
+        if len(words) != 5 or not (math.isfinite(true_v) and math.isfinite(complement_v)):
+            raise HoldError(f"{deck}: garbled result line '{line.strip()}'")
+        if (row, column) in levels:
+            raise HoldError(f"{deck}: row {row} column {column} is reported twice")
+        levels[row, column] = (true_v, complement_v)
+
+    # compare each cell with its stored bit
+    moved = []
+    margin = RAIL_SHARE * vdd
+    for row in range(pattern.rows):
+        for column in range(pattern.width):
+            if (row, column) not in levels:
+                raise HoldError(f"{deck}: ngspice gave no level for row {row} column {column}")
+            true_v, complement_v = levels[row, column]
+            stored = pattern.bit(row, column)
+            high, low = (true_v, complement_v) if stored else (complement_v, true_v)
+            if high < vdd - margin or low > margin:
+                moved.append(Moved(row, column, stored, true_v, complement_v))
+    if len(levels) != pattern.rows * pattern.width:
+        raise HoldError(f"{deck}: ngspice reported {len(levels)} cells of {pattern.rows * pattern.width}")
+    return moved
+
+
+def run_hold(kit: Kit, corner: Corner, netlist: Netlist, pattern: StoredPattern, folder=DEFAULT_RUNS,
+             address: int = 0) -> tuple[list, float]:
+    """Run the hold deck in its own folder; returns the bits that moved and the seconds taken."""
+    folder = prepare_folder(Path(folder), kit.spinit)
+    deck = folder / f"{DECK_NAME}.sp"
+    deck.write_text(hold_deck(kit, corner, netlist, pattern, address))
+    try:
+        status, log, seconds = run_deck(deck, TIME_LIMIT)
+    except subprocess.TimeoutExpired:
+        raise HoldError(f"{deck}: ngspice took longer than {TIME_LIMIT:g} s") from None
+    return judge_hold(log, pattern, corner.vdd, deck, status), seconds

@@ -5,20 +5,12 @@ import math
 from pathlib import Path
 
 from ..wire.predecode import PREDECODE_DRIVER_OHM, LineLoad, line_taps, neighbour_codes, slowest
+from ..wire.report import read_json
 from .netlist import DEFAULT_EXTRACTION, DEFAULT_OUT, MacroError, Netlist, Size, render, write
 from .pattern import StoredPattern
 
 DEFAULT_CAPACITANCE = Path("build/wire/capacitance.json")
 DEFAULT_CORNER = "tt"
-
-
-def _read(path: Path) -> dict:
-    try:
-        return json.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise MacroError(f"{path} is missing; run make wire first") from None
-    except json.JSONDecodeError as error:
-        raise MacroError(f"{path} is not JSON: {error}") from None
 
 
 def _positive(path, where: str, value) -> float:
@@ -30,8 +22,8 @@ def _positive(path, where: str, value) -> float:
 def line_load(capacitance=DEFAULT_CAPACITANCE, extraction=DEFAULT_EXTRACTION, corner: str = DEFAULT_CORNER,
               driver_ohm: float = PREDECODE_DRIVER_OHM) -> LineLoad:
     """R and loaded C a row of the predecode lines at one corner, their tap stub and tap device C."""
-    loaded = _read(capacitance)
-    extracted = _read(extraction)
+    loaded = read_json(capacitance, MacroError)
+    extracted = read_json(extraction, MacroError)
     try:
         tapped = loaded["lines"]["predecode tapped"]
         passing = loaded["lines"]["predecode passing"]

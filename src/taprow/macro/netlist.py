@@ -1,6 +1,5 @@
 """Macro netlist renderer."""
 
-import json
 import math
 import re
 from dataclasses import dataclass, field
@@ -10,6 +9,7 @@ import jinja2
 import jinja2.meta
 
 from ..wire.predecode import FEWEST_ROWS, MOST_ROWS, address_bits, halves, taps
+from ..wire.report import read_json
 from .pattern import FEWEST_COLUMNS, MOST_COLUMNS, column_instance
 
 ROOT = Path(__file__).resolve().parents[3]
@@ -129,14 +129,7 @@ def read_wire(path=DEFAULT_EXTRACTION) -> dict:
     """R, C to ground and coupling of every line segment that the netlist carries, from the extraction
     result; a missing or garbled value fails naming it."""
     path = Path(path)
-    try:
-        result = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise MacroError(f"{path} is missing; run make wire first") from None
-    except json.JSONDecodeError as error:
-        raise MacroError(f"{path} is not JSON: {error}") from None
-    if not isinstance(result, dict):
-        raise MacroError(f"{path}: the extraction result is not a JSON object")
+    result = read_json(path, MacroError)
 
     # read each line and check what its end value stands for
     lines = result.get("lines")

@@ -22,13 +22,17 @@ class ReportError(RuntimeError):
     """Results that cannot be reported."""
 
 
-def read_json(path: Path) -> dict:
+def read_json(path: Path, error_class=ReportError) -> dict:
+    """One result of make wire as a JSON object; a missing, garbled or non-object file raises error_class."""
     try:
-        return json.loads(Path(path).read_text())
+        result = json.loads(Path(path).read_text())
     except FileNotFoundError:
-        raise ReportError(f"{path} is missing; run make wire first") from None
+        raise error_class(f"{path} is missing; run make wire first") from None
     except json.JSONDecodeError as error:
-        raise ReportError(f"{path} is not JSON: {error}") from None
+        raise error_class(f"{path} is not JSON: {error}") from None
+    if not isinstance(result, dict):
+        raise error_class(f"{path} is not a JSON object")
+    return result
 
 
 def _strips(family: str) -> str:

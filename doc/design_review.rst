@@ -18,8 +18,9 @@ inv_4, buf_2, nand2_1, nor2_1, dfxtp_1 and dlxtp_1) at tt, ss and ff, with
 one ngspice process a circuit. It also draws the bitcell tile, the wordline
 driver's row slice and the predecode bus strips, signs them off, and extracts
 the per-unit R, C to ground, couplings and loaded C of every array line from
-their strips. The macro, the wire model and the scale operation are not built
-yet. A covering test or run that does not exist yet is marked "not built
+their strips, and renders the macro's flat netlist from six block templates
+at any size. The macro's benches and Liberty, the wire model and the scale
+operation are not built yet. A covering test or run that does not exist yet is marked "not built
 yet" in the Status column, and no figure on this page comes from one. A
 covering test or run that the change now being made adds is marked "built
 in this change". Each finding whose test or run is not built in full stands
@@ -167,7 +168,12 @@ First review
      - One stored-pattern table writes the .ic lines of the benches, the
        start entries of signoff and the initial memory of the Verilog model.
      - The signoff logic check on the macro.
-     - Not built yet.
+     - The table is built in this change. tests/test_pattern.py reads the
+       .ic lines, the start entries and the Verilog initial memory back and
+       finds the same table, and test_rendered_macro_holds_every_bit in
+       tests/test_macro_hold.py holds every bit of the table through 2 ns
+       with CLK low at R 16, W 4 and tt. The signoff logic check on the
+       macro is not built yet, so R9 stays on the pending list.
    * - R10
      - Minor
      - A 2% refinement threshold was called half of the 5% bound, which it is
@@ -231,7 +237,10 @@ each rule is built now.
        fallen at its far end. The min_period and pulse-width benches must
        change A during the high phase and check the stored data of every row
        after the cycle.
-     - Not built yet.
+     - The latch part is built in this change. The address latches of the
+       input register template are opened by a NOR of the internal clock
+       and ENR, the enable returned from the far end of its line. The
+       benches that move A in the high phase are not built yet.
    * - S2
      - The bitlines float while CLK is high. At R 200, a column holds 1 in
        row 0 and 0 elsewhere. After a read of row 0, the next cycle has
@@ -254,7 +263,9 @@ each rule is built now.
        That bench must set gmin to 1e-15 S or less, because the default of
        1e-12 S adds about 1.8 pA a device at 1.8 V, which is about 60 times
        the tt leakage at 25 C.
-     - Not built yet.
+     - The keeper part is built in this change. The precharge template
+       has a 0.42/1.0 um pfet keeper on each of BL and BLB, gated by that
+       line's sense output. The stopped-clock bench is not built yet.
    * - S3
      - Magic extracts the access transistors as devices, so the fitted
        wordline C leaves out their gate capacitance. The netlist needs the
@@ -279,9 +290,14 @@ each rule is built now.
        fits each coupling apart. ``taprow wire loaded`` adds each coupling
        once and the device C of one unit, measured in ngspice on a
        schematic whose transistors carry the layout's area and perimeter.
-       The block templates come with the read-path blocks, which are on the
-       pending list. The covering wire playback comes with the wire study,
-       which is not built yet.
+       Built in this change, the block templates use the C to ground for
+       their segments and carry each coupling as its own capacitor, and
+       every transistor carries ad, as, pd and ps. The bitcell and the row
+       gate take the drawn tile's and slice's values. The rest of the
+       periphery is not drawn yet, so it takes the same diffusion lengths,
+       and it stands on the pending list under taprow:macro:periphery. The
+       covering wire playback comes with the wire study, which is not built
+       yet.
    * - S4
      - The enable and predecode lines run the height of the array but carry
        no wire RC. At R 256 and a 2.5 um row pitch they are 640 um long. The
@@ -300,8 +316,12 @@ each rule is built now.
      - EN and ENR are fitted on the strip of the driver's row slice. The
        predecode lines are extracted as the tapped and passing segments of
        the predecode bus strip, each with its per-unit R, C to ground and
-       couplings. The wordline driver template that carries them is not
-       built yet.
+       couplings. Built in this change, the wordline driver template
+       carries one extracted segment a row on EN, ENR and every predecode
+       line, and test_wire_values_come_from_the_extraction in
+       tests/test_macro.py checks the values it writes. The access time and
+       the setup of A at R 256 come with the sweep, which stands on the
+       pending list under taprow:macro.
    * - S5
      - The scale model adds a r_w c_w l_w^2 to every entry, including Q
        transition and the setup and hold of D, whose paths hold no array
@@ -489,9 +509,9 @@ columns wide and a coupling capacitor between columns in the netlist. Read
 the failing case of each row against the project as it stood before the
 finding.
 
-T1, T3 and T4 are built in this change. The extraction part of T2 is built
-in this change as well, but its renderer test is not, so T2 stands on the
-pending list. L1 to L5 and M1 bind the Liberty toolkit and the kit-cell
+T1 to T4 are built. The extraction of T2 and T3 came with the tile, and the
+renderer's tap count of T2 and the coupling capacitors of T3 are built in
+this change. L1 to L5 and M1 bind the Liberty toolkit and the kit-cell
 characterisation, are not built yet, and each stands on the pending list
 under taprow:review: followed by its ID.
 
@@ -517,7 +537,7 @@ under taprow:review: followed by its ID.
        units, 16 times the slope, and no longer against the whole value.
      - Fit tests with a wrong EN strip and a wrong BL strip, each of which
        must fail, and a case just inside the limit that must pass.
-     - Built in this change. test_fit_limit_is_one_percent_of_the_own_part
+     - Built. test_fit_limit_is_one_percent_of_the_own_part
        in tests/test_extraction.py sets the residual to 1.001 and 0.999 of
        the limit, and the first fails while the second passes.
        test_end_effect_cannot_hide_a_wrong_strip adds 39 ohm to EN and
@@ -542,14 +562,15 @@ under taprow:review: followed by its ID.
        device C of one tap are reported apart.
      - Extraction of the tapped and passing segments, and a hand count of
        the taps of a line at R 16 and R 256 in the renderer's test.
-     - The extraction part is built in this change. predecode_tapped_K and
-       predecode_passing_K are drawn, signed off at 16 rows and fitted, and
-       the device C of one tap is reported apart from the line.
-       tests/test_predecode.py counts the taps of each line by hand at
-       R 16, R 24, R 200 and R 256. The extraction report gives a PA line
-       24.6 fF at R 16 and 284.3 fF at R 256 at tt, couplings included.
-       The renderer and its test are not built yet, so T2 stays on the
-       pending list.
+     - Built. predecode_tapped_K and predecode_passing_K are drawn, signed
+       off at 16 rows and fitted, and the device C of one tap is reported
+       apart from the line. tests/test_predecode.py counts the taps of each
+       line by hand at R 16, R 24, R 200 and R 256. The extraction report
+       gives a PA line 24.6 fF at R 16 and 284.3 fF at R 256 at tt,
+       couplings included. Built in this change, test_taps_at_16_rows and
+       test_taps_at_256_rows in tests/test_macro.py count the tap stubs of
+       every PA and PB line in the rendered netlist against the same hand
+       count.
    * - T3
      - Serious
      - The column strips were one column wide. In a strip of three columns
@@ -565,15 +586,20 @@ under taprow:review: followed by its ID.
        all-zero and all-one words.
      - Extraction of the three-column strips, and the coupling compared with
        the technology file's sidewall coefficient.
-     - Built in this change. bitcell_column3_K is drawn, signed off at 16
+     - Built. bitcell_column3_K is drawn, signed off at 16
        rows and extracted, and BL and BLB are taken from its middle column.
        test_coupling_against_the_sidewall_coefficient in
        tests/test_extraction.py compares BLB-BL left and right, EN-ENR and
        the four bus couplings with the sidewall coefficient, within 0.8 to
        1.25. For BLB-BL it finds 235.7 aF by hand against 249.5 aF
-       extracted. The coupling capacitor of the netlist and the all-zero
-       and all-one reads come with the bitcell column template and the
-       macro's benches, which stand on the pending list.
+       extracted. Built in this change, the
+       bitcell column template carries one coupling capacitor a row from
+       each BLB to the next column's BL, and
+       test_edge_columns_couple_to_the_dummy_lines and
+       test_wire_values_come_from_the_extraction in tests/test_macro.py
+       check its value and the dummy lines at both edges. The all-zero and
+       all-one reads come with the macro's benches, which stand on the
+       pending list under taprow:review:R1.
    * - T4
      - Minor
      - The swing check of the loaded C rejects a line that moved more than
@@ -581,7 +607,7 @@ under taprow:review: followed by its ID.
        the tolerance raised to 0.5 V every test still passed.
      - Cases just past and just inside the limit.
      - Unit tests at 1.1 mV and 0.9 mV off the swing.
-     - Built in this change, by the swing-check cases at 1.1 mV and 0.9 mV
+     - Built, by the swing-check cases at 1.1 mV and 0.9 mV
        in tests/test_loaded.py. A wordline and a bitline 1.1 mV off, above
        and below, fail, and the same lines 0.9 mV off pass.
    * - L1
@@ -654,10 +680,11 @@ T2 and T3" of the Design review of the taprow plan. They were found in the
 plan as changed for the predecode lines, the coupling between columns and
 the dummy columns, by working cases through it with RC ladders in ngspice
 and fits in numpy. Read the failing case of each row against the plan as it
-stood before the finding. This change builds the extraction part of W2, W3
-and W4. W1 and the other parts of W2 to W4 bind the renderer, the templates,
-the benches, the wire playback and the scale operation, which are not built
-yet, so each of W1 to W4 stands on the pending list.
+stood before the finding. The extraction parts of W2, W3 and W4 came with
+the tile. This change builds the renderer and template parts of W1 to W4,
+which completes W2. The other parts of W1, W3 and W4 bind the benches, the
+wire playback and the scale operation, which are not built yet, so each of
+them stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -685,7 +712,13 @@ yet, so each of W1 to W4 stands on the pending list.
        R 256. The benches take the slowest row from the tap layout.
      - Scale unit cases at R 24 and R 200, and the renderer's slowest-row
        test at R 200.
-     - Not built yet.
+     - The renderer's part is built in this change.
+       test_slowest_row_at_200_rows in tests/test_macro.py finds row 191
+       on PB11 from the rendered tap layout and the extracted loaded C at
+       tt, and tests/test_predecode.py checks the Elmore delay to each tap
+       against a hand calculation and finds row 191 for a driver of 0 ohm,
+       2009 ohm and 20090 ohm. The scale unit cases are not built yet, so
+       W1 stays on the pending list.
    * - W2
      - Serious
      - A dummy column between the driver and column 0 with its wordlines on
@@ -698,16 +731,19 @@ yet, so each of W1 to W4 stands on the pending list.
        drawn, extracted and counted in l_w.
      - Row strips that start with the dummy pitch, and a hand count of the
        transistors at R 16, W 4.
-     - The extraction part is built in this change. bitcell_row_K starts
+     - Built. bitcell_row_K starts
        with the dummy pitch and bitcell_row_bare_K leaves it out, and the
        pitch's own 703.7 ohm and 0.3066 fF follow from the end values of
        the two fits. test_dummy_pitch_resistance_from_sheet_and_squares in
        tests/test_extraction.py finds 703.7 ohm both by hand and extracted,
        test_dummy_pitch_capacitance_from_area_and_perimeter finds 0.3081 fF
        by hand against 0.3066 fF extracted, and test_strip_instances_by_hand in tests/test_tile.py counts no cell
-       in the pitch. The renderer, its hand count of the transistors at
-       R 16, W 4 and the scale operation that counts the pitch in l_w are
-       not built yet, so W2 stays on the pending list.
+       in the pitch. Built in this change, test_hand_count_of_transistors
+       in tests/test_macro.py counts 790 transistors at R 16, W 4 by hand
+       and in the rendered netlist, with 96 in the first column as in every
+       other, so the netlist has no dummy cell. The scale operation that
+       counts the pitch in l_w stands on the pending list under
+       taprow:scale.
    * - W3
      - Serious
      - The predecode lines form a bus of 8 to 32 lines, but the strip drew
@@ -722,12 +758,15 @@ yet, so each of W1 to W4 stands on the pending list.
        A step between two codes whose lines are neighbours.
      - Extraction of the bus strip, and the setup of A at R 24 and R 256 in
        the sweep.
-     - The extraction part is built in this change. predecode_tapped_K and
+     - The extraction part is built. predecode_tapped_K and
        predecode_passing_K run P between P_LEFT and P_RIGHT, and each
        coupling of P to a neighbour is fitted, at 404.1 aF to 420 aF a row.
        test_coupling_against_the_sidewall_coefficient checks all four. The
-       template's bus coupling capacitors and the setup of A at R 24 and
-       R 256 are not built yet, so W3 stays on the pending list.
+       template's bus coupling capacitors are built in this change, and
+       test_wire_values_come_from_the_extraction checks a tapped left, a
+       tapped right and a passing pair. The renderer gives the pair of codes
+       for the setup step (175 to 191 at R 200). The setup of A at R 24 and
+       R 256 is not built yet, so W3 stays on the pending list.
    * - W4
      - Serious
      - The delay formulas used wire plus device C, 1.294 fF a row for the
@@ -738,7 +777,7 @@ yet, so each of W1 to W4 stands on the pending list.
        reported apart. The bitline's loaded C holds the coupling once, and
        the netlist carries it as its own capacitor.
      - Wire playback of the bitline against the transistor netlist.
-     - The extraction part is built in this change. ``taprow wire extract``
+     - The extraction part is built. ``taprow wire extract``
        leaves the neighbours named for each line out of its C to ground and
        fits each coupling from the .ext files, and ``taprow wire loaded``
        counts each coupling once in the loaded C. At tt BL has 0.7240 fF to
@@ -746,8 +785,10 @@ yet, so each of W1 to W4 stands on the pending list.
        test_ground_capacitance_leaves_out_the_named_neighbours and
        test_ground_and_couplings_make_up_the_whole_line in
        tests/test_extraction.py, and test_loaded_c_by_hand in
-       tests/test_loaded.py, cover that part. The wire playback is not built
-       yet, so W4 stays on the pending list.
+       tests/test_loaded.py, cover that part. Built in this change, the
+       netlist carries each coupling as its own capacitor, apart from the C
+       to ground. The wire playback is not built yet, so W4 stays on the
+       pending list.
 
 Running the second-review checks
 --------------------------------

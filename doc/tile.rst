@@ -467,8 +467,8 @@ value that Magic's metal 1 sidewall coefficient gives for the drawn spacing,
 and each must lie within 0.8 to 1.25 times that value. For BLB to BL the hand
 value is 235.7 aF against 249.5 aF extracted.
 
-In the macro netlist, which is not built yet, the RC segments of a line carry
-its C to ground, and each coupling is its own capacitor between the two
+In the macro netlist, which doc/macro.rst describes, the RC segments of a
+line carry its C to ground, and each coupling is its own capacitor between the two
 lines. The loaded C is the C to ground, each of the line's couplings once, as
 to a neighbour that stays put, and the device C of one unit. It goes into the
 Elmore, Sakurai and scale formulas. For a 256-row BL at tt, with end values

@@ -2,7 +2,7 @@
 
 taprow is the Liberty toolkit of the taprow read macro, a small SRAM-style read memory designed on sky130A. It characterises cells with ngspice on the kit's device models and writes their Liberty, and it parses, edits, merges, subsets and writes Liberty files for integrators. A later release scales the macro's Liberty to any array size.
 
-This release characterises seven sky130_fd_sc_hd cells (inv_1, inv_4, buf_2, nand2_1, nor2_1, dfxtp_1 and dlxtp_1) at the tt, ss and ff corners. Every table comes from taprow's own ngspice runs of the kit's SPICE netlists with the combined models in libs.tech/combined. Only the units, thresholds and slew derate are read from the header of the kit's own Liberty.
+This release renders the macro's flat netlist at any size from six block templates, and characterises seven sky130_fd_sc_hd cells (inv_1, inv_4, buf_2, nand2_1, nor2_1, dfxtp_1 and dlxtp_1) at the tt, ss and ff corners. Every table comes from taprow's own ngspice runs of the kit's SPICE netlists with the combined models in libs.tech/combined. Only the units, thresholds and slew derate are read from the header of the kit's own Liberty.
 
 Each cell's circuit is loaded once into one ngspice process, which stays open for every table point, refinement round, setup and hold bisection and capacitance point of that cell. Each point is taken by alterparam and reset, so a cell costs one model load, which took 9.6 s in the runner benchmark of reports/runner_benchmark.md.
 
@@ -13,10 +13,11 @@ You need a machine with the sky130A kit under `$PDK_ROOT`, ngspice, Magic and Py
 | command | what it does |
 |---|---|
 | `make models` | characterises the kit cells at tt and writes `build/lib/tt/kit_cells_tt.lib` |
-| `make test` | runs the test suite with pytest |
+| `make test` | runs `make wire` when its results are older than their sources, then the test suite with pytest |
 | `make layout` | draws the bitcell tile, the driver slice and their strips into `build/layout` |
 | `make wire` | extracts the strips with Magic and writes per-unit R, C to ground, couplings and loaded C to `build/wire` |
-| `make tile` | loads every tile device size at each corner, runs `make wire` and signs off the tile |
+| `make netlist ROWS=R WIDTH=W` | renders the macro's flat netlist of R rows and W columns, its tap layout and its stored pattern into `build/netlist` |
+| `make tile` | renders the macro at R 16, W 4, loads every device size of the tile, the slice and the macro at each corner, and signs off the tile |
 
 `make samples` renews the committed samples `lib/kit_cells_tt.lib`, `lib/kit_cells_ss.lib` and `lib/kit_cells_ff.lib`. `make signoff` rebuilds the tt models, runs the sign-off on them and on the committed ss and ff samples, and prints the reference medians. `make reference-extracted` characterises the same cells at every corner on the netlists that `signoff extract` writes and measures their median error against the kit's tables, for comparison only.
 
@@ -54,11 +55,13 @@ The project needs the `signoff` command, which the machine provides. `signoff ru
 |---|---|
 | `reports/kit_cells_reference.md` | median error of the kit-cell tables against the kit's own, by corner and cell, plain and extracted |
 | `reports/liberty_benchmark.md` | taprow's parse and write of the kit's full tt Liberty beside liberty-parser and OpenSTA |
+| `reports/macro_load.md` | transistor count, netlist load time and peak memory of the macro at R 16, W 4, R 64, W 8 and R 256, W 16 |
+| `reports/predecode_driver.md` | output resistance of the predecode line driver at tt, which ranks the rows by their predecode delay |
 | `reports/runner_benchmark.md` | transients a second of the batched runner, one process a point and the open session, and the kit-cell stage before and after one process a circuit |
 | `reports/second_review.md` | short studies of the cases of the second design review |
 | `reports/tile_extraction.md` | per-unit R, C to ground, couplings and loaded C of every array line, with fit residuals, end values, the dummy pitch and the predecode hand count |
 
-The user guide is in `doc/`: `characterisation.rst` describes the method, `liberty.rst` the Liberty toolkit, `tile.rst` the bitcell tile, the driver slice and their extraction, and `design_review.rst` the review findings and their status.
+The user guide is in `doc/`: `characterisation.rst` describes the method, `liberty.rst` the Liberty toolkit, `tile.rst` the bitcell tile, the driver slice and their extraction, `macro.rst` the macro's blocks, netlist and stored pattern, and `design_review.rst` the review findings and their status.
 
 ## Packages
 
@@ -66,4 +69,4 @@ The Python packages are pinned in `requirements.txt` to releases that PyPI serve
 
 ## Continuous integration
 
-`.ci/run` installs what it uses, runs `make test`, rebuilds the kit-cell Liberty at tt, runs `make roundtrip`, runs the sign-off at all three corners, prints the reference medians, runs `make tile`, and prints the pending list and the time of each stage.
+`.ci/run` installs what it uses, runs `make test` (which draws and extracts the strips, and holds the stored pattern of the macro at R 16, W 4 in ngspice), rebuilds the kit-cell Liberty at tt, runs `make roundtrip`, runs the sign-off at all three corners, prints the reference medians, runs `make tile`, and prints the pending list and the time of each stage.

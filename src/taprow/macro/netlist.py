@@ -114,13 +114,13 @@ COUPLING_KEYS = ("BL-BLB", "BLB-BL left", "BLB-BL right", "EN-ENR", "tapped left
                  "passing right")
 
 
-def _value(path, where: str, record: dict, key: str, positive: bool = True) -> float:
+def _value(path, where: str, record: dict, key: str) -> float:
     if not isinstance(record, dict) or key not in record:
         raise MacroError(f"{path}: the extraction result has no {where} {key}")
     value = record[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise MacroError(f"{path}: {where} {key} is not a number: {value!r}")
-    if positive and value <= 0:
+    if value <= 0:
         raise MacroError(f"{path}: {where} {key} must be positive, not {value!r}")
     return float(value)
 

@@ -16,7 +16,7 @@ from taprow.corners import corner
 from taprow.spice import runner
 from taprow.spice.statements import statements
 from taprow.kit import open_kit
-from taprow.spice.runner import processes_started
+from taprow.spice.runner import POINTS_TAG, processes_started
 from taprow.wire import loaded
 from taprow.wire.loaded import (FIGURES, SWING_TOLERANCE, TAPS, CornerRun, LoadedError, bench_deck, format_results,
                                 judge_log, loaded_results, measure_loaded, read_extraction, read_schematics)
@@ -677,7 +677,7 @@ def _results(changes: dict | None = None, drop: str | None = None) -> list:
     out."""
     changes = changes or {}
     vdd = corner("tt").vdd
-    lines = []
+    lines = [f"{POINTS_TAG} 0 900 25000"]
     for figure in FIGURES:
         if figure.key == drop:
             continue
@@ -767,6 +767,15 @@ def test_swing_off_by_more_than_the_tolerance_fails(key, values, message):
     log = "\n".join(_results({key: values}) + [loaded.DONE_TAG])
     with pytest.raises(LoadedError, match=message):
         judge_log(log, corner("tt"), "loaded.sp", 0)
+
+
+def test_transient_at_its_cap_fails():
+    print("wire loaded: a transient stopped at its point cap fails")
+    log = "\n".join(_results() + [loaded.DONE_TAG]).replace(f"{POINTS_TAG} 0 900 ", f"{POINTS_TAG} 0 25000 ")
+    with pytest.raises(LoadedError, match="cap of 25000 time points"):
+        judge_log(log, corner("tt"), "loaded.sp", 0)
+    with pytest.raises(LoadedError, match="no point count"):
+        judge_log(log.replace(f"{POINTS_TAG} 0 25000 25000\n", ""), corner("tt"), "loaded.sp", 0)
 
 
 @pytest.mark.parametrize("key, values, farads", SWING_PASSES)

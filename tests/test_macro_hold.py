@@ -10,6 +10,7 @@ from taprow.macro.hold import DONE_TAG, RESULT_TAG, HoldError, hold_deck, judge_
 from taprow.macro.layout import DEFAULT_CAPACITANCE, line_load, stored_pattern, tap_layout, write_macro
 from taprow.macro.netlist import DEFAULT_EXTRACTION, render
 from taprow.macro.pattern import StoredPattern
+from taprow.spice.runner import POINTS_TAG
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "macro"
@@ -19,7 +20,7 @@ VDD = 1.8
 def _log(pattern: StoredPattern, levels=None, done=True) -> str:
     # one result line a cell at the rails of its stored bit, with some cells replaced
     levels = levels or {}
-    lines = ["Circuit: taprow hold"]
+    lines = ["Circuit: taprow hold", f"{POINTS_TAG} 0 400 7000"]
     for row in range(pattern.rows):
         for column in range(pattern.width):
             stored = pattern.bit(row, column)
@@ -106,7 +107,7 @@ def test_judge_fails_on_a_broken_log(pattern):
     with pytest.raises(HoldError, match="garbled result line"):
         judge_hold(full + f"{RESULT_TAG} 4\n", pattern, VDD, "d")
     with pytest.raises(HoldError, match="reported twice"):
-        judge_hold(full + lines[1] + "\n", pattern, VDD, "d")
+        judge_hold(full + lines[2] + "\n", pattern, VDD, "d")
     with pytest.raises(HoldError, match="reports an error"):
         judge_hold("Error: no such vector xmacro.xcolumn0.q0\n" + full, pattern, VDD, "d")
     with pytest.raises(HoldError, match="exited with 1"):
@@ -115,6 +116,10 @@ def test_judge_fails_on_a_broken_log(pattern):
         judge_hold(_log(pattern, done=False), pattern, VDD, "d")
     with pytest.raises(HoldError, match="garbled result line"):
         judge_hold(_log(pattern, {(4, 1): (float("nan"), 0.0)}), pattern, VDD, "d")
+    with pytest.raises(HoldError, match="cap of 7000 time points"):
+        judge_hold(full.replace(f"{POINTS_TAG} 0 400 ", f"{POINTS_TAG} 0 7000 "), pattern, VDD, "d")
+    with pytest.raises(HoldError, match="no point count"):
+        judge_hold(full.replace(f"{POINTS_TAG} 0 400 7000\n", ""), pattern, VDD, "d")
 
 
 def test_layout_of_the_hold_size():

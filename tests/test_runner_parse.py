@@ -3,7 +3,7 @@
 import pytest
 
 from taprow.spice.runner import (
-    DONE_TAG, RESULT_TAG, Circuit, Point, SpiceError, parse_bench, parse_results, point_values, render_batch,
+    DONE_TAG, POINTS_TAG, RESULT_TAG, Circuit, Point, SpiceError, parse_bench, parse_results, point_values, render_batch,
     render_point, spice_number,
 )
 
@@ -74,7 +74,11 @@ def test_render_batch():
         "alterparam ramp=1.25e-11",
         "alterparam load=5e-16",
         "reset",
+        "stop after 65000",
         "tran 1e-12 3e-09",
+        "let taprow_count = length(time)",
+        f'echo "{POINTS_TAG} 0 $&taprow_count 65000"',
+        "delete all",
         "meas tran delay_0 trig v(in) val=0.9 rise=1 targ v(out) val=0.9 fall=1",
         "meas tran slew_0 trig v(out) val=1.44 fall=1 targ v(out) val=0.36 fall=1",
         f'echo "{RESULT_TAG} 0 delay=$&delay_0 slew=$&slew_0"',
@@ -82,7 +86,11 @@ def test_render_batch():
         "alterparam ramp=1.875e-09",
         "alterparam load=1.6e-13",
         "reset",
+        "stop after 105000",
         "tran 1e-12 5e-09",
+        "let taprow_count = length(time)",
+        f'echo "{POINTS_TAG} 1 $&taprow_count 105000"',
+        "delete all",
         "meas tran delay_1 trig v(in) val=0.9 rise=1 targ v(out) val=0.9 fall=1",
         "meas tran slew_1 trig v(out) val=1.44 fall=1 targ v(out) val=0.36 fall=1",
         f'echo "{RESULT_TAG} 1 delay=$&delay_1 slew=$&slew_1"',
@@ -184,9 +192,11 @@ def test_spice_number():
                      [Point("bad", {"ramp": float("inf")}, {"stop": 1e-9})])
 
 
-def log(*results: str) -> str:
+def log(*results: str, points: int = 1200) -> str:
     lines = ["Circuit: * runner test bench", "Doing analysis at TEMP = 25.000000"]
-    lines += [f"{RESULT_TAG} {text}" for text in results]
+    for text in results:
+        lines.append(f"{POINTS_TAG} {text.split()[0]} {points} 65000")
+        lines.append(f"{RESULT_TAG} {text}")
     lines.append(DONE_TAG)
     return "\n".join(lines) + "\n"
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from ..corners import Corner
 from ..kit import Kit
-from ..spice.runner import prepare_folder, run_deck, spice_number
+from ..spice.runner import SpiceError, check_points, prepare_folder, run_deck, spice_number, transient_lines
 from .netlist import Netlist
 from .pattern import StoredPattern, storage_paths
 
@@ -87,7 +87,7 @@ def hold_deck(kit: Kit, corner: Corner, netlist: Netlist, pattern: StoredPattern
     lines += pattern.ic_lines(INSTANCE, corner.vdd)
 
     # measure both nodes of every cell at the end
-    lines += ["", ".control", "set noaskquit", f"tran {spice_number(STEP_S)} {spice_number(SETTLE_S)}"]
+    lines += ["", ".control", "set noaskquit", *transient_lines(STEP_S, SETTLE_S)]
     end = spice_number(SETTLE_S)
     for row in range(size.rows):
         for column in range(size.width):
@@ -112,6 +112,10 @@ def judge_hold(log: str, pattern: StoredPattern, vdd: float, deck, status: int =
         raise HoldError(f"{deck}: ngspice reports an error: {errors[0]}")
     if not any(line.strip() == DONE_TAG for line in lines):
         raise HoldError(f"{deck}: ngspice stopped before the last measure")
+    try:
+        check_points(log, deck, {0: "the hold transient"}, {0: 1})
+    except SpiceError as error:
+        raise HoldError(str(error)) from None
 
     # read one line a cell
     levels = {}

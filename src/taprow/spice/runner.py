@@ -16,6 +16,13 @@ BENCH_DIR = Path(__file__).resolve().parents[3] / "spice" / "benches"
 RESULT_TAG = "taprow_point"
 SYNC_TAG = "taprow_sync"
 DONE_TAG = "taprow_done"
+POINTS_TAG = "taprow_points"
+
+# Cap every transient at this many times the time points that its largest step needs, plus a floor.
+# ngspice shortens its step at every edge, so a healthy run takes a few times the bare count, while a
+# run that crawls at a tiny step would otherwise go on for hours.
+POINT_FACTOR = 20
+POINT_FLOOR = 5000
 
 # seed and threads of every ngspice run
 SPICEINIT_EXTRA = ("set num_threads=1", "set rndseed=1")
@@ -25,6 +32,7 @@ _NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 _BLOCK = re.compile(r"^\*\s*block\s+(\w+)\s*$", re.IGNORECASE)
 _PARAM_LINE = re.compile(r"^\s*\.param\s+(.*)$", re.IGNORECASE)
 _PARAM = re.compile(r"(\w+)\s*=\s*('[^']*'|\{[^}]*\}|[^\s=]+)")
+_TRAN = re.compile(r"^\s*tran\s+(.*)$", re.IGNORECASE)
 
 
 class SpiceError(RuntimeError):
@@ -70,6 +78,9 @@ class Bench:
         if name not in self.blocks:
             raise SpiceError(f"bench {self.name} has no block '{name}'")
         return self.blocks[name]
+
+    def transients(self, block: str | None = None) -> int:
+        return sum(1 for line in self.block(block).splitlines() if _TRAN.match(line))
 
     def measures(self, block: str | None = None) -> list[str]:
         names = []
@@ -159,6 +170,89 @@ def spice_number(value) -> str:
     return repr(number)
 
 
+def largest_step(step: float, stop: float, start: float = 0.0, max_step: float | None = None) -> float:
+    """The largest internal step ngspice takes: tmax when given, else the smaller of tstep and a 50th of
+    the span."""
+    if max_step:
+        return max_step
+    return min(step, (stop - start) / 50.0)
+
+
+def point_cap(step: float, stop: float, start: float = 0.0, max_step: float | None = None) -> int:
+    """The most time points a transient may take before it counts as stopped by its cap."""
+    if not (step > 0 and stop > start >= 0) or (max_step is not None and max_step < 0):
+        raise SpiceError(f"transient step {step!r}, stop {stop!r}, start {start!r} and largest step "
+                         f"{max_step!r} do not describe a transient")
+
+    # round a quotient such as 2e-3 / 1e-6 that lands a hair above a whole number down to it
+    steps = math.ceil((stop - start) / largest_step(step, stop, start, max_step) * (1 - 1e-12))
+    return POINT_FACTOR * steps + POINT_FLOOR
+
+
+def transient_lines(step: float, stop: float, start: float = 0.0, max_step: float | None = None,
+                    cap: int | None = None, index: int = 0) -> list[str]:
+    """Control lines of one transient that stops at its point cap and echoes its point count.
+
+    ngspice forgets a breakpoint set before reset, so the stop line must follow the reset of a point.
+    """
+    cap = point_cap(step, stop, start, max_step) if cap is None else cap
+    if isinstance(cap, bool) or not isinstance(cap, int) or cap < 2:
+        raise SpiceError(f"a transient point cap must be a whole number of at least 2, not {cap!r}")
+    words = [spice_number(step), spice_number(stop)]
+    if start or max_step:
+        words.append(spice_number(start))
+    if max_step:
+        words.append(spice_number(max_step))
+    return [
+        f"stop after {cap}",
+        f"tran {' '.join(words)}",
+        "let taprow_count = length(time)",
+        f'echo "{POINTS_TAG} {index} $&taprow_count {cap}"',
+        "delete all",
+    ]
+
+
+def capped_tran(line: str, index: int, where: str) -> list[str]:
+    """A template's tran line, with its numbers filled in, as capped transient lines."""
+    match = _TRAN.match(line)
+    words = match.group(1).split() if match else []
+    if words and words[-1].lower() == "uic":
+        raise SpiceError(f"{where}: a transient with uic is not run by the runner: '{line.strip()}'")
+    if not 2 <= len(words) <= 4 or not all(_NUMBER.match(word) for word in words):
+        raise SpiceError(f"{where}: cannot read the transient '{line.strip()}'")
+    values = [float(word) for word in words] + [0.0] * (4 - len(words))
+    step, stop, start, max_step = values
+    return transient_lines(step, stop, start, max_step or None, index=index)
+
+
+def check_points(log: str, deck, where: dict, counts: dict | None = None) -> dict:
+    """The point count of every transient in a log, by index; a transient that reached its cap, a garbled
+    count line, or an index in WHERE with fewer counts than COUNTS asks for fails.
+
+    WHERE names each index for the message, such as the label of a point.
+    """
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if not words or words[0] != POINTS_TAG:
+            continue
+        try:
+            if len(words) != 4:
+                raise ValueError
+            index, points, cap = int(words[1]), int(float(words[2])), int(words[3])
+        except ValueError:
+            raise SpiceError(f"{deck}: garbled point count '{line.strip()}'") from None
+        name = where.get(index, f"index {index}")
+        if points >= cap:
+            raise SpiceError(f"{deck}, {name}: the transient reached its cap of {cap} time points")
+        found.setdefault(index, []).append(points)
+    for index, wanted in (counts or {}).items():
+        if len(found.get(index, [])) < wanted:
+            raise SpiceError(f"{deck}, {where.get(index, f'index {index}')}: ngspice gave no point count "
+                             f"for a transient{_last_error(log)}")
+    return found
+
+
 def _substitute(text: str, values: dict, where: str) -> str:
     try:
         return Template(text).substitute({key: _text(value) for key, value in values.items()})
@@ -193,6 +287,9 @@ def render_point(circuit: Circuit, index: int, point: Point, values: dict, held:
     lines.append("reset")
     block = circuit.bench.block(point.block)
     for line in _substitute(block, {**circuit.fields, **point.fields}, where).splitlines():
+        if _TRAN.match(line):
+            lines += capped_tran(line, index, where)
+            continue
         match = _MEAS.match(line)
         if match:
             line = f"{match.group(1)}{match.group(2)}_{index}{match.group(3)}"
@@ -258,7 +355,10 @@ def run_deck(deck: Path, time_limit: float) -> tuple[int, str, float]:
 
 
 def parse_results(bench: Bench, points: list[Point], log: str, deck: str, optional=(), first: int = 0) -> list[dict]:
-    """Read the echoed result lines; every point and every measure must be there."""
+    """Read the echoed result lines; every point, every measure and every transient's point count must be
+    there, and no transient may have reached its cap."""
+    where = {index: f"point {point.label}" for index, point in enumerate(points, start=first)}
+    check_points(log, deck, where)
     found = {}
     for line in log.splitlines():
         parts = line.split()
@@ -295,6 +395,8 @@ def parse_results(bench: Bench, points: list[Point], log: str, deck: str, option
                 raise SpiceError(f"{deck}, point {point.label}: measure {name} gave '{text}'")
             values[name] = float(text)
         results.append(values)
+    check_points(log, deck, where, {index: bench.transients(point.block)
+                                    for index, point in enumerate(points, start=first)})
     return results
 
 

@@ -12,7 +12,7 @@ from ..checks.model_bins import _quote
 from ..corners import Corner
 from ..corners import corner as named_corner
 from ..kit import Kit, open_kit
-from ..spice.runner import prepare_folder, run_deck, spice_number
+from ..spice.runner import SpiceError, check_points, prepare_folder, run_deck, spice_number, transient_lines
 from ..spice.statements import statements
 from .tile import COUPLINGS, FAMILIES, LINES, ROOT, SCHEMATIC_DIR, commit_state
 
@@ -216,7 +216,7 @@ def bench_deck(kit: Kit, corner: Corner, schematics: dict) -> str:
             lines.append(f".ic v(x{figure.key}.q)=0 v(x{figure.key}.qb)={vdd}")
 
     # integrate each meter and print the charge with the line's start and end
-    lines += ["", ".control", "set noaskquit", f"tran {spice_number(STEP)} {spice_number(STOP)}"]
+    lines += ["", ".control", "set noaskquit", *transient_lines(STEP, STOP)]
     start, stop = spice_number(WINDOW_START), spice_number(WINDOW_END)
     for figure in FIGURES:
         key = figure.key
@@ -277,6 +277,10 @@ def judge_log(log: str, corner: Corner, deck, status: int) -> dict:
         raise LoadedError(f"{deck}: ngspice reports errors at {at} for {_named_figures(errors)}{_quote(errors)}")
     if not any(line.strip() == DONE_TAG for line in lines):
         raise LoadedError(f"{deck}: ngspice stopped before the last figure at {at}")
+    try:
+        check_points(log, deck, {0: f"the transient at {at}"}, {0: 1})
+    except SpiceError as error:
+        raise LoadedError(str(error)) from None
 
     # read one result line a figure
     printed = {}

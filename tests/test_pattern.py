@@ -151,6 +151,27 @@ def test_mixed_words(rows, width):
             assert 0 < word < 2 ** width - 1, (row, word)
 
 
+@pytest.mark.parametrize("rows, width", [(16, 4), (24, 6), (64, 8), (128, 16), (256, 16)])
+def test_mixed_word_and_its_complement(rows, width):
+    print(f"R {rows} W {width}: the second mixed row holds the complement of the first")
+    table = StoredPattern.default(rows, width)
+    assert table.complement_pair() == (0, 1)
+    assert table.words[0] ^ table.words[1] == 2 ** width - 1
+    moved = StoredPattern.default(rows, width, zero_rows=(0,), one_rows=(2,))
+    assert moved.complement_pair() == (1, 3)
+
+
+def test_no_complement_pair_fails():
+    print("a table with no mixed word whose complement is stored fails to give a pair")
+    words = [0b0011] * 16
+    words[14], words[15] = 0b1111, 0
+    with pytest.raises(PatternError, match="complement of a mixed word"):
+        StoredPattern(16, 4, tuple(words)).complement_pair()
+    print("  and with the complement stored, the pair is the first row and the complement's row")
+    words[9] = 0b1100
+    assert StoredPattern(16, 4, tuple(words)).complement_pair() == (0, 9)
+
+
 def test_fixed_seed():
     print(f"seed {MIXED_SEED} gives the same table twice")
     assert StoredPattern.default(24, 6) == StoredPattern.default(24, 6)

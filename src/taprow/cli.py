@@ -95,12 +95,14 @@ def main(argv=None) -> int:
     add_loaded_command(wire_commands)
     add_report_command(wire_commands)
 
-    macro = commands.add_parser("macro", help="render the macro netlist")
+    macro = commands.add_parser("macro", help="render the macro netlist and run its functional benches")
     macro_commands = macro.add_subparsers(dest="macro_command", required=True)
 
+    from .macro.bench import add_command as add_bench_command
     from .macro.layout import add_command as add_netlist_command
 
     add_netlist_command(macro_commands)
+    add_bench_command(macro_commands)
 
     words = list(sys.argv[1:] if argv is None else argv)
     args = parser.parse_args(words)

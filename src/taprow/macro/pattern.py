@@ -166,7 +166,8 @@ class StoredPattern:
     def default(cls, rows, width, zero_rows=(), one_rows=()) -> "StoredPattern":
         """Table with the all-zero and all-one words at the rows named and mixed words elsewhere.
 
-        With no rows named, row rows-1 holds all zeros and row rows-2 all ones.
+        With no rows named, row rows-1 holds all zeros and row rows-2 all ones. The second mixed row holds
+        the complement of the first, so that a read bench finds a mixed word and its complement at every size.
         """
         rows, width = _check_size(rows, width)
         zeros = {_index(row, "zero row") for row in zero_rows}
@@ -199,7 +200,20 @@ class StoredPattern:
                 while word in (0, full):
                     word = int(generator.integers(0, full + 1))
                 words.append(word)
+
+        # store the complement of the first mixed word in the second mixed row
+        mixed = [row for row in range(rows) if row not in zeros | ones]
+        if len(mixed) >= 2:
+            words[mixed[1]] = full ^ words[mixed[0]]
         return cls(rows, width, tuple(words))
+
+    def complement_pair(self) -> tuple[int, int]:
+        """The first row that holds a word other than all-zero and all-one, and the first row that holds
+        its complement."""
+        for row, word in enumerate(self.words):
+            if word not in (0, self.full) and self.full ^ word in self.words:
+                return row, self.words.index(self.full ^ word)
+        raise PatternError(f"no row of the {self.rows} by {self.width} table holds the complement of a mixed word")
 
     def bit(self, row, column) -> int:
         """Bit stored by one bitcell, 1 for Q at VDD."""

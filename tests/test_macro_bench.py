@@ -10,7 +10,9 @@ from taprow.kit import open_kit
 from taprow.macro.bench import (
     BENCH_STEP_S, CELL_TAG, CLOCK_RAMP_S, DONE_TAG, SECONDS_TAG, STEP_TOLERANCE, BenchError, Outcome, Plan, Point,
     Read, Timing, bench_deck, chosen_step, crossings, empty_address, falling_plan, judge_log, judge_waves,
-    read_plan, read_waves, run_plan, slowest_access, step_errors, stopped_plan, value_at, wave_vectors,
+    lowest_inner_blb, quiet_line_check, read_plan, read_waves, run_plan, slowest_access, step_errors,
+    stopped_plan, summary,
+    value_at, wave_vectors,
 )
 from taprow.macro.layout import DEFAULT_CAPACITANCE, write_macro
 from taprow.macro.netlist import DEFAULT_EXTRACTION, Size, render
@@ -334,7 +336,7 @@ def test_deck_of_a_plan(tmp_path, plan, pattern):
     assert "Vaddress0 A0 0 pwl(0 {a0_0} " in deck and "{a4_3})" in deck
     assert ".ic v(xmacro.xlatch.qi0)={qi0} v(xmacro.xlatch.qib0)={qib0}" in deck
     assert deck.count("stop after ") == 3 and deck.count("wrdata point") == 3
-    assert deck.count("meas tran ") == 3 * 24 * 4 * 2
+    assert deck.count("[taprow_last]") == 3 * 24 * 4 * 2 and "meas tran" not in deck
     assert "alterparam a3_1=" in deck
     with pytest.raises(BenchError, match="stored pattern is 16 by 4"):
         bench_deck(open_kit(), plan, netlist, StoredPattern.default(16, 4))
@@ -354,3 +356,95 @@ def test_read_bench_at_tt(tmp_path):
         delay, where = slowest_access(outcomes, bit)
         print(f"macro bench: slowest access of Q[{bit}] {delay * 1e12:.1f} ps ({where})")
         assert 100e-12 < delay < plan.timing.high_s
+
+
+def test_stopped_deck_paces_the_read_and_lowers_gmin(tmp_path, pattern):
+    print("bench_deck: the stopped-clock deck has breakpoints at the bench step until the read settles, gmin 1e-15")
+    plan = stopped_plan(Size(24, 4), corner("ff"), pattern, BENCH_STEP_S)
+    netlist = render(24, 4, CASES / "extraction.json")
+    netlist.path = tmp_path / "taprow_r24_w4.sp"
+    deck = bench_deck(open_kit(), plan, netlist, pattern)
+    assert ".options gmin=1e-15" in deck and ".temp 100.0" in deck
+    pace = [line for line in deck.splitlines() if line.startswith(("Vpace", "+ "))]
+    corners = " ".join(pace).replace("Vpace pace 0 pwl(", "").replace("+ ", "").rstrip(")").split()
+    times = [float(word) for word in corners[::2]]
+    assert times[0] == 0 and times[-1] >= plan.fine_until_s > times[-2]
+    assert numpy.allclose(numpy.diff(times), BENCH_STEP_S, rtol=1e-9, atol=0)
+    assert f"tran {BENCH_STEP_S!r} {plan.stop_s!r} 0.0 1e-06" in deck
+    assert "Vpace" not in bench_deck(open_kit(), read_plan(Size(24, 4), TT, pattern, BENCH_STEP_S), netlist, pattern)
+
+
+def test_largest_step_needs_a_fine_window(pattern):
+    print("Plan: a largest step needs the end of the fine steps inside the transient and one step for all points")
+    plan = stopped_plan(Size(24, 4), corner("ff"), pattern, BENCH_STEP_S)
+    for until in (None, 0.0, plan.stop_s):
+        with pytest.raises(BenchError, match="end of the fine steps"):
+            Plan("stopped", plan.size, plan.corner, plan.timing, plan.changes, plan.points, 1e-6, until)
+    mixed = (plan.points[0], Point("other", plan.points[1].addresses, plan.points[1].start_q, 2 * BENCH_STEP_S))
+    with pytest.raises(BenchError, match="share one step"):
+        Plan("stopped", plan.size, plan.corner, plan.timing, plan.changes, mixed, 1e-6, plan.fine_until_s)
+
+
+def test_lowest_inner_blb_in_both_orders(plan, pattern):
+    print("lowest_inner_blb: the lower of two unequal BLB minima, either column, and never the last column")
+    point = plan.points[0]
+    edge = plan.timing.edge(0)
+    for low, other in ((0, 2), (2, 0)):
+        waves = synthetic(plan, point, pattern, {
+            f"v(xmacro.blb{low})": _pulse(edge + 1e-9, 50e-12, 1.50),
+            f"v(xmacro.blb{other})": _pulse(edge + 1e-9, 50e-12, 1.55),
+            "v(xmacro.blb3)": _pulse(edge + 1e-9, 50e-12, 1.20),
+        })
+        reads = judge_waves(plan, point, pattern, waves)
+        outcome = Outcome(point, reads, [], 100, 1.0, waves=waves)
+        assert lowest_inner_blb(plan, outcome) == (0, low, pytest.approx(1.50, abs=1e-12))
+    with pytest.raises(BenchError, match="kept no waves"):
+        lowest_inner_blb(plan, Outcome(point, reads, [], 100, 1.0))
+    ones = plan.points[1]
+    ones_outcome = Outcome(ones, [read for read in reads if read.word != 0], [], 100, 1.0, waves=waves)
+    with pytest.raises(BenchError, match="no read of the all-zero word"):
+        lowest_inner_blb(plan, ones_outcome)
+
+
+def test_summary_record(plan, pattern):
+    print("summary: the record holds every point's reads, the slower edge bits and the failures")
+    outcomes = []
+    for point in plan.points:
+        reads = judge_waves(plan, point, pattern, synthetic(plan, point, pattern))
+        outcomes.append(Outcome(point, reads, [], 400, 2.5, failures=["f"] if point.label == "mixed" else []))
+    record = summary(plan, outcomes, "taprow macro bench read")
+    assert record["bench"] == "read" and record["size"] == "taprow_r24_w4" and record["failures"] == ["f"]
+    assert len(record["points"]) == 3 and len(record["points"][0]["reads"]) == 4
+    hand = Q_DELAY + Q_RAMP / 2 - CLOCK_RAMP_S / 2
+    assert record["slowest_access_q0_s"] == pytest.approx(hand, rel=1e-9, abs=0)
+    assert record["points"][0]["reads"][0]["access_s"]["0"]["edge"] == "fall"
+
+
+def test_quiet_line_at_the_trip_fails(plan, pattern, monkeypatch, tmp_path):
+    print("quiet_line_check: a quiet line that falls to the sense trip fails, one just above it passes")
+    from taprow.macro import margins
+
+    point = plan.points[0]
+    edge = plan.timing.edge(0)
+    waves = synthetic(plan, point, pattern, {"v(xmacro.blb1)": _pulse(edge + 1e-9, 50e-12, 1.50)})
+    outcome = Outcome(point, judge_waves(plan, point, pattern, waves), [], 100, 1.0, waves=waves)
+    played = {}
+
+    def playback(kit, corner, rows, clock, aggressor, folder, progress=None):
+        played["aggressor"] = aggressor
+        return margins.Droop(corner.name, corner.vdd, rows, corner.vdd, 1.50, corner.vdd - 1.50)
+
+    for trip_v, passes in ((1.499, True), (1.50, False)):
+        monkeypatch.setattr(margins, "droop_playback", playback)
+        monkeypatch.setattr(margins, "sense_trip",
+                            lambda kit, corner, folder, progress=None, trip_v=trip_v:
+                            margins.Trip(corner.name, corner.vdd, trip_v, trip_v, trip_v))
+        if passes:
+            quiet = quiet_line_check(None, plan, outcome, tmp_path, progress=print)
+            assert (quiet.victim, quiet.aggressor) == ("BLB1", "BL2")
+            assert quiet.margin_v == pytest.approx(0.001, abs=1e-12) and quiet.difference == pytest.approx(0, abs=1e-12)
+        else:
+            with pytest.raises(BenchError, match="at or below the sense trip"):
+                quiet_line_check(None, plan, outcome, tmp_path, progress=print)
+    times = [at for at, _ in played["aggressor"]]
+    assert times[0] >= edge - 200e-12 and times[-1] <= edge + plan.timing.high_s

@@ -3,7 +3,6 @@
 import math
 import re
 import subprocess
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -11,8 +10,7 @@ import numpy
 
 from ..corners import Corner
 from ..kit import Kit
-from ..spice.runner import (SpiceError, check_points, point_cap, prepare_folder, run_deck, spice_number,
-                            transient_lines)
+from ..spice.runner import SpiceError, check_points, prepare_folder, run_deck, spice_number, transient_lines
 from .hold import RAIL_SHARE, Moved
 from .netlist import Netlist, Size
 from .pattern import StoredPattern, storage_paths
@@ -257,7 +255,6 @@ def bench_deck(kit: Kit, plan: Plan, netlist: Netlist, pattern: StoredPattern) -
     # run each point and write its waves and the cells at the end
     lines += ["", ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
     stop = plan.stop_s
-    end = spice_number(stop)
     held = {}
     for index, point in enumerate(plan.points):
         values = point_values(plan, point)
@@ -269,12 +266,16 @@ def bench_deck(kit: Kit, plan: Plan, netlist: Netlist, pattern: StoredPattern) -
         lines += transient_lines(point.step_s, stop, 0.0, plan.max_step_s, index=index)
         lines += [f'echo "{SECONDS_TAG} {index}"', "rusage trantime"]
         lines.append(f"wrdata {wave_file(index)} " + " ".join(wave_vectors(size)))
+
+        # Read each cell at the last time point, because a measure at the stop time can fall a rounding
+        # error past the last point and fail as out of interval.
+        lines.append("let taprow_last = length(time) - 1")
         for row in range(size.rows):
             for column in range(size.width):
                 true_path, complement_path = storage_paths(row, column)
                 lines += [
-                    f"meas tran c_{row}_{column} find v({INSTANCE}.{true_path}) at={end}",
-                    f"meas tran cb_{row}_{column} find v({INSTANCE}.{complement_path}) at={end}",
+                    f"let c_{row}_{column} = v({INSTANCE}.{true_path})[taprow_last]",
+                    f"let cb_{row}_{column} = v({INSTANCE}.{complement_path})[taprow_last]",
                     f'echo "{CELL_TAG} {index} {row} {column} $&c_{row}_{column} $&cb_{row}_{column}"',
                 ]
         lines.append("destroy all")
@@ -513,28 +514,25 @@ def run_plan(kit: Kit, plan: Plan, netlist: Netlist, pattern: StoredPattern, fol
         (folder / wave_file(index)).unlink(missing_ok=True)
     progress(f"bench {plan.kind}: {plan.size.name} at {plan.corner.name} {plan.corner.temp:g} C, "
              f"{len(plan.points)} points of {plan.stop_s * 1e9:g} ns, deck {deck}")
-    started = time.monotonic()
     try:
         status, log, seconds = run_deck(deck, TIME_LIMIT)
     except subprocess.TimeoutExpired:
         raise BenchError(f"{deck}: ngspice took longer than {TIME_LIMIT:g} s") from None
     except SpiceError as error:
         raise BenchError(str(error)) from None
-    try:
-        results = judge_log(log, plan, pattern, deck, status)
-    except SpiceError as error:
-        raise BenchError(str(error)) from None
-    progress(f"bench {plan.kind}: ngspice took {time.monotonic() - started:.1f} s")
+    results = judge_log(log, plan, pattern, deck, status)
+    progress(f"bench {plan.kind}: ngspice took {seconds:.1f} s")
 
+    # judge the waves of each point
     outcomes = []
     for index, point in enumerate(plan.points):
-        moved, points, seconds = results[index]
+        moved, points, transient_s = results[index]
         waves = read_waves(folder / wave_file(index), wave_vectors(plan.size))
         try:
             reads = judge_waves(plan, point, pattern, waves)
         except BenchError as error:
             raise BenchError(f"{deck}, {error}") from None
-        outcome = Outcome(point, reads, moved, points, seconds, waves=waves)
+        outcome = Outcome(point, reads, moved, points, transient_s, waves=waves)
         if plan.max_step_s:
             outcome.large_step_s = first_large_step(waves["time"], 10 * point.step_s)
         for read in reads:

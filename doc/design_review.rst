@@ -18,9 +18,10 @@ inv_4, buf_2, nand2_1, nor2_1, dfxtp_1 and dlxtp_1) at tt, ss and ff, with
 one ngspice process a circuit. It also draws the bitcell tile, the wordline
 driver's row slice and the predecode bus strips, signs them off, and extracts
 the per-unit R, C to ground, couplings and loaded C of every array line from
-their strips, and renders the macro's flat netlist from six block templates
-at any size. The macro's benches and Liberty, the wire model and the scale
-operation are not built yet. A covering test or run that does not exist yet is marked "not built
+their strips, renders the macro's flat netlist from six block templates
+at any size, and runs the macro's read, falling-edge and stopped-clock
+benches. The macro's Liberty, the wire model and the scale operation are
+not built yet. A covering test or run that does not exist yet is marked "not built
 yet" in the Status column, and no figure on this page comes from one. A
 covering test or run that the change now being made adds is marked "built
 in this change". Each finding whose test or run is not built in full stands
@@ -77,7 +78,13 @@ First review
        therefore includes the decode.
      - A bench at R 16, tt and ff, that reads a word and then its complement
        and checks that Q moves once and that both rows keep their data.
-     - Not built yet.
+     - Built in this change. The read bench of ``taprow macro bench``
+       reads the all-zero, the all-one and a mixed word, each followed by
+       its complement and by itself again, and checks that Q moves once a
+       read without a glitch and that every cell keeps its bit.
+       test_read_bench_at_tt in tests/test_macro_bench.py runs it at R 16,
+       W 4 and tt in CI, and reports/macro_benches.md gives its runs at
+       R 16, W 4 at tt, ss and ff and at R 64, W 8 at tt.
    * - R2
      - Serious
      - A deck that uses sky130_fd_pr__special_pfet_pass stops in ngspice 45
@@ -168,7 +175,7 @@ First review
      - One stored-pattern table writes the .ic lines of the benches, the
        start entries of signoff and the initial memory of the Verilog model.
      - The signoff logic check on the macro.
-     - The table is built in this change. tests/test_pattern.py reads the
+     - The table is built. tests/test_pattern.py reads the
        .ic lines, the start entries and the Verilog initial memory back and
        finds the same table, and test_rendered_macro_holds_every_bit in
        tests/test_macro_hold.py holds every bit of the table through 2 ns
@@ -237,10 +244,16 @@ each rule is built now.
        fallen at its far end. The min_period and pulse-width benches must
        change A during the high phase and check the stored data of every row
        after the cycle.
-     - The latch part is built in this change. The address latches of the
+     - The latch part is built. The address latches of the
        input register template are opened by a NOR of the internal clock
-       and ENR, the enable returned from the far end of its line. The
-       benches that move A in the high phase are not built yet.
+       and ENR, the enable returned from the far end of its line. Built in
+       this change, the falling-edge bench of ``taprow macro bench`` moves
+       A in the high phase of four cycles through the all-zero, all-one,
+       mixed and complement rows, reads every touched row back and compares
+       every cell with its stored bit. reports/macro_benches.md gives its
+       runs at R 16, W 4 and R 64, W 8 at ff. The min_period and
+       pulse-width benches come with the macro's Liberty, which stands on
+       the pending list under taprow:macro:liberty.
    * - S2
      - The bitlines float while CLK is high. At R 200, a column holds 1 in
        row 0 and 0 elsewhere. After a read of row 0, the next cycle has
@@ -263,9 +276,15 @@ each rule is built now.
        That bench must set gmin to 1e-15 S or less, because the default of
        1e-12 S adds about 1.8 pA a device at 1.8 V, which is about 60 times
        the tt leakage at 25 C.
-     - The keeper part is built in this change. The precharge template
+     - The keeper part is built. The precharge template
        has a 0.42/1.0 um pfet keeper on each of BL and BLB, gated by that
-       line's sense output. The stopped-clock bench is not built yet.
+       line's sense output. Built in this change, the stopped-clock bench
+       of ``taprow macro bench`` holds CLK high for 2 ms at 100 C with gmin
+       at 1e-15 S, after a read of the all-zero or the all-one word and a
+       second edge on the same row or on address R. reports/macro_benches.md
+       gives its runs at R 200, W 4. ``taprow macro margins`` checks that the
+       keeper loses to the cell, by a DC deck and by the slopes of a
+       discharged line.
    * - S3
      - Magic extracts the access transistors as devices, so the fitted
        wordline C leaves out their gate capacitance. The netlist needs the
@@ -290,7 +309,7 @@ each rule is built now.
        fits each coupling apart. ``taprow wire loaded`` adds each coupling
        once and the device C of one unit, measured in ngspice on a
        schematic whose transistors carry the layout's area and perimeter.
-       Built in this change, the block templates use the C to ground for
+       Built, the block templates use the C to ground for
        their segments and carry each coupling as its own capacitor, and
        every transistor carries ad, as, pd and ps. The bitcell and the row
        gate take the drawn tile's and slice's values. The rest of the
@@ -316,7 +335,7 @@ each rule is built now.
      - EN and ENR are fitted on the strip of the driver's row slice. The
        predecode lines are extracted as the tapped and passing segments of
        the predecode bus strip, each with its per-unit R, C to ground and
-       couplings. Built in this change, the wordline driver template
+       couplings. Built, the wordline driver template
        carries one extracted segment a row on EN, ENR and every predecode
        line, and test_wire_values_come_from_the_extraction in
        tests/test_macro.py checks the values it writes. The access time and
@@ -482,7 +501,14 @@ stands on the pending list under taprow:review:V2 to taprow:review:V5.
        reaches the cap.
      - A unit test of a transient that is stopped by its point cap. The
        bench's point count in the sweep log.
-     - Not built yet.
+     - Built in this change. The runner caps every transient it runs, and
+       the hold, loaded-C, margin and bench decks do the same.
+       test_transient_stopped_by_its_cap in tests/test_transient_cap.py runs
+       an RC transient that ngspice stops at its cap and checks that the
+       run fails. The stopped-clock bench keeps the bench step by
+       breakpoints until the read has settled and takes a largest step of
+       1 us after it. Its point count is in its summary and in
+       reports/macro_benches.md, and the sweep log waits for the sweep.
    * - V5
      - Minor
      - The CI budget did not count the pulse-width bisections, the row
@@ -567,7 +593,7 @@ under taprow:review: followed by its ID.
        apart from the line. tests/test_predecode.py counts the taps of each
        line by hand at R 16, R 24, R 200 and R 256. The extraction report
        gives a PA line 24.6 fF at R 16 and 284.3 fF at R 256 at tt,
-       couplings included. Built in this change, test_taps_at_16_rows and
+       couplings included. Built, test_taps_at_16_rows and
        test_taps_at_256_rows in tests/test_macro.py count the tap stubs of
        every PA and PB line in the rendered netlist against the same hand
        count.
@@ -592,7 +618,7 @@ under taprow:review: followed by its ID.
        tests/test_extraction.py compares BLB-BL left and right, EN-ENR and
        the four bus couplings with the sidewall coefficient, within 0.8 to
        1.25. For BLB-BL it finds 235.7 aF by hand against 249.5 aF
-       extracted. Built in this change, the
+       extracted. Built, the
        bitcell column template carries one coupling capacitor a row from
        each BLB to the next column's BL, and
        test_edge_columns_couple_to_the_dummy_lines and
@@ -712,7 +738,7 @@ them stands on the pending list.
        R 256. The benches take the slowest row from the tap layout.
      - Scale unit cases at R 24 and R 200, and the renderer's slowest-row
        test at R 200.
-     - The renderer's part is built in this change.
+     - The renderer's part is built.
        test_slowest_row_at_200_rows in tests/test_macro.py finds row 191
        on PB11 from the rendered tap layout and the extracted loaded C at
        tt, and tests/test_predecode.py checks the Elmore delay to each tap
@@ -738,7 +764,7 @@ them stands on the pending list.
        tests/test_extraction.py finds 703.7 ohm both by hand and extracted,
        test_dummy_pitch_capacitance_from_area_and_perimeter finds 0.3081 fF
        by hand against 0.3066 fF extracted, and test_strip_instances_by_hand in tests/test_tile.py counts no cell
-       in the pitch. Built in this change, test_hand_count_of_transistors
+       in the pitch. Built, test_hand_count_of_transistors
        in tests/test_macro.py counts 790 transistors at R 16, W 4 by hand
        and in the rendered netlist, with 96 in the first column as in every
        other, so the netlist has no dummy cell. The scale operation that
@@ -762,7 +788,7 @@ them stands on the pending list.
        predecode_passing_K run P between P_LEFT and P_RIGHT, and each
        coupling of P to a neighbour is fitted, at 404.1 aF to 420 aF a row.
        test_coupling_against_the_sidewall_coefficient checks all four. The
-       template's bus coupling capacitors are built in this change, and
+       template's bus coupling capacitors are built, and
        test_wire_values_come_from_the_extraction checks a tapped left, a
        tapped right and a passing pair. The renderer gives the pair of codes
        for the setup step (175 to 191 at R 200). The setup of A at R 24 and
@@ -785,7 +811,7 @@ them stands on the pending list.
        test_ground_capacitance_leaves_out_the_named_neighbours and
        test_ground_and_couplings_make_up_the_whole_line in
        tests/test_extraction.py, and test_loaded_c_by_hand in
-       tests/test_loaded.py, cover that part. Built in this change, the
+       tests/test_loaded.py, cover that part. Built, the
        netlist carries each coupling as its own capacitor, apart from the C
        to ground. The wire playback is not built yet, so W4 stays on the
        pending list.

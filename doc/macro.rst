@@ -5,7 +5,8 @@ taprow renders the read macro as one flat SPICE netlist a size, from six
 block templates in ``spice/blocks`` and the extracted lines of the tile and
 slice. Beside the netlist it writes the predecode tap layout and the stored
 pattern. This guide describes the design and its blocks, how the lines are
-wired, and how you render a netlist and check that it holds its data.
+wired, how you render a netlist and check that it holds its data, and how
+you run the functional benches that read it.
 
 The design
 ----------
@@ -433,6 +434,137 @@ positive number, and when an end value stands for the wrong kind, as in
 ``the R end value of line BL stands for 'once a line', and the netlist needs
 'every unit'``.
 
+Functional benches
+------------------
+
+``taprow macro bench`` renders one size, runs one of the benches below on
+it in one ngspice process, and judges every point of the bench. Each point
+of a bench is a set of .param values of the one circuit, so the models and
+the netlist are loaded once. The bench prints its figures as it runs, and
+it writes them to summary.json in its run folder,
+``build/runs/macro_bench/BENCH_NAME_CORNER``. It exits with status 1 and
+names the deck, point, cycle and figure of every failure.
+
+.. list-table:: Benches
+   :header-rows: 1
+   :widths: 12 50 38
+
+   * - Bench
+     - Stimulus
+     - Must hold
+   * - read
+     - For X the all-zero, the all-one and one mixed word, read X, its
+       complement and X again, with Q starting at the complement of X. A
+       moves in the middle of each low phase. Where R is not a power of two,
+       a fourth cycle reads address R.
+     - Q moves once a read without a glitch, the fourth cycle leaves Q as it
+       was, and every cell keeps its bit.
+   * - falling
+     - A moves in the high phase of four cycles, at 0.1, 0.25, 0.4 and 0.49
+       of the period after the rising edge, through the all-zero, all-one,
+       mixed and complement rows. Four more cycles read every touched row
+       again with A moved in the low phase.
+     - The same as the read bench, so a row written at a falling edge shows
+       on Q when it is read back and in its cells at the end.
+   * - stopped
+     - At the corner's process and VDD and at 100 C, read the all-zero or
+       the all-one word, then take a second edge on the same row or on
+       address R, and hold CLK high for 2 ms.
+     - Q does not move while CLK is high, and every cell keeps its bit.
+   * - step
+     - The all-zero point of the read bench at each step given by
+       ``--steps``.
+     - The chosen step is the largest whose access times all lie within
+       0.2% of the smallest step's.
+
+The clock has equal high and low phases of 2 ns and 16 ps a row, and CLK
+and each address bit ramp from rail to rail in 50 ps. D is held low. The
+deck starts from the stored pattern as initial conditions, and the output
+latch starts from the complement of the first word read.
+
+Q is judged at 0.1, 0.5 and 0.9 of VDD. In each cycle, from its rising edge
+to the next, a bit that must change crosses each of the three levels once
+and a bit that must hold crosses none, and every bit ends within 0.1 VDD of
+its rail. A bit that crosses a level three times is a glitch. The access
+time is taken from CLK at half VDD to Q at half VDD on Q[0] and Q[W-1],
+because the dummy lines at the array's edges are stiffer than an inner
+neighbour, and the slower of the two is the one to quote. At the end of the
+transient every cell is compared with its stored bit by the rule of the
+hold bench.
+
+Every bench transient runs at 10 ps, the step that the step study in
+``reports/macro_benches.md`` chose, and ngspice's largest step is that step
+too. The stopped-clock bench is the
+exception. Its transient allows a largest step of 1 us, and a breakpoint at
+every 10 ps until the second read has settled keeps the read itself at the
+bench step. It also sets gmin to 1e-15 S, because the default of 1e-12 S
+adds about 1.8 pA to every junction, far above the leakage of an off cell
+at 25 C.
+
+.. table:: Options of taprow macro bench
+
+   +-----------------+-------------------------+-------------------------------------------+
+   | Option          | Default                 | Meaning                                   |
+   +=================+=========================+===========================================+
+   | BENCH           | required                | read, falling, stopped or step            |
+   +-----------------+-------------------------+-------------------------------------------+
+   | --rows, --width | required                | R from 16 to 256 and W from 4 to 16       |
+   +-----------------+-------------------------+-------------------------------------------+
+   | --corner        | tt                      | tt, ss or ff                              |
+   +-----------------+-------------------------+-------------------------------------------+
+   | --step          | 10                      | transient step in ps                      |
+   +-----------------+-------------------------+-------------------------------------------+
+   | --steps         | 1 2 5 10 20 50          | steps of the step study in ps             |
+   +-----------------+-------------------------+-------------------------------------------+
+   | --runs          | build/runs/macro_bench  | folder of the run folders                 |
+   +-----------------+-------------------------+-------------------------------------------+
+   | --out           | build/netlist           | folder of the rendered netlist            |
+   +-----------------+-------------------------+-------------------------------------------+
+
+For example, ``.venv/bin/taprow macro bench read --rows 16 --width 4
+--corner tt`` runs the read bench that CI runs in ``make test``.
+
+Read margins
+~~~~~~~~~~~~
+
+Two margins of the read column are measured on their own decks by
+``taprow.macro.margins``, and each is checked by a second simulation.
+
+* The keeper must lose to the reading cell at ss. A DC deck holds a line
+  at a fixed voltage and measures the cell's pull-down and the keeper's
+  pull-up on it, at VDD/2 and at the sense trip. A transient discharges a
+  100 fF line through the cell with the keeper on and off, and
+  1 - slope on / slope off at VDD/2 gives the same ratio again. The two must
+  agree within 30%, so that a figure off by a factor of 2 fails.
+* The quiet line of an all-zero read must stay above the sense trip. The
+  sense trip is the input at which the sense inverter's output equals its
+  input, from a DC sweep, and a 100 ns ramp must give it within 2%. After a
+  read bench, the lowest BLB beside a falling BL is played back on a
+  reduced deck of that one line, with its wire C, its coupling, its cells
+  and the precharge and sense stage of one column, driven by the bench's
+  own CLK and neighbour waves. The two droops must agree within 30%, and the
+  bench's minimum must lie above the trip.
+
+The read bench runs the quiet-line check itself. ``taprow macro margins
+--corners tt ss ff`` runs the keeper and trip decks and writes summary.json
+under ``build/runs/margins/CORNER``.
+
+Results
+~~~~~~~
+
+``scripts/macro_benches.py`` gathers the summary files of the runs into
+``reports/macro_benches.md``, which names the command and commit of each
+run. It holds the access times, the step study, the margins, and the time
+points and seconds of every transient.
+
+Point cap
+~~~~~~~~~
+
+Every transient that taprow runs carries a cap on its time points. The cap
+is 20 times the points that its largest step needs over its span, plus
+5000. ngspice stops the transient when it reaches the cap, and the run then
+fails with its deck and point named.
+
 Limits of this release
 ----------------------
 
@@ -445,5 +577,8 @@ Limits of this release
   with the transistor count. ``reports/macro_load.md`` gives the load time
   and peak memory of R 16, W 4, R 64, W 8 and R 256, W 16, and names the run
   that measured them. The largest size does not load in this form.
-* The read, falling-edge and stopped-clock benches are not built yet, so the
-  hold bench is the only one that runs the macro.
+* The stopped-clock bench runs at R 200, W 4, the largest size that loads
+  beside the other benches. R 256 waits for the compact netlist.
+* The benches of this release read only. The min_period and pulse-width
+  benches, which also move A in the high phase, come with the macro's
+  Liberty.

@@ -412,7 +412,7 @@ def test_summary_record(plan, pattern):
     for point in plan.points:
         reads = judge_waves(plan, point, pattern, synthetic(plan, point, pattern))
         outcomes.append(Outcome(point, reads, [], 400, 2.5, failures=["f"] if point.label == "mixed" else []))
-    record = summary(plan, outcomes, "taprow macro bench read")
+    record = summary(plan, outcomes, "taprow macro bench read", {"head": "0" * 40, "work_tree_changed": False})
     assert record["bench"] == "read" and record["size"] == "taprow_r24_w4" and record["failures"] == ["f"]
     assert len(record["points"]) == 3 and len(record["points"][0]["reads"]) == 4
     hand = Q_DELAY + Q_RAMP / 2 - CLOCK_RAMP_S / 2

@@ -799,13 +799,12 @@ def slowest_access(outcomes: list, bit: int) -> tuple[float, str] | None:
     return max(found) if found else None
 
 
-def summary(plan: Plan, outcomes: list, command: str, quiet: QuietLine | None = None) -> dict:
-    """The figures of a bench run as a record for its summary file."""
-    from ..wire.tile import commit_state
-
+def summary(plan: Plan, outcomes: list, command: str, commit: dict, quiet: QuietLine | None = None) -> dict:
+    """The figures of a bench run as a record for its summary file; commit is the state of the work tree
+    when the run began."""
     record = {
         "command": command,
-        "commit": commit_state(),
+        "commit": commit,
         "bench": plan.kind,
         "size": plan.size.name,
         "rows": plan.size.rows,
@@ -858,6 +857,10 @@ def _command(args) -> int:
     from ..corners import corner as named_corner
     from ..kit import open_kit
 
+    from ..wire.tile import commit_state
+
+    # note the commit before the run, because the tree may move on while it runs
+    commit = commit_state()
     corner = named_corner(args.corner)
     kit = open_kit()
     plan, outcomes = run_bench(args.bench, args.rows, args.width, corner, args.step * 1e-12, kit,
@@ -883,7 +886,7 @@ def _command(args) -> int:
     quiet = None
     if args.bench == "read":
         quiet = quiet_line_check(kit, plan, outcomes[0], folder)
-    record = summary(plan, outcomes, args.command_line, quiet)
+    record = summary(plan, outcomes, args.command_line, commit, quiet)
     (folder / "summary.json").write_text(json.dumps(record, indent=1) + "\n")
     print(f"wrote {folder / 'summary.json'}")
     for text in record["failures"]:
@@ -900,6 +903,7 @@ def _margins_command(args) -> int:
     from ..wire.tile import commit_state
     from .margins import keeper_ratio, sense_trip
 
+    commit = commit_state()
     kit = open_kit()
     for name in args.corners:
         corner = named_corner(name)
@@ -909,7 +913,7 @@ def _margins_command(args) -> int:
         print(f"margins at {name}: keeper {keeper.sense_keeper_a * 1e6:.2f} uA against cell "
               f"{keeper.sense_cell_a * 1e6:.2f} uA at the {trip.trip_v:.3f} V trip, ratio {keeper.sense_ratio:.4f}; "
               f"at VDD/2 {keeper.ratio:.4f} by DC and {keeper.transient_ratio:.4f} by the line's slopes")
-        record = {"command": args.command_line, "commit": commit_state(), "corner": name,
+        record = {"command": args.command_line, "commit": commit, "corner": name,
                   "keeper": {key: value for key, value in vars(keeper).items()},
                   "trip": {key: value for key, value in vars(trip).items()}}
         (folder / "summary.json").write_text(json.dumps(record, indent=1) + "\n")

@@ -17,6 +17,7 @@ You need a machine with the sky130A kit under `$PDK_ROOT`, ngspice, Magic and Py
 | `make layout` | draws the bitcell tile, the driver slice and their strips into `build/layout` |
 | `make wire` | extracts the strips with Magic and writes per-unit R, C to ground, couplings and loaded C to `build/wire` |
 | `make netlist ROWS=R WIDTH=W` | renders the macro's flat netlist of R rows and W columns, its tap layout and its stored pattern into `build/netlist` |
+| `taprow macro bench BENCH --rows R --width W --corner C` | runs the read, falling-edge, stopped-clock or step bench of the macro in ngspice and writes its summary under `build/runs/macro_bench` |
 | `make tile` | renders the macro at R 16, W 4, loads every device size of the tile, the slice and the macro at each corner, and signs off the tile |
 
 `make samples` renews the committed samples `lib/kit_cells_tt.lib`, `lib/kit_cells_ss.lib` and `lib/kit_cells_ff.lib`. `make signoff` rebuilds the tt models, runs the sign-off on them and on the committed ss and ff samples, and prints the reference medians. `make reference-extracted` characterises the same cells at every corner on the netlists that `signoff extract` writes and measures their median error against the kit's tables, for comparison only.
@@ -55,13 +56,14 @@ The project needs the `signoff` command, which the machine provides. `signoff ru
 |---|---|
 | `reports/kit_cells_reference.md` | median error of the kit-cell tables against the kit's own, by corner and cell, plain and extracted |
 | `reports/liberty_benchmark.md` | taprow's parse and write of the kit's full tt Liberty beside liberty-parser and OpenSTA |
+| `reports/macro_benches.md` | access times, quiet-line droop, sense trip, keeper ratio, the transient-step study and the time points and seconds of every bench transient |
 | `reports/macro_load.md` | transistor count, netlist load time and peak memory of the macro at R 16, W 4, R 64, W 8 and R 256, W 16 |
 | `reports/predecode_driver.md` | output resistance of the predecode line driver at tt, which ranks the rows by their predecode delay |
 | `reports/runner_benchmark.md` | transients a second of the batched runner, one process a point and the open session, and the kit-cell stage before and after one process a circuit |
 | `reports/second_review.md` | short studies of the cases of the second design review |
 | `reports/tile_extraction.md` | per-unit R, C to ground, couplings and loaded C of every array line, with fit residuals, end values, the dummy pitch and the predecode hand count |
 
-The user guide is in `doc/`: `characterisation.rst` describes the method, `liberty.rst` the Liberty toolkit, `tile.rst` the bitcell tile, the driver slice and their extraction, `macro.rst` the macro's blocks, netlist and stored pattern, and `design_review.rst` the review findings and their status.
+The user guide is in `doc/`: `characterisation.rst` describes the method, `liberty.rst` the Liberty toolkit, `tile.rst` the bitcell tile, the driver slice and their extraction, `macro.rst` the macro's blocks, netlist, stored pattern and functional benches, and `design_review.rst` the review findings and their status.
 
 ## Packages
 
@@ -69,4 +71,4 @@ The Python packages are pinned in `requirements.txt` to releases that PyPI serve
 
 ## Continuous integration
 
-`.ci/run` installs what it uses, runs `make test` (which draws and extracts the strips, and holds the stored pattern of the macro at R 16, W 4 in ngspice), rebuilds the kit-cell Liberty at tt, runs `make roundtrip`, runs the sign-off at all three corners, prints the reference medians, runs `make tile`, and prints the pending list and the time of each stage.
+`.ci/run` installs what it uses, runs `make test` (which draws and extracts the strips, holds the stored pattern of the macro at R 16, W 4 in ngspice, and runs the read bench there at tt), rebuilds the kit-cell Liberty at tt, runs `make roundtrip`, runs the sign-off at all three corners, prints the reference medians, runs `make tile`, and prints the pending list and the time of each stage.

@@ -502,7 +502,10 @@ stands on the pending list under taprow:review:V2 to taprow:review:V5.
      - A unit test of a transient that is stopped by its point cap. The
        bench's point count in the sweep log.
      - Built in this change. The runner caps every transient it runs, and
-       the hold, loaded-C, margin and bench decks do the same.
+       the hold, loaded-C, margin and bench decks do the same. The study
+       decks under spice/studies, which were run once for their reports,
+       carry no cap, and they stand on the pending list under
+       taprow:studies:point_cap.
        test_transient_stopped_by_its_cap in tests/test_transient_cap.py runs
        an RC transient that ngspice stops at its cap and checks that the
        run fails. The stopped-clock bench keeps the bench step by

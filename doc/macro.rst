@@ -560,9 +560,9 @@ points and seconds of every transient.
 Point cap
 ~~~~~~~~~
 
-Every transient that taprow runs carries a cap on its time points. The cap
-is 20 times the points that its largest step needs over its span, plus
-5000. ngspice stops the transient when it reaches the cap, and the run then
+Every transient that the taprow package runs carries a cap on its time
+points. The cap is 20 times the points that its largest step needs over its
+span, plus 5000. ngspice stops the transient when it reaches the cap, and the run then
 fails with its deck and point named.
 
 Limits of this release

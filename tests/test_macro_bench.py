@@ -9,6 +9,7 @@ from taprow.corners import corner
 from taprow.kit import open_kit
 from taprow.macro.bench import (
     BENCH_STEP_S, CELL_TAG, CLOCK_RAMP_S, DONE_TAG, SECONDS_TAG, STEP_TOLERANCE, BenchError, Outcome, Plan, Point,
+    first_large_step,
     Read, Timing, bench_deck, chosen_step, crossings, empty_address, falling_plan, judge_log, judge_waves,
     lowest_inner_blb, quiet_line_check, read_plan, read_waves, run_plan, slowest_access, step_errors,
     stopped_plan, summary,
@@ -448,3 +449,11 @@ def test_quiet_line_at_the_trip_fails(plan, pattern, monkeypatch, tmp_path):
                 quiet_line_check(None, plan, outcome, tmp_path, progress=print)
     times = [at for at, _ in played["aggressor"]]
     assert times[0] >= edge - 200e-12 and times[-1] <= edge + plan.timing.high_s
+
+
+def test_first_large_step():
+    print("first_large_step: the first of two steps over the size, just past and just inside it")
+    times = [0.0, 1e-11, 2e-11, 12e-11, 14e-11, 40e-11]
+    assert first_large_step(times, 9.9e-11) == 2e-11
+    assert first_large_step(times, 1.01e-10) == 14e-11
+    assert first_large_step(times, 1e-6) is None

@@ -549,12 +549,13 @@ def describe(plan: Plan, outcome: Outcome) -> str:
     point = outcome.point
     lines = [f"  point {point.label}: step {point.step_s * 1e12:g} ps, {outcome.points} time points, "
              f"{outcome.seconds:.1f} s of transient, {len(outcome.moved)} cells moved"]
+    held = f"Q[0] and Q[{plan.size.width - 1}] held"
     for read in outcome.reads:
         if read.cycle < 0:
             continue
         access = ", ".join(f"Q[{bit}] {edge} {delay * 1e12:.1f} ps" for bit, (edge, delay) in sorted(read.access.items()))
         lines.append(f"    cycle {read.cycle} address {read.address} word {read.word:0{plan.size.width}b}: "
-                     f"{access or 'Q held'}; lowest quiet line {read.quiet_line} {read.quiet_v:.3f} V"
+                     f"{access or held}; lowest quiet line {read.quiet_line} {read.quiet_v:.3f} V"
                      + (f"; {len(read.failures)} failures" if read.failures else ""))
     if outcome.large_step_s is not None:
         lines.append(f"    first step over 10 times the bench step at {outcome.large_step_s * 1e9:.3f} ns")

@@ -4,7 +4,7 @@ import pytest
 
 import taprow.spice.runner as runner
 from taprow.spice.runner import (
-    POINT_FACTOR, POINT_FLOOR, POINTS_TAG, Circuit, Point, SpiceError, capped_tran, check_points,
+    POINT_FACTOR, POINT_FLOOR, POINTS_TAG, Circuit, Point, SpiceError, capped_tran, check_log, check_points,
     parse_bench, point_cap, run_batch, transient_lines,
 )
 
@@ -126,3 +126,19 @@ def test_transient_stopped_by_its_cap(tmp_path, monkeypatch):
     print(f"  capped run: {failure.value}")
     assert "point capped" in str(failure.value) and "cap of 400 time points" in str(failure.value)
     assert "interrupted" in (tmp_path / "capped" / "rc.log").read_text()
+
+
+def test_check_log_order():
+    print("check_log: exit status first, then the cap, then error lines, then the done tag")
+    good = counts("0 12 5000") + "taprow_done\n"
+    assert check_log(good, DECK, 0, {0: "point A"}, {0: 1}) == {0: [12]}
+    capped = counts("0 5000 5000") + "Error: measure d failed\ntaprow_done\n"
+    with pytest.raises(SpiceError, match="exited with 1"):
+        check_log(capped, DECK, 1, {0: "point A"}, {0: 1})
+    with pytest.raises(SpiceError, match="cap of 5000"):
+        check_log(capped, DECK, 0, {0: "point A"}, {0: 1})
+    with pytest.raises(SpiceError, match="reports an error at ff: Error: measure d failed"):
+        check_log(good.replace("taprow_done", "Error: measure d failed\ntaprow_done"), DECK, 0, {0: "point A"},
+                  {0: 1}, at="ff")
+    with pytest.raises(SpiceError, match="stopped before the last result"):
+        check_log(counts("0 12 5000"), DECK, 0, {0: "point A"}, {0: 1})

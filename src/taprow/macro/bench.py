@@ -10,7 +10,7 @@ import numpy
 
 from ..corners import Corner
 from ..kit import Kit
-from ..spice.runner import SpiceError, check_points, prepare_folder, run_deck, spice_number, transient_lines
+from ..spice.runner import SpiceError, check_log, prepare_folder, run_deck, spice_number, transient_lines
 from .hold import RAIL_SHARE, Moved
 from .netlist import Netlist, Size
 from .pattern import StoredPattern, storage_paths
@@ -34,7 +34,6 @@ DONE_TAG = "taprow_done"
 # seconds that one bench process may take, far above the slowest bench at R 200
 TIME_LIMIT = 4 * 3600.0
 
-_ERROR = re.compile(r"\berror\b|\babort", re.IGNORECASE)
 _SECONDS = re.compile(r"^\s*Transient analysis time\s*=\s*(\S+)\s*$")
 
 
@@ -428,18 +427,11 @@ def judge_log(log: str, plan: Plan, pattern: StoredPattern, deck, status: int = 
     """Per point: the cells that moved, the transient's time points and its seconds. An error, a gap or a
     garbled line in the log fails."""
     lines = log.splitlines()
-    errors = [line.strip() for line in lines if _ERROR.search(line)]
-    if status != 0:
-        raise BenchError(f"{deck}: ngspice exited with {status}" + (f" ({errors[-1]})" if errors else ""))
     where = {index: f"point {point.label}" for index, point in enumerate(plan.points)}
     try:
-        counted = check_points(log, deck, where, {index: 1 for index in where})
+        counted = check_log(log, deck, status, where, {index: 1 for index in where}, DONE_TAG)
     except SpiceError as error:
         raise BenchError(str(error)) from None
-    if errors:
-        raise BenchError(f"{deck}: ngspice reports an error: {errors[0]}")
-    if not any(line.strip() == DONE_TAG for line in lines):
-        raise BenchError(f"{deck}: ngspice stopped before the last measure")
 
     # read the seconds and the cells of each point
     seconds, levels, waiting = {}, {}, None

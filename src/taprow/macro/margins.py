@@ -9,7 +9,7 @@ from pathlib import Path
 
 from ..corners import Corner
 from ..kit import Kit
-from ..spice.runner import SpiceError, check_points, prepare_folder, run_deck, spice_number, transient_lines
+from ..spice.runner import SpiceError, check_log, prepare_folder, run_deck, spice_number, transient_lines
 from ..wire.predecode import FEWEST_ROWS, MOST_ROWS
 from ..wire.report import read_json
 from .hold import RAIL_SHARE
@@ -363,21 +363,13 @@ def droop_deck(kit: Kit, corner: Corner, rows: int, clock: list, aggressor: list
 # judging
 
 def _check_log(log: str, deck, status: int, at: str, transients: dict) -> list:
-    """The lines of one log; an exit status, an error line, a missing done tag and a transient at its cap
-    or with no count fail."""
-    lines = log.splitlines()
-    errors = [line.strip() for line in lines if _ERROR.search(line)]
-    if status != 0:
-        raise MarginError(f"{deck}: ngspice exited with {status} at {at}" + (f" ({errors[-1]})" if errors else ""))
-    if errors:
-        raise MarginError(f"{deck}: ngspice reports an error at {at}: {errors[0]}")
-    if not any(line.strip() == DONE_TAG for line in lines):
-        raise MarginError(f"{deck}: ngspice stopped before the last result at {at}")
+    """The lines of one log; an exit status, a transient at its cap or with no count, an error line and a
+    missing done tag fail."""
     try:
-        check_points(log, deck, transients, {index: 1 for index in transients})
+        check_log(log, deck, status, transients, {index: 1 for index in transients}, DONE_TAG, _ERROR, at)
     except SpiceError as error:
         raise MarginError(str(error)) from None
-    return lines
+    return log.splitlines()
 
 
 def _read_log(log: str, deck, status: int, at: str, transients: dict, widths: dict) -> tuple[list, dict]:

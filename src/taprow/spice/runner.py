@@ -253,6 +253,26 @@ def check_points(log: str, deck, where: dict, counts: dict | None = None) -> dic
     return found
 
 
+ERROR_LINE = re.compile(r"\berror\b|\babort", re.IGNORECASE)
+
+
+def check_log(log: str, deck, status: int, where: dict, counts: dict, done_tag: str = DONE_TAG,
+              errors=ERROR_LINE, at: str = "") -> dict:
+    """Judge a hand-written deck's log before its results are read: an exit status, a transient at its cap
+    or with no count, an error line and a missing done tag each fail. Returns the point counts as
+    check_points does. AT names the corner or case for the message."""
+    found = [line.strip() for line in log.splitlines() if errors.search(line)]
+    place = f" at {at}" if at else ""
+    if status != 0:
+        raise SpiceError(f"{deck}: ngspice exited with {status}{place}" + (f" ({found[-1]})" if found else ""))
+    counted = check_points(log, deck, where, counts)
+    if found:
+        raise SpiceError(f"{deck}: ngspice reports an error{place}: {found[0]}")
+    if not any(line.strip() == done_tag for line in log.splitlines()):
+        raise SpiceError(f"{deck}: ngspice stopped before the last result{place}")
+    return counted
+
+
 def _substitute(text: str, values: dict, where: str) -> str:
     try:
         return Template(text).substitute({key: _text(value) for key, value in values.items()})

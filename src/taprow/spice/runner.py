@@ -378,7 +378,8 @@ def parse_results(bench: Bench, points: list[Point], log: str, deck: str, option
     """Read the echoed result lines; every point, every measure and every transient's point count must be
     there, and no transient may have reached its cap."""
     where = {index: f"point {point.label}" for index, point in enumerate(points, start=first)}
-    check_points(log, deck, where)
+    check_points(log, deck, where, {index: bench.transients(point.block)
+                                    for index, point in enumerate(points, start=first)})
     found = {}
     for line in log.splitlines():
         parts = line.split()
@@ -415,8 +416,6 @@ def parse_results(bench: Bench, points: list[Point], log: str, deck: str, option
                 raise SpiceError(f"{deck}, point {point.label}: measure {name} gave '{text}'")
             values[name] = float(text)
         results.append(values)
-    check_points(log, deck, where, {index: bench.transients(point.block)
-                                    for index, point in enumerate(points, start=first)})
     return results
 
 

@@ -30,7 +30,9 @@ def _run_line(record: dict) -> str:
     commit = record["commit"]
     state = ("outside a git tree" if commit["head"] is None else
              f"at commit {commit['head'][:10]}" + (" with uncommitted changes" if commit["work_tree_changed"] else ""))
-    return f"`{record['command']}` {state}"
+    again = (", judged again from the deck, log and waves that an earlier run of the same deck left"
+             if record.get("judged_again") else "")
+    return f"`{record['command']}` {state}{again}"
 
 
 def _verdict(record: dict) -> str:

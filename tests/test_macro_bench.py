@@ -457,3 +457,47 @@ def test_first_large_step():
     assert first_large_step(times, 9.9e-11) == 2e-11
     assert first_large_step(times, 1.01e-10) == 14e-11
     assert first_large_step(times, 1e-6) is None
+
+
+def _write_waves(path, waves, vectors):
+    names = ["time"] + vectors
+    rows = numpy.column_stack([waves[name.lower()] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+
+
+def test_waves_rounded_short_of_the_stop_pass(plan, pattern):
+    print("judge_waves: waves whose last time is rounded a hair below the stop time are judged to their end")
+    point = plan.points[0]
+    waves = synthetic(plan, point, pattern)
+    waves["time"][-1] = plan.stop_s * (1 - 1e-13)
+    assert [read.failures for read in judge_waves(plan, point, pattern, waves)] == [[]] * plan.cycles
+
+
+def test_judge_an_earlier_run_again(tmp_path, plan, pattern):
+    print("run_plan: an earlier run is judged again from its deck, log and waves, and only with its own deck")
+    netlist = render(24, 4, CASES / "extraction.json")
+    netlist.path = tmp_path / "taprow_r24_w4.sp"
+    kit = open_kit()
+    folder = tmp_path / "run"
+    with pytest.raises(BenchError, match="no earlier run of it to judge"):
+        run_plan(kit, plan, netlist, pattern, folder, judge_only=True)
+    deck = folder / "read.sp"
+    deck.write_text(bench_deck(kit, plan, netlist, pattern).replace("stop after", "stop  after", 1))
+    with pytest.raises(BenchError, match="not the deck this bench writes"):
+        run_plan(kit, plan, netlist, pattern, folder, judge_only=True)
+    deck.write_text(bench_deck(kit, plan, netlist, pattern))
+    with pytest.raises(BenchError, match="left no log"):
+        run_plan(kit, plan, netlist, pattern, folder, judge_only=True)
+
+    # give the folder a log and the waves of every point
+    deck.with_suffix(".log").write_text(_log(plan, pattern))
+    for index, point in enumerate(plan.points):
+        _write_waves(folder / f"point{index}.txt", synthetic(plan, point, pattern), wave_vectors(plan.size))
+    outcomes = run_plan(kit, plan, netlist, pattern, folder, judge_only=True)
+    assert [outcome.failures for outcome in outcomes] == [[], [], []]
+    deck.with_suffix(".status").write_text("1\n")
+    with pytest.raises(BenchError, match="exited with 1"):
+        run_plan(kit, plan, netlist, pattern, folder, judge_only=True)
+    deck.with_suffix(".status").write_text("one\n")
+    with pytest.raises(BenchError, match="garbled exit status"):
+        run_plan(kit, plan, netlist, pattern, folder, judge_only=True)

@@ -400,7 +400,8 @@ def judge_waves(plan: Plan, point: Point, pattern: StoredPattern, waves: dict) -
                 elif moves and level == 0.5 and bit in (0, size.width - 1):
                     at, sense = inside[0]
                     read.access[bit] = ("rise" if sense > 0 else "fall", at - clock[cycle])
-            final = value_at(times, waves[f"v(q{bit})"], end if cycle < plan.cycles - 1 else stop)
+            # take the last cycle's level at the last sample, which wrdata rounds to its digits
+            final = value_at(times, waves[f"v(q{bit})"], end if cycle < plan.cycles - 1 else float(times[-1]))
             rail = vdd if word >> bit & 1 else 0.0
             if abs(final - rail) > RAIL_SHARE * vdd:
                 read.failures.append(f"Q[{bit}] ends the cycle at {final:.3f} V, more than {RAIL_SHARE:g} VDD "
@@ -496,24 +497,51 @@ def first_large_step(times, size_s: float) -> float | None:
     return float(times[large[0]]) if len(large) else None
 
 
-def run_plan(kit: Kit, plan: Plan, netlist: Netlist, pattern: StoredPattern, folder, progress=print) -> list:
+def _earlier_run(deck: Path, text: str) -> tuple[int, str]:
+    # Judge an earlier run only when its deck is the very deck this bench writes now.
+    if not deck.is_file() or deck.read_text() != text:
+        raise BenchError(f"{deck}: the folder holds no deck, or not the deck this bench writes, so there is "
+                         f"no earlier run of it to judge")
+    log = deck.with_suffix(".log")
+    if not log.is_file():
+        raise BenchError(f"{deck}: the earlier run left no log")
+
+    # A run from before exit statuses were kept counts as exit 0, because its log must still hold the done tag.
+    status = deck.with_suffix(".status")
+    try:
+        code = int(status.read_text()) if status.is_file() else 0
+    except ValueError:
+        raise BenchError(f"{status}: garbled exit status") from None
+    return code, log.read_text(errors="replace")
+
+
+def run_plan(kit: Kit, plan: Plan, netlist: Netlist, pattern: StoredPattern, folder, progress=print,
+             judge_only: bool = False) -> list:
     """Run every point of a bench circuit in one ngspice process and judge it; returns an Outcome a point.
-    A failed read or a moved cell is listed in the outcome, and a run that cannot be judged raises."""
+    A failed read or a moved cell is listed in the outcome, and a run that cannot be judged raises. With
+    judge_only, the deck, log and waves of an earlier run in the folder are judged again instead."""
     folder = prepare_folder(Path(folder), kit.spinit)
     deck = folder / f"{plan.kind}.sp"
-    deck.write_text(bench_deck(kit, plan, netlist, pattern))
-    for index in range(len(plan.points)):
-        (folder / wave_file(index)).unlink(missing_ok=True)
-    progress(f"bench {plan.kind}: {plan.size.name} at {plan.corner.name} {plan.corner.temp:g} C, "
-             f"{len(plan.points)} points of {plan.stop_s * 1e9:g} ns, deck {deck}")
-    try:
-        status, log, seconds = run_deck(deck, TIME_LIMIT)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck}: ngspice took longer than {TIME_LIMIT:g} s") from None
-    except SpiceError as error:
-        raise BenchError(str(error)) from None
+    text = bench_deck(kit, plan, netlist, pattern)
+    if judge_only:
+        status, log = _earlier_run(deck, text)
+        progress(f"bench {plan.kind}: judging the earlier run in {folder} again")
+    else:
+        deck.write_text(text)
+        deck.with_suffix(".status").unlink(missing_ok=True)
+        for index in range(len(plan.points)):
+            (folder / wave_file(index)).unlink(missing_ok=True)
+        progress(f"bench {plan.kind}: {plan.size.name} at {plan.corner.name} {plan.corner.temp:g} C, "
+                 f"{len(plan.points)} points of {plan.stop_s * 1e9:g} ns, deck {deck}")
+        try:
+            status, log, seconds = run_deck(deck, TIME_LIMIT)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{deck}: ngspice took longer than {TIME_LIMIT:g} s") from None
+        except SpiceError as error:
+            raise BenchError(str(error)) from None
+        deck.with_suffix(".status").write_text(f"{status}\n")
+        progress(f"bench {plan.kind}: ngspice took {seconds:.1f} s")
     results = judge_log(log, plan, pattern, deck, status)
-    progress(f"bench {plan.kind}: ngspice took {seconds:.1f} s")
 
     # judge the waves of each point
     outcomes = []
@@ -769,7 +797,8 @@ PLANS = {"read": read_plan, "falling": falling_plan, "stopped": stopped_plan}
 
 
 def run_bench(kind: str, rows: int, width: int, corner: Corner, step_s: float, kit: Kit, runs=DEFAULT_RUNS,
-              netlists=DEFAULT_NETLISTS, steps=STUDY_STEPS_S, progress=print) -> tuple[Plan, list]:
+              netlists=DEFAULT_NETLISTS, steps=STUDY_STEPS_S, progress=print,
+              judge_only: bool = False) -> tuple[Plan, list]:
     """Render the size, build the bench's plan and run it in its own folder."""
     from .layout import write_macro
 
@@ -781,7 +810,7 @@ def run_bench(kind: str, rows: int, width: int, corner: Corner, step_s: float, k
     else:
         raise BenchError(f"unknown bench '{kind}'; taprow has {', '.join(list(PLANS) + ['step'])}")
     folder = Path(runs) / f"{kind}_{netlist.size.name}_{corner.name}"
-    return plan, run_plan(kit, plan, netlist, pattern, folder, progress)
+    return plan, run_plan(kit, plan, netlist, pattern, folder, progress, judge_only)
 
 
 def slowest_access(outcomes: list, bit: int) -> tuple[float, str] | None:
@@ -857,7 +886,8 @@ def _command(args) -> int:
     corner = named_corner(args.corner)
     kit = open_kit()
     plan, outcomes = run_bench(args.bench, args.rows, args.width, corner, args.step * 1e-12, kit,
-                               args.runs, args.out, [step * 1e-12 for step in args.steps])
+                               args.runs, args.out, [step * 1e-12 for step in args.steps],
+                               judge_only=args.judge_only)
     size = plan.size
     folder = Path(args.runs) / f"{args.bench}_{size.name}_{corner.name}"
 
@@ -880,6 +910,7 @@ def _command(args) -> int:
     if args.bench == "read":
         quiet = quiet_line_check(kit, plan, outcomes[0], folder)
     record = summary(plan, outcomes, args.command_line, commit, quiet)
+    record["judged_again"] = args.judge_only
     (folder / "summary.json").write_text(json.dumps(record, indent=1) + "\n")
     print(f"wrote {folder / 'summary.json'}")
     for text in record["failures"]:
@@ -932,4 +963,6 @@ def add_command(commands):
                        help="steps of the step study in ps, the smallest first")
     bench.add_argument("--runs", default=str(DEFAULT_RUNS), help="folder of the run folders")
     bench.add_argument("--out", default=str(DEFAULT_NETLISTS), help="folder of the netlists")
+    bench.add_argument("--judge-only", action="store_true",
+                       help="judge the deck, log and waves of an earlier run in the run folder again")
     bench.set_defaults(handler=_command)

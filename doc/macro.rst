@@ -520,9 +520,18 @@ at 25 C.
    +-----------------+-------------------------+-------------------------------------------+
    | --out           | build/netlist           | folder of the rendered netlist            |
    +-----------------+-------------------------+-------------------------------------------+
+   | --judge-only    | off                     | judge the earlier run in the run folder   |
+   |                 |                         | again, without ngspice                    |
+   +-----------------+-------------------------+-------------------------------------------+
 
 For example, ``.venv/bin/taprow macro bench read --rows 16 --width 4
 --corner tt`` runs the read bench that CI runs in ``make test``.
+
+``--judge-only`` reads the deck, log, exit status and waves that an earlier
+run left in the run folder and judges them again. It refuses a folder whose
+deck differs from the deck that the bench writes now. Use it when the
+judging failed after ngspice had finished, so that a long run need not be
+repeated. The summary then records that the run was judged again.
 
 Read margins
 ~~~~~~~~~~~~

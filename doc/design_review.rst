@@ -282,9 +282,12 @@ each rule is built now.
        of ``taprow macro bench`` holds CLK high for 2 ms at 100 C with gmin
        at 1e-15 S, after a read of the all-zero or the all-one word and a
        second edge on the same row or on address R. reports/macro_benches.md
-       gives its runs at R 200, W 4. ``taprow macro margins`` checks that the
-       keeper loses to the cell, by a DC deck and by the slopes of a
-       discharged line.
+       gives its runs at R 24, W 4 at ss, tt and ff. At R 200, W 4, the
+       case's own size, the bench had not finished the first of its four
+       points after 90 minutes in the subcircuit form, so that run stands on
+       the pending list under taprow:macro:stopped_r200.
+       ``taprow macro margins`` checks that the keeper loses to the cell, by
+       a DC deck and by the slopes of a discharged line.
    * - S3
      - Magic extracts the access transistors as devices, so the fitted
        wordline C leaves out their gate capacitance. The netlist needs the

@@ -586,8 +586,9 @@ Limits of this release
   with the transistor count. ``reports/macro_load.md`` gives the load time
   and peak memory of R 16, W 4, R 64, W 8 and R 256, W 16, and names the run
   that measured them. The largest size does not load in this form.
-* The stopped-clock bench runs at R 200, W 4, the largest size that loads
-  beside the other benches. R 256 waits for the compact netlist.
+* The stopped-clock bench has run at R 24, W 4. At R 200, W 4 it had not
+  finished the first of its four points after 90 minutes in the subcircuit
+  form, so the larger sizes wait for the compact netlist.
 * The benches of this release read only. The min_period and pulse-width
   benches, which also move A in the high phase, come with the macro's
   Liberty.

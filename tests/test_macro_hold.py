@@ -6,7 +6,7 @@ import pytest
 
 from taprow.corners import corner
 from taprow.kit import open_kit
-from taprow.macro.hold import DONE_TAG, RESULT_TAG, HoldError, hold_deck, judge_hold, run_hold
+from taprow.macro.hold import DONE_TAG, RESULT_TAG, HoldError, hold_deck, judge_hold, moved_cells, run_hold
 from taprow.macro.layout import DEFAULT_CAPACITANCE, line_load, stored_pattern, tap_layout, write_macro
 from taprow.macro.netlist import DEFAULT_EXTRACTION, render
 from taprow.macro.pattern import StoredPattern
@@ -112,7 +112,7 @@ def test_judge_fails_on_a_broken_log(pattern):
         judge_hold("Error: no such vector xmacro.xcolumn0.q0\n" + full, pattern, VDD, "d")
     with pytest.raises(HoldError, match="exited with 1"):
         judge_hold(full, pattern, VDD, "d", status=1)
-    with pytest.raises(HoldError, match="stopped before the last measure"):
+    with pytest.raises(HoldError, match="stopped before the last result"):
         judge_hold(_log(pattern, done=False), pattern, VDD, "d")
     with pytest.raises(HoldError, match="garbled result line"):
         judge_hold(_log(pattern, {(4, 1): (float("nan"), 0.0)}), pattern, VDD, "d")
@@ -128,3 +128,17 @@ def test_layout_of_the_hold_size():
     pattern = stored_pattern(render(16, 4, CASES / "extraction.json").size, layout)
     assert pattern.all_zero_rows() == (layout["slowest"]["row"],)
     assert pattern.all_one_rows() == (layout["neighbour_codes"]["from"],)
+
+
+def test_moved_cells_at_the_rail_share(pattern):
+    print("moved_cells: a node 0.1 VDD off its rail holds, one just past it moves, and a missing cell fails")
+    levels = {(row, column): (VDD if pattern.bit(row, column) else 0.0, 0.0 if pattern.bit(row, column) else VDD)
+              for row in range(16) for column in range(4)}
+    high = 1 if pattern.bit(3, 2) else 0
+    for shift, count in ((0.099 * VDD, 0), (0.101 * VDD, 1)):
+        changed = dict(levels)
+        changed[3, 2] = (VDD - shift, 0.0) if high else (shift, VDD)
+        assert len(moved_cells(changed, pattern, VDD)) == count
+    del levels[15, 3]
+    with pytest.raises(HoldError, match="deck: ngspice gave no level for row 15 column 3"):
+        moved_cells(levels, pattern, VDD, HoldError, "deck")

@@ -11,7 +11,7 @@ import numpy
 from ..corners import Corner
 from ..kit import Kit
 from ..spice.runner import SpiceError, check_log, prepare_folder, run_deck, spice_number, transient_lines
-from .hold import RAIL_SHARE, Moved
+from .hold import RAIL_SHARE, moved_cells
 from .netlist import Netlist, Size
 from .pattern import StoredPattern, storage_paths
 
@@ -467,22 +467,12 @@ def judge_log(log: str, plan: Plan, pattern: StoredPattern, deck, status: int = 
         levels[index, row, column] = (true_v, complement_v)
 
     # compare each cell with its stored bit
-    vdd, margin = plan.corner.vdd, RAIL_SHARE * plan.corner.vdd
     results = {}
     for index, point in enumerate(plan.points):
         if index not in seconds:
             raise BenchError(f"{deck}, point {point.label}: ngspice gave no transient time")
-        moved = []
-        for row in range(pattern.rows):
-            for column in range(pattern.width):
-                if (index, row, column) not in levels:
-                    raise BenchError(f"{deck}, point {point.label}: ngspice gave no level for row {row} "
-                                     f"column {column}")
-                true_v, complement_v = levels[index, row, column]
-                stored = pattern.bit(row, column)
-                high, low = (true_v, complement_v) if stored else (complement_v, true_v)
-                if high < vdd - margin or low > margin:
-                    moved.append(Moved(row, column, stored, true_v, complement_v))
+        cells = {(row, column): value for (at, row, column), value in levels.items() if at == index}
+        moved = moved_cells(cells, pattern, plan.corner.vdd, BenchError, f"{deck}, point {point.label}")
         results[index] = (moved, counted[index][0], seconds[index])
     extra = sorted({key[0] for key in levels} - set(range(len(plan.points))))
     if extra:

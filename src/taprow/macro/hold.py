@@ -1,14 +1,13 @@
 """Hold of the stored pattern with CLK low."""
 
 import math
-import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..corners import Corner
 from ..kit import Kit
-from ..spice.runner import SpiceError, check_points, prepare_folder, run_deck, spice_number, transient_lines
+from ..spice.runner import SpiceError, check_log, prepare_folder, run_deck, spice_number, transient_lines
 from .netlist import Netlist
 from .pattern import StoredPattern, storage_paths
 
@@ -25,9 +24,6 @@ RAIL_SHARE = 0.1
 
 # seconds that one hold run may take, far above the run at R 16, W 4
 TIME_LIMIT = 600.0
-
-_ERROR = re.compile(r"\berror\b|\babort", re.IGNORECASE)
-
 
 class HoldError(RuntimeError):
     """A hold run that failed or could not be judged."""
@@ -102,18 +98,29 @@ def hold_deck(kit: Kit, corner: Corner, netlist: Netlist, pattern: StoredPattern
     return "\n".join(lines) + "\n"
 
 
+def moved_cells(levels: dict, pattern: StoredPattern, vdd: float, error=HoldError, where: str = "") -> list:
+    """The stored bits that did not hold, from the two node levels of each cell by (row, column). A cell
+    holds while its high node is above VDD less RAIL_SHARE of VDD and its low node below RAIL_SHARE of VDD.
+    A cell with no level raises error."""
+    moved = []
+    margin = RAIL_SHARE * vdd
+    for row in range(pattern.rows):
+        for column in range(pattern.width):
+            if (row, column) not in levels:
+                raise error(f"{where}: ngspice gave no level for row {row} column {column}")
+            true_v, complement_v = levels[row, column]
+            stored = pattern.bit(row, column)
+            high, low = (true_v, complement_v) if stored else (complement_v, true_v)
+            if high < vdd - margin or low > margin:
+                moved.append(Moved(row, column, stored, true_v, complement_v))
+    return moved
+
+
 def judge_hold(log: str, pattern: StoredPattern, vdd: float, deck, status: int = 0) -> list:
     """The stored bits that did not hold; an error, a gap or a garbled line in the log fails."""
     lines = log.splitlines()
-    errors = [line.strip() for line in lines if _ERROR.search(line)]
-    if status != 0:
-        raise HoldError(f"{deck}: ngspice exited with {status}" + (f" ({errors[-1]})" if errors else ""))
-    if errors:
-        raise HoldError(f"{deck}: ngspice reports an error: {errors[0]}")
-    if not any(line.strip() == DONE_TAG for line in lines):
-        raise HoldError(f"{deck}: ngspice stopped before the last measure")
     try:
-        check_points(log, deck, {0: "the hold transient"}, {0: 1})
+        check_log(log, deck, status, {0: "the hold transient"}, {0: 1}, DONE_TAG)
     except SpiceError as error:
         raise HoldError(str(error)) from None
 
@@ -134,18 +141,7 @@ def judge_hold(log: str, pattern: StoredPattern, vdd: float, deck, status: int =
             raise HoldError(f"{deck}: row {row} column {column} is reported twice")
         levels[row, column] = (true_v, complement_v)
 
-    # compare each cell with its stored bit
-    moved = []
-    margin = RAIL_SHARE * vdd
-    for row in range(pattern.rows):
-        for column in range(pattern.width):
-            if (row, column) not in levels:
-                raise HoldError(f"{deck}: ngspice gave no level for row {row} column {column}")
-            true_v, complement_v = levels[row, column]
-            stored = pattern.bit(row, column)
-            high, low = (true_v, complement_v) if stored else (complement_v, true_v)
-            if high < vdd - margin or low > margin:
-                moved.append(Moved(row, column, stored, true_v, complement_v))
+    moved = moved_cells(levels, pattern, vdd, HoldError, str(deck))
     if len(levels) != pattern.rows * pattern.width:
         raise HoldError(f"{deck}: ngspice reported {len(levels)} cells of {pattern.rows * pattern.width}")
     return moved

@@ -57,7 +57,7 @@ def test_hold_deck_sets_every_cell(tmp_path, pattern):
     deck = hold_deck(open_kit(), corner("tt"), netlist, pattern, address=5)
     assert "Vclock CLK 0 0" in deck
     assert "Vaddress0 A0 0 1.8" in deck and "Vaddress1 A1 0 0" in deck and "Vaddress2 A2 0 1.8" in deck
-    assert deck.count("meas tran ") == 16 * 4 * 2
+    assert deck.count("[taprow_last]") == 16 * 4 * 2 and "meas tran" not in deck
     assert sum(line.count("v(xmacro.xcolumn") for line in deck.splitlines() if line.startswith(".ic")) == 128
     with pytest.raises(HoldError, match="address 16 does not fit 4 address bits"):
         hold_deck(open_kit(), corner("tt"), netlist, pattern, address=16)

@@ -11,11 +11,9 @@ import numpy
 from ..corners import Corner
 from ..kit import Kit
 from ..spice.runner import SpiceError, check_log, prepare_folder, run_deck, spice_number, transient_lines
-from .hold import RAIL_SHARE, moved_cells
+from .hold import INSTANCE, RAIL_SHARE, cell_level_lines, moved_cells
 from .netlist import Netlist, Size
-from .pattern import StoredPattern, storage_paths
-
-INSTANCE = "xmacro"
+from .pattern import StoredPattern
 
 # full 0 to VDD ramp of CLK and of each address bit
 CLOCK_RAMP_S = 50e-12
@@ -266,17 +264,7 @@ def bench_deck(kit: Kit, plan: Plan, netlist: Netlist, pattern: StoredPattern) -
         lines += [f'echo "{SECONDS_TAG} {index}"', "rusage trantime"]
         lines.append(f"wrdata {wave_file(index)} " + " ".join(wave_vectors(size)))
 
-        # Read each cell at the last time point, because a measure at the stop time can fall a rounding
-        # error past the last point and fail as out of interval.
-        lines.append("let taprow_last = length(time) - 1")
-        for row in range(size.rows):
-            for column in range(size.width):
-                true_path, complement_path = storage_paths(row, column)
-                lines += [
-                    f"let c_{row}_{column} = v({INSTANCE}.{true_path})[taprow_last]",
-                    f"let cb_{row}_{column} = v({INSTANCE}.{complement_path})[taprow_last]",
-                    f'echo "{CELL_TAG} {index} {row} {column} $&c_{row}_{column} $&cb_{row}_{column}"',
-                ]
+        lines += cell_level_lines(size.rows, size.width, f"{CELL_TAG} {index}")
         lines.append("destroy all")
     lines += [f'echo "{DONE_TAG}"', "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -44,8 +44,23 @@ class Moved:
                 f"Q {self.true_v:.3f} V, QB {self.complement_v:.3f} V")
 
 
-def _measure(row: int, column: int) -> tuple[str, str]:
-    return f"q_{row}_{column}", f"qb_{row}_{column}"
+def cell_level_lines(rows: int, width: int, tag: str) -> list:
+    """Control lines that echo both storage nodes of every cell at the transient's last time point, one
+    line a cell of TAG, row, column and the two levels.
+
+    The levels are read at the last point, because a measure at the stop time can fall a rounding error
+    past the last point and fail as out of interval.
+    """
+    lines = ["let taprow_last = length(time) - 1"]
+    for row in range(rows):
+        for column in range(width):
+            true_path, complement_path = storage_paths(row, column)
+            lines += [
+                f"let c_{row}_{column} = v({INSTANCE}.{true_path})[taprow_last]",
+                f"let cb_{row}_{column} = v({INSTANCE}.{complement_path})[taprow_last]",
+                f'echo "{tag} {row} {column} $&c_{row}_{column} $&cb_{row}_{column}"',
+            ]
+    return lines
 
 
 def hold_deck(kit: Kit, corner: Corner, netlist: Netlist, pattern: StoredPattern, address: int = 0) -> str:
@@ -84,16 +99,7 @@ def hold_deck(kit: Kit, corner: Corner, netlist: Netlist, pattern: StoredPattern
 
     # measure both nodes of every cell at the end
     lines += ["", ".control", "set noaskquit", *transient_lines(STEP_S, SETTLE_S)]
-    end = spice_number(SETTLE_S)
-    for row in range(size.rows):
-        for column in range(size.width):
-            true_path, complement_path = storage_paths(row, column)
-            true_name, complement_name = _measure(row, column)
-            lines += [
-                f"meas tran {true_name} find v({INSTANCE}.{true_path}) at={end}",
-                f"meas tran {complement_name} find v({INSTANCE}.{complement_path}) at={end}",
-                f'echo "{RESULT_TAG} {row} {column} $&{true_name} $&{complement_name}"',
-            ]
+    lines += cell_level_lines(size.rows, size.width, RESULT_TAG)
     lines += [f'echo "{DONE_TAG}"', "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

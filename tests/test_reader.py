@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from taprow.liberty.model import LibertyError
+from taprow.liberty.model import LibertyError, difference
 from taprow.liberty.reader import LibertySyntaxError, parse, parse_groups, read
 
 
@@ -210,3 +210,106 @@ def test_fragment_of_two_groups_names_the_error_line():
     with pytest.raises(LibertySyntaxError) as caught:
         parse_groups(text, "fragment")
     assert caught.value.line == 5 and "unexpected token" in str(caught.value)
+
+
+@pytest.mark.parametrize("old, new, line, words", [
+    ('"0.035, 0.058, 0.269"', '"0.035, 0.058"', 39, "5 values do not fill indices of 2 by 3"),
+    ('"0.035, 0.058, 0.269"', '"0.035, 0.058, 0.269, 0.3"', 39, "7 values do not fill indices of 2 by 3"),
+    ('"0.021, 0.043, 0.251", \\\n                  "0.035, 0.058, 0.269"', '"0.021, 0.043, 0.251", "0.035", \\\n'
+     '                  "0.058, 0.269"', 38, "must be 2 rows of 3"),
+    ('"0.035, 0.058, 0.269"', '"0.035, fast, 0.269"', 39, "'fast' is not a number"),
+    ('index_1 ("0.02, 0.2");', 'index_1 ("0.02, fast");', 42, "'fast' is not a number"),
+    ('cell_rise ("delay_2x3")', 'cell_rise ("delay_9x9")', 37, "template delay_9x9 is not defined"),
+    ('pin ("A") {', 'pin ("Y") {', 30, "pin Y twice; the first is on line 26"),
+    ('  time_unit : "1ns";\n', '', 2, "lacks time_unit"),
+    ('time_unit : "1ns"', 'time_unit : "fast"', 4, "'fast' is not a number with a unit"),
+    ('    area : 3.75;', '    /* area\n       in um2 */\n    area : 3.75;\n    area : 3.76;', 28, "area is given twice"),
+])
+def test_reader_errors_name_the_file_and_line(small, old, new, line, words):
+    print(f"reader: '{new.strip()[:40]}' fails on line {line} of its file")
+    assert small.count(old) == 1
+    with pytest.raises(LibertyError, match=words) as caught:
+        parse(small.replace(old, new), "broken.lib")
+    assert str(caught.value).startswith(f"broken.lib:{line}: "), str(caught.value)
+
+
+def test_cell_given_twice_names_both_lines(small):
+    print("reader: a cell given twice names the line of each")
+    start = small.index('  cell ("small_inv")')
+    end = small.rindex("}")
+    doubled = small[:end] + small[start:end] + "}\n"
+    second = small[:end].count("\n") + 1
+    with pytest.raises(LibertyError) as caught:
+        parse(doubled, "twice.lib")
+    assert str(caught.value) == (f"twice.lib:{second}: library(reader_small) has cell small_inv twice; "
+                                 f"the first is on line 24")
+
+
+@pytest.mark.parametrize("old, new, line", [
+    ('"0.035, 0.058, 0.269"', '"0.035, nan, 0.269"', 39),
+    ('"0.035, 0.058, 0.269"', '"0.035, inf, 0.269"', 39),
+    ('"0.035, 0.058, 0.269"', '"0.035, -Infinity, 0.269"', 39),
+    ('index_1 ("0.02, 0.2");', 'index_1 ("NaN, 0.2");', 42),
+    ('capacitance : 0.0017;', 'capacitance : nan;', 28),
+    ('capacitance : 0.0017;', 'capacitance : -inf;', 28),
+    ('capacitance : 0.0017;', 'capacitance : 1e999;', 28),
+    ('area : 3.75;', 'area : 1e999ns;', 25),
+    ('capacitive_load_unit (1, "pf");', 'capacitive_load_unit (1e999, "pf");', 9),
+])
+def test_non_finite_numbers_fail(small, old, new, line):
+    print(f"reader: '{new}' fails on line {line}")
+    assert small.count(old) == 1
+    with pytest.raises(LibertyError, match="not finite|not a finite number") as caught:
+        parse(small.replace(old, new), "finite.lib")
+    assert str(caught.value).startswith(f"finite.lib:{line}: "), str(caught.value)
+
+
+def test_finite_limits_and_names_read(small):
+    print("reader: the largest double, a cell named inf and a quoted nan read, and the written file reads back")
+    from taprow.liberty.writer import render
+
+    text = small.replace("capacitance : 0.0017;", "capacitance : 1.7976931348623157e308;")
+    text = text.replace('cell ("small_inv")', "cell (inf)").replace('function : "!A";', 'function : "!A";\n'
+                                                                     '      sdf_cond : "nan";')
+    library = parse(text, "limits.lib")
+    assert library.children("cell")[0].name == "inf"
+    assert library.children("cell")[0].child("pin", "A").get("capacitance") == 1.7976931348623157e308
+    assert difference(library, parse(render(library), "again.lib")) is None
+
+
+@pytest.mark.parametrize("first, second", [("0.0017", "0.0019"), ("0.0019", "0.0017")])
+def test_simple_attribute_given_twice_fails(small, first, second):
+    print(f"reader: capacitance {first} then {second} in one pin fails and names both lines")
+    text = small.replace("      capacitance : 0.0017;\n",
+                         f"      capacitance : {first};\n      max_transition : 1.5;\n      capacitance : {second};\n")
+    with pytest.raises(LibertyError) as caught:
+        parse(text, "twice.lib")
+    assert str(caught.value) == ("twice.lib:30: library(reader_small)/cell(small_inv)/pin(A): simple attribute "
+                                 "capacitance is given twice; the first is on line 28")
+
+
+def test_repeated_complex_attributes_and_one_name_in_two_groups_read(small):
+    print("reader: voltage_map given twice, and capacitance once in each of two pins, read")
+    text = small.replace('  voltage_map ("VGND", 0);\n', '  voltage_map ("VGND", 0);\n  voltage_map ("VGND", 0);\n')
+    text = text.replace("      direction : output;\n", "      direction : output;\n      capacitance : 0.0017;\n")
+    library = parse(text, "repeats.lib")
+    assert [attribute.value for attribute in library.attributes if attribute.name == "voltage_map"] == \
+        [("VPWR", 1.8), ("VGND", 0), ("VGND", 0)]
+    assert library.child("cell", "small_inv").child("pin", "Y").get("capacitance") == 0.0017
+
+
+def test_index_given_twice_names_both_lines(small):
+    print("reader: index_1 given twice in one table names both lines")
+    text = small.replace('          index_1 ("0.02, 0.2");\n',
+                         '          index_1 ("0.02, 0.2");\n          index_1 ("0.03, 0.3");\n')
+    with pytest.raises(LibertyError, match="index_1 is given twice; the first is on line 42") as caught:
+        parse(text, "index.lib")
+    assert str(caught.value).startswith("index.lib:43: ")
+
+
+def test_pin_and_bus_of_one_name_fail(small):
+    print("reader: a bus named like a pin of the same cell fails, and names both lines")
+    text = small.replace('    pin ("Y") {', '    bus ("A") {\n      bus_type : bus2;\n    }\n    pin ("Y") {')
+    with pytest.raises(LibertyError, match="has bus A twice; the first is on line 26") as caught:
+        parse(text, "bus.lib")
+    assert str(caught.value).startswith("bus.lib:30: ")

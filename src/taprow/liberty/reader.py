@@ -10,6 +10,7 @@ from liberty.types import ArithExpression, Define, EscapedString, NameBitSelecti
 
 from .header import UNIT_ATTRIBUTES, HeaderError, unit_scale
 from .model import POWER_TABLES, Attribute, Expression, Group, LibertyError, Table, Word
+from .places import Place, PlacedError
 
 _INDEX = re.compile(r"^index_(\d+)$")
 _VARIABLE = re.compile(r"^variable_(\d+)$")
@@ -20,6 +21,10 @@ _SEPARATORS = re.compile(r"[,\s]+")
 _LEADING_COMMENT = re.compile(r"^\s*/\*(.*?)\*/", re.DOTALL)
 _COMMENTS = re.compile(r"/\*.*?\*/|//[^\n]*", re.DOTALL)
 _LINE = re.compile(r"Error on line (\d+), position (\d+): (.*)$", re.DOTALL)
+_NON_FINITE = re.compile(r"^[+-]?(nan|inf|infinity)$", re.IGNORECASE)
+
+# place of the library group of a file that holds one
+LIBRARY = Place((0,))
 
 
 class LibertySyntaxError(LibertyError):
@@ -42,12 +47,15 @@ def number_text(value: float) -> str:
     return "0" if text in ("-0", "0", "0.0", "-0.0") else text
 
 
-def _value(raw):
+def _value(raw, argument: bool = False):
+    """Model value of a liberty-parser value; a group argument may be any word, an attribute no non-finite one."""
     if isinstance(raw, EscapedString):
         return str(raw.value)
     if isinstance(raw, bool):
         return Word("true" if raw else "false")
     if isinstance(raw, (int, float)):
+        if not math.isfinite(raw):
+            raise LibertyError(f"{raw} is not a finite number")
         return raw
     if isinstance(raw, WithUnit):
         return Word(f"{number_text(raw.value)}{raw.unit}")
@@ -56,6 +64,8 @@ def _value(raw):
     if isinstance(raw, NameBitSelection):
         return Word(str(raw))
     if isinstance(raw, str):
+        if not argument and _NON_FINITE.match(raw):
+            raise LibertyError(f"{raw} is not a finite number")
         return Word(raw)
     raise LibertyError(f"value {raw!r} of type {type(raw).__name__} is not a Liberty value")
 
@@ -75,6 +85,9 @@ def numbers(raw, where: str) -> list:
                 found.append(float(word))
             except ValueError:
                 raise LibertyError(f"{where}: '{word}' is not a number") from None
+    if not all(map(math.isfinite, found)):
+        bad = next(value for value in found if not math.isfinite(value))
+        raise LibertyError(f"{where}: {bad} is not a finite number")
     return found
 
 
@@ -82,38 +95,59 @@ class Rows(list):
     """Values as written, row by row, until the indices in force shape them."""
 
 
-def convert(raw, path: str = "") -> Group:
+def convert(raw, path: str = "", place: Place = Place()) -> Group:
     """Model of one liberty-parser group and everything below it, tables still unshaped."""
-    group = Group(raw.group_name, tuple(_value(arg) for arg in raw.args))
+    try:
+        group = Group(raw.group_name, tuple(_value(arg, argument=True) for arg in raw.args))
+    except LibertyError as error:
+        label = f"{path}/{raw.group_name}" if path else raw.group_name
+        raise PlacedError(f"{label}: {error}", place) from None
     here = f"{path}/{group.label()}" if path else group.label()
-    indices, rows = {}, None
+    indices, rows, simple, seen = {}, None, {}, {}
     for attribute in raw.attributes:
         name = attribute.name
+        occurrence = seen.get(name, 0)
+        seen[name] = occurrence + 1
+        at = place.at(name, occurrence)
         match = _INDEX.match(name)
-        if match and isinstance(attribute.value, list):
-            if int(match.group(1)) in indices:
-                raise LibertyError(f"{here}: {name} is given twice")
-            indices[int(match.group(1))] = np.array(numbers(attribute.value, f"{here}/{name}"))
-        elif name == "values" and isinstance(attribute.value, list):
-            if rows is not None:
-                raise LibertyError(f"{here}: values is given twice")
-            rows = [numbers([item], f"{here}/values") for item in attribute.value]
-        elif isinstance(attribute.value, list):
-            group.attributes.append(Attribute(name, tuple(_value(item) for item in attribute.value), True))
-        else:
-            group.attributes.append(Attribute(name, _value(attribute.value)))
+        try:
+            if match and isinstance(attribute.value, list):
+                if int(match.group(1)) in indices:
+                    raise PlacedError(f"{here}: {name} is given twice", at, place.at(name))
+                indices[int(match.group(1))] = np.array(numbers(attribute.value, f"{here}/{name}"))
+            elif name == "values" and isinstance(attribute.value, list):
+                if rows is not None:
+                    raise PlacedError(f"{here}: values is given twice", at, place.at(name))
+                rows = Rows()
+                for row, item in enumerate(attribute.value):
+                    try:
+                        rows.append(numbers([item], f"{here}/values"))
+                    except LibertyError as error:
+                        raise PlacedError(str(error), place.at(name, occurrence, row)) from None
+            elif isinstance(attribute.value, list):
+                group.attributes.append(Attribute(name, tuple(_value(item) for item in attribute.value), True))
+            else:
+                if name in simple:
+                    raise PlacedError(f"{here}: simple attribute {name} is given twice", at, simple[name])
+                simple[name] = at
+                group.attributes.append(Attribute(name, _value(attribute.value)))
+        except PlacedError:
+            raise
+        except LibertyError as error:
+            reason = str(error)
+            raise PlacedError(reason if reason.startswith(here) else f"{here}/{name}: {reason}", at) from None
     for define in raw.defines:
         if not isinstance(define, Define):
-            raise LibertyError(f"{here}: unreadable define {define!r}")
+            raise PlacedError(f"{here}: unreadable define {define!r}", place)
         group.defines.append((define.attribute_name, define.group_name, define.attribute_type))
     if indices or rows is not None:
         count = max(indices) if indices else 0
-        group.table = Table([indices.get(number) for number in range(1, count + 1)],
-                            None if rows is None else Rows(rows))
+        group.table = Table([indices.get(number) for number in range(1, count + 1)], rows)
 
     # name the children by this group's full label, which its attributes complete
     here = f"{path}/{group.label()}" if path else group.label()
-    group.groups = [convert(child, here) for child in raw.groups]
+    group.groups = [convert(child, here, Place(place.groups + (number,)))
+                    for number, child in enumerate(raw.groups)]
     return group
 
 
@@ -173,18 +207,38 @@ def indices_in_force(group: Group, templates: dict, here: str) -> list:
     return found
 
 
+def placed_walk(group: Group, place: Place = Place(), path: tuple = ()):
+    """Every group below and including this one, with its place and the groups above it."""
+    yield place, path, group
+    for number, child in enumerate(group.groups):
+        yield from placed_walk(child, Place(place.groups + (number,)), path + (group,))
+
+
+class RowError(LibertyError):
+    """A table whose rows do not follow its indices, with the first row that does not."""
+
+    def __init__(self, message: str, row: int | None):
+        self.row = row
+        super().__init__(message)
+
+
 def shape_tables(library: Group) -> Group:
     """Shape every table's values by the indices in force and check that they fill them."""
     templates = templates_of(library)
-    for path, group in library.walk():
+    for place, path, group in placed_walk(library, LIBRARY):
         if group.table is None:
             continue
         values = group.table.values
         if not isinstance(values, Rows):
             continue
         here = "/".join([item.label() for item in path] + [group.label()])
-        indices = indices_in_force(group, templates, here)
-        group.table.values = shape_values(values, [len(index) for index in indices], here)
+        try:
+            indices = indices_in_force(group, templates, here)
+            group.table.values = shape_values(values, [len(index) for index in indices], here)
+        except RowError as error:
+            raise PlacedError(str(error), place.at("values", 0, error.row)) from None
+        except LibertyError as error:
+            raise PlacedError(str(error), place) from None
     return library
 
 
@@ -192,14 +246,16 @@ def shape_values(rows: list, lengths: list, here: str) -> np.ndarray:
     """Array of the written rows, which must be one row a combination of all indices but the last."""
     total = math.prod(lengths)
     count = sum(len(row) for row in rows)
+    expected_rows = math.prod(lengths[:-1]) if len(lengths) >= 2 else len(rows)
+    width = lengths[-1] if len(lengths) >= 2 else None
+    wrong = [number for number, row in enumerate(rows) if width is not None and len(row) != width]
+    first = wrong[0] if wrong else (min(len(rows), expected_rows) if len(rows) != expected_rows else None)
     if count != total:
         sizes = " by ".join(str(length) for length in lengths) or "a scalar"
-        raise LibertyError(f"{here}: {count} values do not fill indices of {sizes} ({total} values)")
-    if len(lengths) >= 2:
-        expected_rows, width = math.prod(lengths[:-1]), lengths[-1]
-        if len(rows) != expected_rows or any(len(row) != width for row in rows):
-            raise LibertyError(f"{here}: values must be {expected_rows} rows of {width}, "
-                               f"found rows of {[len(row) for row in rows]}")
+        raise RowError(f"{here}: {count} values do not fill indices of {sizes} ({total} values)", first)
+    if len(lengths) >= 2 and first is not None:
+        raise RowError(f"{here}: values must be {expected_rows} rows of {width}, "
+                       f"found rows of {[len(row) for row in rows]}", first)
     flat = np.array([value for row in rows for value in row], dtype=float)
     return flat.reshape(lengths) if lengths else flat.reshape(())
 
@@ -209,31 +265,34 @@ def check_units(library: Group, source: str):
     for name in UNIT_ATTRIBUTES:
         found = library.get(name)
         if found is None:
-            raise LibertyError(f"{source}: the header lacks {name}")
+            raise PlacedError(f"{source}: the header lacks {name}", LIBRARY)
         try:
             unit_scale(str(found), f"{source}: {name}")
         except HeaderError as error:
-            raise LibertyError(str(error)) from None
+            raise PlacedError(str(error), LIBRARY.at(name)) from None
     load = library.get("capacitive_load_unit")
     if load is None:
-        raise LibertyError(f"{source}: the header lacks capacitive_load_unit")
+        raise PlacedError(f"{source}: the header lacks capacitive_load_unit", LIBRARY)
     if not isinstance(load, tuple) or len(load) != 2 or not isinstance(load[0], (int, float)) \
             or str(load[1]).lower() not in ("pf", "ff"):
-        raise LibertyError(f"{source}: capacitive_load_unit must be (number, pf or ff), found {load}")
+        raise PlacedError(f"{source}: capacitive_load_unit must be (number, pf or ff), found {load}",
+                          LIBRARY.at("capacitive_load_unit"))
 
 
-def check_names(library: Group, source: str):
+def check_names(library: Group):
     """Each cell once in the library, and each pin, bus or bundle once in its cell."""
     for parent_kind, kinds in (("library", ("cell",)), ("cell", ("pin", "bus", "bundle"))):
-        for path, group in library.walk():
+        for place, _, group in placed_walk(library, LIBRARY):
             if group.kind != parent_kind:
                 continue
-            seen = set()
-            for child in group.groups:
-                if child.kind in kinds:
-                    if child.name in seen:
-                        raise LibertyError(f"{source}: {group.label()} has {child.kind} {child.name} twice")
-                    seen.add(child.name)
+            seen = {}
+            for number, child in enumerate(group.groups):
+                if child.kind not in kinds:
+                    continue
+                here = Place(place.groups + (number,))
+                if child.name in seen:
+                    raise PlacedError(f"{group.label()} has {child.kind} {child.name} twice", here, seen[child.name])
+                seen[child.name] = here
 
 
 def _syntax(error: Exception, source: str, text: str, single: bool) -> LibertySyntaxError:
@@ -316,7 +375,10 @@ def parse_groups(text: str, source: str = "<text>", single: bool = False) -> lis
         raw = parse_multi_liberty(text)
     except Exception as error:
         raise _syntax(error, source, text, single) from None
-    return [convert(group) for group in raw]
+    try:
+        return [convert(group, place=Place((number,))) for number, group in enumerate(raw)]
+    except PlacedError as error:
+        raise error.located(source, text) from None
 
 
 def parse(text: str, source: str = "<text>") -> Group:
@@ -324,11 +386,16 @@ def parse(text: str, source: str = "<text>") -> Group:
     groups = parse_groups(text, source, single=True)
     if len(groups) != 1 or groups[0].kind != "library":
         kinds = ", ".join(group.kind for group in groups) or "nothing"
-        raise LibertyError(f"{source}: a Liberty file must hold one library group, found {kinds}")
+        place = Place((1,) if len(groups) > 1 else (0,)) if groups else Place()
+        reason = f"a Liberty file must hold one library group, found {kinds}"
+        raise PlacedError(reason, place).located(source, text)
     library = groups[0]
-    check_units(library, source)
-    check_names(library, source)
-    shape_tables(library)
+    try:
+        check_units(library, library.label())
+        check_names(library)
+        shape_tables(library)
+    except PlacedError as error:
+        raise error.located(source, text) from None
     comment = _LEADING_COMMENT.match(text)
     library.comment = comment.group(1).strip() if comment else ""
     return library

@@ -9,7 +9,7 @@ from taprow.liberty.model import LibertyError, difference
 from taprow.liberty.operations import (EditError, arcs, edited, merge, path_segments, put_groups, remove,
                                        set_attribute, subset)
 from taprow.liberty.reader import read
-from taprow.liberty.writer import write
+from taprow.liberty.writer import WriterError, render, write
 
 INVERTERS = ("ops_inv_1", "ops_inv_2")
 
@@ -184,3 +184,72 @@ def test_path_segments():
     assert [step.kind for step in steps] == ["cell", "pin", "timing", "sdf_cond"]
     assert steps[0].args == ("a/b",)
     assert steps[2].filters == (("related_pin", "A"), ("when", "B&!C"))
+
+
+def test_plain_step_with_one_match_under_each_parent_takes_them_all(library):
+    print("edit: pin(Y) names one pin under each of two inverters, and both are set")
+    changed = edited(library)
+    assert set_attribute(changed, "cell(ops_inv_?)/pin(Y)/max_capacitance", "0.2") == 2
+    assert [cell.child("pin", "Y").get("max_capacitance") for cell in changed.children("cell")
+            if cell.name in INVERTERS] == [0.2, 0.2]
+
+
+@pytest.mark.parametrize("path, name", [
+    ("cell(ops_inv_1)/pin(A)", "A"),
+    ("cell(ops_reg_4)/pin(CLK)", "CLK"),
+    ("cell(ops_reg_4)/bus(D)", "D"),
+    ("cell(ops_reg_4)/ff_bank(IQ)", "IQ"),
+])
+def test_write_refuses_a_reference_to_a_missing_pin(library, tmp_path, path, name):
+    print(f"write: removing {path} leaves a reference to {name}, and nothing is written")
+    changed = edited(library)
+    assert remove(changed, path) == 1
+    out = tmp_path / "out.lib"
+    out.write_text("existing output\n")
+    with pytest.raises(WriterError, match=f"names {name}, which cell ops_[a-z_0-9]+ does not have"):
+        write(changed, out)
+    assert out.read_text() == "existing output\n"
+    assert sorted(item.name for item in tmp_path.iterdir()) == ["out.lib"]
+
+
+@pytest.mark.parametrize("path, value, passes", [
+    ("cell(ops_reg_4)/bus(Q)/function", '"IQ"', True),
+    ("cell(ops_reg_4)/bus(Q)/function", '"IQ_N"', True),
+    ("cell(ops_reg_4)/bus(Q)/function", '"IQ_X"', False),
+    ("cell(ops_reg_4)/bus(Q)/timing[*]/when", '"D[2]&!CLK"', True),
+    ("cell(ops_reg_4)/bus(Q)/timing[*]/when", '"E[2]&!CLK"', False),
+    ("cell(ops_reg_4)/bus(Q)/timing[*]/related_pin", '"CLK D"', True),
+    ("cell(ops_reg_4)/bus(Q)/timing[*]/related_pin", '"CLK D CLK2"', False),
+    ("cell(ops_inv_1)/pin(Y)/function", '"(A\')"', True),
+    ("cell(ops_inv_1)/pin(Y)/function", '"1"', True),
+    ("cell(ops_inv_1)/pin(Y)/function", '"B"', False),
+    ("cell(ops_inv_1)/pin(Y)/related_power_pin", '"VPWR"', False),
+])
+def test_references_by_kind(library, path, value, passes):
+    print(f"write: {path} = {value} is {'written' if passes else 'refused'}")
+    changed = edited(library)
+    set_attribute(changed, path, value)
+    if passes:
+        render(changed)
+    else:
+        with pytest.raises(WriterError, match="does not have"):
+            render(changed)
+
+
+def test_power_pins_are_references_too(library):
+    print("write: related_power_pin names a pg_pin, and a signal pin of that name does not do")
+    changed = edited(library)
+    put_groups(changed, "cell(ops_inv_1)", 'pg_pin ("VPWR") {\n  pg_type : primary_power;\n'
+               '  voltage_name : "VPWR";\n}\n', "fragment")
+    set_attribute(changed, "cell(ops_inv_1)/pin(Y)/related_power_pin", '"VPWR"')
+    render(changed)
+    set_attribute(changed, "cell(ops_inv_1)/pin(Y)/related_ground_pin", '"A"')
+    with pytest.raises(WriterError, match="related_ground_pin 'A' names A"):
+        render(changed)
+
+
+def test_every_kit_cell_names_only_its_own_pins(kit_library):
+    print("write: no reference of the kit's 428 tt cells is refused")
+    from taprow.liberty.references import missing_references
+
+    assert [found for cell in kit_library.children("cell") for found in missing_references(cell)] == []

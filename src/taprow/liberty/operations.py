@@ -201,17 +201,20 @@ def path_segments(path: str) -> list:
 def find_groups(library: Group, segments: list, path: str) -> list:
     """Groups that a path of segments names, below the library."""
     found = [library]
-    for number, step in enumerate(segments):
-        matched = [child for parent in found for child in parent.groups if step.matches(child)]
+    for step in segments:
+        matched = []
+        for parent in found:
+            under = [child for child in parent.groups if step.matches(child)]
+            if len(under) > 1 and not step.wild:
+                labels = ", ".join(group.label() for group in under[:6])
+                raise EditError(f"path '{path}': {step} matches {len(under)} groups under {parent.label()} "
+                                f"({labels}); add a selector such as [related_pin=A], or * to take them all")
+            matched += under
         if not matched:
             there = sorted({child.label() for parent in found for child in parent.groups
                             if child.kind == step.kind})[:8]
             hint = f"; there is {', '.join(there)}" if there else ""
             raise EditError(f"path '{path}': {step} matches no group{hint}")
-        if len(matched) > len(found) and not step.wild:
-            labels = ", ".join(group.label() for group in matched[:6])
-            raise EditError(f"path '{path}': {step} matches {len(matched)} groups ({labels}); "
-                            f"add a selector such as [related_pin=A], or * to take them all")
         found = matched
     return found
 

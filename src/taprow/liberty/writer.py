@@ -9,6 +9,7 @@ import numpy as np
 
 from .model import Expression, Group, LibertyError, Word, is_number
 from .reader import Rows, check_units, indices_in_force, number_text, shape_values, templates_of
+from .references import ReferenceError, check_references
 
 INDENT = "  "
 _BARE = re.compile(r"^[A-Za-z_][A-Za-z0-9_.]*$")
@@ -111,6 +112,10 @@ def render(library: Group) -> str:
     if library.kind != "library":
         raise WriterError(f"only a library group is written, not {library.kind}")
     check_units(library, library.label())
+    try:
+        check_references(library)
+    except ReferenceError as error:
+        raise WriterError(str(error)) from None
     text = _Text(templates_of(library))
     if library.comment:
         if "*/" in library.comment:

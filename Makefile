@@ -6,7 +6,7 @@ BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 CORNERS := tt ss ff
 
-.PHONY: setup models samples test roundtrip signoff reference-extracted layout wire netlist tile clean
+.PHONY: setup models samples test roundtrip roundtrip-kit signoff reference-extracted layout wire netlist tile clean
 
 setup: $(STAMP)
 
@@ -28,9 +28,13 @@ samples: $(STAMP)
 test: $(STAMP) wire
 	$(BIN)/python -m pytest -q -s
 
-# parse, write and parse again every kit Liberty and every one the project wrote, read by OpenSTA and Yosys
+# parse, write and parse again the kit Liberty of each corner and every one the project wrote, read by OpenSTA and Yosys
 roundtrip: $(STAMP)
-	$(BIN)/taprow lib roundtrip --kit-libraries lib/*.lib $(wildcard build/lib/tt/*.lib) --readers
+	$(BIN)/taprow lib roundtrip --kit-corners $(CORNERS) lib/*.lib $(wildcard build/lib/tt/*.lib) --readers
+
+# round-trip every sky130_fd_sc_hd Liberty that the kit ships, and report the times
+roundtrip-kit: $(STAMP)
+	$(BIN)/taprow lib roundtrip --kit-libraries --readers --report reports/roundtrip_kit.md
 
 signoff: models
 	signoff run signoff/kit_cells.toml

@@ -69,6 +69,12 @@ FAILURES = [
     ("edit with no operation", ["lib", "edit", TT], "at least one"),
     ("edit that breaks a table", ["lib", "edit", TT, "--remove", "lu_table_template(delay_inv_1_A)"], "not defined"),
     ("write of a garbled file", ["lib", "write", "GARBLED"], "syntax error"),
+    ("set on a plain step after a pattern", ["lib", "edit", TT, "--set", f"cell({FLOP})/pin(*)/timing/sdf_cond=\"D\""],
+     "timing matches 2 groups under pin(D)"),
+    ("remove of a plain step after a pattern", ["lib", "edit", TT, "--remove", f"cell({FLOP})/pin(*)/timing"],
+     "timing matches 2 groups under pin(D)"),
+    ("edit that removes a pin in use", ["lib", "edit", TT, "--remove", f"cell({INV})/pin(A)"],
+     f"cell({INV})/pin(Y): function '!A' names A, which cell {INV} does not have"),
 ]
 
 
@@ -84,6 +90,25 @@ def test_failure_writes_nothing(tmp_path, capsys, what, words, message):
     assert message in capsys.readouterr().err
     assert out.read_text() == "existing output\n"
     assert sorted(path.name for path in tmp_path.iterdir()) == ["garbled.lib", "out.lib"]
+
+
+def test_pattern_step_takes_every_timing_group_of_the_flop(tmp_path):
+    print("lib commands: pin(*)/timing[*] sets and removes the three timing groups of the flop")
+    flop = read(TT).child("cell", FLOP)
+    assert [len(pin.children("timing")) for pin in flop.children("pin")] == [0, 2, 1]
+    out = tmp_path / "out.lib"
+    assert run("lib", "edit", TT, "--out", str(out), "--set", f'cell({FLOP})/pin(*)/timing[*]/sdf_cond="D"') == 0
+    timings = [timing for pin in read(out).child("cell", FLOP).children("pin") for timing in pin.children("timing")]
+    assert [timing.get("sdf_cond") for timing in timings] == ["D", "D", "D"]
+    assert run("lib", "edit", TT, "--out", str(out), "--remove", f"cell({FLOP})/pin(*)/timing[*]") == 0
+    assert sum(arcs(read(out)).values()) == sum(arcs(read(TT)).values()) - 3
+
+
+def test_removing_a_pin_nothing_names_is_written(tmp_path):
+    print("lib commands: the output pin Y of the inverter is named by no function, so removing it writes")
+    out = tmp_path / "out.lib"
+    assert run("lib", "edit", TT, "--out", str(out), "--remove", f"cell({INV})/pin(Y)") == 0
+    assert [pin.name for pin in read(out).child("cell", INV).children("pin")] == ["A"]
 
 
 def test_lookup_command(capsys):
@@ -103,3 +128,25 @@ def test_roundtrip_command(tmp_path, capsys):
     broken.write_text('library ("b") {\n  time_unit : "1ns";\n}\n')
     assert run("lib", "roundtrip", TT, str(broken), "--workers", "1") == 1
     assert "1 of 2 files the same" in capsys.readouterr().out
+
+
+def test_roundtrip_report_names_the_command_and_the_files(tmp_path, capsys):
+    print("lib commands: roundtrip --report writes a table of the files and names its command")
+    report = tmp_path / "report.md"
+    assert run("lib", "roundtrip", TT, SS, "--workers", "2", "--report", str(report)) == 0
+    text = report.read_text()
+    assert f"`taprow lib roundtrip {TT} {SS} --workers 2 --report {report}`" in text
+    assert "| `kit_cells_tt.lib` | 7 | 14 |" in text and "| `kit_cells_ss.lib` | 7 | 14 |" in text
+    assert "at commit " in text or "outside a git tree" in text
+    assert "Result: 2 of 2 files the same" in text
+
+
+@pytest.mark.parametrize("words, message", [
+    (["--kit-corners", "nokit"], "unknown corner 'nokit'; taprow knows tt, ss, ff"),
+    ([TT, TT], "given one file twice"),
+    ([], "needs Liberty files"),
+])
+def test_roundtrip_of_bad_inputs_fails(capsys, words, message):
+    print(f"lib commands: roundtrip {' '.join(words)} fails")
+    assert run("lib", "roundtrip", *words) == 1
+    assert message in capsys.readouterr().err

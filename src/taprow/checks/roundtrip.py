@@ -17,6 +17,7 @@ class RoundTrip:
     path: str
     cells: int = 0
     arcs: int = 0
+    parse_seconds: float = 0.0
     seconds: float = 0.0
     failure: str = ""
 
@@ -31,6 +32,7 @@ def round_trip(path, readers: bool = False) -> RoundTrip:
     result = RoundTrip(str(path))
     try:
         first = read(path)
+        result.parse_seconds = time.monotonic() - start
         result.cells = len(first.children("cell"))
         result.arcs = sum(arcs(first).values())
         with tempfile.TemporaryDirectory(prefix="taprow-roundtrip-") as folder:

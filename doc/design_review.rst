@@ -78,7 +78,7 @@ First review
        therefore includes the decode.
      - A bench at R 16, tt and ff, that reads a word and then its complement
        and checks that Q moves once and that both rows keep their data.
-     - Built in this change. The read bench of ``taprow macro bench``
+     - Built. The read bench of ``taprow macro bench``
        reads the all-zero, the all-one and a mixed word, each followed by
        its complement and by itself again, and checks that Q moves once a
        read without a glitch and that every cell keeps its bit.
@@ -278,7 +278,7 @@ each rule is built now.
        the tt leakage at 25 C.
      - The keeper part is built. The precharge template
        has a 0.42/1.0 um pfet keeper on each of BL and BLB, gated by that
-       line's sense output. Built in this change, the stopped-clock bench
+       line's sense output. Built, the stopped-clock bench
        of ``taprow macro bench`` holds CLK high for 2 ms at 100 C with gmin
        at 1e-15 S, after a read of the all-zero or the all-one word and a
        second edge on the same row or on address R. reports/macro_benches.md
@@ -504,7 +504,7 @@ stands on the pending list under taprow:review:V2 to taprow:review:V5.
        reaches the cap.
      - A unit test of a transient that is stopped by its point cap. The
        bench's point count in the sweep log.
-     - Built in this change. The runner caps every transient it runs, and
+     - Built. The runner caps every transient it runs, and
        the hold, loaded-C, margin and bench decks do the same. The study
        decks under spice/studies, which were run once for their reports,
        carry no cap, and they stand on the pending list under
@@ -542,10 +542,10 @@ the failing case of each row against the project as it stood before the
 finding.
 
 T1 to T4 are built. The extraction of T2 and T3 came with the tile, and the
-renderer's tap count of T2 and the coupling capacitors of T3 are built in
-this change. L1 to L5 and M1 bind the Liberty toolkit and the kit-cell
-characterisation, are not built yet, and each stands on the pending list
-under taprow:review: followed by its ID.
+renderer's tap count of T2 and the coupling capacitors of T3 came after it.
+L1 to L5 bind the Liberty toolkit and are built in this change. M1 binds the
+kit-cell characterisation, is not built yet, and stands on the pending list
+under taprow:review:M1.
 
 .. list-table::
    :header-rows: 1
@@ -654,7 +654,12 @@ under taprow:review: followed by its ID.
        one parent fails.
      - Edit tests with the pattern on an earlier step, for ``--set`` and
        for ``--remove``.
-     - Not built yet.
+     - Built in this change. The two failure cases "set on a plain step
+       after a pattern" and "remove of a plain step after a pattern" of
+       test_failure_writes_nothing in tests/test_lib_commands.py run
+       ``pin(*)/timing`` on dfxtp_1, and both fail and write nothing.
+       test_pattern_step_takes_every_timing_group_of_the_flop sets and
+       removes all three groups with ``pin(*)/timing[*]``.
    * - L2
      - Serious
      - Removing pin A of inv_1 with ``taprow lib edit`` wrote a file whose
@@ -663,7 +668,13 @@ under taprow:review: followed by its ID.
      - The check before a write refuses a reference to a pin that the cell
        lacks.
      - An edit test that removes a referenced pin and writes nothing.
-     - Not built yet.
+     - Built in this change. The case "edit that removes a pin in use" of
+       test_failure_writes_nothing removes pin A of inv_1, and
+       test_write_refuses_a_reference_to_a_missing_pin in
+       tests/test_operations.py removes a pin, a bus, a clock pin and an
+       ff_bank in turn. test_removing_a_pin_nothing_names_is_written and
+       test_every_kit_cell_names_only_its_own_pins hold the cases that must
+       still be written.
    * - L3
      - Minor
      - A short table row, a value that is not a number and a missing
@@ -672,7 +683,10 @@ under taprow:review: followed by its ID.
        file is broken.
      - Every reader error names the file and the line.
      - Reader tests that expect the file and line for each kind of error.
-     - Not built yet.
+     - Built in this change, by test_reader_errors_name_the_file_and_line
+       and test_cell_given_twice_names_both_lines in tests/test_reader.py.
+       tests/test_places.py checks the line of every group and attribute
+       of the kit's full tt library against the text.
    * - L4
      - Minor
      - nan and inf in a table pass ``parse`` and ``lookup`` but fail
@@ -680,7 +694,9 @@ under taprow:review: followed by its ID.
      - The reader rejects a number that is not finite and names the file and
        the line.
      - Reader tests with nan and with inf.
-     - Not built yet.
+     - Built in this change, by test_non_finite_numbers_fail, in tables,
+       indices, simple and complex attributes and a number with a unit.
+       test_finite_limits_and_names_read reads the largest double.
    * - L5
      - Minor
      - Among 800 mutated copies of the tt sample, a simple attribute given
@@ -692,7 +708,8 @@ under taprow:review: followed by its ID.
        allowed.
      - A reader test with a repeated simple attribute and with a repeated
        voltage_map.
-     - Not built yet.
+     - Built in this change, by test_simple_attribute_given_twice_fails
+       and test_repeated_complex_attributes_and_one_name_in_two_groups_read.
    * - M1
      - Minor
      - The kit's dfxtp_1 and dlxtp_1 carry a min_pulse_width arc on CLK and

@@ -59,7 +59,7 @@ Every command is a ``taprow lib`` subcommand and a function of
    * - ``lookup FILE --cell --pin --related-pin --table --at ...``
      - ``lookup.arc_table``, ``lookup.lookup_table``
      - interpolates one table at a point
-   * - ``roundtrip FILE... [--kit-libraries] [--readers]``
+   * - ``roundtrip FILE... [--kit-corners C... | --kit-libraries] [--readers] [--report OUT]``
      - ``checks.roundtrip.round_trip``
      - parses, writes and parses again, and compares
 
@@ -68,6 +68,36 @@ writes through a temporary file that replaces the output at the end. A
 failure therefore writes nothing, and an existing output file is left as it
 was. The first line of a written file is a comment that names the command
 that made it.
+
+The check before a write requires every unit of the header, requires each
+table to fill the indices in force, and refuses a reference to a pin that
+the cell lacks. The references are the attributes below, and a bus bit such
+as ``D[2]`` counts as a reference to its bus.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attributes
+     - Must name
+   * - ``function``, ``three_state``, ``x_function``, ``state_function``,
+       ``when``, and ``next_state``, ``clocked_on``, ``clocked_on_also``,
+       ``clear``, ``preset``, ``data_in``, ``enable`` and ``enable_also`` of
+       ff, latch, ff_bank and latch_bank groups
+     - pins, buses and bundles of the cell, the state variables of its ff
+       and latch groups, and its statetable's internal nodes
+   * - ``related_pin``, ``related_output_pin``, ``related_bus_pins``,
+       ``related_inputs``, ``related_outputs``, and the inputs of a
+       statetable
+     - pins, buses and bundles of the cell
+   * - ``related_power_pin``, ``related_ground_pin``, ``related_pg_pin``,
+       ``related_bias_pin`` and ``power_down_function``
+     - pg_pin groups of the cell
+
+For example, removing pin A of sky130_fd_sc_hd__inv_1 fails with the
+message below, because the function of Y still names A::
+
+    taprow: WriterError: cell(sky130_fd_sc_hd__inv_1)/pin(Y): function '!A' names A,
+    which cell sky130_fd_sc_hd__inv_1 does not have, and 1 more reference to missing pins
 
 For example, to give an integrator the inverter and the flip-flop of the
 kit-cell library with a changed pin capacitance::
@@ -101,9 +131,13 @@ parentheses, its attributes in brackets, or both.
      - every cell whose name matches the pattern
 
 Arguments and attribute values may use the patterns ``*`` and ``?``. A step
-that matches more than one group under a parent must hold a pattern,
-otherwise the edit fails and lists the groups it found. This keeps a path
-such as ``pin(Y)/timing`` from changing every arc of a pin by accident.
+that matches more than one group under any one parent must hold a pattern,
+otherwise the edit fails and lists the groups it found under that parent.
+This keeps a path such as ``pin(Y)/timing`` from changing every arc of a pin
+by accident. The rule holds for each step on its own, so a pattern on an
+earlier step does not lift it. On sky130_fd_sc_hd__dfxtp_1,
+``pin(*)/timing`` fails because pin D holds a setup and a hold group, and
+``pin(*)/timing[*]`` names all three timing groups of the cell.
 
 ``--set PATH=VALUE`` sets the attribute that ends the path in every group
 that the rest of the path names, and it adds the attribute where it is
@@ -153,29 +187,60 @@ the six digits that OpenSTA prints.
 Failures
 --------
 
-The reader stops on bad input with a message that names the file and what
-is wrong.
+The reader stops on bad input with a message that begins with the file and
+the line, as ``FILE:LINE:``, and goes on with the group path and what is
+wrong.
 
 .. list-table::
    :header-rows: 1
 
    * - Input
+     - Line named
      - Message
    * - a syntax error
-     - ``FILE:LINE: syntax error`` with the token that was found
+     - the error
+     - ``syntax error`` with the token that was found
+   * - a value that is not a number in an index or a table
+     - the row
+     - ``'fast' is not a number``
+   * - nan, inf or a number too large for a double, anywhere
+     - the row or the attribute
+     - ``nan is not a finite number``
    * - a table whose value count does not fill its indices
-     - the table's path and the count against the indices
+     - the first row of the wrong length, or the values attribute
+     - the count against the indices
    * - a table whose rows do not follow its indices
-     - the table's path and the rows expected
+     - the first row of the wrong length
+     - the rows expected and found
+   * - a table whose template is not in the library
+     - the table
+     - the template
+   * - a simple attribute, an index or the values given twice in one group
+     - the second, and the first at the end
+     - ``simple attribute capacitance is given twice; the first is on line 28``
+   * - a cell given twice, or a pin, bus or bundle given twice in a cell
+     - the second, and the first at the end
+     - ``has cell small_inv twice; the first is on line 24``
    * - a header without time_unit, voltage_unit, current_unit,
        pulling_resistance_unit, leakage_power_unit or capacitive_load_unit
+     - the library group
      - the missing unit
-   * - a table whose template is not in the library
-     - the table's path and the template
-   * - a cell given twice, or a pin given twice in a cell
-     - the name that is given twice
+   * - a unit that does not read
+     - the unit
+     - the unit and why
    * - a file that holds no library, or more than one
+     - the second group
      - the groups found
+
+A complex attribute may be given more than once, as ``voltage_map`` is, and
+one name may stand in two groups. A word that reads as a number that is not
+finite, such as ``nan``, is refused as an attribute value but kept as a
+group argument, so a cell may be named ``inf``.
+
+The line is found only when an error is reported. A second scan of the text
+then splits it as liberty-parser does and counts the groups and attributes
+down to the place of the error. A file without errors therefore pays
+nothing for the lines.
 
 An open string, an open comment, an unclosed group and text after the end
 of the library are found by a scan of the braces and quotes, and the message
@@ -194,13 +259,17 @@ Round trip and readers
 ``taprow lib roundtrip`` parses each file, writes it to a temporary folder,
 parses the written file and compares the two models. With ``--readers`` it
 also reads each written file with OpenSTA and Yosys, and any warning or
-error of either fails. ``make roundtrip`` runs it on every sky130_fd_sc_hd
-Liberty that the kit ships, read in place, and on every Liberty that the
-project has written, and CI runs it as its own stage. The command runs one
-file on each worker that the cores and memory allow. Note that the two CCS
-noise libraries of the kit are the longest. In the round-trip stage of a CI
-run at commit 470a00d on 8 cores, they took 111 s and 106 s of the stage's
-130 s, and in an earlier run of ``make roundtrip`` a worker peaked at 740 MB.
+error of either fails. The command runs one file on each worker that the
+cores and memory allow, and ``--report`` writes a short Markdown table of
+the files, their parse and total times and the commit.
+
+``make roundtrip`` runs it on the kit's sky130_fd_sc_hd Liberty of each of
+taprow's corners (tt, ss and ff), read in place, and on every Liberty that
+the project has written. CI runs it as its own stage. ``make roundtrip-kit``
+runs it on all eighteen sky130_fd_sc_hd files that the kit ships and renews
+``reports/roundtrip_kit.md``. Note that the two CCS noise libraries of the
+kit are the longest, and in an earlier run of the round trip over all
+eighteen files a worker peaked at 740 MB.
 
 The readers check, ``taprow.checks.readers``, is the project's own check of
 the files that the toolkit writes. It fails when a tool is missing, exits

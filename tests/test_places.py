@@ -1,6 +1,5 @@
 """Liberty source lines."""
 
-import os
 from pathlib import Path
 
 import pytest
@@ -98,12 +97,10 @@ def test_scan_lines_match_the_written_samples():
         assert groups > 100
 
 
-def test_scan_lines_match_the_kit_library(kit_library):
+def test_scan_lines_match_the_kit_library(kit_library, kit_liberty):
     print("places: every group and attribute of the kit's full tt library starts on its scanned line")
-    root = os.environ.get("PDK_ROOT")
-    path = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
-    groups, attributes = _check_lines(path.read_text(), kit_library)
-    print(f"  {path.name}: {groups} groups and {attributes} attributes on their lines")
+    groups, attributes = _check_lines(kit_liberty.read_text(), kit_library)
+    print(f"  {kit_liberty.name}: {groups} groups and {attributes} attributes on their lines")
     assert groups > 20000
 
 

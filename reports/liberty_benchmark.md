@@ -22,11 +22,11 @@ A megabyte is 1,000,000 bytes. The rate of a step is its size over its median wa
 
 | item | value |
 |---|---|
-| commit | 4d8dc4c |
-| date | Sun Dec 20 09:55:38 UTC 2026 |
+| commit | 1573e47 |
+| date | Mon Dec 21 01:59:51 UTC 2026 |
 | cores | 8 |
-| load averages at the start, 1, 5 and 15 minutes | 0.94, 1.64, 1.22 |
-| load averages at the end | 1.00, 1.37, 1.17 |
+| load averages at the start, 1, 5 and 15 minutes | 2.00, 1.82, 1.66 |
+| load averages at the end | 2.10, 1.98, 1.77 |
 | Python | 3.11.7 |
 | liberty-parser | 0.0.29 |
 | OpenSTA | 3.1.0 |
@@ -40,17 +40,19 @@ A megabyte is 1,000,000 bytes. The rate of a step is its size over its median wa
 
 | step | MB | median wall s | wall range s | median CPU s | CPU of | MB/s |
 |---|---|---|---|---|---|---|
-| taprow parse of the kit file | 12.84 | 9.485 | 6.858 to 10.483 | 9.476 | Python process | 1.35 |
-| taprow write | 9.52 | 1.415 | 0.761 to 1.583 | 1.414 | Python process | 6.73 |
-| liberty-parser parse alone | 12.84 | 6.741 | 5.702 to 9.047 | 6.740 | Python process | 1.91 |
-| taprow parse of its own output | 9.52 | 7.871 | 6.285 to 8.847 | 7.862 | Python process | 1.21 |
-| OpenSTA read_liberty, whole process | 12.84 | 0.621 | 0.486 to 0.655 | 0.616 | OpenSTA child | 20.66 |
-| OpenSTA start-up and exit |  | 0.054 | 0.051 to 0.059 | 0.054 | OpenSTA child |  |
-| OpenSTA read_liberty, start-up taken off | 12.84 | 0.568 | 0.432 to 0.595 | 0.564 | OpenSTA child | 22.61 |
+| taprow parse of the kit file | 12.84 | 13.654 | 12.914 to 18.002 | 13.650 | Python process | 0.94 |
+| taprow write | 9.52 | 1.800 | 1.645 to 2.366 | 1.789 | Python process | 5.29 |
+| liberty-parser parse alone | 12.84 | 11.414 | 9.518 to 13.096 | 11.405 | Python process | 1.13 |
+| taprow parse of its own output | 9.52 | 12.056 | 9.711 to 15.209 | 12.052 | Python process | 0.79 |
+| OpenSTA read_liberty, whole process | 12.84 | 0.807 | 0.650 to 0.862 | 0.802 | OpenSTA child | 15.91 |
+| OpenSTA start-up and exit |  | 0.072 | 0.051 to 0.073 | 0.071 | OpenSTA child |  |
+| OpenSTA read_liberty, start-up taken off | 12.84 | 0.735 | 0.577 to 0.789 | 0.731 | OpenSTA child | 17.48 |
 
 <!-- Kept by scripts/benchmark_liberty.py: edit the report from this line on by hand. -->
 ## What the figures show
 
-In the run above, taprow's parse of the kit file took a median of 9.49 s against 6.74 s for liberty-parser's parse alone, so about 70% of taprow's parse is liberty-parser's. The remaining 2.7 s are the conversion to taprow's model and the checks of units, names and table sizes. OpenSTA read the same file in 0.62 s as a whole process, about 15 times faster than taprow's parse. Writing took 1.4 s, about a seventh of the parse.
+In the run above, taprow's parse of the kit file took a median of 13.65 s against 11.41 s for liberty-parser's parse alone, so about 84% of taprow's parse is liberty-parser's. The remaining 2.2 s are the conversion to taprow's model and the checks of units, names, table sizes, repeated simple attributes and non-finite numbers. OpenSTA read the same file in 0.81 s as a whole process, about 17 times faster than taprow's parse. Writing took 1.8 s, which includes the check of every pin reference.
 
-The wall times of every step spread by 30% to 50% over the five rounds, OpenSTA's included, although no other job of the project ran, so the speed of the machine itself varied. Compare the steps of one round rather than figures of different runs. An earlier run of the same script at 3 rounds, on a quieter machine and before the last change to the reader, measured 6.60 s for taprow's parse, 5.55 s for liberty-parser's and 0.445 s for OpenSTA's whole process.
+The run above came right after a run of the same command on commit 9f54965, the commit before the reader named the line of each error and refused non-finite numbers and repeated simple attributes. Both ran on the same two cores, with another job of the project on two other cores. That run measured 15.91 s for taprow's parse against 13.40 s for liberty-parser's alone, a difference of 2.5 s, and 1.73 s for the write. The checks added since then therefore cost less than the spread between rounds. The line of an error is found only when an error is reported, so a file that reads cleanly pays nothing for it.
+
+The wall times of every step spread by 20% to 40% over the five rounds, OpenSTA's included, so the speed of the machine itself varied. Compare the steps of one round rather than figures of different runs. An earlier run of the same script on commit 4d8dc4c, on a quieter machine, measured 9.49 s for taprow's parse, 6.74 s for liberty-parser's and 0.62 s for OpenSTA's whole process.

@@ -1,5 +1,6 @@
 """taprow lib commands."""
 
+from argparse import Namespace
 from pathlib import Path
 
 import pytest
@@ -150,3 +151,64 @@ def test_roundtrip_of_bad_inputs_fails(capsys, words, message):
     print(f"lib commands: roundtrip {' '.join(words)} fails")
     assert run("lib", "roundtrip", *words) == 1
     assert message in capsys.readouterr().err
+
+
+def test_kit_corners_name_their_own_files():
+    print("lib commands: --kit-corners ss ff takes the kit's ss and ff Liberty files, in that order")
+    from taprow.corners import corner
+    from taprow.liberty.commands import _kit_paths
+
+    paths = _kit_paths(Namespace(kit_corners=["ss", "ff"], kit_libraries=False))
+    assert [Path(path).name for path in paths] == [f"{corner(name).kit_header}.lib" for name in ("ss", "ff")]
+
+
+def test_kit_corner_without_its_file_fails(tmp_path, monkeypatch, capsys):
+    print("lib commands: roundtrip --kit-corners tt fails when the kit lacks the tt Liberty file")
+
+    class Empty:
+        def cell_liberty(self, header: str) -> Path:
+            return tmp_path / f"{header}.lib"
+
+    monkeypatch.setattr("taprow.kit.open_kit", lambda: Empty())
+    assert run("lib", "roundtrip", "--kit-corners", "tt") == 1
+    assert "the kit has no Liberty" in capsys.readouterr().err
+
+
+def test_kit_options_exclude_each_other(monkeypatch, capsys):
+    print("lib commands: --kit-corners and --kit-libraries together are refused by the argument parser")
+    monkeypatch.setattr("taprow.liberty.commands._round_trip", lambda args: 0)
+    with pytest.raises(SystemExit):
+        run("lib", "roundtrip", "--kit-corners", "tt", "--kit-libraries")
+    assert "not allowed with argument" in capsys.readouterr().err
+
+
+def test_roundtrip_report_keeps_the_command_order(tmp_path, monkeypatch):
+    print("lib commands: the report lists the files in the order given, whatever order they finish in")
+    monkeypatch.setattr("taprow.liberty.commands.as_completed", lambda futures: list(futures)[::-1])
+    report = tmp_path / "report.md"
+    assert run("lib", "roundtrip", TT, SS, "--workers", "2", "--report", str(report)) == 0
+    text = report.read_text()
+    assert text.index("`kit_cells_tt.lib`") < text.index("`kit_cells_ss.lib`")
+
+
+def test_roundtrip_report_of_a_failure(tmp_path):
+    print("lib commands: a round trip that fails still writes its report, with the failed file")
+    broken = tmp_path / "broken.lib"
+    broken.write_text('library ("b") {\n  time_unit : "1ns";\n}\n')
+    report = tmp_path / "report.md"
+    assert run("lib", "roundtrip", TT, str(broken), "--workers", "1", "--report", str(report)) == 1
+    text = report.read_text()
+    assert "| `broken.lib` | 0 | 0 |" in text and "failed: " in text
+    assert "Result: 1 of 2 files the same" in text
+
+
+@pytest.mark.parametrize("readers", [True, False])
+def test_roundtrip_report_says_whether_the_tools_read(tmp_path, readers):
+    print(f"lib commands: a report of a round trip {'with' if readers else 'without'} --readers says so")
+    from taprow.checks.roundtrip import RoundTrip
+    from taprow.liberty.commands import _round_trip_report
+
+    report = tmp_path / "report.md"
+    args = Namespace(command_line="taprow lib roundtrip x.lib", readers=readers, report=str(report))
+    _round_trip_report(args, [RoundTrip("x.lib", cells=1, arcs=2)], 1, "1 of 1 files the same")
+    assert ("Each written file is also read by OpenSTA and Yosys." in report.read_text()) == readers

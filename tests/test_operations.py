@@ -8,7 +8,8 @@ from taprow.checks.readers import check_liberty
 from taprow.liberty.model import LibertyError, difference
 from taprow.liberty.operations import (EditError, arcs, edited, merge, path_segments, put_groups, remove,
                                        set_attribute, subset)
-from taprow.liberty.reader import read
+from taprow.liberty.reader import parse_groups, read
+from taprow.liberty.references import missing_references
 from taprow.liberty.writer import WriterError, render, write
 
 INVERTERS = ("ops_inv_1", "ops_inv_2")
@@ -250,6 +251,63 @@ def test_power_pins_are_references_too(library):
 
 def test_every_kit_cell_names_only_its_own_pins(kit_library):
     print("write: no reference of the kit's 428 tt cells is refused")
-    from taprow.liberty.references import missing_references
-
     assert [found for cell in kit_library.children("cell") for found in missing_references(cell)] == []
+
+
+def test_power_down_function_names_power_pins(library):
+    print("write: power_down_function names pg_pins, and one the cell lacks is refused")
+    put_groups(library, "cell(ops_inv_1)", 'pg_pin ("VPWR") {\n  pg_type : primary_power;\n'
+               '  voltage_name : "VPWR";\n}\n', "fragment")
+    set_attribute(library, "cell(ops_inv_1)/pin(Y)/power_down_function", '"(!VPWR + VGND)"')
+    with pytest.raises(WriterError, match=r"power_down_function '\(!VPWR \+ VGND\)' names VGND"):
+        render(library)
+    put_groups(library, "cell(ops_inv_1)", 'pg_pin ("VGND") {\n  pg_type : primary_ground;\n'
+               '  voltage_name : "VGND";\n}\n', "fragment")
+    render(library)
+
+
+def test_related_pin_is_a_list_not_a_function(library):
+    print("write: related_pin 'CLK&D' is one name the cell lacks, not a function of CLK and D")
+    set_attribute(library, "cell(ops_reg_4)/bus(Q)/timing[*]/related_pin", '"CLK&D"')
+    with pytest.raises(WriterError, match="related_pin 'CLK&D' names CLK&D"):
+        render(library)
+
+
+def test_more_missing_references_are_counted(library):
+    print("write: removing the inverter's input leaves two references, and the message counts the second")
+    assert remove(library, "cell(ops_inv_1)/pin(A)") == 1
+    with pytest.raises(WriterError) as caught:
+        render(library)
+    assert str(caught.value).endswith("which cell ops_inv_1 does not have, and 1 more reference to missing pins")
+
+
+GATE = '''cell ("gate") {
+  pin ("CLK") {
+    direction : input;
+  }
+  pin ("GATE") {
+    direction : input;
+  }
+  pin ("GCLK") {
+    direction : output;
+    state_function : "(CLK*M0)";
+    internal_node : "M0";
+  }
+  statetable ("CLK GATE", "M0") {
+    table : "L L : - : L, L H : - : H, H - : - : N";
+  }
+}
+'''
+
+
+@pytest.mark.parametrize("what, old, new, missing", [
+    ("the kit's clock gate", "", "", []),
+    ("a statetable input the cell lacks", '"CLK GATE"', '"CLK GATE SCE"', [("statetable inputs", "SCE")]),
+    ("a statetable output without internal_node", '    internal_node : "M0";\n', "", []),
+    ("an internal_node the statetable does not list", '"CLK GATE", "M0"', '"CLK GATE", "M1"', []),
+    ("a state function of a node nothing defines", "(CLK*M0)", "(CLK*M2)", [("state_function", "M2")]),
+])
+def test_statetable_names(what, old, new, missing):
+    print(f"write: references of a clock gate cell with {what}")
+    cell = parse_groups(GATE.replace(old, new) if old else GATE, "gate.lib")[0]
+    assert [(attribute, name) for _, attribute, _, name in missing_references(cell)] == missing

@@ -108,3 +108,9 @@ def test_scan_lines_match_the_kit_library(kit_library, kit_liberty):
 def test_scan_of_little_text(text):
     print(f"places: a scan of {len(text)} characters")
     assert len(scan(text)) == (1 if text else 0)
+
+
+def test_complex_argument_of_several_tokens_has_one_line():
+    print("places: an argument of several tokens, such as a bus bit, is one argument on the line it starts")
+    text = "library (x) {\n  pair (A[0],\n        B);\n}\n"
+    assert scan(text)[0].attributes == [("pair", 2, [2, 3])]

@@ -313,3 +313,52 @@ def test_pin_and_bus_of_one_name_fail(small):
     with pytest.raises(LibertyError, match="has bus A twice; the first is on line 26") as caught:
         parse(text, "bus.lib")
     assert str(caught.value).startswith("bus.lib:30: ")
+
+
+@pytest.mark.parametrize("old, new, line", [
+    ('capacitance : 0.0017;', 'capacitance : NaN;', 28),
+    ('capacitance : 0.0017;', 'capacitance : -INF;', 28),
+    ('area : 3.75;', 'area : Infinity;', 25),
+    ('voltage_map ("VPWR", 1.8);', 'voltage_map ("VPWR", nan);', 12),
+    ('voltage_map ("VPWR", 1.8);', 'voltage_map ("VPWR", Inf);', 12),
+])
+def test_non_finite_words_of_any_case_fail(small, old, new, line):
+    print(f"reader: '{new}' fails on line {line}, in simple and complex attributes alike")
+    assert small.count(old) == 1
+    with pytest.raises(LibertyError, match="not a finite number") as caught:
+        parse(small.replace(old, new), "finite.lib")
+    assert str(caught.value).startswith(f"finite.lib:{line}: "), str(caught.value)
+
+
+def test_group_argument_too_big_names_its_group(small):
+    print("reader: a cell named 1e999 fails on its line, and the message names the group kind")
+    with pytest.raises(LibertyError) as caught:
+        parse(small.replace('cell ("small_inv")', "cell (1e999)"), "big.lib")
+    assert str(caught.value) == "big.lib:24: library(reader_small)/cell: inf is not a finite number"
+
+
+def test_values_given_twice_names_both_lines(small):
+    print("reader: values given twice in one table fails on the second and names the first")
+    old = '"0.035, 0.058, 0.269");\n'
+    assert small.count(old) == 1
+    text = small.replace(old, old + '          values ("0.021, 0.043, 0.251", "0.035, 0.058, 0.269");\n')
+    with pytest.raises(LibertyError, match="cell_rise.delay_2x3.: values is given twice; the first is on line 38$") \
+            as caught:
+        parse(text, "values.lib")
+    assert str(caught.value).startswith("values.lib:40: "), str(caught.value)
+
+
+def test_extra_row_names_its_own_line(small):
+    print("reader: a third row in a table of two rows fails on the line of the third row")
+    old = '"0.035, 0.058, 0.269");\n'
+    text = small.replace(old, '"0.035, 0.058, 0.269", \\\n                  "0.040, 0.060, 0.280");\n')
+    with pytest.raises(LibertyError, match="9 values do not fill indices of 2 by 3") as caught:
+        parse(text, "rows.lib")
+    assert str(caught.value).startswith("rows.lib:40: "), str(caught.value)
+
+
+def test_second_library_names_its_line(small):
+    print("reader: a file of two library groups fails on the line of the second")
+    with pytest.raises(LibertyError) as caught:
+        parse(small + 'library ("second") {\n}\n', "two.lib")
+    assert str(caught.value) == "two.lib:59: a Liberty file must hold one library group, found library, library"

@@ -255,9 +255,14 @@ def test_cell_given_twice_names_both_lines(small):
     ('capacitance : 0.0017;', 'capacitance : 1e999;', 28),
     ('area : 3.75;', 'area : 1e999ns;', 25),
     ('capacitive_load_unit (1, "pf");', 'capacitive_load_unit (1e999, "pf");', 9),
+    ('capacitance : 0.0017;', 'capacitance : NaN;', 28),
+    ('capacitance : 0.0017;', 'capacitance : -INF;', 28),
+    ('area : 3.75;', 'area : Infinity;', 25),
+    ('voltage_map ("VPWR", 1.8);', 'voltage_map ("VPWR", nan);', 12),
+    ('voltage_map ("VPWR", 1.8);', 'voltage_map ("VPWR", Inf);', 12),
 ])
 def test_non_finite_numbers_fail(small, old, new, line):
-    print(f"reader: '{new}' fails on line {line}")
+    print(f"reader: '{new}' fails on line {line}, in tables, simple and complex attributes and of any case")
     assert small.count(old) == 1
     with pytest.raises(LibertyError, match="not finite|not a finite number") as caught:
         parse(small.replace(old, new), "finite.lib")
@@ -313,21 +318,6 @@ def test_pin_and_bus_of_one_name_fail(small):
     with pytest.raises(LibertyError, match="has bus A twice; the first is on line 26") as caught:
         parse(text, "bus.lib")
     assert str(caught.value).startswith("bus.lib:30: ")
-
-
-@pytest.mark.parametrize("old, new, line", [
-    ('capacitance : 0.0017;', 'capacitance : NaN;', 28),
-    ('capacitance : 0.0017;', 'capacitance : -INF;', 28),
-    ('area : 3.75;', 'area : Infinity;', 25),
-    ('voltage_map ("VPWR", 1.8);', 'voltage_map ("VPWR", nan);', 12),
-    ('voltage_map ("VPWR", 1.8);', 'voltage_map ("VPWR", Inf);', 12),
-])
-def test_non_finite_words_of_any_case_fail(small, old, new, line):
-    print(f"reader: '{new}' fails on line {line}, in simple and complex attributes alike")
-    assert small.count(old) == 1
-    with pytest.raises(LibertyError, match="not a finite number") as caught:
-        parse(small.replace(old, new), "finite.lib")
-    assert str(caught.value).startswith(f"finite.lib:{line}: "), str(caught.value)
 
 
 def test_group_argument_too_big_names_its_group(small):

@@ -59,28 +59,42 @@ def _known(name: str, names: set) -> bool:
     return name in names or _base(name) in names
 
 
+def _reference_kinds() -> dict:
+    """Whether each reference attribute names signals or supplies, and whether its value is a function."""
+    kinds = {name: ("signals", True) for name in FUNCTION_ATTRIBUTES + STATE_FUNCTION_ATTRIBUTES}
+    kinds.update({name: ("signals", False) for name in PIN_ATTRIBUTES})
+    kinds.update({name: ("supplies", False) for name in PG_ATTRIBUTES})
+    kinds.update({name: ("supplies", True) for name in PG_FUNCTION_ATTRIBUTES})
+    return kinds
+
+
+REFERENCE_KINDS = _reference_kinds()
+
+
 def missing_references(cell: Group) -> list:
     """Each reference to a name that the cell lacks, as (group path, attribute, value, name)."""
     signals, supplies = cell_names(cell)
+    known = {"signals": signals, "supplies": supplies}
     found = []
     for path, group in cell.walk():
-        here = "/".join([item.label() for item in path] + [group.label()])
-        functions = FUNCTION_ATTRIBUTES + (STATE_FUNCTION_ATTRIBUTES if group.kind in STATE_GROUPS else ())
-        checks = [(name, signals, True) for name in functions] \
-            + [(name, signals, False) for name in PIN_ATTRIBUTES] \
-            + [(name, supplies, False) for name in PG_ATTRIBUTES] \
-            + [(name, supplies, True) for name in PG_FUNCTION_ATTRIBUTES]
-        for attribute, names, function in checks:
-            value = group.text(attribute)
-            if value is None:
+        missing = []
+        for attribute in group.attributes:
+            kind = REFERENCE_KINDS.get(attribute.name)
+            if kind is None or attribute.complex:
                 continue
-            for name in _names(value, function):
-                if not _known(name, names):
-                    found.append((here, attribute, value, name))
+            if attribute.name in STATE_FUNCTION_ATTRIBUTES and group.kind not in STATE_GROUPS:
+                continue
+            names, function = kind
+            value = str(attribute.value)
+            missing += [(attribute.name, value, name) for name in _names(value, function)
+                        if not _known(name, known[names])]
         if group.kind == "statetable" and group.args:
-            for name in _names(str(group.args[0]), function=False):
-                if not _known(name, signals):
-                    found.append((here, "statetable inputs", str(group.args[0]), name))
+            inputs = str(group.args[0])
+            missing += [("statetable inputs", inputs, name) for name in _names(inputs, function=False)
+                        if not _known(name, signals)]
+        if missing:
+            here = "/".join([item.label() for item in path] + [group.label()])
+            found += [(here, *item) for item in missing]
     return found
 
 

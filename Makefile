@@ -5,6 +5,8 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 CORNERS := tt ss ff
+SPACE := $(subst ,, )
+COMMA := ,
 
 .PHONY: setup models samples test roundtrip roundtrip-kit signoff reference-extracted layout wire netlist tile clean
 
@@ -30,7 +32,8 @@ test: $(STAMP) wire
 
 # parse, write and parse again the kit Liberty of each corner and every one the project wrote, read by OpenSTA and Yosys
 roundtrip: $(STAMP)
-	$(BIN)/taprow lib roundtrip --kit-corners $(CORNERS) lib/*.lib $(wildcard build/lib/tt/*.lib) --readers
+	$(BIN)/taprow lib roundtrip --kit-corners $(subst $(SPACE),$(COMMA),$(CORNERS)) lib/*.lib \
+		$(wildcard build/lib/tt/*.lib) --readers
 
 # round-trip every sky130_fd_sc_hd Liberty that the kit ships, and report the times
 roundtrip-kit: $(STAMP)

@@ -59,7 +59,7 @@ Every command is a ``taprow lib`` subcommand and a function of
    * - ``lookup FILE --cell --pin --related-pin --table --at ...``
      - ``lookup.arc_table``, ``lookup.lookup_table``
      - interpolates one table at a point
-   * - ``roundtrip FILE... [--kit-corners C... | --kit-libraries] [--readers] [--report OUT]``
+   * - ``roundtrip FILE... [--kit-corners C,... | --kit-libraries] [--readers] [--report OUT]``
      - ``checks.roundtrip.round_trip``
      - parses, writes and parses again, and compares
 

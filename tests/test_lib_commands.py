@@ -212,3 +212,19 @@ def test_roundtrip_report_says_whether_the_tools_read(tmp_path, readers):
     args = Namespace(command_line="taprow lib roundtrip x.lib", readers=readers, report=str(report))
     _round_trip_report(args, [RoundTrip("x.lib", cells=1, arcs=2)], 1, "1 of 1 files the same")
     assert ("Each written file is also read by OpenSTA and Yosys." in report.read_text()) == readers
+
+
+def test_kit_corners_leave_the_files_that_follow(monkeypatch):
+    print("lib commands: --kit-corners tt,ss takes a comma list, so the files after it stay files")
+    seen = {}
+    monkeypatch.setattr("taprow.liberty.commands._round_trip", lambda args: seen.update(vars(args)) or 0)
+    assert run("lib", "roundtrip", "--kit-corners", "tt,ss", TT, SS) == 0
+    assert seen["kit_corners"] == ["tt", "ss"] and seen["liberty"] == [TT, SS]
+
+
+def test_kit_corners_with_an_empty_name_fail(monkeypatch, capsys):
+    print("lib commands: --kit-corners tt,,ff is refused by the argument parser")
+    monkeypatch.setattr("taprow.liberty.commands._round_trip", lambda args: 0)
+    with pytest.raises(SystemExit):
+        run("lib", "roundtrip", "--kit-corners", "tt,,ff")
+    assert "is not a comma list of corners" in capsys.readouterr().err

@@ -163,6 +163,14 @@ def _kit_paths(args) -> list:
     return found
 
 
+def _corner_list(text: str) -> list:
+    """Corner names of a comma list, which cannot swallow the file arguments that follow it."""
+    names = [name.strip() for name in text.split(",")]
+    if not all(names):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a comma list of corners such as tt,ss,ff")
+    return names
+
+
 def _round_trip_report(args, results: list, workers: int, summary: str):
     """Short Markdown report of a round trip, naming the command and the commit that made it."""
     from ..wire.tile import commit_state
@@ -263,8 +271,9 @@ def add_commands(commands):
     trip = operations.add_parser("roundtrip", help="check that parse, write and parse again loses nothing")
     trip.add_argument("liberty", nargs="*")
     kit_files = trip.add_mutually_exclusive_group()
-    kit_files.add_argument("--kit-corners", nargs="+", metavar="CORNER",
-                           help="add the kit's sky130_fd_sc_hd Liberty of each named taprow corner, read in place")
+    kit_files.add_argument("--kit-corners", type=_corner_list, metavar="CORNER,...",
+                           help="add the kit's sky130_fd_sc_hd Liberty of each taprow corner in a comma list, "
+                                "such as tt,ss,ff, read in place")
     kit_files.add_argument("--kit-libraries", action="store_true",
                            help="add every sky130_fd_sc_hd Liberty file of the kit, read in place")
     trip.add_argument("--workers", type=int, help="parallel files (default: by cores and memory)")

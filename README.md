@@ -42,7 +42,7 @@ The `taprow lib` commands work on any Liberty file with table models. Each comma
 | `taprow lib merge FILE... --out OUT` | joins the cells of libraries with identical headers |
 | `taprow lib subset FILE --cells NAME... --out OUT` | keeps the named cells with the templates and bus types they use |
 | `taprow lib lookup FILE --cell C --pin P --related-pin R --table T --at VARIABLE=NUMBER...` | interpolates one table as OpenSTA does |
-| `taprow lib roundtrip FILE... --kit-corners tt ss ff --readers` | checks that parse, write and parse again loses nothing |
+| `taprow lib roundtrip FILE... --kit-corners tt,ss,ff --readers` | checks that parse, write and parse again loses nothing |
 
 `make roundtrip` round-trips the kit's sky130_fd_sc_hd Liberty of each of taprow's corners (tt, ss and ff) and every Liberty the project has written, and reads each written file with OpenSTA and Yosys. `make roundtrip-kit` does the same for all eighteen sky130_fd_sc_hd files of the kit and renews `reports/roundtrip_kit.md`.
 

@@ -6,6 +6,8 @@ import json
 import sys
 from pathlib import Path
 
+from taprow.wire.tile import commit_words
+
 BENCH_RUNS = Path("build/runs/macro_bench")
 MARGIN_RUNS = Path("build/runs/margins")
 REPORT = Path("reports/macro_benches.md")
@@ -27,9 +29,7 @@ def _ps(seconds) -> str:
 
 
 def _run_line(record: dict) -> str:
-    commit = record["commit"]
-    state = ("outside a git tree" if commit["head"] is None else
-             f"at commit {commit['head'][:10]}" + (" with uncommitted changes" if commit["work_tree_changed"] else ""))
+    state = commit_words(record["commit"])
     again = (", judged again from the deck, log and waves that an earlier run of the same deck left"
              if record.get("judged_again") else "")
     return f"`{record['command']}` {state}{again}"

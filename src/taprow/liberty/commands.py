@@ -173,13 +173,9 @@ def _corner_list(text: str) -> list:
 
 def _round_trip_report(args, results: list, workers: int, summary: str):
     """Short Markdown report of a round trip, naming the command and the commit that made it."""
-    from ..wire.tile import commit_state
+    from ..wire.tile import commit_state, commit_words
 
-    commit = commit_state()
-    if commit["head"] is None:
-        state = "outside a git tree"
-    else:
-        state = f"at commit {commit['head'][:10]}" + (" with uncommitted changes" if commit["work_tree_changed"] else "")
+    state = commit_words(commit_state())
     lines = [
         "# Round trip of the kit's Liberty files",
         "",

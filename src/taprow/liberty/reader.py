@@ -246,18 +246,21 @@ def shape_values(rows: list, lengths: list, here: str) -> np.ndarray:
     """Array of the written rows, which must be one row a combination of all indices but the last."""
     total = math.prod(lengths)
     count = sum(len(row) for row in rows)
-    expected_rows = math.prod(lengths[:-1]) if len(lengths) >= 2 else len(rows)
-    width = lengths[-1] if len(lengths) >= 2 else None
+    two_or_more = len(lengths) >= 2
+    expected_rows = math.prod(lengths[:-1]) if two_or_more else len(rows)
+    width = lengths[-1] if two_or_more else None
+    if count == total and (not two_or_more or len(rows) == expected_rows and all(len(row) == width for row in rows)):
+        flat = np.array([value for row in rows for value in row], dtype=float)
+        return flat.reshape(lengths) if lengths else flat.reshape(())
+
+    # name the first row of the wrong length, or the first row missing or too many
     wrong = [number for number, row in enumerate(rows) if width is not None and len(row) != width]
     first = wrong[0] if wrong else (min(len(rows), expected_rows) if len(rows) != expected_rows else None)
     if count != total:
         sizes = " by ".join(str(length) for length in lengths) or "a scalar"
         raise RowError(f"{here}: {count} values do not fill indices of {sizes} ({total} values)", first)
-    if len(lengths) >= 2 and first is not None:
-        raise RowError(f"{here}: values must be {expected_rows} rows of {width}, "
-                       f"found rows of {[len(row) for row in rows]}", first)
-    flat = np.array([value for row in rows for value in row], dtype=float)
-    return flat.reshape(lengths) if lengths else flat.reshape(())
+    raise RowError(f"{here}: values must be {expected_rows} rows of {width}, "
+                   f"found rows of {[len(row) for row in rows]}", first)
 
 
 def check_units(library: Group, source: str):

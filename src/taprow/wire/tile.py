@@ -222,3 +222,10 @@ def commit_state(root: Path = ROOT) -> dict:
         return {"head": None, "work_tree_changed": None}
     return {"head": head.stdout.strip(), "work_tree_changed": bool(git("status", "--porcelain").stdout.strip())}
 
+
+def commit_words(commit: dict) -> str:
+    """A commit state of commit_state in words, for the run line of a report."""
+    if commit["head"] is None:
+        return "outside a git tree"
+    return f"at commit {commit['head'][:10]}" + (" with uncommitted changes" if commit["work_tree_changed"] else "")
+

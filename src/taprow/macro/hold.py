@@ -8,7 +8,7 @@ from pathlib import Path
 from ..corners import Corner
 from ..kit import Kit
 from ..spice.runner import SpiceError, check_log, prepare_folder, run_deck, spice_number, transient_lines
-from .netlist import Netlist
+from .netlist import Netlist, model_lines
 from .pattern import StoredPattern, storage_paths
 
 DEFAULT_RUNS = Path("build/runs/macro_hold")
@@ -77,7 +77,7 @@ def hold_deck(kit: Kit, corner: Corner, netlist: Netlist, pattern: StoredPattern
     vdd = spice_number(corner.vdd)
     lines = [
         f"* taprow hold of the stored pattern of {size.name} at {corner.name}, CLK low",
-        f'.lib "{kit.models}" {corner.process}',
+        *model_lines(kit, netlist, corner),
         f'.include "{Path(netlist.path).resolve()}"',
         f".temp {spice_number(corner.temp)}",
         "",

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from ..wire.predecode import PREDECODE_DRIVER_OHM, LineLoad, line_taps, neighbour_codes, slowest
 from ..wire.report import read_json
-from .netlist import DEFAULT_EXTRACTION, DEFAULT_OUT, MacroError, Netlist, Size, render, write
+from .netlist import DEFAULT_EXTRACTION, DEFAULT_OUT, MacroError, Netlist, Size, compact, render, write
 from .pattern import StoredPattern
 
 DEFAULT_CAPACITANCE = Path("build/wire/capacitance.json")
@@ -64,9 +64,14 @@ def stored_pattern(size: Size, layout: dict) -> StoredPattern:
 
 
 def write_macro(rows: int, width: int, out=DEFAULT_OUT, extraction=DEFAULT_EXTRACTION,
-                capacitance=DEFAULT_CAPACITANCE, corner: str = DEFAULT_CORNER) -> tuple[Netlist, dict, StoredPattern]:
-    """Write the netlist, its tap layout and its stored pattern side by side under OUT."""
+                capacitance=DEFAULT_CAPACITANCE, corner: str = DEFAULT_CORNER,
+                models=None) -> tuple[Netlist, dict, StoredPattern]:
+    """Write the netlist, its tap layout and its stored pattern side by side under OUT. Given the kit's
+    model section of a corner (taprow.macro.cards.KitModels), the netlist is written in the compact form
+    under OUT/CORNER/."""
     netlist = render(rows, width, extraction)
+    if models is not None:
+        netlist = compact(netlist, models)
     layout = tap_layout(rows, line_load(capacitance, extraction, corner))
     layout["corner"] = corner
     pattern = stored_pattern(netlist.size, layout)
@@ -77,9 +82,17 @@ def write_macro(rows: int, width: int, out=DEFAULT_OUT, extraction=DEFAULT_EXTRA
 
 
 def _command(args) -> int:
+    models = None
+    if args.compact:
+        from ..kit import open_kit
+        from .cards import kit_models, section_of
+
+        models = kit_models(open_kit().models, section_of(args.compact))
     netlist, layout, pattern = write_macro(args.rows, args.width, args.out, args.extraction, args.capacitance,
-                                           args.corner)
+                                           args.corner, models)
     size = netlist.size
+    if models is not None:
+        print(f"compact form at {models.section}: {netlist.cards} cards from {models.library}")
     worst = layout["slowest"]
     print(f"macro: {size.name}, {size.address_bits} address bits, {netlist.transistors} transistors")
     for line, rows in layout["taps"].items():
@@ -101,4 +114,6 @@ def add_command(commands):
     netlist.add_argument("--extraction", default=str(DEFAULT_EXTRACTION), help="result of taprow wire extract")
     netlist.add_argument("--capacitance", default=str(DEFAULT_CAPACITANCE), help="result of taprow wire loaded")
     netlist.add_argument("--corner", default=DEFAULT_CORNER, help="corner of the loaded C that ranks the rows")
+    netlist.add_argument("--compact", metavar="CORNER",
+                         help="write the compact form, on the kit's device cards at CORNER, under OUT/CORNER/")
     netlist.set_defaults(handler=_command)

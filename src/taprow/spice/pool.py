@@ -4,7 +4,10 @@ import multiprocessing
 import os
 import threading
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+
+
+GIB = 1 << 30
 
 
 class BudgetError(RuntimeError):
@@ -73,6 +76,23 @@ def worker_count(run_bytes: int, cores: int | None = None, available: int | None
     return max(1, int(count))
 
 
+def fits(open_peaks: list, peak: int, memory: int) -> bool:
+    """Whether a job of this peak may start beside the open jobs, all within memory."""
+    return sum(open_peaks) + peak <= memory
+
+
+def check_peaks(peaks: list, count: int, memory: int, what: str = "jobs"):
+    """Every job needs a positive peak, and each must fit in memory alone."""
+    if len(peaks) != count:
+        raise ValueError(f"{what}: {len(peaks)} peaks for {count} jobs")
+    for index, peak in enumerate(peaks):
+        if isinstance(peak, bool) or not isinstance(peak, int) or peak <= 0:
+            raise ValueError(f"{what}: job {index} has a peak of {peak!r}, not a positive number of bytes")
+        if peak > memory:
+            raise RuntimeError(f"{what}: job {index} peaks at {peak / GIB:.2f} GiB, and the pool may use only "
+                               f"{memory / GIB:.2f} GiB")
+
+
 class Pool:
     """A process pool of one stage, whose workers share the stage's transient budget."""
 
@@ -87,19 +107,44 @@ class Pool:
                                              initializer=install_budget, initargs=(budget,))
         self._lock = threading.Lock()
         self.jobs_done = 0
+        self.most_open = 0
 
-    def map(self, function, jobs: list, what: str = "jobs") -> list:
-        """Run function(job) for each job, in order, failing on the first error."""
+    def map(self, function, jobs: list, what: str = "jobs", peaks: list | None = None,
+            memory: int | None = None) -> list:
+        """Run function(job) for each job, in order, failing on the first error.
+
+        With peaks, the measured peak memory of each job's circuit in bytes, a job starts only while the
+        peaks of every job that is open, its own included, fit in memory (by default the memory available
+        as the map starts). The first job in order that fits is started next.
+        """
         if not jobs:
             return []
         start = time.monotonic()
-        futures = {self._executor.submit(function, job): index for index, job in enumerate(jobs)}
+        if peaks is not None:
+            memory = memory if memory is not None else memory_bytes()
+            check_peaks(peaks, len(jobs), memory, what)
+        waiting = list(range(len(jobs)))
+        open_jobs = {}
         results = [None] * len(jobs)
         try:
-            for future in as_completed(futures):
-                results[futures[future]] = future.result()
+            while waiting or open_jobs:
+                # start every waiting job that fits beside the open ones
+                for index in list(waiting):
+                    if len(open_jobs) >= self.workers:
+                        break
+                    if peaks is not None and not fits([peaks[other] for other in open_jobs.values()], peaks[index],
+                                                      memory):
+                        continue
+                    waiting.remove(index)
+                    open_jobs[self._executor.submit(function, jobs[index])] = index
+                    self.most_open = max(self.most_open, len(open_jobs))
+
+                # collect what has finished
+                done, _ = wait(list(open_jobs), return_when=FIRST_COMPLETED)
+                for future in done:
+                    results[open_jobs.pop(future)] = future.result()
         except BaseException:
-            for future in futures:
+            for future in open_jobs:
                 future.cancel()
             raise
         with self._lock:

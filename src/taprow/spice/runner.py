@@ -346,8 +346,18 @@ def _ngspice() -> str:
     return path
 
 
-def run_logged(command: list, cwd: Path, log_path: Path, time_limit: float, env: dict | None = None):
-    """Run a batch program with its output in a log; returns the exit status, the log and the seconds taken.
+@dataclass
+class Run:
+    """One finished batch process: its exit status, log, seconds and peak resident memory."""
+
+    status: int
+    log: str
+    seconds: float
+    peak_bytes: int
+
+
+def run_measured(command: list, cwd: Path, log_path: Path, time_limit: float, env: dict | None = None) -> Run:
+    """Run a batch program with its output in a log, and read its peak resident memory as it ends.
 
     At the time limit the whole process group is stopped and subprocess.TimeoutExpired is raised.
     """
@@ -357,21 +367,44 @@ def run_logged(command: list, cwd: Path, log_path: Path, time_limit: float, env:
     with open(log_path, "w") as log_file:
         process = subprocess.Popen(command, cwd=cwd, env=env, stdin=subprocess.DEVNULL, stdout=log_file,
                                    stderr=subprocess.STDOUT, start_new_session=True)
-        try:
-            status = process.wait(timeout=time_limit)
-        except subprocess.TimeoutExpired:
-            os.killpg(process.pid, signal.SIGKILL)
-            process.wait()
-            raise
-    return status, Path(log_path).read_text(errors="replace"), time.monotonic() - start
+
+        # Reap the process with wait4, because only it gives the resource use of that one child.
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid == process.pid:
+                break
+            if time.monotonic() - start > time_limit:
+                os.killpg(process.pid, signal.SIGKILL)
+                os.wait4(process.pid, 0)
+                process.returncode = -signal.SIGKILL
+                raise subprocess.TimeoutExpired(command, time_limit)
+            time.sleep(0.05 if time.monotonic() - start < 2 else 0.5)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    return Run(process.returncode, Path(log_path).read_text(errors="replace"), time.monotonic() - start,
+               usage.ru_maxrss * 1024)
+
+
+def run_logged(command: list, cwd: Path, log_path: Path, time_limit: float, env: dict | None = None):
+    """Run a batch program with its output in a log; returns the exit status, the log and the seconds taken.
+
+    At the time limit the whole process group is stopped and subprocess.TimeoutExpired is raised.
+    """
+    run = run_measured(command, cwd, log_path, time_limit, env)
+    return run.status, run.log, run.seconds
+
+
+def run_deck_measured(deck: Path, time_limit: float) -> Run:
+    """Run one batch deck in its own folder, its log beside it; see run_measured."""
+    deck = Path(deck)
+    program = _ngspice()
+    _count_start()
+    return run_measured([program, "-b", deck.name], deck.parent, deck.with_suffix(".log"), time_limit)
 
 
 def run_deck(deck: Path, time_limit: float) -> tuple[int, str, float]:
     """Run one batch deck in its own folder, its log beside it; see run_logged."""
-    deck = Path(deck)
-    program = _ngspice()
-    _count_start()
-    return run_logged([program, "-b", deck.name], deck.parent, deck.with_suffix(".log"), time_limit)
+    run = run_deck_measured(deck, time_limit)
+    return run.status, run.log, run.seconds
 
 
 def parse_results(bench: Bench, points: list[Point], log: str, deck: str, optional=(), first: int = 0) -> list[dict]:

@@ -1,0 +1,73 @@
+"""Cost of a macro transient in both netlist forms."""
+
+import argparse
+import datetime
+import json
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from taprow.macro.cost import CASES, SKIPPED, case_name, read_case, render_report, table
+from taprow.wire.tile import commit_state
+
+RUNS = Path("build/runs/macro_cost")
+REPORT = Path("reports/macro_cost.md")
+TABLE = Path("reports/macro_cost.json")
+
+# Cap each process's address space, so that a form that does not fit stops alone instead of taking the
+# memory of every other run beside it.
+MEMORY_CAP_GIB = 16
+
+
+def start(rows: int, width: int, form: str, runs: Path):
+    command = [sys.executable, "-m", "taprow", "macro", "bench", "cost", "--rows", str(rows), "--width", str(width),
+               "--corner", "tt", "--form", form, "--runs", str(runs), "--out", str(runs / "netlist")]
+    cap = MEMORY_CAP_GIB * 1024 ** 3
+
+    def limit():
+        resource.setrlimit(resource.RLIMIT_AS, (cap, cap))
+
+    out = open(runs / f"{case_name(rows, width, form)}.out", "w")
+    return subprocess.Popen(command, stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                            preexec_fn=limit), out
+
+
+def main() -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--report-only", action="store_true", help="write the report from the runs already made")
+    parser.add_argument("--runs", default=str(RUNS), help="folder of the run folders")
+    args = parser.parse_args()
+    runs = Path(args.runs)
+    runs.mkdir(parents=True, exist_ok=True)
+    command = ".venv/bin/python scripts/macro_cost.py" + (" --report-only" if args.report_only else "")
+
+    # start every case at once, one process each
+    if not args.report_only:
+        commit = commit_state()
+        (runs / "commit.json").write_text(json.dumps(commit, indent=1) + "\n")
+        started = time.monotonic()
+        processes = []
+        for rows, width, form in CASES:
+            print(f"macro cost: starting R {rows}, W {width}, {form} form", flush=True)
+            processes.append(((rows, width, form),) + start(rows, width, form, runs))
+        for (rows, width, form), process, out in processes:
+            status = process.wait()
+            out.close()
+            print(f"macro cost: R {rows}, W {width}, {form} form ended with exit {status} after "
+                  f"{time.monotonic() - started:.0f} s", flush=True)
+        (runs / "finished.txt").write_text(f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC\n")
+
+    # read each case and write the report
+    cases = [read_case(runs, rows, width, form) for rows, width, form in CASES]
+    commit = json.loads((runs / "commit.json").read_text())
+    finished = (runs / "finished.txt").read_text().strip()
+    REPORT.write_text(render_report(cases, SKIPPED, command, commit, finished, MEMORY_CAP_GIB))
+    TABLE.write_text(json.dumps(table(cases, commit), indent=1) + "\n")
+    print(f"macro cost: wrote {REPORT} and {TABLE}")
+    return 0 if all(case["outcome"] == "pass" for case in cases) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -244,6 +244,18 @@ order of their times in a seven-cell run at tt on 2 cores, longest first, so
 that the short ones fill in behind the flip-flop and the latch. Every ngspice process
 reads the kit's spinit with one thread and a fixed random seed added.
 
+A stage whose circuits differ widely in size, such as the macro's sizes,
+gives ``Pool.map`` the peak memory of each job's circuit with ``peaks``. A
+job then starts only while the peaks of every open job, its own included,
+fit in the memory that the pool may use, which is the memory available when
+the map starts unless ``memory`` gives another figure. The first waiting job
+in order that fits starts next, and a job whose peak alone does not fit
+stops the map before any job starts. ``taprow.macro.cost.peak_bytes`` gives
+the peak of a macro circuit from ``reports/macro_cost.json``, the measured
+peaks of the cost run. Between two measured sizes it takes the straight line
+in transistor count, below the smallest the smallest size's peak, and above
+the largest the largest size's peak a transistor.
+
 The batch runner, ``run_batch``, is still part of ``taprow.spice``. It writes
 all points of a circuit into one ``.control`` block and runs ngspice in
 batch mode. The stage does not use it. The tests and the runner benchmark

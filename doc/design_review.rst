@@ -543,7 +543,7 @@ finding.
 
 T1 to T4 are built. The extraction of T2 and T3 came with the tile, and the
 renderer's tap count of T2 and the coupling capacitors of T3 came after it.
-L1 to L5 bind the Liberty toolkit and are built in this change. M1 binds the
+L1 to L5 bind the Liberty toolkit and are built. M1 binds the
 kit-cell characterisation, is not built yet, and stands on the pending list
 under taprow:review:M1.
 
@@ -654,7 +654,7 @@ under taprow:review:M1.
        one parent fails.
      - Edit tests with the pattern on an earlier step, for ``--set`` and
        for ``--remove``.
-     - Built in this change. The two failure cases "set on a plain step
+     - Built. The two failure cases "set on a plain step
        after a pattern" and "remove of a plain step after a pattern" of
        test_failure_writes_nothing in tests/test_lib_commands.py run
        ``pin(*)/timing`` on dfxtp_1, and both fail and write nothing.
@@ -668,7 +668,7 @@ under taprow:review:M1.
      - The check before a write refuses a reference to a pin that the cell
        lacks.
      - An edit test that removes a referenced pin and writes nothing.
-     - Built in this change. The case "edit that removes a pin in use" of
+     - Built. The case "edit that removes a pin in use" of
        test_failure_writes_nothing removes pin A of inv_1, and
        test_write_refuses_a_reference_to_a_missing_pin in
        tests/test_operations.py removes a pin, a bus, a clock pin and an
@@ -683,7 +683,7 @@ under taprow:review:M1.
        file is broken.
      - Every reader error names the file and the line.
      - Reader tests that expect the file and line for each kind of error.
-     - Built in this change, by test_reader_errors_name_the_file_and_line
+     - Built, by test_reader_errors_name_the_file_and_line
        and test_cell_given_twice_names_both_lines in tests/test_reader.py.
        tests/test_places.py checks the line of every group and attribute
        of the kit's full tt library against the text.
@@ -694,7 +694,7 @@ under taprow:review:M1.
      - The reader rejects a number that is not finite and names the file and
        the line.
      - Reader tests with nan and with inf.
-     - Built in this change, by test_non_finite_numbers_fail, in tables,
+     - Built, by test_non_finite_numbers_fail, in tables,
        indices, simple and complex attributes and a number with a unit.
        test_finite_limits_and_names_read reads the largest double.
    * - L5
@@ -708,7 +708,7 @@ under taprow:review:M1.
        allowed.
      - A reader test with a repeated simple attribute and with a repeated
        voltage_map.
-     - Built in this change, by test_simple_attribute_given_twice_fails
+     - Built, by test_simple_attribute_given_twice_fails
        and test_repeated_complex_attributes_and_one_name_in_two_groups_read.
    * - M1
      - Minor

@@ -402,6 +402,9 @@ can also run directly.
    +-----------------+-----------------------------+-------------------------------------------+
    | --corner        | tt                          | corner of the C that ranks the rows       |
    +-----------------+-----------------------------+-------------------------------------------+
+   | --compact       | off                         | write the compact form on the kit's cards |
+   |                 |                             | of this corner, under OUT/CORNER          |
+   +-----------------+-----------------------------+-------------------------------------------+
 
 The command writes NAME.sp, NAME.layout.json and NAME.pattern, where NAME
 is taprow_rR_wW. NAME.sp holds the block subcircuits and the macro
@@ -412,9 +415,9 @@ the address bits, the transistor count, the taps of each line, the slowest
 row and line with its Elmore delay, the step and the rows of the two full
 words.
 
-The netlist includes no device models. A bench includes the kit's library
-at its corner with ``.lib``, then includes the netlist and instantiates the
-macro.
+In the subcircuit form the netlist includes no device models. A bench
+includes the kit's library at its corner with ``.lib``, then includes the
+netlist and instantiates the macro.
 
 The hold bench of ``taprow.macro.hold`` holds CLK low with one address
 applied and D low, starts from the stored pattern, and runs a transient of
@@ -434,6 +437,54 @@ positive number, and when an end value stands for the wrong kind, as in
 ``the R end value of line BL stands for 'once a line', and the netlist needs
 'every unit'``.
 
+The compact form
+----------------
+
+In the subcircuit form each transistor is an instance of the kit's
+sky130_fd_pr__nfet_01v8 or pfet_01v8 subcircuit, and ngspice builds 48
+model bins for every instance. Memory then grows by about 0.8 MB a
+transistor, and R 256, W 16 does not load in 20 GiB. The compact form is
+the same netlist with each transistor written as an M element on a model
+card of its own size. ``taprow.macro.cards`` reads the kit's model library
+in place when the netlist is written. It takes the section of the corner
+(tt, ss or ff), evaluates its parameters with the mismatch and process
+switches as the section sets them, and for each distinct device, width and
+length writes the bin that the kit's subcircuit would pick, once, above the
+block subcircuits. Nothing of the kit is copied into the repository.
+
+Each M element keeps the nodes, width, length, area and perimeter of the
+instance it replaces. It also carries the values that the kit's subcircuit
+passes to its transistor (nrd, nrs, sa, sb, sd, nf and delvto), evaluated
+for its size. The file sets ``.option scale=1e-06`` as the kit does, so a
+bench of the compact form includes only the netlist and no library of the
+kit. A compact netlist holds the cards of one corner, so it is written to
+build/netlist/CORNER/NAME.sp, and a bench at another corner refuses it.
+
+A bin holds a size when its lmin and wmin are at most the size and its lmax
+and wmax are more, with the size in metres. A size within a relative 1e-9
+of a bound stands on it, because a width of 0.42 in microns times the scale
+falls one rounding short of the bound 4.2e-7. A size that no bin holds fails
+with a CardError that names the device and the size, as in ``no bin of
+sky130_fd_pr__nfet_01v8 at tt holds sky130_fd_pr__nfet_01v8 w=5 l=0.15``.
+The reader also stops on a missing or unreadable model file, a section the
+library lacks, a parameter defined twice with different values, an
+expression it cannot evaluate, a statistical term that is switched on, and
+a library with no scale option.
+
+``tests/test_cards.py`` holds each of the macro's device sizes at R 16,
+W 4 and ten widths on and between bin edges against the kit's subcircuit at
+tt, ss and ff in ngspice. For each size it checks that the card is the bin
+that ngspice picked for the subcircuit, as ``showmod`` names it. It also
+checks that drain current, gm, gds and five capacitances of the operating
+point agree to within 1e-9 of each other.
+
+``taprow macro equivalence`` runs the all-zero point of the read bench in
+both forms at once, one ngspice process each, and compares every access
+time and 20-80% output slew of Q[0] and Q[W-1]. The two forms must agree to
+0.1%. ``--corners`` takes a comma list, and ``--report FILE`` writes a short
+report. CI runs the tt case at R 16, W 4 in ``make test``, and
+``reports/macro_equivalence.md`` holds the run at tt, ss and ff.
+
 Functional benches
 ------------------
 
@@ -443,7 +494,10 @@ of a bench is a set of .param values of the one circuit, so the models and
 the netlist are loaded once. The bench prints its figures as it runs, and
 it writes them to summary.json in its run folder,
 ``build/runs/macro_bench/BENCH_NAME_CORNER``. It exits with status 1 and
-names the deck, point, cycle and figure of every failure.
+names the deck, point, cycle and figure of every failure. The run folder of
+a compact-form bench ends in ``_compact``. The summary also holds the peak
+resident memory of the ngspice process, which is written beside the deck as
+BENCH.peak.
 
 .. list-table:: Benches
    :header-rows: 1
@@ -476,6 +530,11 @@ names the deck, point, cycle and figure of every failure.
        ``--steps``.
      - The chosen step is the largest whose access times all lie within
        0.2% of the smallest step's.
+   * - cost
+     - One read of the all-zero word at its row, with Q starting at the
+       all-one word. This is the one cycle that a CLK to Q point needs.
+     - The same as the read bench. The report of the cost run times its
+       transient.
 
 The clock has equal high and low phases of 2 ns and 16 ps a row, and CLK
 and each address bit ramp from rail to rail in 50 ps. D is held low. The
@@ -506,7 +565,7 @@ at 25 C.
    +-----------------+-------------------------+-------------------------------------------+
    | Option          | Default                 | Meaning                                   |
    +=================+=========================+===========================================+
-   | BENCH           | required                | read, falling, stopped or step            |
+   | BENCH           | required                | read, falling, stopped, step or cost      |
    +-----------------+-------------------------+-------------------------------------------+
    | --rows, --width | required                | R from 16 to 256 and W from 4 to 16       |
    +-----------------+-------------------------+-------------------------------------------+
@@ -519,6 +578,9 @@ at 25 C.
    | --runs          | build/runs/macro_bench  | folder of the run folders                 |
    +-----------------+-------------------------+-------------------------------------------+
    | --out           | build/netlist           | folder of the rendered netlist            |
+   +-----------------+-------------------------+-------------------------------------------+
+   | --form          | subckt                  | subckt, or compact for M elements on the  |
+   |                 |                         | kit's cards of the corner                 |
    +-----------------+-------------------------+-------------------------------------------+
    | --judge-only    | off                     | judge the earlier run in the run folder   |
    |                 |                         | again, without ngspice                    |

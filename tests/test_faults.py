@@ -43,3 +43,14 @@ def test_merge_conflict_test_catches_its_fault(tmp_path):
         print(f"  {patch or 'no patch'}: exit {finished.returncode}")
         assert finished.returncode == status, finished.stdout + finished.stderr
     assert "1 failed" in finished.stdout
+
+
+def test_bin_edge_test_catches_its_fault(tmp_path):
+    print("faults: the bin test fails on a copy whose cards take the lower bin at a bin edge")
+    for patch, status in ((None, 0), ("bin_edge_lower.patch", 1)):
+        copy = planted_copy(tmp_path, patch)
+        finished = run_in(copy, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests/test_cards.py",
+                          "-k", "between_bins")
+        print(f"  {patch or 'no patch'}: exit {finished.returncode}")
+        assert finished.returncode == status, finished.stdout + finished.stderr
+    assert "1 failed" in finished.stdout

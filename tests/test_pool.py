@@ -3,7 +3,7 @@
 import pytest
 
 from taprow.kit import open_kit
-from taprow.spice.pool import Budget, BudgetError, Pool, worker_count
+from taprow.spice.pool import Budget, BudgetError, Pool, check_peaks, fits, worker_count
 
 GIB = 1 << 30
 
@@ -108,3 +108,74 @@ def test_budget_shared_by_workers(tmp_path, cases):
     with Pool(2, progress=None, budget=budget) as pool:
         assert pool.map(rc_points, [(tmp_path / "third", spinit, cases, 3), (tmp_path / "fourth", spinit, cases, 3)]) == [3, 3]
     assert budget.used == 6
+
+
+def test_workers_just_past_the_memory():
+    print("worker_count: runs of 3 GiB fit three times in 9 GiB, and twice in one byte less")
+    assert worker_count(3 * GIB, cores=8, available=9 * GIB) == 3
+    assert worker_count(3 * GIB, cores=8, available=9 * GIB - 1) == 2
+
+
+def test_fits_counts_every_open_job():
+    print("fits: a job starts only while the peaks of every open job and its own fit")
+    assert fits([4 * GIB, 2 * GIB], 3 * GIB, 9 * GIB)
+    assert not fits([4 * GIB, 2 * GIB], 3 * GIB, 9 * GIB - 1)
+    assert fits([], 9 * GIB, 9 * GIB)
+
+
+def test_peaks_are_checked_before_any_job_starts():
+    print("check_peaks: a job larger than the memory, a peak that is not a positive whole number, or a "
+          "count that does not match fails")
+    check_peaks([GIB, 2 * GIB], 2, 2 * GIB)
+    with pytest.raises(RuntimeError, match="job 1 peaks at 2.00 GiB"):
+        check_peaks([GIB, 2 * GIB], 2, 2 * GIB - 1)
+    with pytest.raises(RuntimeError, match="job 0 peaks at 2.00 GiB"):
+        check_peaks([2 * GIB, GIB], 2, 2 * GIB - 1)
+    for peak in (0, -1, 1.5, True, None):
+        with pytest.raises(ValueError, match="not a positive number of bytes"):
+            check_peaks([GIB, peak], 2, 2 * GIB)
+    with pytest.raises(ValueError, match="1 peaks for 2 jobs"):
+        check_peaks([GIB], 2, 2 * GIB)
+
+
+def hold_a_moment(job):
+    """Worker side: note the start and end of a job beside its number."""
+    import time
+
+    folder, number = job
+    start = time.time()
+    time.sleep(0.3)
+    (folder / f"{number}.txt").write_text(f"{start} {time.time()}\n")
+    return number
+
+
+def _most_at_once(folder) -> int:
+    spans = [tuple(map(float, path.read_text().split())) for path in folder.glob("*.txt")]
+    return max(sum(1 for start, end in spans if start <= moment < end) for moment, _ in spans)
+
+
+def test_pool_holds_open_jobs_within_memory(tmp_path):
+    print("pool: four workers, jobs of 4, 4, 1 and 4 GiB in 8.5 GiB; at most two run at once, and the small "
+          "job starts beside the first two only when one of them has ended")
+    jobs = [(tmp_path, number) for number in range(4)]
+    with Pool(4, progress=None) as pool:
+        assert pool.map(hold_a_moment, jobs, peaks=[4 * GIB, 4 * GIB, GIB, 4 * GIB], memory=8 * GIB + GIB // 2) \
+            == [0, 1, 2, 3]
+        assert pool.most_open == 2
+    assert _most_at_once(tmp_path) <= 2
+
+    print("pool: the same jobs in 9 GiB run three at once")
+    again = tmp_path / "again"
+    again.mkdir()
+    with Pool(4, progress=None) as pool:
+        pool.map(hold_a_moment, [(again, number) for number in range(4)], peaks=[4 * GIB, 4 * GIB, GIB, 4 * GIB],
+                 memory=9 * GIB)
+        assert pool.most_open == 3
+
+
+def test_pool_refuses_a_job_past_its_memory(tmp_path):
+    print("pool: a job whose peak alone is past the memory fails before any job starts")
+    with Pool(2, progress=None) as pool:
+        with pytest.raises(RuntimeError, match="job 1 peaks"):
+            pool.map(hold_a_moment, [(tmp_path, 0), (tmp_path, 1)], peaks=[GIB, 3 * GIB], memory=2 * GIB)
+    assert not list(tmp_path.glob("*.txt"))

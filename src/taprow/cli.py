@@ -99,10 +99,12 @@ def main(argv=None) -> int:
     macro_commands = macro.add_subparsers(dest="macro_command", required=True)
 
     from .macro.bench import add_command as add_bench_command
+    from .macro.equivalence import add_command as add_equivalence_command
     from .macro.layout import add_command as add_netlist_command
 
     add_netlist_command(macro_commands)
     add_bench_command(macro_commands)
+    add_equivalence_command(macro_commands)
 
     words = list(sys.argv[1:] if argv is None else argv)
     args = parser.parse_args(words)

@@ -17,7 +17,8 @@ You need a machine with the sky130A kit under `$PDK_ROOT`, ngspice, Magic and Py
 | `make layout` | draws the bitcell tile, the driver slice and their strips into `build/layout` |
 | `make wire` | extracts the strips with Magic and writes per-unit R, C to ground, couplings and loaded C to `build/wire` |
 | `make netlist ROWS=R WIDTH=W` | renders the macro's flat netlist of R rows and W columns, its tap layout and its stored pattern into `build/netlist` |
-| `taprow macro bench BENCH --rows R --width W --corner C` | runs the read, falling-edge, stopped-clock or step bench of the macro in ngspice and writes its summary under `build/runs/macro_bench` |
+| `taprow macro bench BENCH --rows R --width W --corner C` | runs the read, falling-edge, stopped-clock, step or cost bench of the macro in ngspice and writes its summary under `build/runs/macro_bench`; `--form compact` runs the compact netlist |
+| `taprow macro equivalence --corners tt,ss,ff` | runs the all-zero read of R 16, W 4 in the subcircuit and the compact form and compares every access time and output slew to 0.1% |
 | `make tile` | renders the macro at R 16, W 4, loads every device size of the tile, the slice and the macro at each corner, and signs off the tile |
 
 `make samples` renews the committed samples `lib/kit_cells_tt.lib`, `lib/kit_cells_ss.lib` and `lib/kit_cells_ff.lib`. `make signoff` rebuilds the tt models, runs the sign-off on them and on the committed ss and ff samples, and prints the reference medians. `make reference-extracted` characterises the same cells at every corner on the netlists that `signoff extract` writes and measures their median error against the kit's tables, for comparison only.
@@ -57,6 +58,8 @@ The project needs the `signoff` command, which the machine provides. `signoff ru
 | `reports/kit_cells_reference.md` | median error of the kit-cell tables against the kit's own, by corner and cell, plain and extracted |
 | `reports/liberty_benchmark.md` | taprow's parse and write of the kit's full tt Liberty beside liberty-parser and OpenSTA |
 | `reports/macro_benches.md` | access times, quiet-line droop, sense trip, keeper ratio, the transient-step study and the time points and seconds of every bench transient |
+| `reports/macro_cost.md` | seconds a transient and peak memory of the macro in both netlist forms at R 16, W 4, R 64, W 8, R 128, W 16 and R 256, W 16, with `reports/macro_cost.json`, the peaks that the worker pool reads |
+| `reports/macro_equivalence.md` | the compact netlist against the subcircuit form at R 16, W 4 at tt, ss and ff |
 | `reports/macro_load.md` | transistor count, netlist load time and peak memory of the macro at R 16, W 4, R 64, W 8 and R 256, W 16 |
 | `reports/predecode_driver.md` | output resistance of the predecode line driver at tt, which ranks the rows by their predecode delay |
 | `reports/runner_benchmark.md` | transients a second of the batched runner, one process a point and the open session, and the kit-cell stage before and after one process a circuit |
@@ -71,4 +74,4 @@ The Python packages are pinned in `requirements.txt` to releases that PyPI serve
 
 ## Continuous integration
 
-`.ci/run` installs what it uses, runs `make test` (which draws and extracts the strips, holds the stored pattern of the macro at R 16, W 4 in ngspice, and runs the read bench there at tt), rebuilds the kit-cell Liberty at tt, runs `make roundtrip`, runs the sign-off at all three corners, prints the reference medians, runs `make tile`, and prints the pending list and the time of each stage.
+`.ci/run` installs what it uses, runs `make test` (which draws and extracts the strips, holds the stored pattern of the macro at R 16, W 4 in ngspice, runs the read bench there at tt, and compares the compact netlist with the subcircuit form there at tt), rebuilds the kit-cell Liberty at tt, runs `make roundtrip`, runs the sign-off at all three corners, prints the reference medians, runs `make tile`, and prints the pending list and the time of each stage.

@@ -11,8 +11,8 @@ from ..spice.statements import StatementError, statements
 DEVICES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 CARD_PREFIX = "taprow_"
 
-# Two sizes closer than this share one card, and a size this close to a bin bound stands on it, because
-# the netlist writes six digits and a width in microns times the scale misses the bound by one rounding.
+# A size this close to a bin bound stands on it, because a width of 0.42 um times the scale of 1e-6
+# falls one rounding short of the bound 4.2e-7, and ngspice still takes the bin that starts there.
 RELATIVE_TOLERANCE = 1e-9
 
 # geometry of the instance line that the kit's device passes through to its transistor unchanged
@@ -309,7 +309,6 @@ class KitModels:
         self.library = Path(library)
         self.section = section
         self.parameters = {}
-        self.defined = {}
         self.scale = None
         self.devices = {}
         self._values = {}

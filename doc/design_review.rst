@@ -430,9 +430,9 @@ Findings V1 to V5 come from the section "Review of the changed plan" of the
 Design review of the taprow plan. They were found in the plan as it was
 changed for S1 to S5 and K1 to K3, partly with short ngspice runs on this
 machine. Read the failing case of each row against the plan as it stood
-before the finding. Only V1 is built. V2 to V5
+before the finding. V1 and V2 are built. V3 to V5
 bind parts that are not built yet, so no test or run covers them, and each
-stands on the pending list under taprow:review:V2 to taprow:review:V5.
+stands on the pending list under taprow:review:V3 to taprow:review:V5.
 
 .. list-table::
    :header-rows: 1
@@ -478,7 +478,15 @@ stands on the pending list under taprow:review:V2 to taprow:review:V5.
      - A CI test that the M-element netlist agrees with the subcircuit form
        at R 16, W 4 to 0.1%. The sweep log of peak memory of each worker at
        R 128 and R 256, W 16.
-     - Not built yet.
+     - Built. test_tt_equivalence_at_r16_w4 in
+       tests/test_macro_equivalence.py runs in CI, and
+       reports/macro_equivalence.md holds the same comparison at tt, ss and
+       ff. test_kit_bins_and_figures_match_the_subcircuit in
+       tests/test_cards.py holds the bin of every size against ngspice. The
+       cost run of reports/macro_cost.md logs the peak memory of each
+       process at R 128 and R 256, W 16, and the pool reads those peaks.
+       The sweep itself is not built, so its log of each worker stands
+       under R12.
    * - V3
      - Serious
      - After the fix of S1 the setup of A depends on the enable line and its

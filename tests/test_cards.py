@@ -88,9 +88,9 @@ def test_card_values_by_hand():
     card = _models().card(DeviceSize(NFET, 0.7, 0.15))
     assert card.bin_name == "nmodel.1"
     rsh = float(re.search(r"rsh=(\S+)", card.text).group(1))
-    assert rsh == pytest.approx(89.1 / 0.7 + 443.5, rel=1e-14)
+    assert rsh == pytest.approx(100 / 0.7 + 400, rel=1e-14)
     assert card.instance["nrd"] == pytest.approx(0.14 / 0.7, rel=1e-14)
-    assert card.instance["delvto"] == pytest.approx(0.01 * (0.035 * 7 / 0.7 + 0.965), rel=1e-14)
+    assert card.instance["delvto"] == pytest.approx(0.01 * (0.05 * 7 / 0.7 + 0.95), rel=1e-14)
     assert card.text.startswith(".model taprow_nfet_01v8_w0p7_l0p15 nmos\n")
     assert "wmin=4.2E-7" in card.text and "vth0=0.45" in card.text
     assert not {"l", "w", "ad", "as", "pd", "ps"} & set(card.instance)

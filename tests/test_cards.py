@@ -72,6 +72,16 @@ def test_width_between_bins_picks_by_bounds():
         assert chosen.wmin * (1 - 1e-9) <= metres < chosen.wmax * (1 - 1e-9)
 
 
+def test_size_just_off_a_bound():
+    print("cards: a width 0.5e-9 short of a bin edge stands on it, and one 2e-9 short belongs to the bin below")
+    models = _models()
+    assert models.bin_of(DeviceSize(NFET, 1.0 * (1 - 0.5e-9), 0.15)).number == 2
+    assert models.bin_of(DeviceSize(NFET, 1.0 * (1 - 2e-9), 0.15)).number == 1
+    assert models.bin_of(DeviceSize(NFET, 0.42 * (1 - 0.5e-9), 0.15)).number == 1
+    with pytest.raises(CardError, match="no bin"):
+        models.bin_of(DeviceSize(NFET, 0.42 * (1 - 2e-9), 0.15))
+
+
 def test_size_with_no_bin_fails():
     print("cards: a width past the last bin and a length past every bin fail, naming device and size")
     models = _models()

@@ -91,10 +91,12 @@ def test_report_of_cases(tmp_path):
     cases = [read_case(tmp_path, 16, 4, "compact"), read_case(tmp_path, 16, 4, "subckt"),
              read_case(tmp_path, 64, 8, "subckt")]
     assert cases[0]["transistors"] == 790 and cases[2]["outcome"] == "no result"
-    text = render_report(cases, {(256, 16, "subckt"): "It does not fit."}, "cmd", {"head": "b" * 40}, "now", 16)
+    text = render_report(cases, {(256, 16, "subckt"): "It does not fit."}, "cmd", {"head": "b" * 40, "work_tree_changed": False},
+                         "now", 16)
     assert "| R 16, W 4 | 790 | compact | pass | 20.0 | 30.0 | 0.08 | 0.106 |" in text
     assert "| R 16, W 4 | 790 | subckt | pass | 20.0 | 30.0 | 0.62 | 0.849 |" in text
     assert "no result: MemoryError" in text and "It does not fit." in text
+    assert "with `cmd` from the run that ended now at commit bbbbbbbbbb; do not edit." in text
     assert [case["form"] for case in table(cases, {})["cases"]] == ["compact", "subckt"]
 
 

@@ -3,7 +3,9 @@
 import argparse
 import datetime
 import json
+import os
 import resource
+import signal
 import subprocess
 import sys
 import time
@@ -34,12 +36,48 @@ def start(rows: int, width: int, form: str, runs: Path):
                             preexec_fn=limit), out
 
 
+def stop(runs: Path, name: str) -> None:
+    """Stop the ngspice process of one case that is still running, and record how long it ran and its peak
+    resident memory so far beside the case's output."""
+    folder = (runs / name).resolve()
+    found = []
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            if (entry / "comm").read_text().strip() == "ngspice" and Path(os.readlink(entry / "cwd")) == folder:
+                found.append(int(entry.name))
+        except OSError:
+            continue
+    if len(found) != 1:
+        raise SystemExit(f"macro cost: {len(found)} ngspice processes run in {folder}, not one")
+    pid = found[0]
+
+    # read the run time and the peak so far before the process ends
+    ticks = os.sysconf("SC_CLK_TCK")
+    started = int((Path("/proc") / str(pid) / "stat").read_text().rsplit(")", 1)[1].split()[19]) / ticks
+    uptime = float(Path("/proc/uptime").read_text().split()[0])
+    status = (Path("/proc") / str(pid) / "status").read_text()
+    peak_kib = int(next(line.split()[1] for line in status.splitlines() if line.startswith("VmHWM:")))
+    record = {"process_s": uptime - started, "peak_bytes": peak_kib * 1024,
+              "stopped": f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC"}
+    (runs / f"{name}.stopped").write_text(json.dumps(record, indent=1) + "\n")
+    os.kill(pid, signal.SIGKILL)
+    print(f"macro cost: stopped {name} after {record['process_s']:.0f} s at a peak of "
+          f"{record['peak_bytes'] / 2 ** 30:.2f} GiB so far")
+
+
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--report-only", action="store_true", help="write the report from the runs already made")
     parser.add_argument("--runs", default=str(RUNS), help="folder of the run folders")
+    parser.add_argument("--stop", metavar="CASE",
+                        help="stop the running case of this run folder name, recording its time and peak so far")
     args = parser.parse_args()
     runs = Path(args.runs)
+    if args.stop:
+        stop(runs, args.stop)
+        return 0
     runs.mkdir(parents=True, exist_ok=True)
     command = ".venv/bin/python scripts/macro_cost.py" + (" --report-only" if args.report_only else "")
 

@@ -1,7 +1,10 @@
 """Measured cost of the macro's transients."""
 
+import importlib.util
 import json
+import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -125,3 +128,51 @@ def test_process_past_its_time_limit_is_stopped(tmp_path):
 
     with pytest.raises(subprocess.TimeoutExpired):
         run_measured([sys.executable, "-c", "import time; time.sleep(60)"], tmp_path, tmp_path / "slow.log", 1.0)
+
+
+SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "macro_cost.py"
+
+
+def _script():
+    spec = importlib.util.spec_from_file_location("macro_cost", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_stopped_case_is_recorded_and_reported(tmp_path):
+    print("macro_cost --stop: a running case is stopped, its time and peak so far recorded, and the report "
+          "gives them as lower bounds")
+    name = case_name(256, 16, "compact")
+    folder = tmp_path / name
+    folder.mkdir()
+    program = tmp_path / "ngspice"
+    program.symlink_to("/bin/sleep")
+    process = subprocess.Popen([str(program), "60"], cwd=folder)
+    try:
+        _script().stop(tmp_path, name)
+        assert process.wait(timeout=10) != 0
+    finally:
+        if process.poll() is None:
+            process.kill()
+    record = json.loads((tmp_path / f"{name}.stopped").read_text())
+    assert 0 <= record["process_s"] < 30 and record["peak_bytes"] > 0
+    case = read_case(tmp_path, 256, 16, "compact")
+    assert case["outcome"] == "stopped" and case["transistors"] == 27714
+    text = render_report([case], {}, "cmd", {"head": "c" * 40, "work_tree_changed": False}, "now", 16)
+    assert "| R 256, W 16 | 27714 | compact | stopped at " in text and "so each is a lower bound" in text
+    assert case not in [each for each in table([case], {})["cases"]]
+
+
+def test_stop_needs_one_running_case(tmp_path):
+    print("macro_cost --stop: a case with no ngspice running fails")
+    (tmp_path / "cost_taprow_r16_w4_tt").mkdir()
+    with pytest.raises(SystemExit, match="0 ngspice processes"):
+        _script().stop(tmp_path, "cost_taprow_r16_w4_tt")
+
+
+def test_garbled_stopped_record_fails(tmp_path):
+    print("read_case: a record of a stopped case without its peak fails")
+    (tmp_path / f"{case_name(16, 4, 'compact')}.stopped").write_text(json.dumps({"process_s": 5}))
+    with pytest.raises(CostError, match="garbled record"):
+        read_case(tmp_path, 16, 4, "compact")

@@ -37,6 +37,15 @@ def read_case(runs: Path, rows: int, width: int, form: str) -> dict:
     case = {"rows": rows, "width": width, "form": form, "transistors": render(rows, width).transistors}
     summary = Path(runs) / name / "summary.json"
     output = Path(runs) / f"{name}.out"
+    stopped = Path(runs) / f"{name}.stopped"
+    if not summary.is_file() and stopped.is_file():
+        try:
+            record = json.loads(stopped.read_text())
+            case.update(outcome="stopped", process_s=float(record["process_s"]), peak_bytes=int(record["peak_bytes"]),
+                        stopped=str(record["stopped"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise CostError(f"{stopped}: garbled record of a stopped case ({error})") from None
+        return case
     if not summary.is_file():
         text = output.read_text(errors="replace") if output.is_file() else ""
         last = [line for line in text.splitlines() if line.strip()][-1:] or ["no output"]
@@ -90,11 +99,21 @@ def render_report(cases: list, skipped: dict, command: str, commit: dict, finish
         if case["outcome"] == "no result":
             lines.append(f"| {size} | {case['transistors']} | {case['form']} | no result: {case['reason']} | | | | |")
             continue
+        if case["outcome"] == "stopped":
+            lines.append(f"| {size} | {case['transistors']} | {case['form']} | stopped at {case['stopped']} without a "
+                         f"result | not reached | more than {case['process_s']:.0f} | at least "
+                         f"{_gib(case['peak_bytes'])} | |")
+            continue
         lines.append(f"| {size} | {case['transistors']} | {case['form']} | {case['outcome']} | "
                      f"{case['transient_s']:.1f} | {case['process_s']:.1f} | {_gib(case['peak_bytes'])} | "
                      f"{case['peak_bytes'] / case['transistors'] / 1e6:.3f} |")
     for (rows, width, form), reason in skipped.items():
         lines.append(f"| R {rows}, W {width} | | {form} | not run | | | | |")
+    for case in cases:
+        if case["outcome"] == "stopped":
+            lines += ["", f"The {case['form']} form at R {case['rows']}, W {case['width']} was stopped at "
+                          f"{case['stopped']}, after {case['process_s']:.0f} s, before its transient had ended. Its "
+                          "seconds and peak are those it had reached, so each is a lower bound."]
     if skipped:
         lines += [""] + [f"The {form} form at R {rows}, W {width} was not run. {reason}"
                          for (rows, width, form), reason in skipped.items()]

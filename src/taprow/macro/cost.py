@@ -86,9 +86,10 @@ def render_report(cases: list, skipped: dict, command: str, commit: dict, finish
         "the stored pattern's initial state at the 10 ps bench step. All cases ran at once, one a core, so each "
         f"shared the machine with the others. Each process could use {cap_gib} GiB of address space.",
         "",
-        "Seconds a transient is ngspice's own transient analysis time, which includes the operating point under "
-        "the .ic lines. Seconds a process is the wall time of the whole process, loading included. The peak is "
-        "the process's largest resident memory.",
+        "Seconds a transient is ngspice's own transient analysis time, which covers the time stepping only. "
+        "Seconds a process is the wall time of the whole process. Besides the transient it holds the loading of "
+        "the netlist and the initial operating point under the stored pattern's .ic lines, which ngspice solves "
+        "before the first time step. The peak is the process's largest resident memory.",
         "",
         "| size | transistors | form | result | seconds a transient | seconds a process | peak memory (GiB) | "
         "MB a transistor |",

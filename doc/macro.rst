@@ -644,13 +644,18 @@ Limits of this release
   output latch. The ad, as, pd and ps of its devices follow the diffusion
   lengths of the drawn tile and slice, 0.29 um at a contacted end and
   0.175 um at a diffusion shared with the next gate.
-* The netlist uses the kit's subcircuit devices, and ngspice's memory grows
-  with the transistor count. ``reports/macro_load.md`` gives the load time
-  and peak memory of R 16, W 4, R 64, W 8 and R 256, W 16, and names the run
-  that measured them. The largest size does not load in this form.
+* In the subcircuit form ngspice's memory grows with the transistor count.
+  ``reports/macro_load.md`` gives the load time and peak memory of R 16, W 4,
+  R 64, W 8 and R 256, W 16 in that form, and the largest size does not load.
+  ``reports/macro_cost.md`` gives the seconds and peak memory of one read in
+  both forms at R 16, W 4, R 64, W 8, R 128, W 16 and R 256, W 16, and names
+  the run that measured them.
+* The benches run the subcircuit form unless ``--form compact`` is given.
+  The initial operating point under the stored pattern's .ic lines grows
+  fastest with the array, in both forms.
 * The stopped-clock bench has run at R 24, W 4. At R 200, W 4 it had not
   finished the first of its four points after 90 minutes in the subcircuit
-  form, so the larger sizes wait for the compact netlist.
+  form, and it has not been run in the compact form.
 * The benches of this release read only. The min_period and pulse-width
   benches, which also move A in the high phase, come with the macro's
   Liberty.

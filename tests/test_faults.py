@@ -34,23 +34,21 @@ def test_lost_digits_are_found(tmp_path):
     assert "written file differs" in finished.stdout and "capacitance" in finished.stdout
 
 
-def test_merge_conflict_test_catches_its_fault(tmp_path):
-    print("faults: the merge test fails on a copy whose merge keeps a changed cell silently")
-    for patch, status in ((None, 0), ("merge_skips_conflict.patch", 1)):
-        copy = planted_copy(tmp_path, patch)
-        finished = run_in(copy, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests/test_operations.py",
-                          "-k", "changed_cell")
-        print(f"  {patch or 'no patch'}: exit {finished.returncode}")
+def _caught_by_test(tmp_path, patch: str, test_file: str, keyword: str):
+    # run one test on a clean copy, where it passes, and on a planted copy, where it fails
+    for planted, status in ((None, 0), (patch, 1)):
+        copy = planted_copy(tmp_path, planted)
+        finished = run_in(copy, "-m", "pytest", "-q", "-p", "no:cacheprovider", test_file, "-k", keyword)
+        print(f"  {planted or 'no patch'}: exit {finished.returncode}")
         assert finished.returncode == status, finished.stdout + finished.stderr
     assert "1 failed" in finished.stdout
+
+
+def test_merge_conflict_test_catches_its_fault(tmp_path):
+    print("faults: the merge test fails on a copy whose merge keeps a changed cell silently")
+    _caught_by_test(tmp_path, "merge_skips_conflict.patch", "tests/test_operations.py", "changed_cell")
 
 
 def test_bin_edge_test_catches_its_fault(tmp_path):
     print("faults: the bin test fails on a copy whose cards take the lower bin at a bin edge")
-    for patch, status in ((None, 0), ("bin_edge_lower.patch", 1)):
-        copy = planted_copy(tmp_path, patch)
-        finished = run_in(copy, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests/test_cards.py",
-                          "-k", "between_bins")
-        print(f"  {patch or 'no patch'}: exit {finished.returncode}")
-        assert finished.returncode == status, finished.stdout + finished.stderr
-    assert "1 failed" in finished.stdout
+    _caught_by_test(tmp_path, "bin_edge_lower.patch", "tests/test_cards.py", "between_bins")

@@ -27,8 +27,9 @@ def test_slew_by_hand(run):
     plan, outcome = run
     slews = output_slews(plan, outcome)
     assert len(slews) == 6
-    for (cycle, bit), slew in slews.items():
-        assert slew == pytest.approx(0.6 * Q_RAMP, rel=1e-9, abs=0), (cycle, bit)
+    assert {edge for _, _, edge in slews} == {"rise", "fall"}
+    for key, slew in slews.items():
+        assert slew == pytest.approx(0.6 * Q_RAMP, rel=1e-9, abs=0), key
     values = figures(plan, outcome)
     assert values[(0, 0, "fall access")] == pytest.approx(Q_DELAY + Q_RAMP / 2 - CLOCK_RAMP_S / 2, rel=1e-9, abs=0)
     assert {name for _, _, name in values} == {"fall access", "rise access", "fall slew", "rise slew"}

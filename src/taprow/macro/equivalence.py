@@ -58,7 +58,7 @@ class Comparison:
 
 
 def output_slews(plan: Plan, outcome: Outcome) -> dict:
-    """The 20-80% time of each edge bit that moved in each read, by (cycle, bit)."""
+    """The 20-80% time of each edge bit that moved in each read, by (cycle, bit, edge)."""
     vdd = plan.corner.vdd
     times = outcome.waves["time"]
     slews = {}
@@ -77,7 +77,7 @@ def output_slews(plan: Plan, outcome: Outcome) -> dict:
                     raise EquivalenceError(f"Q[{bit}] crosses {level:.3f} V {len(inside)} times in the {edge} of "
                                            f"cycle {read.cycle}, not once")
                 found.append(inside[0])
-            slews[(read.cycle, bit)] = abs(found[1] - found[0])
+            slews[(read.cycle, bit, edge)] = abs(found[1] - found[0])
     return slews
 
 
@@ -89,9 +89,7 @@ def figures(plan: Plan, outcome: Outcome) -> dict:
             continue
         for bit, (edge, delay) in read.access.items():
             values[(read.cycle, bit, f"{edge} access")] = delay
-    for (cycle, bit), slew in output_slews(plan, outcome).items():
-        edge = next(edge for read in outcome.reads if read.cycle == cycle for each, (edge, _) in read.access.items()
-                    if each == bit)
+    for (cycle, bit, edge), slew in output_slews(plan, outcome).items():
         values[(cycle, bit, f"{edge} slew")] = slew
     return values
 

@@ -204,7 +204,12 @@ First review
      - The pool limits its workers by the measured memory of a run, to at
        most 3 at R 256, W 16.
      - The sweep log of peak memory for each worker.
-     - Not built yet.
+     - Built in part. ``Pool.map`` starts a job only while the measured
+       peaks of every open job fit in memory, with tests just inside and
+       just past the limit. The macro benches log the peak of each ngspice
+       process, and reports/macro_cost.md holds the peaks of both forms at
+       four sizes. The sweep is not built, so no sweep log exists, and the
+       row stands on the pending list with the measured peaks.
 
 Second review
 -------------

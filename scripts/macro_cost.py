@@ -11,7 +11,7 @@ import sys
 import time
 from pathlib import Path
 
-from taprow.macro.cost import CASES, SKIPPED, case_name, read_case, render_report, table
+from taprow.macro.cost import CASES, RUN_COMMAND, SKIPPED, case_name, read_case, render_report, table
 from taprow.wire.tile import commit_state
 
 RUNS = Path("build/runs/macro_cost")
@@ -79,7 +79,7 @@ def main() -> int:
         stop(runs, args.stop)
         return 0
     runs.mkdir(parents=True, exist_ok=True)
-    command = ".venv/bin/python scripts/macro_cost.py" + (" --report-only" if args.report_only else "")
+    command = RUN_COMMAND + (" --report-only" if args.report_only else "")
 
     # start every case at once, one process each
     if not args.report_only:

@@ -99,7 +99,8 @@ def test_report_of_cases(tmp_path):
     assert "| R 16, W 4 | 790 | compact | pass | 20.0 | 30.0 | 0.08 | 0.106 |" in text
     assert "| R 16, W 4 | 790 | subckt | pass | 20.0 | 30.0 | 0.62 | 0.849 |" in text
     assert "no result: MemoryError" in text and "It does not fit." in text
-    assert "with `cmd` from the run that ended now at commit bbbbbbbbbb; do not edit." in text
+    assert ("with `cmd` from the run of `.venv/bin/python scripts/macro_cost.py` that ended now at commit "
+            "bbbbbbbbbb; do not edit.") in text
     assert [case["form"] for case in table(cases, {})["cases"]] == ["compact", "subckt"]
 
 

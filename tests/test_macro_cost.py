@@ -177,3 +177,15 @@ def test_garbled_stopped_record_fails(tmp_path):
     (tmp_path / f"{case_name(16, 4, 'compact')}.stopped").write_text(json.dumps({"process_s": 5}))
     with pytest.raises(CostError, match="garbled record"):
         read_case(tmp_path, 16, 4, "compact")
+
+
+def test_committed_table_reads():
+    print("read_table: the committed cost table holds both forms, and the compact form peaks below the subcircuit "
+          "form at every size that both ran")
+    peaks = read_table()
+    assert set(peaks) == {"compact", "subckt"}
+    subckt = dict(peaks["subckt"])
+    for count, peak in peaks["compact"]:
+        if count in subckt:
+            assert peak < subckt[count]
+    print(f"  compact at R 256, W 16 taken as {peak_bytes(27714, 'compact', peaks) / 2 ** 30:.2f} GiB")

@@ -495,6 +495,13 @@ def test_judge_an_earlier_run_again(tmp_path, plan, pattern):
         _write_waves(folder / f"point{index}.txt", synthetic(plan, point, pattern), wave_vectors(plan.size))
     outcomes = run_plan(kit, plan, netlist, pattern, folder, judge_only=True)
     assert [outcome.failures for outcome in outcomes] == [[], [], []]
+    assert outcomes[0].peak_bytes is None
+    deck.with_suffix(".peak").write_text("654321\n")
+    assert run_plan(kit, plan, netlist, pattern, folder, judge_only=True)[0].peak_bytes == 654321
+    deck.with_suffix(".peak").write_text("a lot\n")
+    with pytest.raises(BenchError, match="garbled peak memory"):
+        run_plan(kit, plan, netlist, pattern, folder, judge_only=True)
+    deck.with_suffix(".peak").unlink()
     deck.with_suffix(".status").write_text("1\n")
     with pytest.raises(BenchError, match="exited with 1"):
         run_plan(kit, plan, netlist, pattern, folder, judge_only=True)

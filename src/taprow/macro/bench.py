@@ -495,6 +495,17 @@ def _earlier_run(deck: Path, text: str) -> tuple[int, str]:
     return code, log.read_text(errors="replace")
 
 
+def _earlier_peak(deck: Path) -> int | None:
+    # A run from before peaks were kept has no peak file.
+    peak = deck.with_suffix(".peak")
+    if not peak.is_file():
+        return None
+    try:
+        return int(peak.read_text())
+    except ValueError:
+        raise BenchError(f"{peak}: garbled peak memory") from None
+
+
 def run_plan(kit: Kit, plan: Plan, netlist: Netlist, pattern: StoredPattern, folder, progress=print,
              judge_only: bool = False) -> list:
     """Run every point of a bench circuit in one ngspice process and judge it; returns an Outcome a point.
@@ -505,9 +516,7 @@ def run_plan(kit: Kit, plan: Plan, netlist: Netlist, pattern: StoredPattern, fol
     text = bench_deck(kit, plan, netlist, pattern)
     if judge_only:
         status, log = _earlier_run(deck, text)
-        peak_file = deck.with_suffix(".peak")
-        peak = int(peak_file.read_text()) if peak_file.is_file() else None
-        process_s = None
+        peak, process_s = _earlier_peak(deck), None
         progress(f"bench {plan.kind}: judging the earlier run in {folder} again")
     else:
         deck.write_text(text)

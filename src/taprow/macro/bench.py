@@ -805,13 +805,7 @@ def run_bench(kind: str, rows: int, width: int, corner: Corner, step_s: float, k
               netlists=DEFAULT_NETLISTS, steps=STUDY_STEPS_S, progress=print,
               judge_only: bool = False, form: str = "subckt") -> tuple[Plan, list]:
     """Render the size in the given form, build the bench's plan and run it in its own folder."""
-    from .cards import kit_models
-    from .layout import write_macro
-
-    if form not in FORMS:
-        raise BenchError(f"unknown netlist form '{form}'; taprow has {', '.join(FORMS)}")
-    models = kit_models(kit.models, corner.process) if form == "compact" else None
-    netlist, _, pattern = write_macro(rows, width, out=netlists, models=models)
+    netlist, pattern = write_form(kit, rows, width, corner, netlists, form)
     if kind == "step":
         plan = step_plan(netlist.size, corner, pattern, tuple(steps))
     elif kind in PLANS:
@@ -820,6 +814,20 @@ def run_bench(kind: str, rows: int, width: int, corner: Corner, step_s: float, k
         raise BenchError(f"unknown bench '{kind}'; taprow has {', '.join(list(PLANS) + ['step'])}")
     folder = Path(runs) / run_name(kind, netlist.size, corner, form)
     return plan, run_plan(kit, plan, netlist, pattern, folder, progress, judge_only)
+
+
+def write_form(kit: Kit, rows: int, width: int, corner: Corner, out,
+               form: str = "subckt") -> tuple[Netlist, StoredPattern]:
+    """Write the netlist of a size in one form, on the kit's cards of the corner for the compact form, with its
+    stored pattern."""
+    from .cards import kit_models
+    from .layout import write_macro
+
+    if form not in FORMS:
+        raise BenchError(f"unknown netlist form '{form}'; taprow has {', '.join(FORMS)}")
+    models = kit_models(kit.models, corner.process) if form == "compact" else None
+    netlist, _, pattern = write_macro(rows, width, out=out, models=models)
+    return netlist, pattern
 
 
 def run_name(kind: str, size: Size, corner: Corner, form: str = "subckt") -> str:

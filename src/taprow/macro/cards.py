@@ -5,6 +5,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..checks.model_bins import parse_value
 from ..spice.statements import StatementError, statements
 
 # kit devices that the compact form replaces, and the prefix of the cards it writes
@@ -17,9 +18,6 @@ RELATIVE_TOLERANCE = 1e-9
 
 # geometry of the instance line that the kit's device passes through to its transistor unchanged
 GEOMETRY = ("ad", "as", "pd", "ps")
-
-SUFFIXES = (("meg", 1e6), ("mil", 25.4e-6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3), ("u", 1e-6),
-            ("n", 1e-9), ("p", 1e-12), ("f", 1e-15), ("a", 1e-18))
 
 _LIB = re.compile(r"^\.lib\s+(\S+)\s*$", re.IGNORECASE)
 _ENDL = re.compile(r"^\.endl\b", re.IGNORECASE)
@@ -40,15 +38,11 @@ class CardError(ValueError):
 # expressions
 
 def spice_value(text: str) -> float:
-    """A SPICE number with its scale suffix; letters after the suffix are units."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([A-Za-z]*)", text.strip())
-    if not match:
-        raise CardError(f"'{text}' is not a number")
-    value, letters = float(match.group(1)), match.group(2).lower()
-    for suffix, scale in SUFFIXES:
-        if letters.startswith(suffix):
-            return value * scale
-    return value
+    """A SPICE number with its scale suffix, read as the model-bin check reads one."""
+    try:
+        return parse_value(text.strip())
+    except ValueError as error:
+        raise CardError(str(error)) from None
 
 
 def _tokens(text: str, where: str) -> list:

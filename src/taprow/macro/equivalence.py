@@ -9,9 +9,8 @@ from pathlib import Path
 from ..corners import Corner
 from ..kit import Kit
 from ..wire.tile import commit_words
-from .bench import BENCH_STEP_S, BenchError, Outcome, Plan, crossings, read_plan, run_name, run_plan
-from .cards import kit_models
-from .layout import write_macro
+from .bench import (BENCH_STEP_S, BenchError, Outcome, Plan, crossings, read_plan, run_name, run_plan,
+                    write_form)
 
 # largest relative difference of any access time or output slew between the forms
 LIMIT = 0.001
@@ -72,7 +71,8 @@ def output_slews(plan: Plan, outcome: Outcome) -> dict:
             direction = 1 if edge == "rise" else -1
             found = []
             for level in (SLEW_LOW * vdd, SLEW_HIGH * vdd):
-                inside = [at for at, sense in crossings(times, wave, level) if start <= at <= stop and sense == direction]
+                inside = [at for at, sense in crossings(times, wave, level)
+                          if start <= at <= stop and sense == direction]
                 if len(inside) != 1:
                     raise EquivalenceError(f"Q[{bit}] crosses {level:.3f} V {len(inside)} times in the {edge} of "
                                            f"cycle {read.cycle}, not once")
@@ -121,8 +121,7 @@ def run_forms(kit: Kit, rows: int, width: int, corner: Corner, runs=DEFAULT_RUNS
     # the first point of the read bench: X, its complement and X again
     def run(form: str):
         try:
-            models = kit_models(kit.models, corner.process) if form == "compact" else None
-            netlist, _, pattern = write_macro(rows, width, out=runs / "netlist", models=models)
+            netlist, pattern = write_form(kit, rows, width, corner, runs / "netlist", form)
             plan = read_plan(netlist.size, corner, pattern, BENCH_STEP_S)
             plan = dataclasses.replace(plan, points=plan.points[:1])
             folder = runs / run_name("read", netlist.size, corner, form)

@@ -89,6 +89,18 @@ hold.
      - D to Q, with GATE held high
      - combinational
      - positive_unate
+   * - dfxtp_1
+     - CLK to CLK, high and low pulse
+     - min_pulse_width
+     -
+   * - dlxtp_1
+     - GATE to GATE, high pulse
+     - min_pulse_width
+     -
+
+These are the kit's own arcs of each cell, by pin, related pin, timing_type,
+timing_sense and when. test_written_kit_cells_carry_the_kit_arcs holds every
+committed sample to that list.
 
 Normal use
 ----------
@@ -173,6 +185,9 @@ missing file or a header that does not parse stops the run.
 Corners
 -------
 
+CI and the committed samples use three corners, which ``--corner`` names
+with one word.
+
 .. list-table::
    :header-rows: 1
 
@@ -197,8 +212,33 @@ Corners
      - -40 C
      - sky130_fd_sc_hd__ff_n40C_1v95
 
-All three corners are characterised in this release, with the same cells,
-benches and starting grid. Only tt is rebuilt by CI.
+``--corner`` also accepts every corner for which the kit ships a
+sky130_fd_sc_hd Liberty, named as the kit names it. The name gives the
+process, the temperature (``n`` for minus) and VDD, so ``ss_n40C_1v28`` is ss
+at -40 C and 1.28 V, and the header is read from
+``sky130_fd_sc_hd__ss_n40C_1v28.lib``. The sky130A kit on this machine ships
+sixteen such corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Corners
+   * - tt
+     - tt_025C_1v80, tt_100C_1v80
+   * - ss
+     - ss_100C_1v40, ss_100C_1v60, ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40,
+       ss_n40C_1v44, ss_n40C_1v60, ss_n40C_1v76
+   * - ff
+     - ff_100C_1v65, ff_100C_1v95, ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76,
+       ff_n40C_1v95
+
+The kit's ``_ccsnoise`` files repeat a corner of this list with noise data,
+so they name no corner of their own. A name that the kit lacks stops the run
+with the list of the corners it has. Each corner has its own run folder and
+its own default output, such as ``build/lib/ss_n40C_1v28/``. The library's
+operating conditions are named like the kit's, so tt and tt_025C_1v80 write
+the same figures under two file names.
 
 One process a circuit
 ---------------------
@@ -283,10 +323,11 @@ nothing, or a name that stands twice, stops the bench from loading.
      - arc, capacitance
    * - flop.sp
      - dfxtp_1
-     - clock_to_q, capacitance
+     - clock_to_q, capacitance (clock_to_q also serves the pulse widths)
    * - latch.sp
      - dlxtp_1
-     - gate_to_q, d_to_q, setup, hold, capacitance
+     - gate_to_q, d_to_q, setup, hold, capacitance (gate_to_q also serves
+       the pulse width)
 
 .. list-table::
    :header-rows: 1
@@ -294,8 +335,8 @@ nothing, or a name that stands twice, stops the bench from loading.
    * - Block
      - Measures
    * - arc, d_to_q
-     - delay from the input's first threshold crossing to the output's, and
-       the slew of the output's first edge
+     - delay from the input's first threshold crossing to the output's, the
+       slew of the output's first edge, and the output at the end
    * - clock_to_q, gate_to_q
      - Q at the start of the measured clock or GATE edge and at the end, the
        delay from that edge's threshold crossing to Q's last one, and the
@@ -312,11 +353,11 @@ nothing, or a name that stands twice, stops the bench from loading.
 
 Every input P has its own piecewise-linear source ``Vin_P`` on node ``in_P``,
 with p the pin's name in lower case. It starts at level ``p_v0`` and has
-three edges. Edge n starts at ``p_tn``, ramps for ``p_rn`` and ends at level
+four edges. Edge n starts at ``p_tn``, ramps for ``p_rn`` and ends at level
 ``p_vn``. All of these are ``.param`` values, so each point sets the wave of
-every input. An edge that a point does not use starts at 1, 2 or 3
-microseconds (edges 1, 2 and 3), far past every stop time, with a 1 ps ramp,
-and keeps the level before it. Every output O drives its own capacitor
+every input. An edge n that a point does not use starts at n microseconds,
+far past every stop time, with a 1 ps ramp, and keeps the level before it.
+Every output O drives its own capacitor
 ``Cload_O`` to ground, whose value is the ``.param`` ``load_o``, again in
 lower case. The circuit declares every input at 0 V with unused edges and
 every load at 1 fF, and a point that leaves an input or load out gets these
@@ -381,7 +422,7 @@ ramp below is the rising ramp of the smallest slew index value.
    * - 1.2 ns
      -
      - moves to Q's target on the fast ramp
-   * - 3 ns plus 40 kohm times the load
+   * - 3 ns plus three time constants of Q at the load
      - rises on the index slew, the measured edge
      -
 
@@ -513,6 +554,63 @@ or GATE edge of a trial starts at 3 ns, or later where the trial's data edge
 would otherwise start too early. Each trial therefore simulates no longer
 than it needs, and a bracket may move as far as the bisection allows.
 
+Pulse widths
+------------
+
+The minimum pulse width of CLK of dfxtp_1 (high and low) and of GATE of
+dlxtp_1 (high) is found by bisection at each clock slew of the constraint
+grid, 10 ps, 122.5 ps and 1.5 ns, with Q driving 2 fF. A pulse's width runs
+from the leading edge's input threshold crossing to the trailing edge's. Both
+edges have the slope of the slew's full ramp. A pulse shorter than its two
+ramps is a triangle that turns back before the rail, as a narrow pulse of a
+slow clock does, and it keeps a flat top of 0.01 ps so that the source's
+time points always increase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - Pulse
+     - Table
+   * - dfxtp_1
+     - CLK
+     - high
+     - rise_constraint
+   * - dfxtp_1
+     - CLK
+     - low
+     - fall_constraint
+   * - dlxtp_1
+     - GATE
+     - high
+     - rise_constraint
+
+Each table has the template ``pulse_3``, indexed by related_pin_transition.
+
+A trial presents the data before the pulse and judges what the pulse
+captured. Q holds the old level, loaded as for the CLK to Q arc. D moves to
+the new level at 1.2 ns and the pulse starts at 3 ns. A high pulse follows
+the first pulse that loaded Q. A flip-flop's low pulse falls from the high
+clock that loaded Q, so the master must take D within the pulse and the
+closing rising edge moves Q. D returns to the old level 1 ns after the pulse
+ends, and the trial stops 2 ns after that.
+
+A pulse works when Q ends within 10% of the rail of the new level and its
+last crossing of the output threshold comes no more than 10% later, from
+the clock edge that moves it, than after a relaxed pulse. The relaxed pulse
+is 2 ns plus the full ramp wide. Q must start within 10% of the rail of the
+old level and the relaxed pulse must work, or the table stops with an error.
+Because D has returned, a Q that does not hold what it captured ends at the
+old level and fails.
+
+Each point is bisected for a captured 1 and a captured 0, and the table
+holds the wider of the two. The first slew is bisected from 2 ps to the
+relaxed width, and each later slew from a bracket of 120 ps around the
+width before it, with the rules of Setup and hold for moving and falling
+back to the full bracket. A trial narrower than 2 ps fails without a
+transient, because no kit cell captures on it.
+
 Pin capacitance
 ---------------
 
@@ -555,23 +653,37 @@ from all other inputs low. A pin with no such arc has every other input low.
 Settling windows
 ----------------
 
-A table point runs on for at least 2 ns plus 40 kohm times the load after its
-measured edge ends. The 40 kohm is sized by nor2_1, the weakest output that
-taprow characterises, which drives about 20.5 kohm at ss. That value is the
-kit's largest rise transition of nor2_1 at ss over the load at which it is
-given, taken as ln 4 time constants. Half the resistance is not enough,
-because the ss sample run with 20 kohm at commit 2cacbf6 stopped on the
-rising output of nor2_1 at 0.16 pF. A window that is too short fails its
-measure or its level check, so it stops the run rather than giving a figure.
+A table point runs on for 2 ns plus three time constants of the output at the
+point's load after its measured edge ends. The time constant comes from the
+output's drive resistance at the corner. Before the points of an arc, each of
+its candidates runs once at the smallest slew and the largest load. Its
+output's time between the slew thresholds, taken as one exponential (ln 4
+time constants between 20% and 80%), gives its time constant, and that over
+the load gives the resistance. The arc takes the largest resistance of its
+candidates.
 
-The measured edge of a flip-flop or latch point starts at 3 ns plus 40 kohm
-times the load, so that Q settles from the first pulse for longer at a larger
-load. The Q outputs of dfxtp_1 and dlxtp_1 drive about 10.5 kohm at ss by the
-same reckoning, so that wait holds about four of their time constants.
+That first run sizes its own window by 40 kohm times the load, three time
+constants as above. A run whose delay or slew measure fails, or whose output
+does not end within 10% of its rail, is run again with the resistance
+doubled, at most three times. A candidate that has not settled after four
+runs stops the stage with its deck and point named. The table points are not
+run again. A window that is still too short fails its measure or its level
+check, so it stops the run rather than giving a figure.
 
-Constraint trials, with their 2 fF load, run on for 2 ns after the clock
-edge ends. A hold trial whose data edge comes after the clock edge runs on
-for its skew more. Capacitance points settle for 2 ns after each ramp.
+The measured edge of a flip-flop or latch point starts at 3 ns plus three
+time constants of Q at the load, so that Q settles from the first pulse for
+longer at a larger load.
+
+The fixed window that this rule replaced, 40 kohm times the load, was sized
+for nor2_1 at ss. At ss_n40C_1v28, nor2_1's rising output drives about
+113 kohm, and test_slow_point_passes_where_the_old_window_failed shows the
+old window ending with the output at 0.28 V of 1.28 V at 0.16 pF while the
+measured window settles it.
+
+Constraint and pulse-width trials, with their 2 fF load, run on for 2 ns
+after the clock edge or D's return ends. A hold trial whose data edge comes
+after the clock edge runs on for its skew more. Capacitance points settle for
+2 ns after each ramp.
 
 Progress and report
 -------------------

@@ -35,18 +35,19 @@ def test_ramp_is_index_over_threshold_span(setup):
 
 
 def test_wave_params():
-    print("Wave: one used edge, and the two unused edges far past every stop time")
+    print("Wave: one used edge, and the three unused edges far past every stop time")
     params = Wave(0.0, ((1e-10, 2e-10, 1.8),)).params("A")
     assert params["a_v0"] == 0.0 and params["a_t1"] == 1e-10 and params["a_r1"] == 2e-10 and params["a_v1"] == 1.8
     assert params["a_t2"] == 2 * IDLE_EDGE and params["a_v2"] == 1.8
     assert params["a_t3"] == 3 * IDLE_EDGE and params["a_v3"] == 1.8
+    assert params["a_t4"] == 4 * IDLE_EDGE and params["a_v4"] == 1.8
     assert steady(1.8).params("B")["b_v3"] == 1.8
 
 
 @pytest.mark.parametrize("edges", [
     ((1e-9, 1e-10, 1.8), (1.05e-9, 1e-10, 0.0)),
     ((1e-9, 0.0, 1.8),),
-    ((1e-9, 1e-11, 1.8), (2e-9, 1e-11, 0.0), (3e-9, 1e-11, 1.8), (4e-9, 1e-11, 0.0)),
+    ((1e-9, 1e-11, 1.8), (2e-9, 1e-11, 0.0), (3e-9, 1e-11, 1.8), (4e-9, 1e-11, 0.0), (5e-9, 1e-11, 1.8)),
 ])
 def test_bad_wave_fails(edges):
     print(f"Wave: edges {edges} overlap, have no ramp or are too many, and fail")
@@ -55,10 +56,10 @@ def test_bad_wave_fails(edges):
 
 
 def test_source_line():
-    print("source_line: a three-edge pwl on .param values of the pin")
+    print("source_line: a four-edge pwl on .param values of the pin")
     line = source_line("GATE")
     assert line.startswith("Vin_GATE in_GATE 0 pwl(0 'gate_v0' 'gate_t1' 'gate_v0' 'gate_t1+gate_r1' 'gate_v1'")
-    assert line.endswith("'gate_t3' 'gate_v2' 'gate_t3+gate_r3' 'gate_v3')")
+    assert line.endswith("'gate_t4' 'gate_v3' 'gate_t4+gate_r4' 'gate_v4')")
 
 
 def test_cell_circuit_holds_every_pin(setup):
@@ -66,7 +67,7 @@ def test_cell_circuit_holds_every_pin(setup):
     circuit = cell_circuit(setup, cell_spec("sky130_fd_sc_hd__dlxtp_1"), "latch")
     assert "Xdut in_D in_GATE 0 0 vdd vdd out_Q sky130_fd_sc_hd__dlxtp_1" in circuit.text
     assert "Cload_Q out_Q 0 'load_q'" in circuit.text
-    assert {"d_v0", "gate_t3", "load_q"} <= set(circuit.parameters)
+    assert {"d_v0", "gate_t4", "load_q"} <= set(circuit.parameters)
     assert set(circuit.bench.blocks) == {"gate_to_q", "d_to_q", "setup", "hold", "capacitance"}
 
 
@@ -84,7 +85,8 @@ def test_output_table_takes_slowest_candidate(setup, slow_first):
 
     def answer(point):
         slow = point.label.startswith("slow")
-        return {"delay": (3e-11 if slow else 2e-11), "slew": (1e-11 if slow else 4e-11)}
+        return {"delay": (3e-11 if slow else 2e-11), "slew": (1e-11 if slow else 4e-11),
+                "qend": 1.8 if "_rise" in point.label else 0.0}
 
     refined = characterise_output(FakeSession(answer), setup, spec, "fake", candidates, slews=[0.01, 0.1],
                                   loads=[0.001, 0.01], progress=lambda text: None)
@@ -122,7 +124,7 @@ def test_arc_point_sets_pin_and_sides(setup):
     spec = cell_spec("sky130_fd_sc_hd__nor2_1")
     arc = combinational_arcs(spec)[0]
     candidate = comb_candidates(setup, spec, arc)[0]
-    point = candidate_point(setup, spec, candidate, 0.06, 0.01)
+    point = candidate_point(setup, spec, candidate, 0.06, 0.01, 10e3)
     assert point.block == "arc"
     assert point.params["a_v0"] == 0.0 and point.params["a_v1"] == pytest.approx(1.8)
     assert point.params["a_r1"] == pytest.approx(0.1e-9)

@@ -1,13 +1,18 @@
 """Operations on the kit's full tt library."""
 
 from collections import Counter
+from pathlib import Path
 
+import pytest
+
+from taprow.characterise.kitcells import KIT_CELL_NAMES
 from taprow.checks.readers import check_liberty
 from taprow.liberty.model import difference
 from taprow.liberty.operations import arcs, merge, subset
 from taprow.liberty.reader import read
 from taprow.liberty.writer import write
 
+ROOT = Path(__file__).resolve().parents[1]
 SEQUENTIAL = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__sdfrtp_4")
 
 
@@ -44,3 +49,21 @@ def test_small_subset_is_read_by_the_tools(kit_library, tmp_path):
     assert "del_1_7_7" in used and "vio_3_3_1" in used
     readings = check_liberty(write(part, tmp_path / "sequential.lib"))
     assert [reading.cells for reading in readings] == [3, 3]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_written_kit_cells_carry_the_kit_arcs(kit_library, corner):
+    """Each cell of a committed sample has the kit's arcs by pin, related pin, type, sense and when.
+
+    The arcs of a cell are the same in every corner file of the kit, so the tt file stands for all three.
+    """
+    written = read(ROOT / "lib" / f"kit_cells_{corner}.lib")
+    names = [cell.name for cell in written.children("cell")]
+    print(f"kit_cells_{corner}.lib: the arcs of {len(names)} cells against the kit's")
+    assert names == list(KIT_CELL_NAMES)
+    ours, kits = arcs(written), arcs(subset(kit_library, names))
+    for name in names:
+        mine = sorted(key for key in ours if key[0] == name)
+        theirs = sorted(key for key in kits if key[0] == name)
+        assert mine == theirs, f"{name}: written {mine}, kit {theirs}"
+    assert ours == kits

@@ -13,6 +13,9 @@ from taprow.characterise.tables import DEFAULT_COUNT, DEFAULT_LOADS, DEFAULT_SLE
 from taprow.spice.pool import Budget, BudgetError
 from taprow.spice.runner import Circuit, Point, Session, SpiceError, load_bench, processes_started, run_batch
 
+# Size the windows for a drive of 10 kohm, more than inv_1's about 7 kohm at tt.
+INVERTER_OHMS = 10e3
+
 INV = "sky130_fd_sc_hd__inv_1"
 
 
@@ -27,7 +30,7 @@ def inverter(setup):
 @pytest.fixture(scope="module")
 def table_points(setup, inverter):
     spec, circuit, rise = inverter
-    return [candidate_point(setup, spec, rise, slew, load)
+    return [candidate_point(setup, spec, rise, slew, load, INVERTER_OHMS)
             for slew in geometric(*DEFAULT_SLEWS, DEFAULT_COUNT) for load in geometric(*DEFAULT_LOADS, DEFAULT_COUNT)]
 
 

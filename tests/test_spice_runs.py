@@ -9,6 +9,7 @@ from liberty.parser import parse_liberty
 from taprow.characterise.cells import cell_spec, combinational_arcs, instance_line
 from taprow.characterise.constraints import CONSTRAINT_SLEWS, Kind, judge, judge_hold, trial_point
 from taprow.characterise.engine import cell_circuit
+from taprow.characterise.pulse import Pulse, judge_pulse, pulse_point, relaxed_width
 from taprow.characterise.tables import candidate_point, comb_candidates
 from taprow.spice.runner import Circuit, Point, Session, SpiceError, load_bench, parse_bench, run_batch
 
@@ -34,7 +35,7 @@ def test_failed_measure_names_deck_and_point(setup, tmp_path):
     print("batch runner: inv_1 asked for a rising output on a rising input")
     spec = cell_spec("sky130_fd_sc_hd__inv_1")
     rise = comb_candidates(setup, spec, combinational_arcs(spec)[0])[0]
-    point = candidate_point(setup, spec, rise, 0.1, 0.002)
+    point = candidate_point(setup, spec, rise, 0.1, 0.002, 10e3)
     point.fields.update(output_edge="rise", output_level=0.9)
     with pytest.raises(SpiceError, match=r"combinational\.sp, point A_rise_none slew 0\.1 load 0\.002: measure delay"):
         run_batch(cell_circuit(setup, spec, "combinational"), [point], tmp_path, setup.kit.spinit)
@@ -120,3 +121,41 @@ def test_pin_capacitance_against_ac(setup, sample):
     average = np.trapezoid(capacitance, biases) / setup.corner.vdd / setup.capacitance_scale
     print(f"inv_1 A: Liberty {stated * 1000:.4f} fF, small-signal average {average * 1000:.4f} fF")
     assert abs(average - stated) <= 0.05 * stated
+
+
+def pulse_value(sample, cell, table):
+    clock = "CLK" if cell.endswith("dfxtp_1") else "GATE"
+    pin = sample_pin(sample_cell(sample, cell), clock)
+    timing = next(group for group in pin.get_groups("timing") if group["timing_type"] == "min_pulse_width")
+    group = timing.get_groups(table)[0]
+    index = [float(x) for x in group.get_array("index_1")[0]]
+    return float(np.ravel(group.get_array("values"))[index.index(CONSTRAINT_SLEWS[0])])
+
+
+@pytest.mark.parametrize("cell, bench, level", [
+    ("sky130_fd_sc_hd__dfxtp_1", "flop", "high"),
+    ("sky130_fd_sc_hd__dfxtp_1", "flop", "low"),
+    ("sky130_fd_sc_hd__dlxtp_1", "latch", "high"),
+])
+def test_pulse_width_at_stated_value(setup, sample, cell, bench, level):
+    """A second simulation captures both levels at the stated width and 1 ps past it, and misses one 1 ps short."""
+    pulse = Pulse(level)
+    stated = pulse_value(sample, cell, pulse.table) * 1e-9
+    print(f"{cell} {level} pulse: stated {stated * 1e12:.2f} ps at clock slew {CONSTRAINT_SLEWS[0]}")
+    spec = cell_spec(cell)
+    vdd = setup.corner.vdd
+    ramp = setup.ramp(CONSTRAINT_SLEWS[0], pulse.leading)
+    with Session(cell_circuit(setup, spec, bench), setup.run_root / f"{cell}_{level}_pulse", setup.kit.spinit) as session:
+        def works(width, new):
+            point = pulse_point(setup, spec, pulse, ramp, width, new, f"width {width * 1e12:.2f} ps")
+            return session.run(point, optional=("delay", "slew"))
+
+        outcomes = {}
+        for new in (vdd, 0.0):
+            reference = works(relaxed_width(ramp), new)["delay"]
+            for offset in (+1e-12, 0.0, -1e-12):
+                outcomes[new, offset] = judge_pulse(works(stated + offset, new), reference, new, vdd)
+        print("  " + ", ".join(f"capturing {'1' if new else '0'} at {offset * 1e12:+.0f} ps: "
+                               f"{'works' if passed else 'fails'}" for (new, offset), passed in outcomes.items()))
+    assert all(outcomes[new, offset] for new in (vdd, 0.0) for offset in (+1e-12, 0.0))
+    assert not (outcomes[vdd, -1e-12] and outcomes[0.0, -1e-12])

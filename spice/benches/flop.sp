@@ -1,7 +1,9 @@
 * taprow bench: clock to output, setup, hold and input capacitance of an edge-triggered flip-flop
 * CLK loads Q on a fast first edge and falls; D moves to its held level, then makes the
-* constrained edge; the measured CLK edge starts at tclock. Each input is a three-edge source
-* whose levels, times and ramps are .param values, so every point runs on this one circuit.
+* constrained edge; the measured CLK edge starts at tclock. A pulse-width point makes a CLK
+* pulse from tclock instead, and D returns to the old level once the pulse is over; Q is judged
+* on the CLK edge that captures. Each input is a four-edge source whose levels, times and ramps
+* are .param values, so every point runs on this one circuit.
 .lib "${models}" ${process}
 .include "${netlist}"
 .temp ${temp}

@@ -3,8 +3,9 @@
 * measured enable edge at tclock opens the latch. d_to_q: the enable is held high and D moves.
 * setup: D moves before the enable closes at tclose, and the new level must pass to Q with its
 * D to Q delay pushed out no more than the bisection allows. hold: D moves after the enable
-* closes, and Q must keep the held level. Each input is a three-edge source whose levels, times
-* and ramps are .param values, so every point runs on this one loaded circuit.
+* closes, and Q must keep the held level. A pulse-width point opens the enable for one pulse
+* from tclock, and D returns to the old level after it closes. Each input is a four-edge source
+* whose levels, times and ramps are .param values, so every point runs on this one loaded circuit.
 .lib "${models}" ${process}
 .include "${netlist}"
 .temp ${temp}
@@ -25,6 +26,7 @@ meas tran delay trig v(in_${clock}) val=${clock_level} rise=1 td=${tclock} targ 
 meas tran slew trig v(out_${output}) val=${slew_first} ${output_edge}=LAST targ v(out_${output}) val=${slew_second} ${output_edge}=LAST
 * block d_to_q
 tran ${step} ${stop} 0 ${max_step}
+meas tran qend find v(out_${output}) at=${tend}
 meas tran delay trig v(in_${input}) val=${input_level} ${input_edge}=1 targ v(out_${output}) val=${output_level} ${output_edge}=1
 meas tran slew trig v(out_${output}) val=${slew_first} ${output_edge}=1 targ v(out_${output}) val=${slew_second} ${output_edge}=1
 * block setup

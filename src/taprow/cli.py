@@ -41,7 +41,9 @@ def main(argv=None) -> int:
     commands = parser.add_subparsers(dest="command", required=True)
 
     kit = commands.add_parser("kit-cells", help="characterise sky130_fd_sc_hd cells and write their Liberty")
-    kit.add_argument("--corner", default="tt", help="tt, ss or ff (default tt)")
+    kit.add_argument("--corner", default="tt",
+                     help="tt, ss or ff, or a corner for which the kit ships a sky130_fd_sc_hd Liberty, named as "
+                          "the kit names it, such as tt_100C_1v80 or ss_n40C_1v28 (default tt)")
     kit.add_argument("--out", help="Liberty file to write (default build/lib/CORNER/kit_cells_CORNER.lib)")
     kit.add_argument("--report", help="refinement report to write (default build/reports/kit_cells_CORNER.json)")
     kit.add_argument("--runs", default="build/runs/kit_cells",

@@ -15,8 +15,9 @@ from .cells import CellError, CellSpec, instance_line
 TRAN_STEP = 1e-12
 MAX_STEP = 20e-12
 
-# edges of a wave that a point leaves unused stand far past every stop time
-EDGES = 3
+# edges of a wave that a point leaves unused stand far past every stop time; four edges let a
+# clock load Q on a first pulse and then make a measured pulse
+EDGES = 4
 IDLE_EDGE = 1e-6
 IDLE_RAMP = 1e-12
 
@@ -87,7 +88,7 @@ class Setup:
 
 @dataclass(frozen=True)
 class Wave:
-    """A piecewise-linear input: a start level and up to three (time, ramp, level) edges."""
+    """A piecewise-linear input: a start level and up to four (time, ramp, level) edges."""
 
     start: float
     edges: tuple = ()

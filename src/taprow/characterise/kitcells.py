@@ -20,6 +20,7 @@ from .cells import POWER_PINS, CellError, cell_area, cell_spec, combinational_ar
 from .constraints import CONSTRAINT_SLEWS, characterise_constraints
 from .engine import Setup, cell_circuit, open_session
 from .grid import table
+from .pulse import characterise_pulses
 from .tables import characterise_output, comb_candidates, sequential_candidates
 
 KIT_CELL_NAMES = (
@@ -38,6 +39,7 @@ KIT_CELL_CAP = 20000
 KIT_CELL_RUN_BYTES = 160 * 2**20
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 CONSTRAINT_VARIABLES = ("related_pin_transition", "constrained_pin_transition")
+PULSE_VARIABLES = ("related_pin_transition",)
 TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 # Start cells in the order of their seconds in a seven-cell run at tt on 2 cores, longest first,
 # so that the short ones fill in behind them; a cell not named here starts last.
@@ -82,12 +84,13 @@ def characterise_cell(job: tuple) -> dict:
                                               progress=progress, final_check=final_check)
                 outputs.setdefault(output, []).append((related, timing_type, sense, refined))
         constraints = characterise_constraints(session, setup, spec, progress)
+        widths = characterise_pulses(session, setup, spec, progress)
         capacitance = characterise_capacitance(session, setup, spec)
         transients = session.count
     processes = processes_started() - started
     seconds = time.monotonic() - start
     print(f"{short}: done, {transients} transients on {processes} ngspice process(es) in {seconds:.0f} s", flush=True)
-    return {"spec": spec, "outputs": outputs, "constraints": constraints, "capacitance": capacitance,
+    return {"spec": spec, "outputs": outputs, "constraints": constraints, "widths": widths, "capacitance": capacitance,
             "transients": transients, "processes": processes, "seconds": round(seconds, 1)}
 
 
@@ -95,6 +98,7 @@ def assemble(setup: Setup, results: dict, library_name: str, comment: str) -> tu
     """Build the Liberty model and the refinement report from the measured cells."""
     templates, cells, report = [], [], {}
     constraint_template = Template("constraint_3x3", CONSTRAINT_VARIABLES, (CONSTRAINT_SLEWS, CONSTRAINT_SLEWS))
+    pulse_template = Template("pulse_3", PULSE_VARIABLES, (CONSTRAINT_SLEWS,))
     for name, result in results.items():
         spec = result["spec"]
         pins, entry = [], {}
@@ -111,6 +115,12 @@ def assemble(setup: Setup, results: dict, library_name: str, comment: str) -> tu
                 timing.tables.append(Table(table_name, constraint_template.name,
                                            (CONSTRAINT_SLEWS, CONSTRAINT_SLEWS), values))
                 entry[f"{timing_type} {table_name}"] = np.round(values, 6).tolist()
+            if pin_name == spec.clock and result["widths"]:
+                tables = [Table(table_name, pulse_template.name, (CONSTRAINT_SLEWS,), values)
+                          for table_name, values in sorted(result["widths"].items(), reverse=True)]
+                pin.timings.append(Timing(spec.clock, "min_pulse_width", tables))
+                for table_name, values in result["widths"].items():
+                    entry[f"min_pulse_width {table_name}"] = np.round(values, 6).tolist()
             pins.append(pin)
         for output, arcs in result["outputs"].items():
             pin = Pin(output, "output", function=spec.state or spec.outputs[output])
@@ -137,6 +147,8 @@ def assemble(setup: Setup, results: dict, library_name: str, comment: str) -> tu
         report[name] = entry
     if any(result["constraints"] for result in results.values()):
         templates.append(constraint_template)
+    if any(result["widths"] for result in results.values()):
+        templates.append(pulse_template)
     corner = setup.corner
     library = Library(
         name=library_name,
@@ -180,7 +192,7 @@ def build_kit_cells(corner_name: str, out: Path, run_root: Path, report_path: Pa
     start = time.monotonic()
     cpu_start = cpu_seconds()
     kit = open_kit()
-    corner = find_corner(corner_name)
+    corner = find_corner(corner_name, kit)
     header = read_header(kit.cell_liberty(corner.kit_header))
 
     # check the cell list

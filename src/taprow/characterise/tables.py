@@ -16,10 +16,13 @@ DEFAULT_COUNT = 5
 # bench timing, seconds
 INPUT_START = 0.1e-9
 SETTLE = 2e-9
-# Size settling windows by 40 kohm times the load. nor2_1, the weakest output taprow characterises,
-# drives about 20.5 kohm at ss (the kit's largest rise transition over its load, taken as ln 4 time
-# constants). A window too short fails its measure or its level check rather than giving a figure.
-SETTLE_OHMS = 40e3
+# A settling window is SETTLE plus this many time constants of the output at the point's load,
+# with the output's drive resistance measured at the corner by a first run at the largest load.
+WINDOW_CONSTANTS = 3
+# The first run sizes its own window by this resistance times the load, and doubles it after each
+# run whose output has not settled, at most DRIVE_RETRIES times.
+FIRST_OHMS = 40e3
+DRIVE_RETRIES = 3
 # final levels are read just before the stop time, which ngspice may fall a hair short of
 END_MARGIN = 10e-12
 # Q counts as at a level within this share of the rail
@@ -77,8 +80,13 @@ def worst(tables: list) -> np.ndarray:
     return np.max(np.stack([np.asarray(t, dtype=float) for t in tables]), axis=0)
 
 
-def stop_time(setup: Setup, ramp: float, load_pf: float) -> float:
-    return INPUT_START + ramp + SETTLE + load_pf * setup.capacitance_scale * SETTLE_OHMS
+def settling(load_farads: float, ohms: float) -> float:
+    """Settling window of an output of the given drive resistance at a load."""
+    return SETTLE + WINDOW_CONSTANTS * ohms * load_farads
+
+
+def stop_time(setup: Setup, ramp: float, load_pf: float, ohms: float) -> float:
+    return INPUT_START + ramp + settling(load_pf * setup.capacitance_scale, ohms)
 
 
 def side_waves(side: dict, vdd: float) -> dict:
@@ -157,16 +165,17 @@ def sequential_candidates(setup: Setup, spec: CellSpec, output: str) -> list:
     return candidates
 
 
-def candidate_point(setup: Setup, spec: CellSpec, candidate: Candidate, slew: float, load: float) -> Point:
-    """The point of one candidate at one (slew, load) pair of the table's index."""
+def candidate_point(setup: Setup, spec: CellSpec, candidate: Candidate, slew: float, load: float,
+                    ohms: float) -> Point:
+    """The point of one candidate at one (slew, load) pair of the table's index, its windows sized
+    by the output's drive resistance."""
     ramp = setup.ramp(slew, candidate.input_edge)
     load_farads = load * setup.capacitance_scale
-    stop = stop_time(setup, ramp, load)
+    stop = stop_time(setup, ramp, load, ohms)
     fields = {}
     if candidate.sequential:
-        # Let Q settle from the first edge before the measured one, longer for a larger load. The Q outputs
-        # drive about 10.5 kohm at ss, so one settling resistance holds four of their time constants.
-        clock = CLOCK_EDGE + load_farads * SETTLE_OHMS
+        # let Q settle from the first edge before the measured one
+        clock = CLOCK_EDGE + WINDOW_CONSTANTS * ohms * load_farads
         stop += clock
         waves = sequential_waves(setup, spec, candidate.levels, (clock, ramp))
         fields["tclock"] = clock
@@ -180,24 +189,78 @@ def candidate_point(setup: Setup, spec: CellSpec, candidate: Candidate, slew: fl
                  candidate.block)
 
 
-def measure_candidates(session: Session, setup: Setup, spec: CellSpec, candidates: list, pairs: list) -> dict:
+def end_level(candidate: Candidate, vdd: float) -> float:
+    """The output's rail after the measured edge."""
+    return vdd if candidate.output_edge == "rise" else 0.0
+
+
+def level_misses(candidate: Candidate, value: dict, vdd: float) -> list:
+    """Each (measure, volts, expected) at which the output stands further than 10% of the rail from its level."""
+    expected = {"qend": end_level(candidate, vdd)}
+    if candidate.sequential:
+        expected["qstart"] = candidate.expect[0]
+    return [(name, value[name], level) for name, level in expected.items()
+            if abs(value[name] - level) > LEVEL_FRACTION * vdd]
+
+
+def time_constant(setup: Setup, edge: str, slew_seconds: float) -> float:
+    """Time constant of an output that settles as one exponential, from its time between the slew thresholds."""
+    lower = setup.header.fraction(f"slew_lower_threshold_pct_{edge}")
+    upper = setup.header.fraction(f"slew_upper_threshold_pct_{edge}")
+    span = np.log((1.0 - lower) / (1.0 - upper)) if edge == "rise" else np.log(upper / lower)
+    return slew_seconds / span
+
+
+def measure_drive(session: Session, setup: Setup, spec: CellSpec, candidates: list, slew: float, load: float,
+                  progress=print) -> float:
+    """Drive resistance of an output: the largest over its candidates of the time constant at the
+    largest load over that load.
+
+    Each candidate's first run has a window of FIRST_OHMS times the load, doubled after each run
+    whose output has not settled, at most DRIVE_RETRIES times.
+    """
+    vdd = setup.corner.vdd
+    load_farads = load * setup.capacitance_scale
+    drives, runs = [], 0
+    for candidate in candidates:
+        ohms = FIRST_OHMS
+        for attempt in range(DRIVE_RETRIES + 1):
+            point = candidate_point(setup, spec, candidate, slew, load, ohms)
+            value = session.run(point, optional=("delay", "slew"))
+            runs += 1
+            misses = level_misses(candidate, value, vdd)
+            if value["slew"] is not None and value["delay"] is not None and not misses:
+                break
+            if attempt == DRIVE_RETRIES:
+                where = f"{getattr(session, 'deck', 'session')}, point {point.label}"
+                reason = (f"{misses[0][0]} is {misses[0][1]:.3f} V" if misses else "its delay or slew measure failed")
+                raise TableError(f"{where}: the output has not settled after {attempt + 1} runs, the last with a "
+                                 f"window of {settling(load_farads, ohms) * 1e9:.2f} ns ({reason})")
+            ohms *= 2
+        tau = time_constant(setup, candidate.output_edge, value["slew"])
+        drives.append(tau / load_farads)
+    drive = max(drives)
+    progress(f"drive {drive / 1e3:.2f} kohm at load {load:g}, {runs} runs for {len(candidates)} candidates")
+    return drive
+
+
+def measure_candidates(session: Session, setup: Setup, spec: CellSpec, candidates: list, pairs: list,
+                       ohms: float) -> dict:
     """Delay and slew in library units at each (slew, load) pair for each candidate."""
     measured = {candidate.label: {} for candidate in candidates}
     vdd = setup.corner.vdd
     for candidate in candidates:
         for pair in pairs:
-            value = session.run(candidate_point(setup, spec, candidate, *pair))
-            if candidate.sequential:
-                _check_levels(candidate, pair, value, vdd)
+            value = session.run(candidate_point(setup, spec, candidate, *pair, ohms))
+            _check_levels(candidate, pair, value, vdd)
             measured[candidate.label][pair] = (value["delay"] / setup.time_scale, value["slew"] / setup.time_scale)
     return measured
 
 
 def _check_levels(candidate: Candidate, pair, value: dict, vdd: float):
-    for name, expected in zip(("qstart", "qend"), candidate.expect):
-        if abs(value[name] - expected) > LEVEL_FRACTION * vdd:
-            raise SpiceError(f"{candidate.label} at slew {pair[0]} load {pair[1]}: Q is {value[name]:.3f} V "
-                             f"at {name}, not within 10% of {expected} V")
+    for name, volts, expected in level_misses(candidate, value, vdd):
+        raise SpiceError(f"{candidate.label} at slew {pair[0]} load {pair[1]}: the output is {volts:.3f} V "
+                         f"at {name}, not within 10% of {expected} V")
 
 
 def characterise_output(session: Session, setup: Setup, spec: CellSpec, label: str, candidates: list,
@@ -206,9 +269,13 @@ def characterise_output(session: Session, setup: Setup, spec: CellSpec, label: s
     slews = slews or geometric(*DEFAULT_SLEWS, DEFAULT_COUNT)
     loads = loads or geometric(*DEFAULT_LOADS, DEFAULT_COUNT)
 
+    # size the windows from the drive at the largest load
+    ohms = measure_drive(session, setup, spec, candidates, slews[0], loads[-1],
+                         progress=lambda text: progress(f"  {label}: {text}"))
+
     def measure(pairs):
         progress(f"  {label}: {len(pairs)} points")
-        measured = measure_candidates(session, setup, spec, candidates, pairs)
+        measured = measure_candidates(session, setup, spec, candidates, pairs, ohms)
         values = {}
         for pair in pairs:
             entry = {}

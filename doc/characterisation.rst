@@ -606,10 +606,15 @@ old level and fails.
 
 Each point is bisected for a captured 1 and a captured 0, and the table
 holds the wider of the two. The first slew is bisected from 2 ps to the
-relaxed width, and each later slew from a bracket of 120 ps around the
-width before it, with the rules of Setup and hold for moving and falling
-back to the full bracket. A trial narrower than 2 ps fails without a
-transient, because no kit cell captures on it.
+relaxed width, and each later slew from a bracket of 120 ps around the width
+before it, with the rules of Setup and hold for moving and falling back to
+the full bracket. A trial narrower than 2 ps fails without a transient,
+because a bracket moved around a guess may reach below zero, where no pulse
+can be drawn. Note that a cell may capture a narrower pulse. On a slow clock
+the triangle stays near the threshold for a long time, and in the run that
+wrote the committed ff sample, dfxtp_1 and dlxtp_1 capture a high pulse of
+1.5 ns slew that is only just above 2 ps wide. Such a point is stated as 2
+ps plus at most the resolution, which errs on the safe side.
 
 Pin capacitance
 ---------------
@@ -690,9 +695,10 @@ Progress and report
 
 The stage prints a line when it starts, with its cells, workers and cap. Each
 cell then prints lines that begin with its short name, such as ``inv_1:``.
-They give the points of each arc, each refinement round with its misses and
-grid, each constraint table when it is bisected, and a last line with the
-cell's transients, ngspice processes and seconds. The stage ends with a line
+They give the drive of each arc with its first runs, the points of each arc,
+each refinement round with its misses and grid, each constraint and
+pulse-width table when it is bisected, and a last line with the cell's
+transients, ngspice processes and seconds. The stage ends with a line
 that gives the Liberty written, the transients, the ngspice processes, the
 wall time and the CPU time.
 
@@ -709,7 +715,7 @@ wall time and the CPU time.
      - for each cell and arc, the index sizes, the refinement rounds,
        whether the final grid was checked, the misses and the worst
        relative miss of each table at the last check, and the values of
-       each constraint table in library units
+       each constraint and min_pulse_width table in library units
    * - transients, cap
      - the transients of the stage and its cap
    * - workers
@@ -749,6 +755,9 @@ Limits
    * - refinement rounds
      - 3
    * - bracket moves of one bisection
+     - 3
+   * - runs again of an arc's first run at the largest load, each with the
+       resistance doubled
      - 3
    * - bisection resolution
      - 0.5 ps

@@ -557,8 +557,7 @@ finding.
 T1 to T4 are built. The extraction of T2 and T3 came with the tile, and the
 renderer's tap count of T2 and the coupling capacitors of T3 came after it.
 L1 to L5 bind the Liberty toolkit and are built. M1 binds the
-kit-cell characterisation, is not built yet, and stands on the pending list
-under taprow:review:M1.
+kit-cell characterisation and is built.
 
 .. list-table::
    :header-rows: 1
@@ -732,7 +731,11 @@ under taprow:review:M1.
        by the same method as the macro's.
      - signoff's pulse-width simulation at one grid point, and a test of the
        arc list against the kit's arc keys.
-     - Not built yet.
+     - Built. test_written_kit_cells_carry_the_kit_arcs holds the arc keys
+       of every cell of the three committed samples to the kit's.
+       test_pulse_width_at_stated_value simulates each pulse width of the
+       tt sample again at 1 ps on either side of it. The signoff of the
+       kit cells judges the pulse widths at tt, ss and ff.
 
 Review of the plan as changed for T2 and T3
 -------------------------------------------

@@ -14,8 +14,9 @@ from .tables import sequential_fields
 
 # Keep a flat top on every pulse, however short, so that the source's time points always increase.
 FLAT_TOP = 1e-14
-# Count a trial narrower than this as failing without a transient, because no kit cell captures
-# on it and a bracket moved around a guess may reach below zero.
+# Count a trial narrower than this as failing without a transient, because a bracket moved around
+# a guess may reach below zero, where no pulse can be drawn. A cell that captures a narrower pulse,
+# as dfxtp_1 and dlxtp_1 do on the slowest clock at ff, is given this floor plus the resolution.
 LEAST_WIDTH = 2e-12
 # D returns to the old level this long after the pulse has ended, well past any hold time
 RETURN_AFTER = 1e-9

@@ -31,6 +31,8 @@ For example, to characterise one cell at tt with four workers:
 
     .venv/bin/taprow kit-cells --corner tt --cells sky130_fd_sc_hd__inv_1 --workers 4 --out build/lib/tt/inv_1.lib
 
+Besides tt, ss and ff, `--corner` takes every corner for which the kit ships a sky130_fd_sc_hd Liberty, named as the kit names it, such as `tt_100C_1v80` or `ss_n40C_1v28`. A name that the kit lacks stops the command with the list of the corners it has. `doc/characterisation.rst` lists them.
+
 ## Liberty toolkit
 
 The `taprow lib` commands work on any Liberty file with table models. Each command that writes checks the whole library first and replaces its output only at the end, so a failure leaves an existing file as it was. `doc/liberty.rst` describes the model, the paths of `edit` and the rules of `merge` and `subset`.

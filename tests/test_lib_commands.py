@@ -27,7 +27,7 @@ def test_parse_prints_the_arcs(capsys):
     print("lib commands: parse prints cells, arcs and tables")
     assert run("lib", "parse", TT, "--arcs") == 0
     text = capsys.readouterr().out
-    assert "7 cells, 14 timing arcs, 48 tables" in text
+    assert "7 cells, 16 timing arcs, 51 tables" in text
     assert f"{FLOP} D related_pin=CLK timing_type=setup_rising" in text
 
 
@@ -94,15 +94,15 @@ def test_failure_writes_nothing(tmp_path, capsys, what, words, message):
 
 
 def test_pattern_step_takes_every_timing_group_of_the_flop(tmp_path):
-    print("lib commands: pin(*)/timing[*] sets and removes the three timing groups of the flop")
+    print("lib commands: pin(*)/timing[*] sets and removes the four timing groups of the flop")
     flop = read(TT).child("cell", FLOP)
-    assert [len(pin.children("timing")) for pin in flop.children("pin")] == [0, 2, 1]
+    assert [len(pin.children("timing")) for pin in flop.children("pin")] == [1, 2, 1]
     out = tmp_path / "out.lib"
     assert run("lib", "edit", TT, "--out", str(out), "--set", f'cell({FLOP})/pin(*)/timing[*]/sdf_cond="D"') == 0
     timings = [timing for pin in read(out).child("cell", FLOP).children("pin") for timing in pin.children("timing")]
-    assert [timing.get("sdf_cond") for timing in timings] == ["D", "D", "D"]
+    assert [timing.get("sdf_cond") for timing in timings] == ["D", "D", "D", "D"]
     assert run("lib", "edit", TT, "--out", str(out), "--remove", f"cell({FLOP})/pin(*)/timing[*]") == 0
-    assert sum(arcs(read(out)).values()) == sum(arcs(read(TT)).values()) - 3
+    assert sum(arcs(read(out)).values()) == sum(arcs(read(TT)).values()) - 4
 
 
 def test_removing_a_pin_nothing_names_is_written(tmp_path):
@@ -137,7 +137,7 @@ def test_roundtrip_report_names_the_command_and_the_files(tmp_path, capsys):
     assert run("lib", "roundtrip", TT, SS, "--workers", "2", "--report", str(report)) == 0
     text = report.read_text()
     assert f"`taprow lib roundtrip {TT} {SS} --workers 2 --report {report}`" in text
-    assert "| `kit_cells_tt.lib` | 7 | 14 |" in text and "| `kit_cells_ss.lib` | 7 | 14 |" in text
+    assert "| `kit_cells_tt.lib` | 7 | 16 |" in text and "| `kit_cells_ss.lib` | 7 | 16 |" in text
     assert "at commit " in text or "outside a git tree" in text
     assert "Result: 2 of 2 files the same" in text
 

@@ -62,8 +62,10 @@ def test_tables_match_their_templates(library):
                              "rise_constraint", "fall_constraint"):
                     for table in timing.get_groups(name):
                         template = templates[table.args[0]]
-                        for axis in ("index_1", "index_2"):
+                        axes = [axis for axis in ("index_1", "index_2") if template.get(axis) is not None]
+                        assert axes, f"template {table.args[0]} has no index"
+                        for axis in axes:
                             assert list(table.get_array(axis)[0]) == list(template.get_array(axis)[0])
                         count += 1
-    # ten delay arcs of four tables, and four constraint timings of two tables
-    assert count == 10 * 4 + 4 * 2
+    # ten delay arcs of four tables, four constraint timings of two tables, and three pulse-width tables
+    assert count == 10 * 4 + 4 * 2 + 3

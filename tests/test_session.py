@@ -48,6 +48,24 @@ def session(setup, inverter):
         yield opened
 
 
+# Hold end levels to ngspice's default vntol of 1 uV. They lie within microvolts of a rail, where
+# two runs of one point agree only to the solver's voltage tolerance, while the timing figures
+# agree to the last printed digit.
+VNTOL = 1e-6
+
+
+def same_figures(got: dict, want: dict) -> bool:
+    if got.keys() != want.keys():
+        return False
+    for name, value in got.items():
+        if name == "qend":
+            if abs(value - want[name]) > VNTOL:
+                return False
+        elif value != want[name]:
+            return False
+    return True
+
+
 def impossible(point):
     """The same point asking for a rising output of an inverter on a rising input, which never comes."""
     fields = {**point.fields, "output_edge": "rise", "output_level": 0.9}
@@ -55,10 +73,21 @@ def impossible(point):
 
 
 def test_session_matches_batch_to_last_digit(batch, session, table_points):
-    print("session: the same 25 points on one open circuit give the batch runner's figures to the last digit")
+    print("session: the same 25 points on one open circuit give the batch runner's delay and slew to the last digit")
     results = [session.run(point) for point in table_points]
-    differing = [(point.label, got, want) for point, got, want in zip(table_points, results, batch) if got != want]
+    differing = [(point.label, got, want) for point, got, want in zip(table_points, results, batch)
+                 if not same_figures(got, want)]
     assert not differing, differing[:3]
+
+
+def test_same_figures_bounds():
+    print("session: end levels agree within 1 uV, and delay and slew to the last digit")
+    want = {"qend": 1.0e-6, "delay": 1.0264e-11, "slew": 4.52391e-12}
+    assert same_figures({**want, "qend": 1.9e-6}, want)
+    assert not same_figures({**want, "qend": 2.1e-6}, want)
+    assert not same_figures(want, {**want, "qend": 2.1e-6})
+    assert not same_figures({**want, "delay": 1.0265e-11}, want)
+    assert not same_figures({"delay": 1.0264e-11, "slew": 4.52391e-12}, want)
 
 
 def test_second_point_costs_under_a_second(session, table_points):
@@ -76,7 +105,7 @@ def test_failed_point_does_not_poison_next(batch, session, table_points):
         session.run(impossible(table_points[7]))
     message = str(failure.value)
     assert "combinational.sp" in message and "impossible A_rise_none" in message and "measure delay failed" in message
-    assert session.run(table_points[12]) == batch[12]
+    assert same_figures(session.run(table_points[12]), batch[12])
 
 
 def test_second_netlist_refused(setup, session, inverter, table_points, batch):
@@ -87,7 +116,7 @@ def test_second_netlist_refused(setup, session, inverter, table_points, batch):
     with pytest.raises(SpiceError, match="second netlist"):
         session.load(other)
     assert processes_started() == started
-    assert session.run(table_points[3]) == batch[3]
+    assert same_figures(session.run(table_points[3]), batch[3])
 
 
 

@@ -5,7 +5,7 @@ import pytest
 
 from taprow.characterise.bisection import RESOLUTION
 from taprow.characterise.cells import cell_spec
-from taprow.characterise.constraints import CONSTRAINT_SLEWS
+from taprow.characterise.constraints import CONSTRAINT_SLEWS, ConstraintError
 from taprow.characterise.pulse import (
     FLAT_TOP, LEAST_WIDTH, RETURN_AFTER, Pulse, PulseError, bisect_pulse, characterise_pulses, judge_pulse,
     pulse_point, pulse_shape, pulses, relaxed_width, widest,
@@ -112,7 +112,7 @@ def test_judge_pulse_limits(qend, delay, expected):
 
 def test_judge_pulse_without_a_crossing_fails():
     print("judge_pulse: Q at the captured level with no crossing is an error, not a pass")
-    with pytest.raises(PulseError, match="never crossed"):
+    with pytest.raises(ConstraintError, match="never crossed"):
         judge_pulse({"qend": VDD, "delay": None}, 1e-10, VDD, VDD)
 
 

@@ -7,7 +7,7 @@ import numpy as np
 from ..spice.runner import Point, Session, SpiceError
 from .bisection import bisect_near
 from .cells import CellSpec
-from .constraints import CONSTRAINT_LOAD, CONSTRAINT_SLEWS, PUSHOUT, RELAXED, SEED_HALF_SPAN
+from .constraints import CONSTRAINT_LOAD, CONSTRAINT_SLEWS, RELAXED, SEED_HALF_SPAN, judge
 from .engine import Setup, Wave, wave_params
 from .tables import CLOCK_EDGE, DATA_EDGE, END_MARGIN, FIRST_EDGE, FIRST_FALL, LEVEL_FRACTION, SETTLE, fast_ramp
 from .tables import sequential_fields
@@ -124,12 +124,8 @@ def pulse_point(setup: Setup, spec: CellSpec, pulse: Pulse, ramp: float, width: 
 
 def judge_pulse(result: dict, reference: float, new: float, vdd: float) -> bool:
     """A pulse works when Q ends at the captured level, having crossed its threshold last no more
-    than 10% later than after a relaxed pulse."""
-    if abs(result["qend"] - new) > LEVEL_FRACTION * vdd:
-        return False
-    if result["delay"] is None:
-        raise PulseError("Q ended at the captured level but never crossed its threshold")
-    return result["delay"] <= (1.0 + PUSHOUT) * reference
+    than 10% later than after a relaxed pulse, by the rule of setup and hold trials."""
+    return judge(result["qend"], result["delay"], reference, new, vdd)
 
 
 def relaxed_width(ramp: float) -> float:

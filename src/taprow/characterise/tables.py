@@ -258,7 +258,9 @@ def measure_candidates(session: Session, setup: Setup, spec: CellSpec, candidate
 
 
 def _check_levels(candidate: Candidate, pair, value: dict, vdd: float):
-    for name, volts, expected in level_misses(candidate, value, vdd):
+    misses = level_misses(candidate, value, vdd)
+    if misses:
+        name, volts, expected = misses[0]
         raise SpiceError(f"{candidate.label} at slew {pair[0]} load {pair[1]}: the output is {volts:.3f} V "
                          f"at {name}, not within 10% of {expected} V")
 

@@ -8,7 +8,8 @@ CORNERS := tt ss ff
 SPACE := $(subst ,, )
 COMMA := ,
 
-.PHONY: setup models samples test roundtrip roundtrip-kit signoff reference-extracted layout wire netlist tile clean
+.PHONY: setup models samples test roundtrip roundtrip-kit signoff reference-extracted layout wire wire-check wire-study \
+	netlist tile clean
 
 setup: $(STAMP)
 
@@ -56,16 +57,32 @@ $(LAYOUT_DRAWN): $(wildcard layout/*.tcl)
 	grep '^layout:' build/layout/generate.log
 	touch $@
 
-# extract the strips, fit per-unit R and C, and measure each line's loaded C
-WIRE_SOURCES := $(wildcard src/taprow/wire/*.py) $(wildcard spice/tile/*.spice)
+# extract the strips, fit per-unit R and C, measure each line's loaded C, and recompute the Sakurai coefficients
+EXTRACTION_MODULES := extraction loaded predecode report tile
+WIRE_SOURCES := $(EXTRACTION_MODULES:%=src/taprow/wire/%.py) $(wildcard spice/tile/*.spice)
+COEFFICIENT_SOURCES := src/taprow/wire/line.py src/taprow/wire/study.py src/taprow/spice/runner.py \
+	spice/wire/ladder.sp spice/benches/wire_step.sp
 
-wire: build/wire/capacitance.json
+wire: build/wire/capacitance.json build/wire/coefficients.json
 
 build/wire/extraction.json: $(LAYOUT_DRAWN) $(WIRE_SOURCES) $(STAMP)
 	$(BIN)/taprow wire extract
 
 build/wire/capacitance.json: build/wire/extraction.json
 	$(BIN)/taprow wire loaded
+
+build/wire/coefficients.json: $(COEFFICIENT_SOURCES) $(STAMP)
+	$(BIN)/taprow wire coefficients
+
+# gate the form on the held-out lines and play the wire model back against ngspice, as CI does
+wire-check: $(STAMP) wire
+	$(BIN)/taprow wire study --parts held-out
+	$(BIN)/taprow wire playback --netlist 16x4
+
+# run the whole wire study and the playback at both netlist sizes, and renew their reports
+wire-study: $(STAMP) wire
+	$(BIN)/taprow wire study --parts regression,segments --report reports/wire_study.md
+	$(BIN)/taprow wire playback --netlist 16x4 64x8 --report reports/wire_playback.md
 
 # render one macro size with its tap layout and stored pattern into build/netlist
 ROWS ?= 16

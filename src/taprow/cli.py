@@ -86,16 +86,20 @@ def main(argv=None) -> int:
 
     add_commands(commands)
 
-    wire = commands.add_parser("wire", help="extract and measure the array lines")
+    wire = commands.add_parser("wire", help="extract and measure the array lines, and study and check their delay model")
     wire_commands = wire.add_subparsers(dest="wire_command", required=True)
 
     from .wire.extraction import add_command as add_extraction_command
     from .wire.loaded import add_command as add_loaded_command
     from .wire.report import add_command as add_report_command
+    from .wire.study import add_command as add_study_command
+    from .checks.wire_playback import add_command as add_playback_command
 
     add_extraction_command(wire_commands)
     add_loaded_command(wire_commands)
     add_report_command(wire_commands)
+    add_study_command(wire_commands)
+    add_playback_command(wire_commands)
 
     macro = commands.add_parser("macro", help="render the macro netlist and run its functional benches")
     macro_commands = macro.add_subparsers(dest="macro_command", required=True)

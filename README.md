@@ -15,7 +15,9 @@ You need a machine with the sky130A kit under `$PDK_ROOT`, ngspice, Magic and Py
 | `make models` | characterises the kit cells at tt and writes `build/lib/tt/kit_cells_tt.lib` |
 | `make test` | runs `make wire` when its results are older than their sources, then the test suite with pytest |
 | `make layout` | draws the bitcell tile, the driver slice and their strips into `build/layout` |
-| `make wire` | extracts the strips with Magic and writes per-unit R, C to ground, couplings and loaded C to `build/wire` |
+| `make wire` | extracts the strips with Magic and writes per-unit R, C to ground, couplings and loaded C to `build/wire`, and recomputes the Sakurai coefficients on a fine line |
+| `make wire-check` | gates the Sakurai form on 100 held-out lines and plays the wire model back against ngspice of the bare lines and of the netlist at R 16, W 4, as CI does |
+| `make wire-study` | runs the whole wire study (regression, held-out gate and segment study) and the playback at R 16, W 4 and R 64, W 8, and renews `reports/wire_study.md` and `reports/wire_playback.md` |
 | `make netlist ROWS=R WIDTH=W` | renders the macro's flat netlist of R rows and W columns, its tap layout and its stored pattern into `build/netlist` |
 | `taprow macro bench BENCH --rows R --width W --corner C` | runs the read, falling-edge, stopped-clock, step or cost bench of the macro in ngspice and writes its summary under `build/runs/macro_bench`; `--form compact` runs the compact netlist |
 | `taprow macro equivalence --corners tt,ss,ff` | runs the all-zero read of R 16, W 4 in the subcircuit and the compact form and compares every access time and output slew to 0.1% |
@@ -51,7 +53,7 @@ The `taprow lib` commands work on any Liberty file with table models. Each comma
 
 ## Sign-off
 
-The project needs the `signoff` command, which the machine provides. `signoff run signoff/kit_cells.toml` judges the kit-cell Liberty against fresh ngspice runs and against the kit's own tables. `signoff run signoff/tile.toml` judges drc, lvs and pex of the bitcell tile, the driver slice and their 16-unit strips, and a read of the tile at every corner. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the pending list, `signoff/pending`, which holds everything of the plan that is not built or not met yet.
+The project needs the `signoff` command, which the machine provides. `signoff run signoff/kit_cells.toml` judges the kit-cell Liberty against fresh ngspice runs and against the kit's own tables. `signoff run signoff/tile.toml` judges drc, lvs and pex of the bitcell tile, the driver slice and their 16-unit strips, a read of the tile at every corner, and the planted faults of the layout, the compact netlist and the wire model. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the pending list, `signoff/pending`, which holds everything of the plan that is not built or not met yet.
 
 ## Reports
 
@@ -66,9 +68,11 @@ The project needs the `signoff` command, which the machine provides. `signoff ru
 | `reports/predecode_driver.md` | output resistance of the predecode line driver at tt, which ranks the rows by their predecode delay |
 | `reports/runner_benchmark.md` | transients a second of the batched runner, one process a point and the open session, and the kit-cell stage before and after one process a circuit |
 | `reports/second_review.md` | short studies of the cases of the second design review |
+| `reports/wire_study.md` | the recomputed Sakurai coefficients, their regression with its bootstrap spread, the held-out gate on the form and the segment study, with `reports/wire_study.png` |
+| `reports/wire_playback.md` | the Sakurai form against ngspice of the bare bitline and wordline and of both lines inside the netlist at R 16, W 4 and R 64, W 8 |
 | `reports/tile_extraction.md` | per-unit R, C to ground, couplings and loaded C of every array line, with fit residuals, end values, the dummy pitch and the predecode hand count |
 
-The user guide is in `doc/`: `characterisation.rst` describes the method, `liberty.rst` the Liberty toolkit, `tile.rst` the bitcell tile, the driver slice and their extraction, `macro.rst` the macro's blocks, netlist, stored pattern and functional benches, and `design_review.rst` the review findings and their status.
+The user guide is in `doc/`: `characterisation.rst` describes the method, `liberty.rst` the Liberty toolkit, `tile.rst` the bitcell tile, the driver slice and their extraction, `wire.rst` the wire model, its study and its playback check, `macro.rst` the macro's blocks, netlist, stored pattern and functional benches, and `design_review.rst` the review findings and their status.
 
 ## Packages
 
@@ -76,4 +80,4 @@ The Python packages are pinned in `requirements.txt` to releases that PyPI serve
 
 ## Continuous integration
 
-`.ci/run` installs what it uses, runs `make test` (which draws and extracts the strips, holds the stored pattern of the macro at R 16, W 4 in ngspice, runs the read bench there at tt, and compares the compact netlist with the subcircuit form there at tt), rebuilds the kit-cell Liberty at tt, runs `make roundtrip`, runs the sign-off at all three corners, prints the reference medians, runs `make tile`, and prints the pending list and the time of each stage.
+`.ci/run` installs what it uses, runs `make test` (which draws and extracts the strips, holds the stored pattern of the macro at R 16, W 4 in ngspice, runs the read bench there at tt, and compares the compact netlist with the subcircuit form there at tt), runs `make wire-check`, rebuilds the kit-cell Liberty at tt, runs `make roundtrip`, runs the sign-off at all three corners, prints the reference medians, runs `make tile`, and prints the pending list and the time of each stage.

@@ -177,11 +177,17 @@ def point_values(plan: Plan, point: Point) -> dict:
     return values
 
 
-def wave_vectors(size: Size) -> list:
-    """Vectors written for each point: CLK, every Q, and both bitlines of every column at the sense stage."""
+def wave_vectors(size: Size, extra=()) -> list:
+    """Vectors written for each point: CLK, every Q, both bitlines of every column at the sense stage, and
+    then each extra vector that is not among them yet."""
     vectors = ["v(clk)"] + [f"v(q{bit})" for bit in range(size.width)]
     for column in range(size.width):
         vectors += [f"v({INSTANCE}.bl{column})", f"v({INSTANCE}.blb{column})"]
+    known = {vector.lower() for vector in vectors}
+    for vector in extra:
+        if vector.lower() not in known:
+            vectors.append(vector)
+            known.add(vector.lower())
     return vectors
 
 
@@ -189,8 +195,9 @@ def wave_file(index: int) -> str:
     return f"point{index}.txt"
 
 
-def bench_deck(kit: Kit, plan: Plan, netlist: Netlist, pattern: StoredPattern) -> str:
-    """The deck of one bench circuit with every point in its control block."""
+def bench_deck(kit: Kit, plan: Plan, netlist: Netlist, pattern: StoredPattern, extra=()) -> str:
+    """The deck of one bench circuit with every point in its control block; extra names vectors to write
+    besides the bench's own."""
     size, corner = plan.size, plan.corner
     if netlist.path is None:
         raise BenchError(f"the netlist of {size.name} is not written to a file")
@@ -262,7 +269,7 @@ def bench_deck(kit: Kit, plan: Plan, netlist: Netlist, pattern: StoredPattern) -
         lines.append("reset")
         lines += transient_lines(point.step_s, stop, 0.0, plan.max_step_s, index=index)
         lines += [f'echo "{SECONDS_TAG} {index}"', "rusage trantime"]
-        lines.append(f"wrdata {wave_file(index)} " + " ".join(wave_vectors(size)))
+        lines.append(f"wrdata {wave_file(index)} " + " ".join(wave_vectors(size, extra)))
 
         lines += cell_level_lines(size.rows, size.width, f"{CELL_TAG} {index}")
         lines.append("destroy all")
@@ -507,13 +514,14 @@ def _earlier_peak(deck: Path) -> int | None:
 
 
 def run_plan(kit: Kit, plan: Plan, netlist: Netlist, pattern: StoredPattern, folder, progress=print,
-             judge_only: bool = False) -> list:
+             judge_only: bool = False, extra=()) -> list:
     """Run every point of a bench circuit in one ngspice process and judge it; returns an Outcome a point.
     A failed read or a moved cell is listed in the outcome, and a run that cannot be judged raises. With
-    judge_only, the deck, log and waves of an earlier run in the folder are judged again instead."""
+    judge_only, the deck, log and waves of an earlier run in the folder are judged again instead. extra
+    names vectors to write and keep in each outcome's waves besides the bench's own."""
     folder = prepare_folder(Path(folder), kit.spinit)
     deck = folder / f"{plan.kind}.sp"
-    text = bench_deck(kit, plan, netlist, pattern)
+    text = bench_deck(kit, plan, netlist, pattern, extra)
     if judge_only:
         status, log = _earlier_run(deck, text)
         peak, process_s = _earlier_peak(deck), None
@@ -542,7 +550,7 @@ def run_plan(kit: Kit, plan: Plan, netlist: Netlist, pattern: StoredPattern, fol
     outcomes = []
     for index, point in enumerate(plan.points):
         moved, points, transient_s = results[index]
-        waves = read_waves(folder / wave_file(index), wave_vectors(plan.size))
+        waves = read_waves(folder / wave_file(index), wave_vectors(plan.size, extra))
         try:
             reads = judge_waves(plan, point, pattern, waves)
         except BenchError as error:

@@ -179,3 +179,20 @@ def test_measure_out_of_the_run_fails(tmp_path):
     point = LinePoint("short", 1000.0, 0.0, 1.0, 1e-12, 1e-13)
     with pytest.raises(SpiceError, match="point short: measure t20 failed"):
         run_line(pi_ladder(4), [point], tmp_path, open_kit().spinit)
+
+
+def test_points_past_the_cap_fail(tmp_path):
+    print("line: in a stage with a cap, a ladder of two points fails past a cap of 1 and runs at a cap of 2")
+    from taprow.spice.pool import Budget, BudgetError, install_budget
+
+    points = [distributed_point(f"p{index}", 0.0, 0.0, 1000.0, 1e-12) for index in range(2)]
+    try:
+        install_budget(Budget("wire test", 1))
+        with pytest.raises(BudgetError, match="needs 2 transients with 0 used, over the cap of 1"):
+            run_line(pi_ladder(2), points, tmp_path / "past", open_kit().spinit)
+        budget = Budget("wire test", 2)
+        install_budget(budget)
+        run_line(pi_ladder(2), points, tmp_path / "at", open_kit().spinit)
+        assert budget.used == 2
+    finally:
+        install_budget(None)

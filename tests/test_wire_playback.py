@@ -90,8 +90,9 @@ def test_form_of_a_bare_bitline_by_hand():
 
 def _files(tmp_path, r_unit=2.0, c_unit=1e-15):
     extraction, capacitance = tmp_path / "extraction.json", tmp_path / "capacitance.json"
-    extraction.write_text(json.dumps({"lines": {"BL": {"r_per_unit_ohm": r_unit}}}))
-    capacitance.write_text(json.dumps({"lines": {"BL": {"corners": {"tt": {"c_loaded_per_unit_f": c_unit}}}}}))
+    extraction.write_text(json.dumps({"lines": {"BL": {"r_per_unit_ohm": r_unit}, "WL": {"r_per_unit_ohm": 700.0}}}))
+    capacitance.write_text(json.dumps({"lines": {"BL": {"corners": {"tt": {"c_loaded_per_unit_f": c_unit}}},
+                                                 "WL": {"corners": {"tt": {"c_loaded_per_unit_f": 1e-15}}}}}))
     return extraction, capacitance
 
 
@@ -122,3 +123,16 @@ def test_bare_bitline_in_ngspice(tmp_path):
                            tmp_path / "runs", 1, extraction, capacitance, progress=print)
     print("\n".join(describe(comparisons)))
     assert len(comparisons) == 7 and all(comparison.passed for comparison in comparisons)
+
+
+def test_playback_stops_at_its_cap(tmp_path, capsys):
+    print("playback: the command fails when its bare lines need more transients than its cap")
+    from taprow.cli import main
+
+    coefficients = tmp_path / "coefficients.json"
+    coefficients.write_text(json.dumps({"chosen": {"segments": 1000, "a": 0.3787, "b": 0.6931}}))
+    extraction, capacitance = _files(tmp_path, 2.446, 1.2936e-15)
+    status = main(["wire", "playback", "--cap", "10", "--workers", "1", "--coefficients", str(coefficients),
+                   "--extraction", str(extraction), "--capacitance", str(capacitance), "--runs", str(tmp_path / "runs")])
+    assert status == 1
+    assert "BudgetError: stage wire playback" in capsys.readouterr().err

@@ -24,6 +24,11 @@ LUMPED_LOAD_SHARE = 0.5
 # text of a miss on a value, which the faults check looks for
 MISS_WORDS = "over the bound"
 
+# Transients that one playback command may run: 63 of the bare lines, and a bench and four driver decks
+# for each netlist size.
+PLAYBACK_CAP = 100
+NETLIST_TRANSIENTS = 5
+
 
 @dataclass(frozen=True)
 class LineValues:
@@ -82,7 +87,7 @@ def _run_group(job) -> list:
 
 
 def run_bare(coefficients: Coefficients, spinit, corner: str = "tt", lengths=None, runs=DEFAULT_RUNS, workers: int = 1,
-             extraction=DEFAULT_EXTRACTION, capacitance=DEFAULT_CAPACITANCE, progress=print) -> list:
+             extraction=DEFAULT_EXTRACTION, capacitance=DEFAULT_CAPACITANCE, progress=print, budget=None) -> list:
     """Every bare case simulated as its ladder and predicted by the form, one ngspice process a ladder."""
     from ..spice.pool import Pool
 
@@ -97,7 +102,7 @@ def run_bare(coefficients: Coefficients, spinit, corner: str = "tt", lengths=Non
             groups.append([cases[1]])
             groups.append([cases[0]] + cases[2:])
     jobs = [(group, Path(runs) / f"bare_{index}", str(spinit)) for index, group in enumerate(groups)]
-    with Pool(max(1, min(workers, len(jobs))), progress=progress) as pool:
+    with Pool(max(1, min(workers, len(jobs))), progress=progress, budget=budget) as pool:
         delays = pool.map(_run_group, jobs, what="bare line ladders")
     comparisons = []
     for group, found in zip(groups, delays):
@@ -133,18 +138,35 @@ def write_report(path, sections: list, command: str, commit: dict, coefficients:
     text = ["# Wire playback", "",
             f"`{command}` wrote this report {commit_words(commit)}, with the coefficients of "
             f"{coefficients.source} (a {coefficients.a:.5f}, b {coefficients.b:.5f}).", ""]
-    for title, about, comparisons in sections:
+    for title, about, comparisons, details in sections:
         text += [f"## {title}", "", about, "",
                  "| case | simulated (ps) | form (ps) | error | share of the bound |", "|---|---|---|---|---|"]
         for comparison in comparisons:
             text.append(f"| {comparison.case} | {comparison.simulated_s * 1e12:.4g} | {comparison.predicted_s * 1e12:.4g} "
                         f"| {comparison.relative * 100:+.2f}% | {comparison.share_of_bound:.2f} |")
         text.append("")
+        if details:
+            text += details + [""]
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     part = path.with_name(path.name + ".part")
     part.write_text("\n".join(text))
     os.replace(part, path)
+
+
+def driver_table(run) -> list:
+    """The driver fit of each line of a netlist run, as Markdown lines."""
+    from .wire_netlist import FIT_UNITS
+
+    lines = [f"The read is of row {run.row}, and the bitline is column {run.column}'s.", "",
+             "| line | fit lengths (units) | delay through the bare lines (ps) | t0 (ps) | R_D (ohm) | "
+             "form of the netlist's line (ps) |", "|---|---|---|---|---|---|"]
+    for line, record in run.lines.items():
+        fit = record.fit
+        lengths = " and ".join(str(units) for units in FIT_UNITS[line])
+        lines.append(f"| {line} | {lengths} | {fit.t1_s * 1e12:.4g} and {fit.t2_s * 1e12:.4g} | "
+                     f"{fit.t0_s * 1e12:.4g} | {fit.r_driver_ohm:.5g} | {record.ladder_s * 1e12:.4g} |")
+    return lines
 
 
 def elapsed(start: float) -> str:
@@ -166,9 +188,13 @@ BARE_ABOUT = ("Each bare line is the extracted line as the netlist renders it, o
               "The form is the Sakurai form of that ladder, a times the units' R C l^2 and b times the rest of "
               "its Elmore delay, which on a uniform line is R_D C l + R_D C_L + R C_L l plus half a unit's R "
               "times the line's C.")
-NETLIST_ABOUT = ("Each netlist delay is measured inside the rendered compact transistor netlist on a read of "
-                 "the all-zero word at tt, and predicted from the line's drawn path with the driver's "
-                 "resistance and intrinsic delay fitted on a second, lumped deck of the same driver.")
+NETLIST_ABOUT = ("Each delay is measured inside the rendered compact transistor netlist, at a 1 ps step, on a "
+                 "read of the all-zero word at the far row: the wordline from its inverter's input to the far "
+                 "column, and the bitline of column 0 from the wordline at the read cell to the sense stage, each "
+                 "between VDD/2 crossings. The form is t0 plus the Sakurai form of the line as drawn, with R_D "
+                 "and t0 of its driver fitted on a second deck. That deck plays the netlist's own input waves into "
+                 "the same devices, which drive the bare extracted line, with linear loaded C, at two lengths that "
+                 "the netlist does not have.")
 
 
 def _command(args) -> int:
@@ -177,31 +203,36 @@ def _command(args) -> int:
     from ..wire.delay import read_coefficients
     from ..wire.tile import commit_state
 
+    from ..spice.pool import Budget
+
     start = time.monotonic()
+    budget = Budget("wire playback", args.cap)
     kit = open_kit()
     coefficients = read_coefficients(Path(args.coefficients))
     workers = args.workers or worker_count(256 * 2 ** 20)
     sizes = [_size(text) for text in args.netlist or []]
     print(f"wire playback: bare BL and WL at {args.corner}, coefficients of {coefficients.source}")
     bare = run_bare(coefficients, kit.spinit, args.corner, runs=Path(args.runs), workers=workers,
-                    extraction=Path(args.extraction), capacitance=Path(args.capacitance))
-    sections = [("Bare lines", BARE_ABOUT, bare)]
+                    extraction=Path(args.extraction), capacitance=Path(args.capacitance), budget=budget)
+    sections = [("Bare lines", BARE_ABOUT, bare, [])]
     comparisons = list(bare)
     for rows, width in sizes:
         from ..corners import corner as named_corner
         from .wire_netlist import netlist_comparisons
 
+        budget.take(NETLIST_TRANSIENTS, f"the netlist of R {rows}, W {width}")
         print(f"wire playback: WL and BL inside the netlist of R {rows}, W {width} at {args.corner}")
-        found, _ = netlist_comparisons(rows, width, named_corner(args.corner), kit, coefficients,
-                                       Path(args.runs) / "netlist")
-        sections.append((f"Inside the netlist at R {rows}, W {width}", NETLIST_ABOUT, found))
+        found, run = netlist_comparisons(rows, width, named_corner(args.corner), kit, coefficients,
+                                         Path(args.runs) / "netlist")
+        sections.append((f"Inside the netlist at R {rows}, W {width}", NETLIST_ABOUT, found, driver_table(run)))
         comparisons += found
     lines = describe(comparisons)
     print("\n".join(lines))
     if args.report:
         write_report(Path(args.report), sections, args.command_line, commit_state(), coefficients)
         print(f"wire playback: wrote {args.report}")
-    print(f"wire playback: {len(comparisons)} comparisons in {elapsed(start)}")
+    print(f"wire playback: {len(comparisons)} comparisons, {budget.used} transients of a cap of {budget.cap}, in "
+          f"{elapsed(start)}")
     return 0 if all(comparison.passed for comparison in comparisons) else 1
 
 
@@ -222,5 +253,7 @@ def add_command(commands):
     playback.add_argument("--capacitance", default=str(DEFAULT_CAPACITANCE), help="result of taprow wire loaded")
     playback.add_argument("--workers", type=int, help="ngspice workers (default: by cores and memory)")
     playback.add_argument("--runs", default=str(DEFAULT_RUNS), help="folder of the run folders")
+    playback.add_argument("--cap", type=int, default=PLAYBACK_CAP,
+                          help=f"transients that the command may run before it fails (default {PLAYBACK_CAP})")
     playback.add_argument("--report", help="Markdown report to write, such as reports/wire_playback.md")
     playback.set_defaults(handler=_command)

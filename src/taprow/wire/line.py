@@ -7,6 +7,7 @@ from pathlib import Path
 import jinja2
 import jinja2.meta
 
+from ..spice.pool import worker_budget
 from ..spice.runner import Circuit, Point, load_bench, run_batch
 from .delay import Ladder, elmore
 
@@ -142,9 +143,15 @@ def _runner_point(point: LinePoint) -> Point:
 
 def run_line(ladder_text: str, points: list, folder, spinit, deck_name: str = BENCH) -> list:
     """Step responses of one ladder at every point, in one ngspice process; a failed or missing measure, a
-    transient at its point cap or a delay that is not positive fails naming the point."""
+    transient at its point cap or a delay that is not positive fails naming the point. In a worker of a pool
+    with a budget, the points are taken from the stage's cap of transients first."""
     if not points:
         raise LineError("no line points to run")
+
+    # count the transients against the stage's cap when a pool of the stage runs them
+    budget = worker_budget()
+    if budget is not None:
+        budget.take(len(points), f"{Path(folder) / deck_name}.sp")
     circuit = Circuit(load_bench(BENCH), {"ladder": ladder_text})
     runner_points = [_runner_point(point) for point in points]
     results = run_batch(circuit, runner_points, Path(folder), Path(spinit), deck_name=deck_name)

@@ -88,7 +88,7 @@ def run_ladder(job: tuple) -> list:
     return run_line(pi_ladder(sections), points, folder, spinit)
 
 
-def run_study(folder, spinit, workers: int, progress=print) -> Study:
+def run_study(folder, spinit, workers: int, progress=print, budget=None) -> Study:
     """Run the ladders of 1 to 10 sections and the fine line over the whole grid, one ngspice process and
     one run folder a ladder, and compare each ladder's delay and slew with the fine line's."""
     if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
@@ -101,7 +101,7 @@ def run_study(folder, spinit, workers: int, progress=print) -> Study:
     ladders = (REFERENCE_SECTIONS, *reversed(SECTIONS))
     jobs = [(sections, points, Path(folder) / f"sections_{sections}", Path(spinit)) for sections in ladders]
     progress(f"segment study: {len(ladders)} ladders of {len(points)} points each, {workers} workers")
-    with Pool(workers, progress) as pool:
+    with Pool(workers, progress, budget) as pool:
         steps = dict(zip(ladders, pool.map(run_ladder, jobs, "ladders")))
 
     # compare each ladder with the fine line

@@ -44,6 +44,10 @@ BOOTSTRAP_SEED = 3
 # worst relative error of the form with the recomputed coefficients over the held-out runs
 GATE = 0.05
 
+# transients that one study command may run: the fit and held-out lines and the segment study's 11 ladders
+# of 81 points
+STUDY_CAP = 1200
+
 # Lines of the macro and the unit counts over which each runs: the wordline across the columns, every
 # other line along the rows.
 MACRO_LINES = {
@@ -182,7 +186,8 @@ def _run_chunk(job) -> list:
     return [step.delay_s for step in run_line(pi_ladder(FINE_SEGMENTS), points, folder, spinit)]
 
 
-def run_samples(samples: list, label: str, spinit, runs=DEFAULT_RUNS, workers: int = 1, progress=print) -> list:
+def run_samples(samples: list, label: str, spinit, runs=DEFAULT_RUNS, workers: int = 1, progress=print,
+                budget=None) -> list:
     """50% delays of the fine line at every sample, the samples dealt out to one ngspice process a worker."""
     from ..spice.pool import Pool
 
@@ -190,7 +195,7 @@ def run_samples(samples: list, label: str, spinit, runs=DEFAULT_RUNS, workers: i
     chunks = [numbered[worker::workers] for worker in range(workers)]
     jobs = [(label, chunk, Path(runs) / f"{label}_{worker}", str(spinit))
             for worker, chunk in enumerate(chunks) if chunk]
-    with Pool(len(jobs), progress=progress) as pool:
+    with Pool(len(jobs), progress=progress, budget=budget) as pool:
         results = pool.map(_run_chunk, jobs, what=f"{label} runs")
     delays = [0.0] * len(samples)
     for (_, chunk, _, _), found in zip(jobs, results):
@@ -275,11 +280,11 @@ def _held_out(samples, delays, coefficients: Coefficients, label: str) -> dict:
 
 
 def run_held_out(coefficients: Coefficients, spinit, runs=DEFAULT_RUNS, workers: int = 1, ranges: Ranges | None = None,
-                 progress=print) -> dict:
+                 progress=print, budget=None) -> dict:
     """The held-out runs predicted with the recomputed coefficients, and the gate on their worst error."""
     ranges = ranges or line_ranges()
     samples = draw(ranges, HELD_OUT_RUNS, HELD_OUT_SEED)
-    delays = run_samples(samples, "held_out", spinit, runs, workers, progress)
+    delays = run_samples(samples, "held_out", spinit, runs, workers, progress, budget)
     found = _held_out(samples, delays, coefficients, "recomputed")
     return {"ranges": asdict(ranges), "runs": HELD_OUT_RUNS, "seed": HELD_OUT_SEED, "recomputed": found,
             "gate": GATE, "passed": gate_passes(found["worst"]), "samples": [asdict(s) for s in samples],
@@ -287,14 +292,14 @@ def run_held_out(coefficients: Coefficients, spinit, runs=DEFAULT_RUNS, workers:
 
 
 def run_regression(coefficients: Coefficients, spinit, runs=DEFAULT_RUNS, workers: int = 1,
-                   ranges: Ranges | None = None, progress=print) -> dict:
+                   ranges: Ranges | None = None, progress=print, budget=None) -> dict:
     """The fit runs, the regression with its bootstrap spread, and both coefficient sets on the held-out runs."""
     ranges = ranges or line_ranges()
     samples = draw(ranges, FIT_RUNS, FIT_SEED)
-    delays = run_samples(samples, "fit", spinit, runs, workers, progress)
+    delays = run_samples(samples, "fit", spinit, runs, workers, progress, budget)
     a, b = regress(samples, delays)
     draws = bootstrap(samples, delays)
-    held = run_held_out(coefficients, spinit, runs, workers, ranges, progress)
+    held = run_held_out(coefficients, spinit, runs, workers, ranges, progress, budget)
     held_samples = [Sample(**sample) for sample in held["samples"]]
     regressed = _held_out(held_samples, held["delays_s"], Coefficients(a, b, "regression"), "regressed")
     fit_errors = relative_errors(samples, delays, Coefficients(a, b, "regression"))
@@ -438,7 +443,11 @@ def _study_command(args) -> int:
     from ..spice.pool import worker_count
     from .delay import read_coefficients
 
+    from ..spice.pool import Budget
+
     parts = _parts(args.parts)
+    start = time.monotonic()
+    budget = Budget("wire study", args.cap)
     spinit = open_kit().spinit
     coefficients = read_coefficients(Path(args.coefficients))
     workers = args.workers or worker_count(256 * 2 ** 20)
@@ -446,13 +455,13 @@ def _study_command(args) -> int:
     found, passed = {}, True
     if "held-out" in parts and "regression" not in parts:
         print(f"wire study: {HELD_OUT_RUNS} held-out lines with the coefficients of {coefficients.source}")
-        held = run_held_out(coefficients, spinit, Path(args.runs), workers)
+        held = run_held_out(coefficients, spinit, Path(args.runs), workers, budget=budget)
         found["held_out"] = {**record, **held}
         passed = held["passed"]
         worst = held["recomputed"]["worst"]
     if "regression" in parts:
         print(f"wire study: {FIT_RUNS} fit lines and {HELD_OUT_RUNS} held-out lines, {workers} workers")
-        regression = run_regression(coefficients, spinit, Path(args.runs), workers)
+        regression = run_regression(coefficients, spinit, Path(args.runs), workers, budget=budget)
         found["regression"] = {**record, **regression}
         fit = regression["fit"]
         print(f"wire study: regressed a {fit['a']:.4f}, b {fit['b']:.4f}; worst on the held-out lines "
@@ -463,9 +472,11 @@ def _study_command(args) -> int:
         from .segments import run_study, to_json
 
         print("wire study: segment study of pi ladders")
-        found["segments"] = {**record, "result": to_json(run_study(Path(args.runs) / "segments", spinit, workers))}
+        found["segments"] = {**record, "result": to_json(run_study(Path(args.runs) / "segments", spinit, workers,
+                                                                   budget=budget))}
     path = write_study(found, Path(args.out))
-    print(f"wire study: wrote {path}")
+    print(f"wire study: wrote {path}; {budget.used} transients of a cap of {budget.cap} in "
+          f"{time.monotonic() - start:.0f} s")
     if args.report:
         report = Path(args.report)
         print(f"wire study: wrote {write_report(report, study_report(path, plot_path=report.with_suffix('.png')))}")
@@ -514,6 +525,8 @@ def add_command(commands):
     study.add_argument("--coefficients", default=str(DEFAULT_COEFFICIENTS), help="result of taprow wire coefficients")
     study.add_argument("--workers", type=int, help="ngspice workers (default: by cores and memory)")
     study.add_argument("--runs", default=str(DEFAULT_RUNS), help="folder of the run folders")
+    study.add_argument("--cap", type=int, default=STUDY_CAP,
+                       help=f"transients that the command may run before it fails (default {STUDY_CAP})")
     study.add_argument("--out", default=str(DEFAULT_STUDY), help="study result to write")
     study.add_argument("--report", help="Markdown report to write from the study result, such as reports/wire_study.md")
     study.set_defaults(handler=_study_command)

@@ -20,8 +20,8 @@ driver's row slice and the predecode bus strips, signs them off, and extracts
 the per-unit R, C to ground, couplings and loaded C of every array line from
 their strips, renders the macro's flat netlist from six block templates
 at any size, and runs the macro's read, falling-edge and stopped-clock
-benches. The macro's Liberty, the wire model and the scale operation are
-not built yet. A covering test or run that does not exist yet is marked "not built
+benches. The wire model is built with its study and its playback check. The
+macro's Liberty and the scale operation are not built yet. A covering test or run that does not exist yet is marked "not built
 yet" in the Status column, and no figure on this page comes from one. A
 covering test or run that the change now being made adds is marked "built
 in this change". Each finding whose test or run is not built in full stands
@@ -110,7 +110,13 @@ First review
        100 held-out runs must be at most 5%.
      - The wire study run, and a unit test of the gate with one case just
        past 5% on each side.
-     - Not built yet.
+     - Built. ``taprow wire study`` regresses a and b over 200 lines with
+       each residual divided by its delay, reports their spread over 20
+       bootstrap draws, and gates the form with the recomputed coefficients
+       on 100 held-out lines. The report Wire study gives the run, and CI runs
+       the held-out gate in ``make wire-check``. test_gate_on_both_sides in
+       tests/test_wire_study.py puts the worst error just inside and just
+       past 5% on each side.
    * - R4
      - Serious
      - D has no path to Q in the first release, so every setup trial on D
@@ -132,8 +138,11 @@ First review
        its count of transients, and the budget is written for 2 cores.
      - The stage times that .ci/run prints, and the count cap of each stage
        with a test just past the cap.
-     - Built with the kit-cell stage, which keeps its count cap. The macro
-       stages are not built yet.
+     - Built with the kit-cell stage, which keeps its count cap, and with the
+       wire stage, whose study and playback commands each stop at their own
+       cap of transients and print their count and seconds.
+       test_points_past_the_cap_fail in tests/test_wire_delay.py runs a
+       ladder just past and at its cap. The macro stages are not built yet.
    * - R6
      - Serious
      - The two wire-model faults (Sakurai coefficients exchanged, bitline
@@ -144,7 +153,10 @@ First review
        lines, at the two limit cases and at 256 and 1024 cells. There the
        exchange moves the delay by 83% and the l^2 term dominates.
      - The signoff faults check with both fault entries.
-     - Not built yet.
+     - Built. tests/faults/sakurai_swapped.patch and bitline_linear.patch are
+       fault entries of signoff/tile.toml whose command is ``taprow wire
+       playback``, and each must make it print "over the bound". The faults
+       check of ``signoff run signoff/tile.toml`` runs in ``make tile``.
    * - R7
      - Serious
      - CI fitted R 16 and 32 at W 4 only, which leaves the W term open. R 24,
@@ -196,7 +208,10 @@ First review
        no measured reason.
      - The bound is 5% or 2 ps, worst, as for every other unseen point.
      - The wire playback check.
-     - Not built yet.
+     - Built. ``taprow wire playback`` holds every comparison, on the bare
+       lines and inside the netlist, to 5% or 2 ps, whichever is larger.
+       tests/test_wire_playback.py puts a comparison just inside and just
+       past each limit on both sides.
    * - R12
      - Minor
      - One 256 by 16 deck used 2.6 GB before its transient started, so eight
@@ -852,8 +867,11 @@ them stands on the pending list.
        tests/test_extraction.py, and test_loaded_c_by_hand in
        tests/test_loaded.py, cover that part. Built, the
        netlist carries each coupling as its own capacitor, apart from the C
-       to ground. The wire playback is not built yet, so W4 stays on the
-       pending list.
+       to ground. Built, the wire playback of the bitline against the
+       transistor netlist: ``taprow wire playback --netlist`` times the
+       bitline inside the compact netlist and predicts it from the bare
+       extracted line with its loaded C, at R 16, W 4 in CI and at R 64, W 8
+       in the report Wire playback.
 
 Running the second-review checks
 --------------------------------

@@ -116,7 +116,7 @@ def test_missing_coefficients_file_fails(tmp_path):
 
 def test_ladder_template_fields():
     print("line: the ladder template refuses a missing field, an unknown one and a short capacitor list")
-    with pytest.raises(LineError, match="the field capacitors is missing"):
+    with pytest.raises(LineError, match="the template field capacitors is missing"):
         render_ladder(name="line", resistors=["1"])
     with pytest.raises(LineError, match="reads no field sections"):
         render_ladder(name="line", resistors=["1"], capacitors=["0", "1e-15"], sections=1)

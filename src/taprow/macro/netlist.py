@@ -8,6 +8,7 @@ from pathlib import Path
 import jinja2
 import jinja2.meta
 
+from ..templates import check_fields
 from ..wire.predecode import FEWEST_ROWS, MOST_ROWS, address_bits, halves, taps
 from ..wire.report import read_json
 from .pattern import FEWEST_COLUMNS, MOST_COLUMNS, column_instance
@@ -306,13 +307,7 @@ def render_block(block: str, **fields) -> str:
     does one that it does not read."""
     if block not in BLOCKS:
         raise MacroError(f"unknown block '{block}'; taprow has {', '.join(BLOCKS)}")
-    needed = template_fields(block)
-    missing = sorted(needed - set(fields))
-    if missing:
-        raise MacroError(f"block {block}: the template field {', '.join(missing)} is missing")
-    unknown = sorted(set(fields) - needed)
-    if unknown:
-        raise MacroError(f"block {block}: the template reads no field {', '.join(unknown)}")
+    check_fields(template_fields(block), fields, f"block {block}", MacroError)
     try:
         return _environment().get_template(f"{block}.sp").render(sizes=SIZES, **fields)
     except jinja2.UndefinedError as error:

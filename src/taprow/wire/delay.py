@@ -1,6 +1,5 @@
 """Elmore and Sakurai delay of a line."""
 
-import json
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -118,14 +117,10 @@ class Ladder:
 
 def read_coefficients(path=DEFAULT_COEFFICIENTS) -> Coefficients:
     """The coefficients of the finest line of a coefficient run; a missing or garbled file fails."""
+    from .report import read_json
+
     path = Path(path)
-    try:
-        result = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise DelayError(f"{path} is missing; run make wire first") from None
-    except json.JSONDecodeError as error:
-        raise DelayError(f"{path} is not JSON: {error}") from None
-    chosen = result.get("chosen") if isinstance(result, dict) else None
+    chosen = read_json(path, DelayError).get("chosen")
     if not isinstance(chosen, dict):
         raise DelayError(f"{path} has no chosen coefficients")
     for name in ("a", "b", "segments"):

@@ -8,6 +8,7 @@ import jinja2
 import jinja2.meta
 
 from ..spice.pool import worker_budget
+from ..templates import check_fields
 from ..spice.runner import Circuit, Point, load_bench, run_batch
 from .delay import Ladder, elmore
 
@@ -57,12 +58,7 @@ def render_ladder(template: str = "ladder", **fields) -> str:
         needed = jinja2.meta.find_undeclared_variables(environment.parse(source)) - set(environment.globals)
     except jinja2.TemplateSyntaxError as error:
         raise LineError(f"line template {template}.sp cannot be read: {error}") from None
-    missing = sorted(needed - set(fields))
-    if missing:
-        raise LineError(f"line template {template}: the field {', '.join(missing)} is missing")
-    unknown = sorted(set(fields) - needed)
-    if unknown:
-        raise LineError(f"line template {template}: the template reads no field {', '.join(unknown)}")
+    check_fields(needed, fields, f"line template {template}", LineError)
     resistors, capacitors = fields.get("resistors"), fields.get("capacitors")
     if resistors is not None and capacitors is not None and len(capacitors) != len(resistors) + 1:
         raise LineError(f"line template {template}: {len(resistors)} resistors need {len(resistors) + 1} "

@@ -113,7 +113,7 @@ First review
      - Built. ``taprow wire study`` regresses a and b over 200 lines with
        each residual divided by its delay, reports their spread over 20
        bootstrap draws, and gates the form with the recomputed coefficients
-       on 100 held-out lines. The report Wire study gives the run, and CI runs
+       on 100 held-out runs. The report Wire study gives the run, and CI runs
        the held-out gate in ``make wire-check``. test_gate_on_both_sides in
        tests/test_wire_study.py puts the worst error just inside and just
        past 5% on each side.

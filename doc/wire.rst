@@ -137,8 +137,9 @@ alone, because that cell's access drain and contact are in the driver.
 
 A C of the wrong kind shows up in this comparison, because the second deck
 carries the loaded C as linear capacitors while the netlist carries the
-devices. A loaded C that left out the coupling to the next column would make
-the bitline about 16% faster than the netlist's.
+devices and each coupling as its own capacitor. A loaded C that counted a
+device twice, or left out the coupling to the next column, would make the
+second deck's line heavier or lighter than the netlist's.
 
 CI runs the bare lines and the netlist at R 16, W 4. The report Wire playback
 (``reports/wire_playback.md``) gives every comparison, with the netlist at
@@ -160,10 +161,11 @@ bound", and not by a crash.
      - What it does
    * - sakurai_swapped.patch
      - exchanges a and b where the form is evaluated, so that a line with
-       no driver and no load reads about 83% slow
+       no driver and no load reads b / a times its delay, about 83% slow
    * - bitline_linear.patch
      - makes the bitline's R C l^2 term grow linearly with its length, so
-       that the bare bitline of 256 and 1024 units reads about 8% fast
+       that the bare bitline reads fast at 256 and 1024 units, where that
+       term carries the delay
 
 Commands
 --------

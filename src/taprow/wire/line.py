@@ -8,14 +8,13 @@ import jinja2
 import jinja2.meta
 
 from ..spice.pool import worker_budget
-from ..templates import check_fields
 from ..spice.runner import Circuit, Point, load_bench, run_batch
+from ..templates import check_fields
 from .delay import Ladder, elmore
 
 ROOT = Path(__file__).resolve().parents[3]
 TEMPLATE_DIR = ROOT / "spice" / "wire"
 BENCH = "wire_step"
-LADDER_FIELDS = {"name", "resistors", "capacitors"}
 
 # Each transient runs to four Elmore delays, past the 80% point of any line and load, at a largest step of
 # a thousandth of the Elmore delay. The step rises in a millionth of it.

@@ -44,7 +44,7 @@ BOOTSTRAP_SEED = 3
 # worst relative error of the form with the recomputed coefficients over the held-out runs
 GATE = 0.05
 
-# transients that one study command may run: the fit and held-out lines and the segment study's 11 ladders
+# transients that one study command may run: the fit and held-out runs and the segment study's 11 ladders
 # of 81 points
 STUDY_CAP = 1200
 
@@ -374,9 +374,11 @@ def markdown(coefficients: dict, study: dict, segments_text: str = "") -> str:
         f"{ranges['r_ohm'][0]:.4g} to {ranges['r_ohm'][1]:.4g} ohm and C l spans "
         f"{ranges['c_f'][0] * 1e15:.4g} to {ranges['c_f'][1] * 1e15:.4g} fF, the least and largest totals of the "
         f"macro's lines (WL over 4 to 16 columns, and BL, BLB, EN, ENR and both predecode segments over 16 to "
-        f"256 rows) with their loaded C at tt. R_D and C_L are drawn over the same spans, so that each ratio "
-        f"reaches past 0.01 and 100. The fit takes the two Sakurai terms as regressors with no intercept, and "
-        f"divides each residual by its delay so that it minimises relative error.", "",
+        f"256 rows) with their loaded C at tt. R_D and C_L are drawn over the same spans, so that R_D / (R l) "
+        f"can run from {ranges['r_ohm'][0] / ranges['r_ohm'][1]:.3g} to {ranges['r_ohm'][1] / ranges['r_ohm'][0]:.3g} "
+        f"and C_L / (C l) from {ranges['c_f'][0] / ranges['c_f'][1]:.3g} to {ranges['c_f'][1] / ranges['c_f'][0]:.3g}. "
+        f"The fit takes the two Sakurai terms as regressors with no intercept, and divides each residual by its "
+        f"delay so that it minimises relative error.", "",
         "| coefficient | regressed | bootstrap mean | bootstrap deviation | least | greatest |",
         "|---|---|---|---|---|---|"]
     for name in ("a", "b"):
@@ -386,7 +388,8 @@ def markdown(coefficients: dict, study: dict, segments_text: str = "") -> str:
     recomputed, regressed = held["recomputed"], held["regressed"]
     text += [
         "", f"The spread comes from {fit['bootstrap']['draws']} resamplings of the fit runs with replacement "
-        f"(seed {fit['bootstrap']['seed']}). The regressed values are reported and not gated.", "",
+        f"(seed {fit['bootstrap']['seed']}). On its own fit runs the regressed form's worst error is "
+        f"{fit['worst_on_fit'] * 100:+.2f}%. The regressed values are reported and not gated.", "",
         "## Gate on the form", "",
         f"A second set of {held['runs']} lines, drawn with seed {held['seed']} over the same spans and never "
         f"used in the fit, is predicted with both sets of coefficients. The gate is the worst relative error "
@@ -399,7 +402,8 @@ def markdown(coefficients: dict, study: dict, segments_text: str = "") -> str:
         f"The gate {'passes' if held['passed'] else 'is missed'}. The worst line of the recomputed form has "
         f"R_D {recomputed['worst_sample']['r_driver']:.4g} ohm, C_L {recomputed['worst_sample']['c_load'] * 1e15:.4g} "
         f"fF, R l {recomputed['worst_sample']['r_line']:.4g} ohm and C l "
-        f"{recomputed['worst_sample']['c_line'] * 1e15:.4g} fF.", ""]
+        f"{recomputed['worst_sample']['c_line'] * 1e15:.4g} fF, and ngspice gives it "
+        f"{recomputed['worst_delay_s'] * 1e12:.4g} ps.", ""]
     if segments_text:
         text += [segments_text.rstrip("\n"), ""]
     return "\n".join(text)
@@ -454,17 +458,17 @@ def _study_command(args) -> int:
     record = {"command": args.command_line, "commit": commit_state()}
     found, passed = {}, True
     if "held-out" in parts and "regression" not in parts:
-        print(f"wire study: {HELD_OUT_RUNS} held-out lines with the coefficients of {coefficients.source}")
+        print(f"wire study: {HELD_OUT_RUNS} held-out runs with the coefficients of {coefficients.source}")
         held = run_held_out(coefficients, spinit, Path(args.runs), workers, budget=budget)
         found["held_out"] = {**record, **held}
         passed = held["passed"]
         worst = held["recomputed"]["worst"]
     if "regression" in parts:
-        print(f"wire study: {FIT_RUNS} fit lines and {HELD_OUT_RUNS} held-out lines, {workers} workers")
+        print(f"wire study: {FIT_RUNS} fit lines and {HELD_OUT_RUNS} held-out runs, {workers} workers")
         regression = run_regression(coefficients, spinit, Path(args.runs), workers, budget=budget)
         found["regression"] = {**record, **regression}
         fit = regression["fit"]
-        print(f"wire study: regressed a {fit['a']:.4f}, b {fit['b']:.4f}; worst on the held-out lines "
+        print(f"wire study: regressed a {fit['a']:.4f}, b {fit['b']:.4f}; worst on the held-out runs "
               f"{regression['held_out']['regressed']['worst'] * 100:+.2f}% with them")
         passed = regression["held_out"]["passed"]
         worst = regression["held_out"]["recomputed"]["worst"]
@@ -482,7 +486,7 @@ def _study_command(args) -> int:
         print(f"wire study: wrote {write_report(report, study_report(path, plot_path=report.with_suffix('.png')))}")
     if "held-out" in parts or "regression" in parts:
         verdict = "within" if passed else "over"
-        print(f"wire study: the form's worst error over the held-out lines is {worst * 100:+.2f}%, {verdict} "
+        print(f"wire study: the form's worst error over the held-out runs is {worst * 100:+.2f}%, {verdict} "
               f"the gate of {GATE * 100:g}%")
         if not passed:
             return 1
@@ -496,7 +500,7 @@ def study_report(path=DEFAULT_STUDY, coefficients=DEFAULT_COEFFICIENTS, plot_pat
     if not study:
         raise StudyError(f"{path} is missing; run taprow wire study first")
     if "segments" not in study:
-        raise StudyError(f"the study run has no segments part; run taprow wire study --parts segments first")
+        raise StudyError("the study run has no segments part; run taprow wire study --parts segments first")
     from .segments import from_json, markdown as segments_markdown, plot
 
     record = study["segments"]
@@ -516,10 +520,10 @@ def add_command(commands):
     coefficients.set_defaults(handler=_coefficients_command)
 
     study = commands.add_parser(
-        "study", help="regress the Sakurai coefficients, gate the form on held-out lines, and study ladders",
-        description="Runs the parts named: held-out (the held-out lines and the gate on the form, as CI runs "
+        "study", help="regress the Sakurai coefficients, gate the form on held-out runs, and study ladders",
+        description="Runs the parts named: held-out (the held-out runs and the gate on the form, as CI runs "
                     "it), regression (the fit lines, their regression with its bootstrap spread, and both "
-                    "coefficient sets on the held-out lines, with the gate) and segments (pi ladders of 1 to "
+                    "coefficient sets on the held-out runs, with the gate) and segments (pi ladders of 1 to "
                     "10 sections against the fine line). Exits with 1 when the gate is missed.")
     study.add_argument("--parts", default="held-out", help=f"comma list of {', '.join(STUDY_PARTS)} (default held-out)")
     study.add_argument("--coefficients", default=str(DEFAULT_COEFFICIENTS), help="result of taprow wire coefficients")

@@ -16,7 +16,7 @@ You need a machine with the sky130A kit under `$PDK_ROOT`, ngspice, Magic and Py
 | `make test` | runs `make wire` when its results are older than their sources, then the test suite with pytest |
 | `make layout` | draws the bitcell tile, the driver slice and their strips into `build/layout` |
 | `make wire` | extracts the strips with Magic and writes per-unit R, C to ground, couplings and loaded C to `build/wire`, and recomputes the Sakurai coefficients on a fine line |
-| `make wire-check` | gates the Sakurai form on 100 held-out lines and plays the wire model back against ngspice of the bare lines and of the netlist at R 16, W 4, as CI does |
+| `make wire-check` | gates the Sakurai form on 100 held-out runs and plays the wire model back against ngspice of the bare lines and of the netlist at R 16, W 4, as CI does |
 | `make wire-study` | runs the whole wire study (regression, held-out gate and segment study) and the playback at R 16, W 4 and R 64, W 8, and renews `reports/wire_study.md` and `reports/wire_playback.md` |
 | `make netlist ROWS=R WIDTH=W` | renders the macro's flat netlist of R rows and W columns, its tap layout and its stored pattern into `build/netlist` |
 | `taprow macro bench BENCH --rows R --width W --corner C` | runs the read, falling-edge, stopped-clock, step or cost bench of the macro in ngspice and writes its summary under `build/runs/macro_bench`; `--form compact` runs the compact netlist |

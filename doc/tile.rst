@@ -258,8 +258,9 @@ Making and checking the layout
      - draws every cell into ``build/layout`` as .mag and GDS, and stops on
        any error of Magic's full DRC rules
    * - ``make wire``
-     - extracts the strips, fits R, C to ground and the couplings, and
-       measures the loaded C
+     - extracts the strips, fits R, C to ground and the couplings,
+       measures the loaded C, and recomputes the Sakurai coefficients that
+       doc/wire.rst describes
    * - ``taprow wire report``
      - writes the report Extraction of the tile and slice lines from the two
        results of ``make wire`` in ``build/wire``

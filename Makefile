@@ -74,7 +74,7 @@ build/wire/capacitance.json: build/wire/extraction.json
 build/wire/coefficients.json: $(COEFFICIENT_SOURCES) $(STAMP)
 	$(BIN)/taprow wire coefficients
 
-# gate the form on the held-out lines and play the wire model back against ngspice, as CI does
+# gate the form on the held-out runs and play the wire model back against ngspice, as CI does
 wire-check: $(STAMP) wire
 	$(BIN)/taprow wire study --parts held-out
 	$(BIN)/taprow wire playback --netlist 16x4

@@ -162,3 +162,21 @@ def test_report_needs_the_regression():
     print("study: a report without the regression part fails")
     with pytest.raises(StudyError, match="no regression part"):
         markdown({}, {})
+
+
+@pytest.mark.parametrize("worst, status, words", [(0.0501, 1, "over the gate of 5%"), (-0.0499, 0, "within the gate")])
+def test_study_command_exits_on_a_missed_gate(tmp_path, monkeypatch, capsys, worst, status, words):
+    print(f"study: the held-out part exits with {status} when the worst error is {worst * 100:+.2f}%")
+    from taprow import cli
+    from taprow.wire import study
+
+    def held_out(*arguments, **keywords):
+        return {"recomputed": {"worst": worst}, "passed": gate_passes(worst)}
+
+    monkeypatch.setattr(study, "run_held_out", held_out)
+    coefficients = tmp_path / "coefficients.json"
+    coefficients.write_text(json.dumps({"chosen": {"segments": 1000, "a": 0.3787, "b": 0.6931}}))
+    found = cli.main(["wire", "study", "--parts", "held-out", "--workers", "1", "--coefficients", str(coefficients),
+                      "--out", str(tmp_path / "study.json")])
+    assert found == status
+    assert words in capsys.readouterr().out

@@ -136,3 +136,18 @@ def test_playback_stops_at_its_cap(tmp_path, capsys):
                    "--extraction", str(extraction), "--capacitance", str(capacitance), "--runs", str(tmp_path / "runs")])
     assert status == 1
     assert "BudgetError: stage wire playback" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("predicted, status", [(105.1e-12, 1), (104.9e-12, 0)])
+def test_playback_command_exits_on_a_miss(tmp_path, monkeypatch, capsys, predicted, status):
+    print(f"playback: the command exits with {status} when one comparison reads {predicted * 1e12:.1f} ps for 100 ps")
+    from taprow import cli
+    from taprow.checks import wire_playback
+
+    monkeypatch.setattr(wire_playback, "run_bare", lambda *arguments, **keywords: [
+        Comparison("fine", 100e-12, 100.5e-12), Comparison("case", 100e-12, predicted)])
+    coefficients = tmp_path / "coefficients.json"
+    coefficients.write_text(json.dumps({"chosen": {"segments": 1000, "a": 0.3787, "b": 0.6931}}))
+    assert cli.main(["wire", "playback", "--workers", "1", "--coefficients", str(coefficients)]) == status
+    printed = capsys.readouterr().out
+    assert (MISS_WORDS in printed) is (status == 1)

@@ -4,6 +4,8 @@ taprow is the Liberty toolkit of the taprow read macro, a small SRAM-style read 
 
 This release renders the macro's flat netlist at any size from six block templates, and characterises seven sky130_fd_sc_hd cells (inv_1, inv_4, buf_2, nand2_1, nor2_1, dfxtp_1 and dlxtp_1) at the tt, ss and ff corners. Every table comes from taprow's own ngspice runs of the kit's SPICE netlists with the combined models in libs.tech/combined. Only the units, thresholds and slew derate are read from the header of the kit's own Liberty.
 
+The release also carries the wire model of the array lines. It recomputes the Sakurai delay coefficients from ngspice runs of a finely segmented line, gates the form on sampled lines, and plays it back against ngspice of the bare extracted bitline and wordline and of both lines inside the macro netlist. `doc/wire.rst` describes it.
+
 Each cell's circuit is loaded once into one ngspice process, which stays open for every table point, refinement round, setup and hold bisection and capacitance point of that cell. Each point is taken by alterparam and reset, so a cell costs one model load, which took 9.6 s in the runner benchmark of reports/runner_benchmark.md.
 
 ## Setup and use

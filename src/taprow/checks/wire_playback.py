@@ -206,6 +206,7 @@ def _command(args) -> int:
     from ..spice.pool import Budget
 
     start = time.monotonic()
+    commit = commit_state()
     budget = Budget("wire playback", args.cap)
     kit = open_kit()
     coefficients = read_coefficients(Path(args.coefficients))
@@ -229,7 +230,7 @@ def _command(args) -> int:
     lines = describe(comparisons)
     print("\n".join(lines))
     if args.report:
-        write_report(Path(args.report), sections, args.command_line, commit_state(), coefficients)
+        write_report(Path(args.report), sections, args.command_line, commit, coefficients)
         print(f"wire playback: wrote {args.report}")
     print(f"wire playback: {len(comparisons)} comparisons, {budget.used} transients of a cap of {budget.cap}, in "
           f"{elapsed(start)}")

@@ -347,6 +347,8 @@ def markdown(coefficients: dict, study: dict, segments_text: str = "") -> str:
     ranges = held["ranges"]
     text = [
         "# Wire study", "",
+        "`taprow wire study --report` writes this report from its study result and the coefficient run that "
+        "it read. Each section names the command and commit of the run that made its figures.", "",
         "The Sakurai form gives the 50% delay of a line of total R and C, driven through R_D and loaded by C_L, "
         "as a R C + b (R_D C + R_D C_L + R C_L). taprow recomputes a and b from ngspice runs of a finely "
         "segmented line and uses the recomputed values everywhere. This report gives the coefficients, their "
@@ -508,7 +510,8 @@ def study_report(path=DEFAULT_STUDY, coefficients=DEFAULT_COEFFICIENTS, plot_pat
     line = f"{_commit_line(record)} ran the ladders."
     if plot_path is not None:
         drawn = plot(segments, Path(plot_path))
-        line += f" The same run drew {drawn.name}, the least sections for 0.1% on the delay over the ratio grid."
+        line += (f" {drawn.name}, drawn from this run's results as the report is written, shows the least sections "
+                 f"for 0.1% on the delay over the ratio grid.")
     return markdown(read_json(Path(coefficients), StudyError), study, segments_markdown(segments, line))
 
 

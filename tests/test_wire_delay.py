@@ -63,6 +63,7 @@ def test_ladder_elmore_by_hand():
     expected = 200 * 8e-15 + 50 * 8e-15 + 100 * 7e-15 + 100 * 5e-15
     assert ladder.elmore(200.0, 3e-15) == pytest.approx(expected, rel=1e-12)
     assert ladder.r_line == 200.0 and ladder.c_line == pytest.approx(4e-15)
+    assert ladder.c_total == pytest.approx(5e-15, rel=1e-12)
 
 
 def test_uniform_ladder_is_the_form_and_half_a_unit():

@@ -130,7 +130,7 @@ def test_device_lines_fail_on_what_the_deck_lacks(subckt, name, message):
         device_lines(read_netlist(NETLIST), subckt, [name], {"IN": "Y", "OUT": "WLD"})
 
 
-LINES = Lines(700.0, 1e-15, ((200.0, 0.25e-15), (700.0, 0.3e-15)), 2.5, 1.3e-15, 1.0e-15, 250.0)
+LINES = Lines(700.0, 1e-15, 0.23e-15, ((200.0, 0.25e-15), (700.0, 0.3e-15)), 2.5, 1.3e-15, 1.0e-15, 250.0)
 
 
 def test_ladders_of_both_lines():
@@ -139,7 +139,7 @@ def test_ladders_of_both_lines():
     assert wordline.units == 8 and wordline.start == ((200.0, 0.25e-15), (700.0, 0.3e-15))
     bitline = LINES.bitline(16)
     assert bitline.units == 15 and bitline.start == ((0.0, 1.0e-15),)
-    assert sum(c for _, c in bitline.sections()) == pytest.approx(15 * 1.3e-15 + 1.0e-15, rel=1e-12)
+    assert bitline.c_total == pytest.approx(15 * 1.3e-15 + 1.0e-15, rel=1e-12)
 
 
 def _capacitance(tmp_path, device: float):
@@ -147,7 +147,7 @@ def _capacitance(tmp_path, device: float):
 
     extraction, capacitance = tmp_path / "extraction.json", tmp_path / "capacitance.json"
     extraction.write_text(json.dumps({
-        "lines": {"WL": {"r_per_unit_ohm": 700.0}, "WL bare": {"r_end_ohm": 190.0, "c_end_f": 2.5e-16},
+        "lines": {"WL": {"r_per_unit_ohm": 700.0, "c_ground_per_unit_f": 2.3e-16}, "WL bare": {"r_end_ohm": 190.0, "c_end_f": 2.5e-16},
                   "BL": {"r_per_unit_ohm": 2.5, "r_end_ohm": 250.0}},
         "dummy_pitch": {"r_ohm": 700.0, "c_ground_f": 3e-16}}))
     capacitance.write_text(json.dumps({"lines": {
@@ -162,7 +162,7 @@ def test_read_lines(tmp_path):
     assert lines.bl_cell_c == pytest.approx(1.0e-15) and lines.wl_start == ((190.0, 2.5e-16), (700.0, 3e-16))
     with pytest.raises(NetlistPlaybackError, match="device C .* is not below its loaded C"):
         read_lines("tt", *_capacitance(tmp_path, 1.3e-15))
-    with pytest.raises(NetlistPlaybackError, match="is 0.0, not a positive number"):
+    with pytest.raises(NetlistPlaybackError, match="lines BL corners tt c_device_per_unit_f is missing or not a positive number: 0.0"):
         read_lines("tt", *_capacitance(tmp_path, 0.0))
 
 

@@ -101,9 +101,12 @@ def test_read_line(tmp_path):
     assert read_line("BL", "tt", *_files(tmp_path)) == LineValues("BL", 2.0, 1e-15)
 
 
-@pytest.mark.parametrize("r_unit, c_unit, words", [(0.0, 1e-15, "no usable R a unit"), ("2", 1e-15, "no usable R"),
-                                                   (2.0, None, "no usable loaded C a unit at tt"),
-                                                   (2.0, math.inf, "no usable loaded C")])
+@pytest.mark.parametrize("r_unit, c_unit, words", [
+    (0.0, 1e-15, "lines BL r_per_unit_ohm is missing or not a positive number: 0.0"),
+    ("2", 1e-15, "lines BL r_per_unit_ohm is missing or not a positive number: '2'"),
+    (2.0, None, "lines BL corners tt c_loaded_per_unit_f is missing or not a positive number: None"),
+    (2.0, math.inf, "lines BL corners tt c_loaded_per_unit_f is missing or not a positive number: inf"),
+    (2.0, math.nan, "c_loaded_per_unit_f is missing or not a positive number: nan")])
 def test_read_line_refuses_a_bad_value(tmp_path, r_unit, c_unit, words):
     print(f"playback: R {r_unit!r} and C {c_unit!r} must fail")
     with pytest.raises(PlaybackError, match=words):

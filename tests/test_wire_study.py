@@ -154,7 +154,7 @@ def test_line_ranges_by_hand(tmp_path):
 @pytest.mark.parametrize("value", [0.0, -1.0, "2", None])
 def test_line_ranges_refuse_a_bad_value(tmp_path, value):
     print(f"study: an R a unit of {value!r} on EN must fail naming the line")
-    with pytest.raises(StudyError, match="line EN r_per_unit_ohm is missing or not a positive number"):
+    with pytest.raises(StudyError, match="lines EN r_per_unit_ohm is missing or not a positive number"):
         line_ranges(*_wire_files(tmp_path, "EN", value))
 
 

@@ -13,7 +13,7 @@ from ..macro.netlist import MacroError, Size
 from ..spice.runner import Circuit, Point, SpiceError, load_bench, run_batch, spice_number
 from ..wire.delay import Coefficients, DelayError, Ladder
 from ..wire.line import rendered_ladder
-from ..wire.report import read_json
+from ..wire.report import positive, read_json
 from .playback import Comparison, PlaybackError
 
 DEFAULT_RUNS = Path("build/runs/wire_netlist")
@@ -37,7 +37,7 @@ NETLIST_STEP_S = 1e-12
 DRIVER_STEP_S = 1e-12
 
 # A driver deck runs on past its input's crossing for this many times the netlist's delay of its line,
-# twice what the heavier load needs.
+# scaled up by the bare line's C over the netlist line's, about twice what the longer bare line needs.
 STOP_DELAYS = 4.0
 
 # The input crossing of a driver deck must fall within this of the netlist's, because the deck plays
@@ -107,19 +107,8 @@ def fit_driver(c1_f: float, c2_f: float, t1_s: float, t2_s: float, coefficients:
 
 # extracted lines
 
-def _positive(path, where: str, value) -> float:
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise NetlistPlaybackError(f"{path}: {where} is {value!r}, not a positive number")
-    return float(value)
-
-
-def _dig(path, result: dict, keys: tuple):
-    found = result
-    for key in keys:
-        if not isinstance(found, dict) or key not in found:
-            raise NetlistPlaybackError(f"{path} has no {' '.join(keys)}")
-        found = found[key]
-    return _positive(path, " ".join(keys), found)
+def _dig(path, result: dict, keys: tuple) -> float:
+    return positive(path, result, keys, NetlistPlaybackError)
 
 
 @dataclass(frozen=True)
@@ -128,6 +117,7 @@ class Lines:
 
     wl_r_unit: float
     wl_c_unit: float
+    wl_c_ground: float
     wl_start: tuple
     bl_r_unit: float
     bl_c_unit: float
@@ -161,6 +151,7 @@ def read_lines(corner: str, extraction=DEFAULT_EXTRACTION, capacitance=DEFAULT_C
     return Lines(
         _dig(extraction, wire, ("lines", "WL", "r_per_unit_ohm")),
         _dig(capacitance, loaded, ("lines", "WL", "corners", corner, "c_loaded_per_unit_f")),
+        _dig(extraction, wire, ("lines", "WL", "c_ground_per_unit_f")),
         ((_dig(extraction, wire, ("lines", "WL bare", "r_end_ohm")),
           _dig(extraction, wire, ("lines", "WL bare", "c_end_f"))),
          (_dig(extraction, wire, ("dummy_pitch", "r_ohm")), _dig(extraction, wire, ("dummy_pitch", "c_ground_f")))),
@@ -452,11 +443,6 @@ class NetlistRun:
     lines: dict
 
 
-def total_c(ladder: Ladder) -> float:
-    """The ladder's C, its start sections' and its units' together."""
-    return sum(c for _, c in ladder.sections())
-
-
 def form_without_driver(ladder: Ladder, coefficients: Coefficients) -> float:
     try:
         return ladder.sakurai(0.0, 0.0, coefficients)
@@ -479,17 +465,17 @@ def _record(line: str, size: Size, vectors: tuple, crossings_s: tuple, fit: Fit,
     return LineRecord(line, comparison, vectors[0], vectors[1], start_s, end_s, fit, ladder, ladder_s)
 
 
-def _fit_line(kit: Kit, line: str, ladders: list, fields_of, netlist_delay: float, netlist_c: float,
+def _fit_line(kit: Kit, line: str, bench: str, ladder_of, fields_of, netlist_delay: float, netlist_c: float,
               input_s: float, folder: Path, coefficients: Coefficients, progress) -> Fit:
-    """Drive the bare ladder of each fit length from the played input and fit t0 and R_D through the two."""
+    """Drive the bare ladder of each fit length from the played input and fit t0 and R_D through the two.
+    ladder_of gives the line's ladder at a length in units, and fields_of the deck's fields at that length."""
     found = []
-    for ladder in ladders:
-        scale = max(1.0, total_c(ladder) / netlist_c)
-        delay = drive(kit, BITLINE_BENCH if line == "BL" else WORDLINE_BENCH, fields_of(ladder),
-                      input_s + STOP_DELAYS * scale * netlist_delay, input_s,
-                      folder / line.lower() / f"units_{ladder.units + (1 if line == 'BL' else 0)}",
-                      f"{line} driver into the bare line")
-        found.append((total_c(ladder), delay, form_without_driver(ladder, coefficients)))
+    for units in FIT_UNITS[line]:
+        ladder = ladder_of(units)
+        scale = max(1.0, ladder.c_total / netlist_c)
+        delay = drive(kit, bench, fields_of(units), input_s + STOP_DELAYS * scale * netlist_delay, input_s,
+                      folder / line.lower() / f"units_{units}", f"{line} driver into the bare line")
+        found.append((ladder.c_total, delay, form_without_driver(ladder, coefficients)))
     (c1, t1, w1), (c2, t2, w2) = found
     fit = fit_driver(c1, c2, t1, t2, coefficients, w1, w2)
     progress(f"  {line} driver: {t1 * 1e12:.3f} ps through {c1 * 1e15:.4f} fF and {t2 * 1e12:.3f} ps through "
@@ -510,8 +496,6 @@ def netlist_comparisons(rows: int, width: int, corner: Corner, kit: Kit, coeffic
     folder = Path(runs_folder) / f"{size.name}_{corner.name}"
     lines = read_lines(corner.name, extraction, capacitance)
     wordline, bitline = lines.wordline(width), lines.bitline(rows)
-    c_ground = _dig(extraction, read_json(Path(extraction), NetlistPlaybackError),
-                    ("lines", "WL", "c_ground_per_unit_f"))
 
     # render the size and hold its lines against the ladders
     try:
@@ -524,7 +508,7 @@ def netlist_comparisons(rows: int, width: int, corner: Corner, kit: Kit, coeffic
     stored = pattern.words[row] >> column & 1
     if stored:
         raise NetlistPlaybackError(f"row {row} stores 1 in column {column}, so its read does not pull BL down")
-    check_wordline(text, wordline, row, width, c_ground)
+    check_wordline(text, wordline, row, width, lines.wl_c_ground)
     check_bitline(text, lines, rows, row, column)
 
     # run the read with the lines' waves
@@ -557,14 +541,14 @@ def netlist_comparisons(rows: int, width: int, corner: Corner, kit: Kit, coeffic
     cell_input = played(waves, vectors["cell wordline"], start, end)
     precharge = played(waves, vectors["precharge"], start, end)
     fits = {
-        "WL": _fit_line(kit, "WL", [lines.wordline(units) for units in FIT_UNITS["WL"]],
-                        lambda ladder: wordline_fields(text, row, corner, wordline_input, ladder),
-                        times["WL"][1] - times["WL"][0], total_c(wordline), times["WL"][0] - start, folder,
+        "WL": _fit_line(kit, "WL", WORDLINE_BENCH, lines.wordline,
+                        lambda units: wordline_fields(text, row, corner, wordline_input, lines.wordline(units)),
+                        times["WL"][1] - times["WL"][0], wordline.c_total, times["WL"][0] - start, folder,
                         coefficients, progress),
-        "BL": _fit_line(kit, "BL", [lines.bitline(units) for units in FIT_UNITS["BL"]],
-                        lambda ladder: bitline_fields(text, row, column, stored, lines, corner, cell_input, precharge,
-                                                      ladder.units + 1),
-                        times["BL"][1] - times["BL"][0], total_c(bitline), times["BL"][0] - start, folder,
+        "BL": _fit_line(kit, "BL", BITLINE_BENCH, lines.bitline,
+                        lambda units: bitline_fields(text, row, column, stored, lines, corner, cell_input, precharge,
+                                                     units),
+                        times["BL"][1] - times["BL"][0], bitline.c_total, times["BL"][0] - start, folder,
                         coefficients, progress),
     }
 

@@ -1,13 +1,12 @@
 """Wire playback check."""
 
-import os
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..wire.delay import Coefficients, Ladder
 from ..wire.line import BARE_R_SHARE, ladder_point, rendered_ladder, run_line
-from ..wire.report import read_json
+from ..wire.report import positive, read_json, write_whole
 from .playback import Comparison, PlaybackError, worst, worst_relative
 
 DEFAULT_EXTRACTION = Path("build/wire/extraction.json")
@@ -44,14 +43,9 @@ def read_line(name: str, corner: str = "tt", extraction=DEFAULT_EXTRACTION, capa
     value fails naming the file."""
     wire = read_json(Path(extraction), PlaybackError)
     loaded = read_json(Path(capacitance), PlaybackError)
-    record = wire.get("lines", {}).get(name)
-    r_unit = record.get("r_per_unit_ohm") if isinstance(record, dict) else None
-    corners = loaded.get("lines", {}).get(name, {}).get("corners", {})
-    c_unit = corners.get(corner, {}).get("c_loaded_per_unit_f") if isinstance(corners, dict) else None
-    for path, what, value in ((extraction, "R a unit", r_unit), (capacitance, f"loaded C a unit at {corner}", c_unit)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0 or value == float("inf"):
-            raise PlaybackError(f"{path}: line {name} has no usable {what}: {value!r}")
-    return LineValues(name, float(r_unit), float(c_unit))
+    return LineValues(name, positive(extraction, wire, ("lines", name, "r_per_unit_ohm"), PlaybackError),
+                      positive(capacitance, loaded, ("lines", name, "corners", corner, "c_loaded_per_unit_f"),
+                               PlaybackError))
 
 
 @dataclass(frozen=True)
@@ -147,11 +141,7 @@ def write_report(path, sections: list, command: str, commit: dict, coefficients:
         text.append("")
         if details:
             text += details + [""]
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    part = path.with_name(path.name + ".part")
-    part.write_text("\n".join(text))
-    os.replace(part, path)
+    write_whole(path, "\n".join(text))
 
 
 def driver_table(run) -> list:

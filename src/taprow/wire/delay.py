@@ -86,6 +86,11 @@ class Ladder:
     def c_line(self) -> float:
         return self.c_unit * self.units
 
+    @property
+    def c_total(self) -> float:
+        """The C of the start sections and of the units together."""
+        return sum(c for _, c in self.start) + self.c_line
+
     def sections(self) -> list:
         """Every (R, C) section from the driver outward."""
         return list(self.start) + [(self.r_unit, self.c_unit)] * self.units
@@ -97,10 +102,9 @@ class Ladder:
     def elmore(self, r_driver: float = 0.0, c_load: float = 0.0) -> float:
         """Elmore delay in seconds to the far node, each section's R times all C beyond it."""
         r_driver, c_load = _check("driver R", r_driver), _check("load C", c_load)
-        sections = self.sections()
-        beyond = c_load + sum(c for _, c in sections)
+        beyond = c_load + self.c_total
         delay = r_driver * beyond
-        for r, c in sections:
+        for r, c in self.sections():
             delay += r * beyond
             beyond -= c
         return delay

@@ -1,6 +1,8 @@
 """Extraction report of the tile and slice lines."""
 
 import json
+import math
+import os
 from pathlib import Path
 
 from .predecode import taps
@@ -33,6 +35,27 @@ def read_json(path: Path, error_class=ReportError) -> dict:
     if not isinstance(result, dict):
         raise error_class(f"{path} is not a JSON object")
     return result
+
+
+def positive(path, result: dict, keys: tuple, error_class=ReportError) -> float:
+    """The positive finite number at a path of keys in a result of make wire; a missing or other value
+    raises error_class naming the file and the keys."""
+    found = result
+    for key in keys:
+        found = found.get(key) if isinstance(found, dict) else None
+    if isinstance(found, bool) or not isinstance(found, (int, float)) or not math.isfinite(found) or found <= 0:
+        raise error_class(f"{path}: {' '.join(keys)} is missing or not a positive number: {found!r}")
+    return float(found)
+
+
+def write_whole(path, text: str) -> Path:
+    """Write a file through a temporary one beside it, so that a failed write leaves the old file whole."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    part = path.with_name(path.name + ".part")
+    part.write_text(text)
+    os.replace(part, path)
+    return path
 
 
 def _strips(family: str) -> str:

@@ -2,7 +2,6 @@
 
 import json
 import math
-import os
 import time
 from dataclasses import asdict, dataclass
 from pathlib import Path
@@ -11,7 +10,7 @@ import numpy
 
 from .delay import Coefficients, sakurai
 from .line import BARE_R_SHARE, distributed_point, pi_ladder, run_line
-from .report import read_json
+from .report import positive, read_json, write_whole
 from .tile import commit_state
 
 DEFAULT_COEFFICIENTS = Path("build/wire/coefficients.json")
@@ -71,10 +70,7 @@ def closed_form_a() -> float:
 
 
 def _write(path: Path, result: dict):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    part = path.with_name(path.name + ".part")
-    part.write_text(json.dumps(result, indent=1) + "\n")
-    os.replace(part, path)
+    write_whole(path, json.dumps(result, indent=1) + "\n")
 
 
 # coefficients from the limit cases
@@ -144,22 +140,14 @@ class Ranges:
     c_f: tuple
 
 
-def _number(path, where: str, record, key: str) -> float:
-    value = record.get(key) if isinstance(record, dict) else None
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise StudyError(f"{path}: {where} {key} is missing or not a positive number: {value!r}")
-    return float(value)
-
-
 def line_ranges(extraction=DEFAULT_EXTRACTION, capacitance=DEFAULT_CAPACITANCE, corner: str = "tt") -> Ranges:
     """Least and largest total R and loaded C of the macro's lines at their shortest and longest."""
     wire = read_json(Path(extraction), StudyError)
     loaded = read_json(Path(capacitance), StudyError)
     resistances, capacitances = [], []
     for line, (fewest, most) in MACRO_LINES.items():
-        r_unit = _number(extraction, f"line {line}", wire.get("lines", {}).get(line), "r_per_unit_ohm")
-        record = loaded.get("lines", {}).get(line, {}).get("corners", {}).get(corner)
-        c_unit = _number(capacitance, f"line {line} at {corner}", record, "c_loaded_per_unit_f")
+        r_unit = positive(extraction, wire, ("lines", line, "r_per_unit_ohm"), StudyError)
+        c_unit = positive(capacitance, loaded, ("lines", line, "corners", corner, "c_loaded_per_unit_f"), StudyError)
         resistances += [r_unit * fewest, r_unit * most]
         capacitances += [c_unit * fewest, c_unit * most]
     return Ranges((min(resistances), max(resistances)), (min(capacitances), max(capacitances)))
@@ -411,15 +399,6 @@ def markdown(coefficients: dict, study: dict, segments_text: str = "") -> str:
     return "\n".join(text)
 
 
-def write_report(path, text: str) -> Path:
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    part = path.with_name(path.name + ".part")
-    part.write_text(text)
-    os.replace(part, path)
-    return path
-
-
 # command line
 
 STUDY_PARTS = ("held-out", "regression", "segments")
@@ -485,7 +464,7 @@ def _study_command(args) -> int:
           f"{time.monotonic() - start:.0f} s")
     if args.report:
         report = Path(args.report)
-        print(f"wire study: wrote {write_report(report, study_report(path, plot_path=report.with_suffix('.png')))}")
+        print(f"wire study: wrote {write_whole(report, study_report(path, plot_path=report.with_suffix('.png')))}")
     if "held-out" in parts or "regression" in parts:
         verdict = "within" if passed else "over"
         print(f"wire study: the form's worst error over the held-out runs is {worst * 100:+.2f}%, {verdict} "

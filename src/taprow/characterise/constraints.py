@@ -172,44 +172,49 @@ def neighbour_guess(values: list, row: int, column: int, columns: int) -> float 
     return None
 
 
-def bisect_table(session: Session, setup: Setup, spec: CellSpec, kind: Kind, progress=print) -> list:
-    """Bisect every point of one constraint table on the cell's open session, in seconds."""
+def bisect_point(session: Session, setup: Setup, spec: CellSpec, kind: Kind, clock: float, data: float,
+                 guess: float | None) -> float:
+    """Least passing skew at one pair of clock and data slew, in seconds, bisected around a guess."""
     vdd = setup.corner.vdd
     captured = kind.captured(vdd)
     start = kind.start(vdd)
+    label = f"{kind.timing_type} {kind.data_edge} clock slew {clock:g} data slew {data:g}"
+    clock_ramp = setup.ramp(clock, kind.closing)
+    data_ramp = setup.ramp(data, kind.data_edge)
+
+    def run(skew):
+        point = trial_point(setup, spec, kind, clock_ramp, data_ramp, skew, f"{label} skew {skew * 1e12:.2f} ps")
+        return session.run(point, optional=("delay", "slew"))
+
+    # check the relaxed trial
+    relaxed = run(RELAXED)
+    if abs(relaxed["qstart"] - start) > LEVEL_FRACTION * vdd:
+        raise SpiceError(f"{label}: Q starts at {relaxed['qstart']:.3f} V, not at {start} V")
+    if kind.latch and not kind.setup:
+        if not judge_hold(relaxed, captured, vdd):
+            raise SpiceError(f"{label}: the relaxed hold fails, Q ends at {relaxed['qend']:.3f} V")
+
+        def passes(skew):
+            return judge_hold(run(skew), captured, vdd)
+    else:
+        if relaxed["delay"] is None or abs(relaxed["qend"] - captured) > LEVEL_FRACTION * vdd:
+            raise SpiceError(f"{label}: the relaxed capture fails, Q ends at {relaxed['qend']:.3f} V")
+        reference = relaxed["delay"]
+
+        def passes(skew):
+            result = run(skew)
+            return judge(result["qend"], result["delay"], reference, captured, vdd)
+
+    return bisect_near(passes, guess, SEED_HALF_SPAN, *BRACKET, what=label).value
+
+
+def bisect_table(session: Session, setup: Setup, spec: CellSpec, kind: Kind, progress=print) -> list:
+    """Bisect every point of one constraint table on the cell's open session, in seconds."""
     values = []
     for row, clock in enumerate(CONSTRAINT_SLEWS):
         for column, data in enumerate(CONSTRAINT_SLEWS):
-            label = f"{kind.timing_type} {kind.data_edge} clock slew {clock:g} data slew {data:g}"
-            clock_ramp = setup.ramp(clock, kind.closing)
-            data_ramp = setup.ramp(data, kind.data_edge)
-
-            def run(skew):
-                point = trial_point(setup, spec, kind, clock_ramp, data_ramp, skew,
-                                    f"{label} skew {skew * 1e12:.2f} ps")
-                return session.run(point, optional=("delay", "slew"))
-
-            relaxed = run(RELAXED)
-            if abs(relaxed["qstart"] - start) > LEVEL_FRACTION * vdd:
-                raise SpiceError(f"{label}: Q starts at {relaxed['qstart']:.3f} V, not at {start} V")
-            if kind.latch and not kind.setup:
-                if not judge_hold(relaxed, captured, vdd):
-                    raise SpiceError(f"{label}: the relaxed hold fails, Q ends at {relaxed['qend']:.3f} V")
-
-                def passes(skew):
-                    return judge_hold(run(skew), captured, vdd)
-            else:
-                if relaxed["delay"] is None or abs(relaxed["qend"] - captured) > LEVEL_FRACTION * vdd:
-                    raise SpiceError(f"{label}: the relaxed capture fails, Q ends at {relaxed['qend']:.3f} V")
-                reference = relaxed["delay"]
-
-                def passes(skew):
-                    result = run(skew)
-                    return judge(result["qend"], result["delay"], reference, captured, vdd)
-
             guess = neighbour_guess(values, row, column, len(CONSTRAINT_SLEWS))
-            found = bisect_near(passes, guess, SEED_HALF_SPAN, *BRACKET, what=label)
-            values.append(found.value)
+            values.append(bisect_point(session, setup, spec, kind, clock, data, guess))
     progress(f"  {kind.timing_type} {kind.table}: {len(values)} points bisected")
     return values
 

@@ -7,9 +7,11 @@ import numpy as np
 
 from ..liberty.lookup import lookup
 
-# half the arc bound of 5% or 2 ps
-REFINE_FRACTION = 0.025
-REFINE_FLOOR_PS = 1.0
+# bound of every table against a direct run, and half of it for refinement
+ARC_FRACTION = 0.05
+ARC_FLOOR_PS = 2.0
+REFINE_FRACTION = ARC_FRACTION / 2
+REFINE_FLOOR_PS = ARC_FLOOR_PS / 2
 REFINE_ROUNDS = 3
 
 
@@ -38,6 +40,12 @@ def miss_limit(value: float, time_scale: float) -> float:
     """Allowed interpolation miss in library time units at a directly measured value."""
     floor = REFINE_FLOOR_PS * 1e-12 / time_scale
     return max(REFINE_FRACTION * abs(value), floor)
+
+
+def arc_limit(value: float, time_scale: float) -> float:
+    """Largest error of a table against a direct run, in library time units, at the run's value."""
+    floor = ARC_FLOOR_PS * 1e-12 / time_scale
+    return max(ARC_FRACTION * abs(value), floor)
 
 
 @dataclass

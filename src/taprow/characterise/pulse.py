@@ -132,36 +132,43 @@ def relaxed_width(ramp: float) -> float:
     return RELAXED + ramp
 
 
+def bisect_width(session: Session, setup: Setup, spec: CellSpec, pulse: Pulse, new: float, slew: float,
+                 guess: float | None) -> float:
+    """Least working width at one clock slew for one captured level, in seconds, bisected around a guess."""
+    vdd = setup.corner.vdd
+    old = vdd - new
+    label = f"min_pulse_width {pulse.level} capturing {'1' if new > old else '0'} clock slew {slew:g}"
+    ramp = setup.ramp(slew, pulse.leading)
+
+    def run(width):
+        point = pulse_point(setup, spec, pulse, ramp, width, new, f"{label} width {width * 1e12:.2f} ps")
+        return session.run(point, optional=("delay", "slew"))
+
+    # check the relaxed pulse
+    relaxed = run(relaxed_width(ramp))
+    if abs(relaxed["qstart"] - old) > LEVEL_FRACTION * vdd:
+        raise SpiceError(f"{label}: Q starts at {relaxed['qstart']:.3f} V, not at {old} V")
+    if relaxed["delay"] is None or abs(relaxed["qend"] - new) > LEVEL_FRACTION * vdd:
+        raise SpiceError(f"{label}: the relaxed pulse fails, Q ends at {relaxed['qend']:.3f} V")
+    reference = relaxed["delay"]
+
+    def passes(width):
+        if width < LEAST_WIDTH:
+            return False
+        return judge_pulse(run(width), reference, new, vdd)
+
+    return bisect_near(passes, guess, SEED_HALF_SPAN, LEAST_WIDTH, relaxed_width(ramp), what=label).value
+
+
 def bisect_pulse(session: Session, setup: Setup, spec: CellSpec, pulse: Pulse, new: float,
                  progress=print) -> list:
     """Least working width at each clock slew of the constraint grid, for one captured level, in seconds."""
-    vdd = setup.corner.vdd
-    old = vdd - new
     values = []
     for slew in CONSTRAINT_SLEWS:
-        label = f"min_pulse_width {pulse.level} capturing {'1' if new > old else '0'} clock slew {slew:g}"
-        ramp = setup.ramp(slew, pulse.leading)
-
-        def run(width):
-            point = pulse_point(setup, spec, pulse, ramp, width, new, f"{label} width {width * 1e12:.2f} ps")
-            return session.run(point, optional=("delay", "slew"))
-
-        relaxed = run(relaxed_width(ramp))
-        if abs(relaxed["qstart"] - old) > LEVEL_FRACTION * vdd:
-            raise SpiceError(f"{label}: Q starts at {relaxed['qstart']:.3f} V, not at {old} V")
-        if relaxed["delay"] is None or abs(relaxed["qend"] - new) > LEVEL_FRACTION * vdd:
-            raise SpiceError(f"{label}: the relaxed pulse fails, Q ends at {relaxed['qend']:.3f} V")
-        reference = relaxed["delay"]
-
-        def passes(width):
-            if width < LEAST_WIDTH:
-                return False
-            return judge_pulse(run(width), reference, new, vdd)
-
         guess = values[-1] if values else None
-        found = bisect_near(passes, guess, SEED_HALF_SPAN, LEAST_WIDTH, relaxed_width(ramp), what=label)
-        values.append(found.value)
-    progress(f"  min_pulse_width {pulse.level} capturing {'1' if new > old else '0'}: {len(values)} points bisected")
+        values.append(bisect_width(session, setup, spec, pulse, new, slew, guess))
+    progress(f"  min_pulse_width {pulse.level} capturing {'1' if new > 0.5 * setup.corner.vdd else '0'}: "
+             f"{len(values)} points bisected")
     return values
 
 

@@ -437,10 +437,12 @@ making one edge.
 Setup and hold
 --------------
 
-Setup and hold of D are found by bisection for each pair of clock slew and
-data slew in a 3 by 3 table of 10 ps, 122.5 ps and 1.5 ns, with Q driving
-2 fF. The clock slew is that of CLK for the flip-flop and of GATE's closing
-edge for the latch.
+Setup and hold of D are found by bisection at pairs of clock slew and data
+slew, with Q driving 2 fF. The clock slew is that of CLK for the flip-flop
+and of GATE's closing edge for the latch. Each table starts on the 5 slews of
+the delay tables, 10 ps to 1.5 ns spaced geometrically, on both axes, and
+gains points where it needs them, as Refinement of constraint tables
+describes.
 
 .. list-table::
    :header-rows: 1
@@ -535,18 +537,19 @@ pass, or the point stops with an error. Its delay is the reference of the
 pushout rule.
 
 The first point of a table is bisected from the bracket -1 ns to 1.5 ns.
-Every later point, taken by clock slew and then by data slew, is bisected
-from a bracket of 120 ps around the value that its neighbours predict. That
-is the left neighbour or the upper neighbour on the table's edge, and inside
-the table the left and upper values less the upper-left one. A bracket is
-checked at both ends first and moved outward by its own span at most three
-times. Where the bracket around the prediction cannot be moved onto the
-edge, the point is bisected again from -1 ns to 1.5 ns, and a bisection that
-still does not bracket stops with an error. Bisection ends when the bracket
-is 0.5 ps or narrower, and the passing end is written. In the tt stage of
-CI, dfxtp_1 took 815 transients with the predicted brackets (commit 1c61f9e)
-against 968 with the full bracket for every point (commit a13d75c), with the
-same tables and capacitance points.
+Every later point of the starting grid, taken by clock slew and then by data
+slew, is bisected from a bracket of 120 ps around the value that its
+neighbours predict. That is the left neighbour or the upper neighbour on the
+table's edge, and inside the table the left and upper values less the
+upper-left one. A point between grid points is bisected from a bracket of
+16 ps around the value that the points found already give it, on the
+straight line between the nearest ones on either side at the same clock
+slew, else at the same data slew, else from the nearest one alone. A bracket
+is checked at both ends first and moved outward by its own span at most
+three times. Where the bracket around the prediction cannot be moved onto
+the edge, the point is bisected again from -1 ns to 1.5 ns, and a bisection
+that still does not bracket stops with an error. Bisection ends when the
+bracket is 0.5 ps or narrower, and the passing end is written.
 
 The bench's window opens two fast ramps after D's move to v1 starts, and a
 trial's data edge starts no earlier than 20 ps after that. The measured clock
@@ -558,8 +561,9 @@ Pulse widths
 ------------
 
 The minimum pulse width of CLK of dfxtp_1 (high and low) and of GATE of
-dlxtp_1 (high) is found by bisection at each clock slew of the constraint
-grid, 10 ps, 122.5 ps and 1.5 ns, with Q driving 2 fF. A pulse's width runs
+dlxtp_1 (high) is found by bisection over the clock slew, with Q driving
+2 fF. Each table starts on the 5 slews of the constraint tables and is
+refined like them, along its one axis. A pulse's width runs
 from the leading edge's input threshold crossing to the trailing edge's. Both
 edges have the slope of the slew's full ramp. A pulse shorter than its two
 ramps is a triangle that turns back before the rail, as a narrow pulse of a
@@ -586,7 +590,8 @@ time points always increase.
      - high
      - rise_constraint
 
-Each table has the template ``pulse_3``, indexed by related_pin_transition.
+Each table has a template of its own, such as ``pulse_dfxtp_1_rise_constraint``,
+indexed by related_pin_transition.
 
 A trial presents the data before the pulse and judges what the pulse
 captured. Q holds the old level, loaded as for the CLK to Q arc. D moves to
@@ -606,15 +611,159 @@ old level and fails.
 
 Each point is bisected for a captured 1 and a captured 0, and the table
 holds the wider of the two. The first slew is bisected from 2 ps to the
-relaxed width, and each later slew from a bracket of 120 ps around the width
-before it, with the rules of Setup and hold for moving and falling back to
-the full bracket. A trial narrower than 2 ps fails without a transient,
+relaxed width, and each later slew of the starting grid from a bracket of
+120 ps around the width before it. A slew between grid points is bisected
+from a bracket of 16 ps around the straight line between its neighbours.
+The rules of Setup and hold for moving and falling back to the full bracket
+apply. A trial narrower than 2 ps fails without a transient,
 because a bracket moved around a guess may reach below zero, where no pulse
 can be drawn. Note that a cell may capture a narrower pulse. On a slow clock
 the triangle stays near the threshold for a long time, and in the run that
 wrote the committed ff sample, dfxtp_1 and dlxtp_1 capture a high pulse of
 1.5 ns slew that is only just above 2 ps wide. Such a point is stated as 2
 ps plus at most the resolution, which errs on the safe side.
+
+Refinement of constraint tables
+-------------------------------
+
+Setup, hold and pulse-width tables are refined by the rule of the delay
+tables under Tables, with the bisected value of a point in place of its
+delay. The check points are the midpoint of every interval along each axis
+and the centre of every cell, and each of them is bisected directly. Where
+linear interpolation misses the bisected value by more than 2.5% or 1 ps,
+whichever is larger, the midpoint of that interval joins the index. At most
+three rounds are made.
+
+Three things differ from the delay tables.
+
+* A miss at a cell's centre splits nothing where a miss at the midpoint of
+  one of that cell's edges already splits an axis. Setup and hold bend
+  mostly along one slew at a time, and a centre that split both axes would
+  add a whole row or column of points that the table does not need.
+* A pulse-width table is checked at a quarter, a half and three quarters of
+  each interval, and a miss at any of them splits the interval at its
+  midpoint. On a slow clock the width can fall steeply, and such a curve may
+  cross the straight line between two grid points at their midpoint.
+* The grid that the last round makes is always checked again, because that
+  check decides whether the table is written. ``--check-final-grid`` does
+  not change this.
+
+A table whose final check finds a point where interpolation misses the
+bisected value by more than 5% or 2 ps, whichever is larger, is left out of
+the Liberty. The stage prints a line that names the table and its worst
+such point, and the report marks the table as not written and lists each
+such point. A timing group that has no table left is left out with it.
+
+Each constraint table has a template of its own, such as
+``constraint_dfxtp_1_setup_rising_rise_constraint``, indexed by
+related_pin_transition, the clock slew, and constrained_pin_transition, the
+data slew.
+
+The committed samples were written by the command that the first line of
+each names, with ``--check-final-grid``, tt with 2 workers on 2 cores and ss
+and ff with 3 workers on 3 cores each, all three at once. Their final grids have these sizes, clock slews
+by data slews.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Table
+     - tt
+     - ss
+     - ff
+   * - dfxtp_1
+     - setup_rising, rise_constraint
+     - 11 by 10
+     - 12 by 9
+     - 12 by 12
+   * - dfxtp_1
+     - setup_rising, fall_constraint
+     - 13 by 8
+     - 13 by 9
+     - 12 by 9, left out
+   * - dfxtp_1
+     - hold_rising, rise_constraint
+     - 10 by 11
+     - 11 by 10
+     - 12 by 12
+   * - dfxtp_1
+     - hold_rising, fall_constraint
+     - 12 by 10
+     - 11 by 9
+     - 10 by 7
+   * - dfxtp_1
+     - min_pulse_width, rise_constraint
+     - 9
+     - 6
+     - 11
+   * - dfxtp_1
+     - min_pulse_width, fall_constraint
+     - 7
+     - 6
+     - 6
+   * - dlxtp_1
+     - setup_falling, rise_constraint
+     - 8 by 9
+     - 7 by 6
+     - 10 by 9
+   * - dlxtp_1
+     - setup_falling, fall_constraint
+     - 12 by 12
+     - 15 by 12
+     - 12 by 11
+   * - dlxtp_1
+     - hold_falling, rise_constraint
+     - 8 by 11
+     - 7 by 9
+     - 8 by 10
+   * - dlxtp_1
+     - hold_falling, fall_constraint
+     - 11 by 11
+     - 14 by 13
+     - 12 by 10
+   * - dlxtp_1
+     - min_pulse_width, rise_constraint
+     - 7
+     - 7
+     - 10
+
+dfxtp_1's setup_rising fall_constraint at ff is left out of
+``lib/kit_cells_ff.lib``. At CLK slews of 1.30 ns and more its setup jumps by
+over 100 ps between neighbouring slews, and its final grid still misses the
+bisected value by 37.0 ps (17.3%) at a CLK slew of 1.433 ns and a D slew of
+276 ps. At a CLK slew of 1.5 ns and a D slew of 10 ps, Q's delay after D's
+fall stays between 1.10 and 1.13 times the relaxed delay for skews from
+110 ps to 220 ps, so the 10% pushout rule decides the setup on a plateau. The
+table stands on the pending list.
+
+In the same run the stage took these transients and wall seconds. Most of
+the transients are the bisections of dfxtp_1 and dlxtp_1. These two cells
+run longest, and dfxtp_1 sets the stage's wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - dfxtp_1
+     - dlxtp_1
+     - all seven cells
+     - stage wall time
+   * - tt, 2 cores
+     - 14,833 in 1910 s
+     - 13,864 in 1233 s
+     - 41,432
+     - 1911 s
+   * - ss, 3 cores
+     - 14,347 in 1705 s
+     - 15,534 in 1373 s
+     - 39,592
+     - 1706 s
+   * - ff, 3 cores
+     - 15,612 in 2053 s
+     - 13,806 in 1258 s
+     - 45,749
+     - 2054 s
 
 Pin capacitance
 ---------------
@@ -713,9 +862,11 @@ wall time and the CPU time.
      - the corner
    * - cells
      - for each cell and arc, the index sizes, the refinement rounds,
-       whether the final grid was checked, the misses and the worst
-       relative miss of each table at the last check, and the values of
-       each constraint and min_pulse_width table in library units
+       whether the final grid was checked, and the misses and the worst
+       relative miss of each table at the last check. For each constraint
+       and min_pulse_width table, the same figures with its indices, its
+       values in library units, the points past 5% or 2 ps at its final
+       check, and whether it was written
    * - transients, cap
      - the transients of the stage and its cap
    * - workers
@@ -745,7 +896,7 @@ Limits
    * - Limit
      - Value
    * - transients of the kit-cell stage at one corner, over all workers
-     - 20,000
+     - 60,000
    * - ngspice processes a cell
      - 1
    * - ngspice threads a process

@@ -10,8 +10,8 @@ for them. The third holds findings K1 to K3, which the first landing and the
 runs after it measured. The fourth holds findings V1 to V5 from a review of
 the plan as it was changed for the earlier findings. The fifth holds
 findings T1 to T4, L1 to L5 and M1 from a review of the landed tile, Liberty
-toolkit and kit corners, and the sixth holds findings W1 to W4 from a review
-of the plan as it was changed for T2 and T3.
+toolkit and kit corners, with M2 found later, and the sixth holds findings
+W1 to W4 from a review of the plan as it was changed for T2 and T3.
 
 The work built so far characterises seven kit cells (sky130_fd_sc_hd inv_1,
 inv_4, buf_2, nand2_1, nor2_1, dfxtp_1 and dlxtp_1) at tt, ss and ff, with
@@ -572,7 +572,8 @@ finding.
 T1 to T4 are built. The extraction of T2 and T3 came with the tile, and the
 renderer's tap count of T2 and the coupling capacitors of T3 came after it.
 L1 to L5 bind the Liberty toolkit and are built. M1 binds the
-kit-cell characterisation and is built.
+kit-cell characterisation and is built. M2 was found later, by bisecting the
+committed samples between their grid points, and is built.
 
 .. list-table::
    :header-rows: 1
@@ -751,6 +752,13 @@ kit-cell characterisation and is built.
        test_pulse_width_at_stated_value simulates each pulse width of the
        tt sample again at 1 ps on either side of it. The signoff of the
        kit cells judges the pulse widths at tt, ss and ff.
+   * - M2
+     - Serious
+     - Constraint and pulse-width tables kept 10 ps, 122.5 ps and 1.5 ns
+       and missed 5% between them.
+     - Refined between grid points like the delay tables.
+     - tests/test_off_grid.py at tt, and final grid checks at tt, ss and ff.
+     - Built.
 
 Review of the plan as changed for T2 and T3
 -------------------------------------------

@@ -7,11 +7,17 @@ import pytest
 from taprow.characterise.grid import (
     REFINE_ROUNDS,
     Miss,
+    Refinement,
+    arc_limit,
     check_points,
     find_misses,
     geometric,
+    inside,
+    line_guess,
     midpoints,
     miss_limit,
+    over_bound,
+    quarter_points,
     refine,
     splits,
 )
@@ -216,3 +222,119 @@ def test_refine_rejects_wrong_points():
 
     with pytest.raises(RuntimeError):
         refine(measure, [0.0, 1.0], [0.0, 1.0], ["cell_rise"], NS)
+
+
+@pytest.mark.parametrize("value, expected", [(100.0 * PS, 5.0 * PS), (-100.0 * PS, 5.0 * PS), (30.0 * PS, 2.0 * PS),
+                                             (0.0, 2.0 * PS)])
+def test_arc_limit(value, expected):
+    print(f"arc_limit: {value / PS:.0f} ps allows {expected / PS:.1f} ps, twice the refinement limit")
+    assert arc_limit(value, 1.0) == pytest.approx(expected)
+    assert arc_limit(value / NS, NS) == pytest.approx(expected / NS)
+    assert arc_limit(value, 1.0) == pytest.approx(2.0 * miss_limit(value, 1.0))
+
+
+@pytest.mark.parametrize("interpolated, past", [(105.01, True), (104.99, False), (94.99, True), (95.01, False)])
+def test_over_bound_just_past_the_limit(interpolated, past):
+    print(f"over_bound: {interpolated} ps interpolated against 100 ps direct is {'past' if past else 'inside'} 5%")
+    result = Refinement([0.0, 1.0], [0.0, 1.0], misses=[Miss("rise_constraint", 0.5, 0.0, 100.0 * PS,
+                                                            interpolated * PS)])
+    assert bool(over_bound(result, 1.0)) is past
+
+
+def test_over_bound_uses_the_floor_near_zero():
+    print("over_bound: 1.9 ps off a 3 ps value is inside the 2 ps floor, 2.1 ps is past it")
+    inside = Refinement([0.0, 1.0], [0.0], misses=[Miss("t", 0.5, 0.0, 3.0 * PS, 4.9 * PS)])
+    past = Refinement([0.0, 1.0], [0.0], misses=[Miss("t", 0.5, 0.0, 3.0 * PS, 5.1 * PS)])
+    assert over_bound(inside, 1.0) == [] and len(over_bound(past, 1.0)) == 1
+
+
+def test_line_guess_between_neighbours_on_the_second_axis():
+    print("line_guess: a point between two found on its first-axis value lies on their line")
+    known = {(1.0, 0.0): 10.0, (1.0, 2.0): 30.0, (0.0, 1.0): 99.0, (2.0, 1.0): 77.0}
+    assert line_guess(known, (1.0, 0.5)) == pytest.approx(15.0)
+    assert line_guess(known, (1.0, 1.5)) == pytest.approx(25.0)
+
+
+def test_line_guess_along_the_first_axis():
+    print("line_guess: with no pair on the second axis, the pair on the first axis gives the line")
+    known = {(0.0, 1.0): 40.0, (4.0, 1.0): 80.0, (1.0, 3.0): 5.0}
+    assert line_guess(known, (1.0, 1.0)) == pytest.approx(50.0)
+    assert line_guess(known, (3.0, 1.0)) == pytest.approx(70.0)
+
+
+@pytest.mark.parametrize("known, expected", [
+    ({(0.0, 2.0): 7.0, (0.0, 3.0): 9.0}, 7.0),
+    ({(0.0, 3.0): 9.0, (0.0, 2.0): 7.0}, 7.0),
+    ({(0.0, 2.0): 9.0, (0.0, 3.0): 7.0}, 9.0),
+    ({(0.0, 3.0): 7.0, (0.0, 2.0): 9.0}, 9.0),
+    ({(0.0, 2.0): 9.0, (0.5, 1.0): 4.0}, 4.0),
+    ({(0.5, 1.0): 4.0, (0.0, 2.0): 9.0}, 4.0),
+    ({(0.0, 1.5): 9.0, (-1.0, 1.0): 4.0}, 9.0),
+])
+def test_line_guess_nearest_alone(known, expected):
+    print(f"line_guess: with neighbours on one side only, the nearest of {known} gives {expected}")
+    assert line_guess(known, (0.0, 1.0)) == expected
+
+
+def test_line_guess_with_nothing_found():
+    print("line_guess: no point shares an axis value, so there is no guess")
+    assert line_guess({}, (0.0, 1.0)) is None
+    assert line_guess({(5.0, 5.0): 1.0}, (0.0, 1.0)) is None
+
+
+def test_centre_miss_splits_both_axes_by_default():
+    print("splits: a miss at a cell's centre splits both of its intervals")
+    misses = [Miss("t", 1.5, 15.0, 1.0, 2.0), Miss("t", 1.5, 20.0, 1.0, 2.0)]
+    assert splits([1.0, 2.0], [10.0, 20.0, 30.0], misses) == ([1.0, 1.5, 2.0], [10.0, 15.0, 20.0, 30.0])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_centre_miss_with_an_edge_miss_splits_only_that_axis(order):
+    print("splits, edges first: a centre miss beside an edge miss splits only the edge's axis, in either order")
+    misses = [Miss("t", 1.5, 15.0, 1.0, 2.0), Miss("t", 1.0, 15.0, 1.0, 2.0)][::order]
+    assert splits([1.0, 2.0], [10.0, 20.0], misses, edges_first=True) == ([1.0, 2.0], [10.0, 15.0, 20.0])
+
+
+def test_lone_centre_miss_splits_both_axes_edges_first():
+    print("splits, edges first: a centre miss whose edges all pass splits both intervals")
+    misses = [Miss("t", 1.5, 25.0, 1.0, 2.0), Miss("t", 1.0, 15.0, 1.0, 2.0)]
+    assert splits([1.0, 2.0], [10.0, 20.0, 30.0], misses, edges_first=True) == \
+        ([1.0, 1.5, 2.0], [10.0, 15.0, 20.0, 25.0, 30.0])
+
+
+def test_quarter_points():
+    print("quarter points: a quarter, a half and three quarters of each interval at the one load")
+    assert quarter_points([1.0, 2.0, 4.0], [7.0]) == [(1.25, 7.0), (1.5, 7.0), (1.75, 7.0), (2.5, 7.0), (3.0, 7.0),
+                                                     (3.5, 7.0)]
+    assert [point for point, _ in quarter_points([1.0, 2.0, 4.0], [7.0])][1::3] == midpoints([1.0, 2.0, 4.0])
+    with pytest.raises(ValueError):
+        quarter_points([1.0, 2.0], [7.0, 8.0])
+
+
+def test_inside():
+    print("inside: the interval a value lies strictly inside, none on the grid or outside it")
+    index = [1.0, 2.0, 4.0]
+    assert [inside(index, value) for value in (1.5, 2.5, 3.99, 1.0, 2.0, 4.0, 0.5, 5.0)] == \
+        [0, 1, 1, None, None, None, None, None]
+
+
+def test_quarter_miss_splits_its_interval_at_the_midpoint():
+    print("splits: a miss at a quarter of an interval adds that interval's midpoint")
+    misses = [Miss("t", 3.5, 7.0, 1.0, 2.0)]
+    assert splits([1.0, 2.0, 4.0], [7.0], misses) == ([1.0, 2.0, 3.0, 4.0], [7.0])
+
+
+def test_refine_with_quarter_checks_finds_a_bend_the_midpoint_misses():
+    print("refine: a bend that meets the chord at the midpoint is found only by the quarter checks")
+
+    def bend(slew):
+        return 100.0 * PS + 20.0 * PS * math.sin(2.0 * math.pi * slew)
+
+    def measure(points):
+        return {point: {"t": bend(point[0])} for point in points}
+
+    plain = refine(measure, [0.0, 1.0], [0.0], ["t"], 1.0)
+    quarters = refine(measure, [0.0, 1.0], [0.0], ["t"], 1.0, checks=quarter_points, final_check=True)
+    print(f"  midpoints alone: {plain.slews}, quarters: {quarters.slews}")
+    assert plain.slews == [0.0, 1.0] and plain.rounds == 0
+    assert quarters.rounds > 0 and quarters.checked and not quarters.misses

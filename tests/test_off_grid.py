@@ -6,35 +6,49 @@ import pytest
 
 from taprow.characterise.cells import cell_spec
 from taprow.characterise.constraints import Kind, bisect_point
-from taprow.characterise.engine import cell_circuit
+from taprow.characterise.engine import Setup, cell_circuit
 from taprow.characterise.grid import arc_limit
 from taprow.characterise.pulse import Pulse, bisect_width
+from taprow.corners import corner
+from taprow.kit import open_kit
+from taprow.liberty.header import read_header
 from taprow.liberty.lookup import arc_table, lookup_table
 from taprow.liberty.reader import read
 from taprow.spice.runner import Session
 
-SAMPLE = Path(__file__).resolve().parents[1] / "lib" / "kit_cells_tt.lib"
+LIB = Path(__file__).resolve().parents[1] / "lib"
 FLOP = "sky130_fd_sc_hd__dfxtp_1"
+LATCH = "sky130_fd_sc_hd__dlxtp_1"
 
 # off the constraint grid in both axes, in ns
 CLOCK_SLEW = 0.05
 DATA_SLEW = 0.6
 PULSE_SLEW = 0.6
 
-# The committed tables keep only the points 10 ps, 122.5 ps and 1.5 ns, and both cases miss between them.
-OFF_GRID_MISS = pytest.mark.xfail(reason="listed miss: taprow:kit_cells:off_grid in signoff/pending", strict=False)
+
+@pytest.fixture(scope="module", params=["tt", "ss", "ff"])
+def at_corner(request, tmp_path_factory):
+    """The corner's setup and its committed sample."""
+    kit = open_kit()
+    found = corner(request.param, kit)
+    setup = Setup(kit, found, read_header(kit.cell_liberty(found.kit_header)), tmp_path_factory.mktemp("runs"))
+    print(f"reading kit_cells_{request.param}.lib")
+    return request.param, setup, read(LIB / f"kit_cells_{request.param}.lib")
 
 
 @pytest.fixture(scope="module")
-def sample():
-    print(f"reading {SAMPLE.name}")
-    return read(SAMPLE)
-
-
-@pytest.fixture(scope="module")
-def flop_session(setup):
+def flop_session(at_corner):
+    _, setup, _ = at_corner
     spec = cell_spec(FLOP)
-    with Session(cell_circuit(setup, spec, "flop"), setup.run_root / "off_grid_dfxtp_1", setup.kit.spinit) as session:
+    with Session(cell_circuit(setup, spec, "flop"), setup.run_root / "dfxtp_1", setup.kit.spinit) as session:
+        yield spec, session
+
+
+@pytest.fixture(scope="module")
+def latch_session(at_corner):
+    _, setup, _ = at_corner
+    spec = cell_spec(LATCH)
+    with Session(cell_circuit(setup, spec, "latch"), setup.run_root / "dlxtp_1", setup.kit.spinit) as session:
         yield spec, session
 
 
@@ -46,23 +60,30 @@ def judged(what: str, stated_s: float, direct_s: float) -> bool:
     return abs(error) <= limit
 
 
-@OFF_GRID_MISS
-def test_setup_between_grid_points(setup, sample, flop_session):
-    print(f"dfxtp_1 setup_rising rise_constraint at CLK slew {CLOCK_SLEW} ns, D slew {DATA_SLEW} ns, tt")
-    spec, session = flop_session
-    table = arc_table(sample, FLOP, "D", "CLK", "rise_constraint", timing_type="setup_rising")
+@pytest.mark.parametrize("cell, related, kind", [
+    (FLOP, "CLK", Kind("setup_rising", "rise")),
+    (FLOP, "CLK", Kind("hold_rising", "fall")),
+    (LATCH, "GATE", Kind("setup_falling", "fall")),
+    (LATCH, "GATE", Kind("hold_falling", "rise")),
+])
+def test_constraint_between_grid_points(at_corner, flop_session, latch_session, cell, related, kind):
+    name, setup, sample = at_corner
+    print(f"{cell} {kind.timing_type} {kind.table} at {related} slew {CLOCK_SLEW} ns, D slew {DATA_SLEW} ns, {name}")
+    spec, session = flop_session if cell == FLOP else latch_session
+    table = arc_table(sample, cell, "D", related, kind.table, timing_type=kind.timing_type)
     stated = lookup_table(sample, table, {"related_pin_transition": CLOCK_SLEW,
                                           "constrained_pin_transition": DATA_SLEW}) * setup.time_scale
-    direct = bisect_point(session, setup, spec, Kind("setup_rising", "rise"), CLOCK_SLEW, DATA_SLEW, stated)
-    assert judged("setup", stated, direct)
+    direct = bisect_point(session, setup, spec, kind, CLOCK_SLEW, DATA_SLEW, stated)
+    assert judged(kind.timing_type, stated, direct)
 
 
-@OFF_GRID_MISS
-def test_pulse_width_between_grid_points(setup, sample, flop_session):
-    print(f"dfxtp_1 min_pulse_width of a high CLK pulse at slew {PULSE_SLEW} ns, tt")
-    spec, session = flop_session
+@pytest.mark.parametrize("cell, clock", [(FLOP, "CLK"), (LATCH, "GATE")])
+def test_pulse_width_between_grid_points(at_corner, flop_session, latch_session, cell, clock):
+    name, setup, sample = at_corner
+    print(f"{cell} min_pulse_width of a high {clock} pulse at slew {PULSE_SLEW} ns, {name}")
+    spec, session = flop_session if cell == FLOP else latch_session
     pulse = Pulse("high")
-    table = arc_table(sample, FLOP, "CLK", "CLK", pulse.table, timing_type="min_pulse_width")
+    table = arc_table(sample, cell, clock, clock, pulse.table, timing_type="min_pulse_width")
     stated = lookup_table(sample, table, {"related_pin_transition": PULSE_SLEW}) * setup.time_scale
     widths = [bisect_width(session, setup, spec, pulse, new, PULSE_SLEW, stated) for new in (setup.corner.vdd, 0.0)]
     print(f"  capturing 1 needs {widths[0] * 1e12:.2f} ps, capturing 0 {widths[1] * 1e12:.2f} ps")

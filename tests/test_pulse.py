@@ -6,10 +6,12 @@ import pytest
 from taprow.characterise.bisection import RESOLUTION
 from taprow.characterise.cells import cell_spec
 from taprow.characterise.constraints import CONSTRAINT_SLEWS, ConstraintError
+from taprow.characterise.grid import arc_limit, over_bound
 from taprow.characterise.pulse import (
-    FLAT_TOP, LEAST_WIDTH, RETURN_AFTER, Pulse, PulseError, bisect_pulse, characterise_pulses, judge_pulse,
-    pulse_point, pulse_shape, pulses, relaxed_width, widest,
+    FLAT_TOP, LEAST_WIDTH, RETURN_AFTER, Pulse, PulseError, bisect_width, characterise_pulses, judge_pulse,
+    pulse_point, pulse_shape, pulses, refine_pulse, relaxed_width, widest,
 )
+from taprow.liberty.lookup import lookup_1d
 from taprow.characterise.tables import CLOCK_EDGE
 from taprow.spice.runner import SpiceError
 
@@ -128,32 +130,42 @@ def test_widest_of_unequal_lengths_fails():
 
 
 class PulseCell:
-    """Captures when the pulse is at least an edge wide, with Q's delay growing as the width nears it."""
+    """Captures when the pulse is at least edge(slew) wide, slew in ns, with a fixed Q delay."""
 
-    def __init__(self, edges: dict, start_ok: bool = True, relaxed_ok: bool = True):
-        self.edges = edges
+    def __init__(self, edge, start_ok: bool = True, relaxed_ok: bool = True):
+        self.edge = edge
         self.start_ok = start_ok
         self.relaxed_ok = relaxed_ok
         self.widths = []
+        self.trials = []
 
     def run(self, point, optional=()):
         width = float(point.label.split(" width ")[1].split()[0]) * 1e-12
         self.widths.append(width)
         slew = float(point.label.split(" clock slew ")[1].split()[0])
         new = VDD if point.fields["output_edge"] == "rise" else 0.0
+        self.trials.append((slew, new))
         old = VDD - new
-        edge = self.edges[min(self.edges, key=lambda index: abs(index - slew))]
-        captured = width >= edge and (self.relaxed_ok or width < 1e-9)
+        captured = width >= self.edge(slew, new) and (self.relaxed_ok or width < 1e-9)
         return {"qstart": old if self.start_ok else new, "qend": new if captured else old,
                 "delay": 1e-10 if captured else None, "slew": None}
+
+
+def bending(slew: float, new: float) -> float:
+    """A width that bends with slew as the kit cells' do, in seconds."""
+    return 100e-12 + 250e-12 * np.sqrt(slew / 1.5)
+
+
+def quiet(text):
+    pass
 
 
 def test_bisection_finds_each_edge(setup):
     edges = {0.01: 97.3e-12, 0.1224745: 141.9e-12, 1.5: 612.4e-12}
     spec = cell_spec("sky130_fd_sc_hd__dlxtp_1")
-    cell = PulseCell(edges)
-    found = bisect_pulse(cell, setup, spec, Pulse("high"), VDD, progress=lambda text: None)
-    print(f"bisect_pulse: edges {[e * 1e12 for e in edges.values()]} ps found as "
+    cell = PulseCell(lambda slew, new: edges[min(edges, key=lambda index: abs(index - slew))])
+    found = [bisect_width(cell, setup, spec, Pulse("high"), VDD, slew, None) for slew in edges]
+    print(f"bisect_width: edges {[e * 1e12 for e in edges.values()]} ps found as "
           f"{[round(v * 1e12, 2) for v in found]} ps in {len(cell.widths)} transients")
     for value, edge in zip(found, edges.values()):
         assert edge <= value <= edge + RESOLUTION
@@ -161,31 +173,16 @@ def test_bisection_finds_each_edge(setup):
 
 
 def test_relaxed_pulse_that_fails_is_an_error(setup):
-    print("bisect_pulse: a relaxed pulse that does not capture stops the table")
+    print("bisect_width: a relaxed pulse that does not capture stops the table")
     spec = cell_spec("sky130_fd_sc_hd__dfxtp_1")
     with pytest.raises(SpiceError, match="relaxed pulse fails"):
-        bisect_pulse(PulseCell({s: 1e-10 for s in CONSTRAINT_SLEWS}, relaxed_ok=False), setup, spec, Pulse("low"),
-                     VDD, progress=lambda text: None)
+        bisect_width(PulseCell(lambda slew, new: 1e-10, relaxed_ok=False), setup, spec, Pulse("low"), VDD, 0.01, None)
 
 
 def test_q_that_does_not_start_old_is_an_error(setup):
     spec = cell_spec("sky130_fd_sc_hd__dfxtp_1")
     with pytest.raises(SpiceError, match="Q starts at"):
-        bisect_pulse(PulseCell({s: 1e-10 for s in CONSTRAINT_SLEWS}, start_ok=False), setup, spec, Pulse("high"),
-                     VDD, progress=lambda text: None)
-
-
-class TwoLevelCell(PulseCell):
-    """Needs a wider pulse to capture one level than the other."""
-
-    def __init__(self, one: float, zero: float):
-        super().__init__({})
-        self.one, self.zero = one, zero
-
-    def run(self, point, optional=()):
-        edge = self.one if point.fields["output_edge"] == "rise" else self.zero
-        self.edges = {slew: edge for slew in CONSTRAINT_SLEWS}
-        return super().run(point, optional)
+        bisect_width(PulseCell(lambda slew, new: 1e-10, start_ok=False), setup, spec, Pulse("high"), VDD, 0.01, None)
 
 
 @pytest.mark.parametrize("one, zero", [(150e-12, 90e-12), (90e-12, 150e-12)])
@@ -193,9 +190,66 @@ def test_table_takes_the_wider_level(setup, one, zero):
     print(f"characterise_pulses: capturing 1 needs {one * 1e12:.0f} ps and 0 needs {zero * 1e12:.0f} ps; "
           f"the table holds the wider")
     spec = cell_spec("sky130_fd_sc_hd__dlxtp_1")
-    tables = characterise_pulses(TwoLevelCell(one, zero), setup, spec, progress=lambda text: None)
+    cell = PulseCell(lambda slew, new: one if new else zero)
+    tables = characterise_pulses(cell, setup, spec, progress=quiet)
     assert list(tables) == ["rise_constraint"]
-    assert np.all(np.abs(tables["rise_constraint"] * 1e-9 - 150e-12) <= RESOLUTION)
+    refined = tables["rise_constraint"]
+    print(f"  index {refined.slews}, rounds {refined.rounds}")
+    assert refined.slews == list(CONSTRAINT_SLEWS) and refined.rounds == 0 and refined.checked
+    widths = np.array([refined.values[(slew, load)]["rise_constraint"] for slew in refined.slews
+                       for load in refined.loads])
+    assert np.all((widths >= 150e-12) & (widths <= 150e-12 + RESOLUTION))
+
+
+def test_bending_width_gains_points_and_holds_between_them(setup):
+    print("refine_pulse: a width that bends with slew gains index points, and the table meets the bound off them")
+    spec = cell_spec("sky130_fd_sc_hd__dfxtp_1")
+    refined = refine_pulse(PulseCell(bending), setup, spec, Pulse("high"), progress=quiet)
+    print(f"  index {refined.slews} after {refined.rounds} rounds, {len(refined.misses)} misses at the last check")
+    assert set(CONSTRAINT_SLEWS) < set(refined.slews) and refined.checked and not refined.misses
+    widths = [refined.values[(slew, refined.loads[0])]["rise_constraint"] for slew in refined.slews]
+    for slew in (0.05, 0.6, 1.4):
+        stated, direct = lookup_1d(refined.slews, widths, slew), bending(slew, VDD)
+        print(f"  slew {slew} ns: table {stated * 1e12:.2f} ps, direct {direct * 1e12:.2f} ps")
+        assert abs(stated - direct) <= arc_limit(direct, 1.0)
+
+
+def chord_crossing(slew: float, new: float) -> float:
+    """A width that meets the straight line from 0.4286161 ns to 1.5 ns at its midpoint and leaves it
+    by 5 ps at its quarters, as dlxtp_1's high pulse does at ff, in seconds."""
+    low, high = 0.4286161, 1.5
+    line = 76e-12 + (2.4e-12 - 76e-12) * (slew - low) / (high - low) if slew > low else 76e-12
+    bend = 5e-12 * np.sin(2.0 * np.pi * (slew - low) / (high - low)) if slew > low else 0.0
+    return line + bend
+
+
+def test_width_that_crosses_its_chord_at_the_midpoint_is_refined(setup):
+    print("refine_pulse: a width that meets the chord at the midpoint of the last interval is split at its quarters")
+    spec = cell_spec("sky130_fd_sc_hd__dlxtp_1")
+    refined = refine_pulse(PulseCell(chord_crossing), setup, spec, Pulse("high"), progress=quiet)
+    print(f"  index {refined.slews} after {refined.rounds} rounds")
+    assert 0.96430805 in refined.slews and refined.checked and not over_bound(refined, 1.0)
+    widths = [refined.values[(slew, refined.loads[0])]["rise_constraint"] for slew in refined.slews]
+    for slew in (0.6, 1.3):
+        stated, direct = lookup_1d(refined.slews, widths, slew), chord_crossing(slew, VDD)
+        print(f"  slew {slew} ns: table {stated * 1e12:.2f} ps, direct {direct * 1e12:.2f} ps")
+        assert abs(stated - direct) <= arc_limit(direct, 1.0)
+
+
+def test_pulse_refinement_starts_on_the_constraint_grid(setup):
+    print("refine_pulse: the first points are bisected on the constraint grid, capturing 1 and then 0")
+    spec = cell_spec("sky130_fd_sc_hd__dlxtp_1")
+    cell = PulseCell(lambda slew, new: 120e-12 + 40e-12 * slew)
+    refine_pulse(cell, setup, spec, Pulse("high"), progress=quiet)
+    order = []
+    for trial in cell.trials:
+        if not order or order[-1] != trial:
+            order.append(trial)
+    print(f"  bisected in the order {order}")
+    labelled = (0.01, 0.0349964, 0.122475, 0.428616, 1.5)
+    assert order[:10] == [(slew, VDD) for slew in labelled] + [(slew, 0.0) for slew in labelled]
+    assert {slew for slew, _ in order[10:]} == {0.0162491, 0.0224982, 0.0287473, 0.0568659, 0.0787354, 0.100605,
+                                                0.19901, 0.275545, 0.352081, 0.696462, 0.964308, 1.23215}
 
 
 def test_relaxed_width_covers_the_ramp(setup):

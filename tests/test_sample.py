@@ -5,7 +5,10 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-LIB = Path(__file__).resolve().parents[1] / "lib"
+ROOT = Path(__file__).resolve().parents[1]
+LIB = ROOT / "lib"
+# a table left out of a sample stands in the pending list as taprow:kit_cells:CELL/TIMING_TYPE/TABLE/CORNER
+LEFT_OUT = "taprow:kit_cells:"
 CORNERS = ("tt", "ss", "ff")
 CELLS = ("inv_1", "inv_4", "buf_2", "nand2_1", "nor2_1", "dfxtp_1", "dlxtp_1")
 
@@ -50,11 +53,22 @@ def test_max_capacitance_is_largest_load(library):
     assert outputs == 7
 
 
+def left_out(corner: str) -> set:
+    """(cell, timing_type, table) of each table that the pending list names as left out of a corner's sample."""
+    found = set()
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        key = line.split(maxsplit=1)[0] if line.strip() else ""
+        parts = key[len(LEFT_OUT):].split("/") if key.startswith(LEFT_OUT) else []
+        if len(parts) == 4 and parts[3] == corner:
+            found.add((f"sky130_fd_sc_hd__{parts[0]}", parts[1], parts[2]))
+    return found
+
+
 def test_tables_match_their_templates(library):
     corner, lib = library
     print(f"{corner}: every table carries the index of the template it names")
     templates = {group.args[0]: group for group in lib.get_groups("lu_table_template")}
-    count = 0
+    count, constraints = 0, set()
     for cell in lib.get_groups("cell"):
         for pin in cell.get_groups("pin"):
             for timing in pin.get_groups("timing"):
@@ -67,5 +81,11 @@ def test_tables_match_their_templates(library):
                         for axis in axes:
                             assert list(table.get_array(axis)[0]) == list(template.get_array(axis)[0])
                         count += 1
+                        if name.endswith("_constraint"):
+                            constraints.add((str(cell.args[0]).strip('"'), str(timing["timing_type"]), name))
+
     # ten delay arcs of four tables, four constraint timings of two tables, and three pulse-width tables
-    assert count == 10 * 4 + 4 * 2 + 3
+    missing = left_out(corner)
+    print(f"  {count} tables, left out by the pending list: {sorted(missing) or 'none'}")
+    assert not missing & constraints, f"{sorted(missing & constraints)} are listed as left out but written"
+    assert count == 10 * 4 + 4 * 2 + 3 - len(missing)

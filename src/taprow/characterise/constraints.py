@@ -2,24 +2,27 @@
 
 from dataclasses import dataclass
 
-import numpy as np
-
 from ..spice.runner import Point, Session, SpiceError
 from .bisection import bisect_near
 from .cells import CellSpec
 from .engine import Setup, Wave, wave_params
+from .grid import Refinement, geometric, line_guess, refine
 from .tables import (
-    CLOCK_EDGE, DATA_EDGE, END_MARGIN, FIRST_EDGE, LEVEL_FRACTION, SETTLE, fast_ramp, sequential_fields,
-    sequential_waves,
+    CLOCK_EDGE, DATA_EDGE, DEFAULT_COUNT, DEFAULT_SLEWS, END_MARGIN, FIRST_EDGE, LEVEL_FRACTION, SETTLE, fast_ramp,
+    sequential_fields, sequential_waves,
 )
 
-CONSTRAINT_SLEWS = (0.01, 0.1224745, 1.5)
+# start on the delay tables' slews
+CONSTRAINT_SLEWS = tuple(geometric(*DEFAULT_SLEWS, DEFAULT_COUNT))
 CONSTRAINT_LOAD = 0.002
 BRACKET = (-1.0e-9, 1.5e-9)
 # Bracket each point after a table's first around the value its neighbours predict, because that
 # takes about a quarter fewer trials than the full bracket on the kit cells at every corner. A span of
 # 120 ps halves eight times to 0.47 ps, clear of the 0.5 ps resolution.
 SEED_HALF_SPAN = 60e-12
+# Bracket a point between grid points more narrowly around the interpolated value, because that
+# value misses the direct one by a few ps once a table is refined. 16 ps halves five times to 0.5 ps.
+LINE_HALF_SPAN = 8e-12
 # least time between the bench's data window opening and a trial's data edge
 DATA_MARGIN = 20e-12
 RELAXED = 2.0e-9
@@ -173,7 +176,7 @@ def neighbour_guess(values: list, row: int, column: int, columns: int) -> float 
 
 
 def bisect_point(session: Session, setup: Setup, spec: CellSpec, kind: Kind, clock: float, data: float,
-                 guess: float | None) -> float:
+                 guess: float | None, half_span: float = SEED_HALF_SPAN) -> float:
     """Least passing skew at one pair of clock and data slew, in seconds, bisected around a guess."""
     vdd = setup.corner.vdd
     captured = kind.captured(vdd)
@@ -205,7 +208,7 @@ def bisect_point(session: Session, setup: Setup, spec: CellSpec, kind: Kind, clo
             result = run(skew)
             return judge(result["qend"], result["delay"], reference, captured, vdd)
 
-    return bisect_near(passes, guess, SEED_HALF_SPAN, *BRACKET, what=label).value
+    return bisect_near(passes, guess, half_span, *BRACKET, what=label).value
 
 
 def bisect_table(session: Session, setup: Setup, spec: CellSpec, kind: Kind, progress=print) -> list:
@@ -219,11 +222,30 @@ def bisect_table(session: Session, setup: Setup, spec: CellSpec, kind: Kind, pro
     return values
 
 
+def refine_constraint(session: Session, setup: Setup, spec: CellSpec, kind: Kind, progress=print) -> Refinement:
+    """One constraint table over clock slew (first axis) and data slew (second axis), in seconds,
+    refined where interpolation misses a direct bisection and checked once more on its final grid."""
+    known = {}
+    label = f"{kind.timing_type} {kind.table}"
+
+    def measure(points):
+        if not known:
+            grid = [(clock, data) for clock in CONSTRAINT_SLEWS for data in CONSTRAINT_SLEWS]
+            if points != grid:
+                raise ConstraintError(f"{label}: the first points asked for are not the constraint grid")
+            known.update(zip(points, bisect_table(session, setup, spec, kind, progress)))
+        else:
+            for point in points:
+                known[point] = bisect_point(session, setup, spec, kind, *point, line_guess(known, point),
+                                            LINE_HALF_SPAN)
+            progress(f"  {label}: {len(points)} points between grid points bisected")
+        return {point: {kind.table: known[point]} for point in points}
+
+    return refine(measure, CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, [kind.table], 1.0,
+                  progress=lambda text: progress(f"  {label}:{text[1:]}"), final_check=True, edges_first=True)
+
+
 def characterise_constraints(session: Session, setup: Setup, spec: CellSpec, progress=print) -> dict:
-    """Setup and hold tables of the data pin, each 3 by 3 over clock and data slew, in library units."""
-    tables = {}
-    for kind in kinds(spec):
-        values = bisect_table(session, setup, spec, kind, progress)
-        grid = np.array(values).reshape(len(CONSTRAINT_SLEWS), len(CONSTRAINT_SLEWS))
-        tables[(kind.timing_type, kind.table)] = grid / setup.time_scale
-    return tables
+    """Refined setup and hold tables of the data pin, by timing_type and table name, in seconds."""
+    return {(kind.timing_type, kind.table): refine_constraint(session, setup, spec, kind, progress)
+            for kind in kinds(spec)}

@@ -17,9 +17,9 @@ from ..spice.pool import Budget, Pool, worker_count
 from ..spice.runner import processes_started
 from .capacitance import characterise_capacitance
 from .cells import POWER_PINS, CellError, cell_area, cell_spec, combinational_arcs
-from .constraints import CONSTRAINT_SLEWS, characterise_constraints
+from .constraints import characterise_constraints
 from .engine import Setup, cell_circuit, open_session
-from .grid import table
+from .grid import Refinement, over_bound, table
 from .pulse import characterise_pulses
 from .tables import characterise_output, comb_candidates, sequential_candidates
 
@@ -33,7 +33,7 @@ KIT_CELL_NAMES = (
     "sky130_fd_sc_hd__dlxtp_1",
 )
 # transients of the kit-cell stage at one corner
-KIT_CELL_CAP = 20000
+KIT_CELL_CAP = 60000
 # memory a worker, with headroom: the largest process of a seven-cell run at tt, an open ngspice
 # session, peaked at 96 MiB resident under /usr/bin/time -v
 KIT_CELL_RUN_BYTES = 160 * 2**20
@@ -94,33 +94,77 @@ def characterise_cell(job: tuple) -> dict:
             "transients": transients, "processes": processes, "seconds": round(seconds, 1)}
 
 
-def assemble(setup: Setup, results: dict, library_name: str, comment: str) -> tuple:
+def refinement_entry(refined: Refinement) -> dict:
+    """Report entry of one refined grid: its rounds and what its last check found."""
+    return {
+        "rounds": refined.rounds,
+        "final_grid_checked": refined.checked,
+        "misses_at_last_check": len(refined.misses),
+        "worst_relative_miss_at_last_check": {k: round(v, 4) for k, v in refined.worst.items()},
+    }
+
+
+def checked_table(setup: Setup, refined: Refinement, name: str, template: str, one_axis: bool, progress=print):
+    """A constraint or pulse-width table in library units with its report entry, or no table where the
+    check of its final grid finds a point past the table bound."""
+    if not refined.checked:
+        raise RuntimeError(f"{template}: the final grid of the table was not checked")
+    values = table(refined.values, name, refined.slews, refined.loads) / setup.time_scale
+    indices = (refined.slews,) if one_axis else (refined.slews, refined.loads)
+    if one_axis:
+        values = values[:, 0]
+    missed = over_bound(refined, 1.0)
+    entry = {"index_1": refined.slews, **({} if one_axis else {"index_2": refined.loads}),
+             "values": np.round(values, 6).tolist(), **refinement_entry(refined),
+             "past_the_bound": [{"point": [miss.slew] if one_axis else [miss.slew, miss.load],
+                                 "direct_ps": round(miss.direct * 1e12, 2),
+                                 "interpolated_ps": round(miss.interpolated * 1e12, 2)} for miss in missed],
+             "written": not missed}
+    if missed:
+        worst_miss = max(missed, key=lambda miss: abs(miss.interpolated - miss.direct))
+        progress(f"{template} left out: interpolated {worst_miss.interpolated * 1e12:.2f} ps against "
+                 f"{worst_miss.direct * 1e12:.2f} ps direct at {worst_miss.slew:g}"
+                 + ("" if one_axis else f", {worst_miss.load:g}"))
+        return None, entry
+    return Table(name, template, indices, values), entry
+
+
+def assemble(setup: Setup, results: dict, library_name: str, comment: str, progress=print) -> tuple:
     """Build the Liberty model and the refinement report from the measured cells."""
     templates, cells, report = [], [], {}
-    constraint_template = Template("constraint_3x3", CONSTRAINT_VARIABLES, (CONSTRAINT_SLEWS, CONSTRAINT_SLEWS))
-    pulse_template = Template("pulse_3", PULSE_VARIABLES, (CONSTRAINT_SLEWS,))
     for name, result in results.items():
         spec = result["spec"]
+        short = short_name(name)
         pins, entry = [], {}
         for pin_name in spec.inputs:
             rise, fall = result["capacitance"][pin_name]
             pin = Pin(pin_name, "input", clock=pin_name == spec.clock, rise_capacitance=rise, fall_capacitance=fall)
-            for (timing_type, table_name), values in sorted(result["constraints"].items()):
+            for (timing_type, table_name), refined in sorted(result["constraints"].items()):
                 if pin_name != spec.data:
                     continue
+                template = Template(f"constraint_{short}_{timing_type}_{table_name}", CONSTRAINT_VARIABLES,
+                                    (refined.slews, refined.loads))
+                kept, entry[f"{timing_type} {table_name}"] = checked_table(setup, refined, table_name,
+                                                                           template.name, False, progress)
+                if kept is None:
+                    continue
+                templates.append(template)
                 timing = next((t for t in pin.timings if t.timing_type == timing_type), None)
                 if timing is None:
                     timing = Timing(spec.clock, timing_type, [])
                     pin.timings.append(timing)
-                timing.tables.append(Table(table_name, constraint_template.name,
-                                           (CONSTRAINT_SLEWS, CONSTRAINT_SLEWS), values))
-                entry[f"{timing_type} {table_name}"] = np.round(values, 6).tolist()
+                timing.tables.append(kept)
             if pin_name == spec.clock and result["widths"]:
-                tables = [Table(table_name, pulse_template.name, (CONSTRAINT_SLEWS,), values)
-                          for table_name, values in sorted(result["widths"].items(), reverse=True)]
-                pin.timings.append(Timing(spec.clock, "min_pulse_width", tables))
-                for table_name, values in result["widths"].items():
-                    entry[f"min_pulse_width {table_name}"] = np.round(values, 6).tolist()
+                tables = []
+                for table_name, refined in sorted(result["widths"].items(), reverse=True):
+                    template = Template(f"pulse_{short}_{table_name}", PULSE_VARIABLES, (refined.slews,))
+                    kept, entry[f"min_pulse_width {table_name}"] = checked_table(setup, refined, table_name,
+                                                                                 template.name, True, progress)
+                    if kept is not None:
+                        templates.append(template)
+                        tables.append(kept)
+                if tables:
+                    pin.timings.append(Timing(spec.clock, "min_pulse_width", tables))
             pins.append(pin)
         for output, arcs in result["outputs"].items():
             pin = Pin(output, "output", function=spec.state or spec.outputs[output])
@@ -133,22 +177,12 @@ def assemble(setup: Setup, results: dict, library_name: str, comment: str) -> tu
                           for table_name in TABLE_NAMES]
                 pin.timings.append(Timing(related, timing_type, tables, sense))
                 pin.max_capacitance = max(pin.max_capacitance or 0.0, refined.loads[-1])
-                entry[f"{related} to {output}"] = {
-                    "slews": len(refined.slews),
-                    "loads": len(refined.loads),
-                    "rounds": refined.rounds,
-                    "final_grid_checked": refined.checked,
-                    "misses_at_last_check": len(refined.misses),
-                    "worst_relative_miss_at_last_check": {k: round(v, 4) for k, v in refined.worst.items()},
-                }
+                entry[f"{related} to {output}"] = {"slews": len(refined.slews), "loads": len(refined.loads),
+                                                   **refinement_entry(refined)}
             pins.append(pin)
         area = cell_area(setup.kit.cell_lef, name)
         cells.append(Cell(name, area, POWER_PINS, pins, spec.flip_flop, spec.latch))
         report[name] = entry
-    if any(result["constraints"] for result in results.values()):
-        templates.append(constraint_template)
-    if any(result["widths"] for result in results.values()):
-        templates.append(pulse_template)
     corner = setup.corner
     library = Library(
         name=library_name,
@@ -219,7 +253,7 @@ def build_kit_cells(corner_name: str, out: Path, run_root: Path, report_path: Pa
     made_by = f" with the command '{command}'" if command else ""
     source = f"netlists in {netlist_folder}" if netlist_folder else "the kit's SPICE netlists"
     comment = f"Generated by taprow{made_by} from ngspice runs of {source}. Do not edit."
-    library, report = assemble(setup, results, f"taprow_kit_cells_{corner.library_suffix}", comment)
+    library, report = assemble(setup, results, f"taprow_kit_cells_{corner.library_suffix}", comment, progress)
     write_liberty(library, out)
     summary = {
         "corner": corner_name,

@@ -2,13 +2,12 @@
 
 from dataclasses import dataclass
 
-import numpy as np
-
 from ..spice.runner import Point, Session, SpiceError
 from .bisection import bisect_near
 from .cells import CellSpec
-from .constraints import CONSTRAINT_LOAD, CONSTRAINT_SLEWS, RELAXED, SEED_HALF_SPAN, judge
+from .constraints import CONSTRAINT_LOAD, CONSTRAINT_SLEWS, LINE_HALF_SPAN, RELAXED, SEED_HALF_SPAN, judge
 from .engine import Setup, Wave, wave_params
+from .grid import Refinement, line_guess, quarter_points, refine
 from .tables import CLOCK_EDGE, DATA_EDGE, END_MARGIN, FIRST_EDGE, FIRST_FALL, LEVEL_FRACTION, SETTLE, fast_ramp
 from .tables import sequential_fields
 
@@ -133,7 +132,7 @@ def relaxed_width(ramp: float) -> float:
 
 
 def bisect_width(session: Session, setup: Setup, spec: CellSpec, pulse: Pulse, new: float, slew: float,
-                 guess: float | None) -> float:
+                 guess: float | None, half_span: float = SEED_HALF_SPAN) -> float:
     """Least working width at one clock slew for one captured level, in seconds, bisected around a guess."""
     vdd = setup.corner.vdd
     old = vdd - new
@@ -157,19 +156,7 @@ def bisect_width(session: Session, setup: Setup, spec: CellSpec, pulse: Pulse, n
             return False
         return judge_pulse(run(width), reference, new, vdd)
 
-    return bisect_near(passes, guess, SEED_HALF_SPAN, LEAST_WIDTH, relaxed_width(ramp), what=label).value
-
-
-def bisect_pulse(session: Session, setup: Setup, spec: CellSpec, pulse: Pulse, new: float,
-                 progress=print) -> list:
-    """Least working width at each clock slew of the constraint grid, for one captured level, in seconds."""
-    values = []
-    for slew in CONSTRAINT_SLEWS:
-        guess = values[-1] if values else None
-        values.append(bisect_width(session, setup, spec, pulse, new, slew, guess))
-    progress(f"  min_pulse_width {pulse.level} capturing {'1' if new > 0.5 * setup.corner.vdd else '0'}: "
-             f"{len(values)} points bisected")
-    return values
+    return bisect_near(passes, guess, half_span, LEAST_WIDTH, relaxed_width(ramp), what=label).value
 
 
 def widest(first: list, second: list) -> list:
@@ -179,13 +166,36 @@ def widest(first: list, second: list) -> list:
     return [max(a, b) for a, b in zip(first, second)]
 
 
-def characterise_pulses(session: Session, setup: Setup, spec: CellSpec, progress=print) -> dict:
-    """min_pulse_width tables of the clock or enable over its slew, in library units: each point the
-    wider of the pulses that capture a 1 and a 0."""
+def refine_pulse(session: Session, setup: Setup, spec: CellSpec, pulse: Pulse, progress=print) -> Refinement:
+    """One min_pulse_width table over clock slew, in seconds, each point the wider of the pulses that
+    capture a 1 and a 0, refined where interpolation misses at a quarter, half or three quarters of an
+    interval and checked once more on its final grid. The second axis is the 2 fF load alone."""
     vdd = setup.corner.vdd
-    tables = {}
-    for pulse in pulses(spec):
-        ones = bisect_pulse(session, setup, spec, pulse, vdd, progress)
-        zeros = bisect_pulse(session, setup, spec, pulse, 0.0, progress)
-        tables[pulse.table] = np.array(widest(ones, zeros)) / setup.time_scale
-    return tables
+    known = {vdd: {}, 0.0: {}}
+    label = f"min_pulse_width {pulse.table}"
+
+    def measure(points):
+        first = not known[vdd]
+        if first and [slew for slew, _ in points] != list(CONSTRAINT_SLEWS):
+            raise PulseError(f"{label}: the first points asked for are not the constraint grid")
+        for new, found in known.items():
+            for point in points:
+                found[point] = bisect_width(session, setup, spec, pulse, new, point[0], line_guess(found, point),
+                                            SEED_HALF_SPAN if first else LINE_HALF_SPAN)
+            if first:
+                progress(f"  min_pulse_width {pulse.level} capturing {'1' if new else '0'}: "
+                         f"{len(points)} points bisected")
+        if not first:
+            progress(f"  {label}: {len(points)} points between grid points bisected")
+        widths = widest([known[vdd][point] for point in points], [known[0.0][point] for point in points])
+        return {point: {pulse.table: width} for point, width in zip(points, widths)}
+
+    # Check each interval at its quarters too, because a width that falls steeply on a slow clock can
+    # cross the straight line between two grid points at their midpoint.
+    return refine(measure, CONSTRAINT_SLEWS, [CONSTRAINT_LOAD], [pulse.table], 1.0,
+                  progress=lambda text: progress(f"  {label}:{text[1:]}"), final_check=True, checks=quarter_points)
+
+
+def characterise_pulses(session: Session, setup: Setup, spec: CellSpec, progress=print) -> dict:
+    """Refined min_pulse_width tables of the clock or enable, by table name, in seconds."""
+    return {pulse.table: refine_pulse(session, setup, spec, pulse, progress) for pulse in pulses(spec)}

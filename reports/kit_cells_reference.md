@@ -4,9 +4,9 @@ This report gives the median error of the kit-cell delay and slew tables against
 
 ## How it was made
 
-The plain tables at ss and ff are the committed samples `lib/kit_cells_ss.lib` and `lib/kit_cells_ff.lib` of commit 1c61f9e, made by `make samples`, and the tt tables were rebuilt by `make models` from the same engine, as CI does. The plain figures come from `signoff run signoff/kit_cells.toml` on them, which ended SIGNOFF PASS.
+The plain tables are the committed samples `lib/kit_cells_tt.lib`, `lib/kit_cells_ss.lib` and `lib/kit_cells_ff.lib` whose constraint and pulse-width tables are refined between grid points. The plain figures come from `signoff run signoff/kit_cells.toml` on them, with the tt sample copied to `build/lib/tt/`, which ended SIGNOFF PASS. Their delay and slew tables and pin capacitances equal those of the samples of commit 0f58e29 entry for entry, and signoff's reference check on those earlier samples gave the same three corner medians.
 
-The extracted figures come from the steps of `make reference-extracted`. They have `signoff extract` write the seven cells' netlists, characterise them at each corner with `taprow kit-cells --netlists build/extracted`, and run the measurement configuration `signoff/measure/kit_cells_extracted.toml`. That configuration is a measurement only and is not part of CI. These steps were run with the engine of commit 9fa4ec5. The only change to the engine since then brackets the constraint bisections differently. The plain samples of the two engines differ in their 24 constraint rows and their header line alone, so the delay and slew tables that these medians compare are not affected.
+The extracted figures come from the steps of `make reference-extracted`. They have `signoff extract` write the seven cells' netlists, characterise them at each corner with `taprow kit-cells --netlists build/extracted`, and run the measurement configuration `signoff/measure/kit_cells_extracted.toml`. That configuration is a measurement only and is not part of CI. These steps were run with the engine of commit 9fa4ec5 and were not run again since. The changes to the engine since then bracket the constraint bisections differently, add the pulse widths and refine the constraint and pulse-width tables, none of which touches the delay and slew tables that these medians compare.
 
 The table is the output of the following command, which reads signoff's `models/reference.CORNER.csv` of each run.
 
@@ -18,12 +18,12 @@ The table is the output of the following command, which reads signoff's `models/
 |---|---|---|---|---|---|---|---|---|---|
 | tt | plain | 8.4% | 8.2% | 26.8% | 20.3% | 11.0% | 6.2% | 6.0% | 8.6% |
 | ss | plain | 17.2% | 21.0% | 39.1% | 35.2% | 17.7% | 16.5% | 14.9% | 14.0% |
-| ff | plain | 12.2% | 6.7% | 25.4% | 19.2% | 13.5% | 9.1% | 13.4% | 14.3% |
+| ff | plain | 12.2% | 6.7% | 25.3% | 19.2% | 13.5% | 9.1% | 13.4% | 14.3% |
 | tt | extracted | 6.7% | 7.8% | 5.0% | 6.1% | 9.8% | 3.3% | 9.0% | 9.5% |
 | ss | extracted | 11.2% | 8.3% | 11.2% | 10.8% | 18.3% | 10.8% | 10.4% | 8.0% |
 | ff | extracted | 19.5% | 18.5% | 17.5% | 19.2% | 24.8% | 10.3% | 21.2% | 24.9% |
 
-The "all cells" column is the corner median that signoff judges. signoff's own figures of the plain run are kit_median_error_tt_plain_pct = 8.364, kit_median_error_ss_plain_pct = 17.170 and kit_median_error_ff_plain_pct = 12.163, which the table repeats. The corner medians count 7124, 5744 and 9112 entries at tt, ss and ff.
+The "all cells" column is the corner median that signoff judges. signoff's own figures of the plain run are kit_median_error_tt_plain_pct = 8.364, kit_median_error_ss_plain_pct = 17.169 and kit_median_error_ff_plain_pct = 12.163, which the table repeats. The corner medians count 7124, 5744 and 9112 entries at tt, ss and ff.
 
 The extracted run ended SIGNOFF FAIL on its reference check alone. Its ss median is 11.236% and its ff median 19.479%, against the 10% limit for extracted netlists, while tt passes at 6.7%. Its liberty, logic and arcs checks passed.
 
@@ -33,6 +33,6 @@ On the plain netlists every corner median is within 25%, while dfxtp_1 lies abov
 
 Note that the median over all cells counts every table entry once, so the refined grids of the combinational cells, which hold many more entries than the flip-flop and the latch, weigh more.
 
-signoff's arcs check, which compares every table with fresh ngspice runs on and between grid points, passed 297 of 297 items on the plain libraries at the three corners. It is that check which holds each cell's model to 5% or 2 ps, while these medians compare the method with an independent table.
+signoff's arcs check, which compares every table with fresh ngspice runs on and between grid points, passed 305 of 305 items on the plain libraries at the three corners. It is that check which holds each cell's delays and slews to 5% or 2 ps, while these medians compare the method with an independent table. signoff simulates constraints and pulse widths only at one grid point, and the final check of their refinement and `tests/test_off_grid.py` hold them to the same bound between grid points.
 
-The constraints are not part of these medians. signoff reports them apart and does not judge them, because setup and hold are defined differently by different characterisers. Their medians are 27%, 37% and 21% at tt, ss and ff on the plain netlists, and 12%, 20% and 19% on the extracted ones.
+The constraints are not part of these medians. signoff reports them apart and does not judge them, because setup and hold are defined differently by different characterisers. Their medians are 28%, 28% and 22% at tt, ss and ff on the plain netlists, and 12%, 20% and 19% on the extracted ones of commit 9fa4ec5, whose constraint tables were still 3 by 3.

@@ -1,5 +1,6 @@
 """Constraint and pulse-width tables between grid points."""
 
+from contextlib import ExitStack
 from pathlib import Path
 
 import pytest
@@ -37,19 +38,16 @@ def at_corner(request, tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def flop_session(at_corner):
+def sessions(at_corner):
+    """An open session of each cell at the corner, by cell name."""
     _, setup, _ = at_corner
-    spec = cell_spec(FLOP)
-    with Session(cell_circuit(setup, spec, "flop"), setup.run_root / "dfxtp_1", setup.kit.spinit) as session:
-        yield spec, session
-
-
-@pytest.fixture(scope="module")
-def latch_session(at_corner):
-    _, setup, _ = at_corner
-    spec = cell_spec(LATCH)
-    with Session(cell_circuit(setup, spec, "latch"), setup.run_root / "dlxtp_1", setup.kit.spinit) as session:
-        yield spec, session
+    with ExitStack() as stack:
+        opened = {}
+        for cell, bench in ((FLOP, "flop"), (LATCH, "latch")):
+            spec = cell_spec(cell)
+            folder = setup.run_root / cell.split("__")[-1]
+            opened[cell] = spec, stack.enter_context(Session(cell_circuit(setup, spec, bench), folder, setup.kit.spinit))
+        yield opened
 
 
 def judged(what: str, stated_s: float, direct_s: float) -> bool:
@@ -66,10 +64,10 @@ def judged(what: str, stated_s: float, direct_s: float) -> bool:
     (LATCH, "GATE", Kind("setup_falling", "fall")),
     (LATCH, "GATE", Kind("hold_falling", "rise")),
 ])
-def test_constraint_between_grid_points(at_corner, flop_session, latch_session, cell, related, kind):
+def test_constraint_between_grid_points(at_corner, sessions, cell, related, kind):
     name, setup, sample = at_corner
     print(f"{cell} {kind.timing_type} {kind.table} at {related} slew {CLOCK_SLEW} ns, D slew {DATA_SLEW} ns, {name}")
-    spec, session = flop_session if cell == FLOP else latch_session
+    spec, session = sessions[cell]
     table = arc_table(sample, cell, "D", related, kind.table, timing_type=kind.timing_type)
     stated = lookup_table(sample, table, {"related_pin_transition": CLOCK_SLEW,
                                           "constrained_pin_transition": DATA_SLEW}) * setup.time_scale
@@ -78,10 +76,10 @@ def test_constraint_between_grid_points(at_corner, flop_session, latch_session, 
 
 
 @pytest.mark.parametrize("cell, clock", [(FLOP, "CLK"), (LATCH, "GATE")])
-def test_pulse_width_between_grid_points(at_corner, flop_session, latch_session, cell, clock):
+def test_pulse_width_between_grid_points(at_corner, sessions, cell, clock):
     name, setup, sample = at_corner
     print(f"{cell} min_pulse_width of a high {clock} pulse at slew {PULSE_SLEW} ns, {name}")
-    spec, session = flop_session if cell == FLOP else latch_session
+    spec, session = sessions[cell]
     pulse = Pulse("high")
     table = arc_table(sample, cell, clock, clock, pulse.table, timing_type="min_pulse_width")
     stated = lookup_table(sample, table, {"related_pin_transition": PULSE_SLEW}) * setup.time_scale

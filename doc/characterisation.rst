@@ -170,8 +170,8 @@ finding K3 of the Design review of the taprow plan.
      - folder of the run folders, one folder a corner inside it
      - ``build/runs/kit_cells``
    * - ``--check-final-grid``
-     - check interpolation once more on the grid that the last refinement
-       round makes, for the report only
+     - check the delay tables' interpolation once more on the grid that the
+       last refinement round makes, for the report only
      - off
    * - ``--netlists``
      - folder of ``CELL.spice`` netlists

@@ -573,7 +573,7 @@ T1 to T4 are built. The extraction of T2 and T3 came with the tile, and the
 renderer's tap count of T2 and the coupling capacitors of T3 came after it.
 L1 to L5 bind the Liberty toolkit and are built. M1 binds the
 kit-cell characterisation and is built. M2 was found later, by bisecting the
-committed samples between their grid points, and is built.
+committed samples between their grid points.
 
 .. list-table::
    :header-rows: 1
@@ -754,11 +754,10 @@ committed samples between their grid points, and is built.
        kit cells judges the pulse widths at tt, ss and ff.
    * - M2
      - Serious
-     - Constraint and pulse-width tables kept 10 ps, 122.5 ps and 1.5 ns
-       and missed 5% between them.
-     - Refined between grid points like the delay tables.
-     - tests/test_off_grid.py at tt, and final grid checks at tt, ss and ff.
-     - Built.
+     - Constraint tables kept three slews and missed 5% between them.
+     - Refined between grid points.
+     - tests/test_off_grid.py, final grid checks, three corners.
+     - Built. One ff table is left out and pending.
 
 Review of the plan as changed for T2 and T3
 -------------------------------------------

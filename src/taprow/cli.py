@@ -53,8 +53,9 @@ def main(argv=None) -> int:
     kit.add_argument("--netlists", help="folder of CELL.spice netlists, such as signoff extract writes "
                                         "(default: the kit's SPICE library)")
     kit.add_argument("--check-final-grid", action="store_true",
-                     help="check interpolation once more on the grid that the last refinement round makes, "
-                          "for the report only (the tables do not change)")
+                     help="check the delay tables' interpolation once more on the grid that the last refinement "
+                          "round makes, for the report only (the tables do not change); constraint and pulse-width "
+                          "tables are always checked there")
     kit.set_defaults(handler=_characterise)
 
     medians = commands.add_parser(

@@ -32,10 +32,11 @@ This section compares the whole kit-cell stage on its two engines. Before the ch
 | after, CI models stage | caecc7a | all seven | 8 | 227 | 1047.6 | 7 | 12252 |
 | after, CI models stage | 1c61f9e | all seven | 2 | 532 | 1014.9 | 7 | 12252 |
 | refined constraint tables, tt sample | b962883 | all seven | 2 | 1910.8 | 3475.7 | 7 | 41432 |
+| refined constraint tables, CI models stage | f118b61 | all seven | 2 | 1818 | 3210.1 | 7 | 39104 |
 
 The after rows take fewer transients than the before row, because the stage no longer checks the grid that the last refinement round makes. That check changes no table and only reports the misses left, so the stage skips it and `make samples` asks for it with `--check-final-grid`. The after row of three cells was made before the constraint bisections were bracketed around the value that neighbouring points predict, which takes out about a quarter of their trials. The two CI rows are made with that change.
 
-The last row is the run that wrote the committed `lib/kit_cells_tt.lib`, whose constraint and pulse-width tables are refined between grid points and checked on their final grid. It took 3.4 times the transients of the 2-core CI row, most of them the bisections of those tables.
+The two last rows have constraint and pulse-width tables that are refined between grid points and checked on their final grid. The row of the tt sample is the run that wrote the committed `lib/kit_cells_tt.lib`, and it took 3.4 times the transients of the 2-core CI row at 1c61f9e, most of them the bisections of those tables. The CI row at f118b61 takes 2,328 fewer transients than the sample, because CI does not check the delay tables' final grid again.
 
 ### How the figures are measured
 
@@ -69,7 +70,7 @@ exec /usr/local/bin/ngspice "$@"
 | ngspice processes | lines of the shim's count file |
 | transients | key `transients` of the stage's report |
 
-The two CI rows are the models stage of `.ci/run` on a fresh clone of main with an empty HOME, once on all 8 cores of the machine and once with the whole of `.ci/run` pinned by `taskset -c 0,1`. Their wall time is the stage time that `.ci/run` prints. Their CPU seconds, process count and transients are the stage's own summary line, which counts the CPU time of the stage and every child that it has waited for, and counts the ngspice processes that its workers start. On the 2-core run of the three cells, the stage's own CPU count and that of `/usr/bin/time -v` agreed to 0.1%.
+The CI rows are the models stage of `.ci/run` on a fresh clone of main with an empty HOME, once on all 8 cores of the machine and otherwise with the whole of `.ci/run` pinned by `taskset -c 0,1`. Their wall time is the stage time that `.ci/run` prints. Their CPU seconds, process count and transients are the stage's own summary line, which counts the CPU time of the stage and every child that it has waited for, and counts the ngspice processes that its workers start. On the 2-core run of the three cells, the stage's own CPU count and that of `/usr/bin/time -v` agreed to 0.1%.
 
 The row of the tt sample is the stage's own summary line of `taprow kit-cells --corner tt --out lib/kit_cells_tt.lib --report build/reports/samples_tt.json --runs build/runs/samples --workers 2 --check-final-grid`, run under `taskset -c 0,1`. Its ngspice processes are the stage's own count, not a shim's.
 
@@ -77,4 +78,4 @@ The peak resident memory of `/usr/bin/time -v` is that of the largest single pro
 
 ### Load on the machine
 
-The machine has 8 cores. The before row ran while a seven-cell characterisation was pinned to cores 0 and 1, with load averages over 1, 5 and 15 minutes of 3.60, 2.58 and 1.40 at its start and 4.26, 3.95 and 2.57 at its end. The after row of three cells ran while the other 6 cores each ran a characterisation, so its times are pessimistic. The 8-core CI row ran with nothing else on the machine, and its whole `.ci/run` took 414 s. The 2-core CI row ran while `scripts/benchmark_runner.py` used one of the other 6 cores for about 5 minutes, and the rest were idle. Its whole `.ci/run` took 727 s on the 2 cores. The row of the tt sample ran while the ss and ff samples ran with 3 workers each on the other 6 cores.
+The machine has 8 cores. The before row ran while a seven-cell characterisation was pinned to cores 0 and 1, with load averages over 1, 5 and 15 minutes of 3.60, 2.58 and 1.40 at its start and 4.26, 3.95 and 2.57 at its end. The after row of three cells ran while the other 6 cores each ran a characterisation, so its times are pessimistic. The 8-core CI row ran with nothing else on the machine, and its whole `.ci/run` took 414 s. The 2-core CI row at 1c61f9e ran while `scripts/benchmark_runner.py` used one of the other 6 cores for about 5 minutes, and the rest were idle. Its whole `.ci/run` took 727 s on the 2 cores. The row of the tt sample ran while the ss and ff samples ran with 3 workers each on the other 6 cores. The CI row at f118b61 ran with the other 6 cores idle but for short edits, and its whole `.ci/run` took 2373 s on the 2 cores.

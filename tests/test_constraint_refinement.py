@@ -95,7 +95,7 @@ def refinement(misses: list) -> Refinement:
 def test_table_inside_the_bound_is_written(setup):
     print("checked_table: a miss of half the bound and a little more stays in the library")
     kept, entry = checked_table(setup, refinement([Miss("rise_constraint", 0.755, 0.01, 100e-12, 104.9e-12)]),
-                                "rise_constraint", "constraint_x", False, progress=quiet)
+                                "rise_constraint", "constraint_x", progress=quiet)
     assert kept is not None and entry["written"] and entry["past_the_bound"] == []
     assert np.allclose(kept.values * setup.time_scale, [[100.2e-12, 130.0e-12], [115.1e-12, 145.0e-12]])
 
@@ -106,7 +106,7 @@ def test_table_past_the_bound_is_left_out(setup, first, second):
     said = []
     misses = [Miss("rise_constraint", 0.755, 0.01, 100e-12, first * 1e-12),
               Miss("rise_constraint", 0.755, 1.5, 100e-12, second * 1e-12)]
-    kept, entry = checked_table(setup, refinement(misses), "rise_constraint", "constraint_x", False, said.append)
+    kept, entry = checked_table(setup, refinement(misses), "rise_constraint", "constraint_x", said.append)
     print(f"  {said}")
     assert kept is None and not entry["written"] and len(entry["past_the_bound"]) == 2
     assert said == [f"constraint_x left out: interpolated 110.00 ps against 100.00 ps direct at 0.755, "
@@ -118,7 +118,7 @@ def test_unchecked_final_grid_fails(setup):
     unchecked = refinement([])
     unchecked.checked = False
     with pytest.raises(RuntimeError, match="not checked"):
-        checked_table(setup, unchecked, "rise_constraint", "constraint_x", False, progress=quiet)
+        checked_table(setup, unchecked, "rise_constraint", "constraint_x", progress=quiet)
 
 
 def test_timing_group_with_no_table_left_is_left_out(setup):
@@ -145,3 +145,12 @@ def test_timing_group_with_no_table_left_is_left_out(setup):
     assert len(said) == 2
     assert {template.name for template in library.templates} == {
         "constraint_dfxtp_1_hold_rising_fall_constraint", "constraint_dfxtp_1_hold_rising_rise_constraint"}
+
+
+def test_pulse_table_is_written_on_one_axis(setup):
+    print("checked_table: a table of one load is written over slew alone, and its entry has no second index")
+    values = {(0.01, 0.002): {"rise_constraint": 100e-12}, (1.5, 0.002): {"rise_constraint": 140e-12}}
+    refined = Refinement([0.01, 1.5], [0.002], values, checked=True)
+    kept, entry = checked_table(setup, refined, "rise_constraint", "pulse_x", progress=quiet)
+    assert kept.indices == ([0.01, 1.5],) and np.allclose(kept.values * setup.time_scale, [100e-12, 140e-12])
+    assert "index_2" not in entry and entry["written"]

@@ -104,9 +104,11 @@ def refinement_entry(refined: Refinement) -> dict:
     }
 
 
-def checked_table(setup: Setup, refined: Refinement, name: str, template: str, one_axis: bool, progress=print):
+def checked_table(setup: Setup, refined: Refinement, name: str, template: str, progress=print):
     """A constraint or pulse-width table in library units with its report entry, or no table where the
-    check of its final grid finds a point past the table bound."""
+    check of its final grid finds a point past the table bound. A pulse-width table's second axis is its
+    one load, which the written table leaves out."""
+    one_axis = len(refined.loads) == 1
     if not refined.checked:
         raise RuntimeError(f"{template}: the final grid of the table was not checked")
     values = table(refined.values, name, refined.slews, refined.loads) / setup.time_scale
@@ -145,7 +147,7 @@ def assemble(setup: Setup, results: dict, library_name: str, comment: str, progr
                 template = Template(f"constraint_{short}_{timing_type}_{table_name}", CONSTRAINT_VARIABLES,
                                     (refined.slews, refined.loads))
                 kept, entry[f"{timing_type} {table_name}"] = checked_table(setup, refined, table_name,
-                                                                           template.name, False, progress)
+                                                                           template.name, progress)
                 if kept is None:
                     continue
                 templates.append(template)
@@ -159,7 +161,7 @@ def assemble(setup: Setup, results: dict, library_name: str, comment: str, progr
                 for table_name, refined in sorted(result["widths"].items(), reverse=True):
                     template = Template(f"pulse_{short}_{table_name}", PULSE_VARIABLES, (refined.slews,))
                     kept, entry[f"min_pulse_width {table_name}"] = checked_table(setup, refined, table_name,
-                                                                                 template.name, True, progress)
+                                                                                 template.name, progress)
                     if kept is not None:
                         templates.append(template)
                         tables.append(kept)

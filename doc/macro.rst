@@ -541,6 +541,13 @@ and each address bit ramp from rail to rail in 50 ps. D is held low. The
 deck starts from the stored pattern as initial conditions, and the output
 latch starts from the complement of the first word read.
 
+This clock is the benches' stimulus and not a rating of the macro. The read
+bench has passed with it at R 16, W 4 at tt, ss and ff and at R 24, W 4 and
+R 64, W 8 at tt, in ``reports/macro_benches.md``. At ss it fails to read the
+far row of R 256, and with device mismatch some reads of the far row of
+R 128, W 16. The clock that a size needs is its min_period, which this
+release does not characterise.
+
 Q is judged at 0.1, 0.5 and 0.9 of VDD. In each cycle, from its rising edge
 to the next, a bit that must change crosses each of the three levels once
 and a bit that must hold crosses none, and every bit ends within 0.1 VDD of
@@ -656,6 +663,6 @@ Limits of this release
 * The stopped-clock bench has run at R 24, W 4. At R 200, W 4 it had not
   finished the first of its four points after 90 minutes in the subcircuit
   form, and it has not been run in the compact form.
-* The benches of this release read only. The min_period and pulse-width
-  benches, which also move A in the high phase, come with the macro's
-  Liberty.
+* The benches of this release read only, and no clock of the macro is
+  rated. The min_period and pulse-width benches, which also move A in the
+  high phase, come with the macro's Liberty.

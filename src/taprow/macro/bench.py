@@ -606,7 +606,7 @@ STOPPED_GMIN = 1e-15
 
 
 def default_timing(size: Size) -> Timing:
-    """A clock with equal phases of 2 ns and 16 ps a row, long enough for a read and a precharge at ss."""
+    """The benches' clock, with equal phases of 2 ns and 16 ps a row. It is a stimulus and rates no size."""
     half = 2e-9 + 16e-12 * size.rows
     return Timing(half, half)
 
